@@ -1,0 +1,114 @@
+lock: whole transistor loop from preset vctl, ratio {ratio}
+* =============================================================================
+* lock.sp              closed-loop lock from preset, transistor loop
+* =============================================================================
+.include $ROOT/spice/atilt_quad.spice
+
+* -----------------------------------------------------------------------------
+* Static codes: k from the ratio, band picked from the ring bench at tt
+* -----------------------------------------------------------------------------
+.param kcode  = {2*(ratio - 16)}
+.param bcode  = {ratio < 18 ? 11 : 4}
+.param tcode  = 32
+.param trel   = 40n
+.param tref   = {trel + 6n}
+
+.func bit(n, i) {floor(n / pwr(2, i)) - 2 * floor(n / pwr(2, i + 1))}
+
+* -----------------------------------------------------------------------------
+* Supplies, one source a domain
+* -----------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vddo vddo 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Reference: 50 MHz, 200 ps edges, 50 ohm source, first edge after release
+* -----------------------------------------------------------------------------
+vref refsrc 0 pulse(0 {vdd} {tref} 200p 200p 9.8n 20n)
+rref refsrc ref 50
+
+* -----------------------------------------------------------------------------
+* Control lines as the logic drives them: reset and hold until trel
+* -----------------------------------------------------------------------------
+ven  ensrc 0 {vdd}
+ren  ensrc en 1k
+vrst rstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0)
+rrst rstsrc div_rst 1k
+vhld hldsrc 0 pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0)
+rhld hldsrc hold 1k
+vcmp cmpsrc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+rcmp cmpsrc cmp_clk 1k
+
+vb0 b0s 0 {vdd * bit(bcode, 0)}
+vb1 b1s 0 {vdd * bit(bcode, 1)}
+vb2 b2s 0 {vdd * bit(bcode, 2)}
+vb3 b3s 0 {vdd * bit(bcode, 3)}
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+rb2 b2s b2 1k
+rb3 b3s b3 1k
+vt0 t0s 0 {vdd * bit(tcode, 0)}
+vt1 t1s 0 {vdd * bit(tcode, 1)}
+vt2 t2s 0 {vdd * bit(tcode, 2)}
+vt3 t3s 0 {vdd * bit(tcode, 3)}
+vt4 t4s 0 {vdd * bit(tcode, 4)}
+vt5 t5s 0 {vdd * bit(tcode, 5)}
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rt3 t3s t3 1k
+rt4 t4s t4 1k
+rt5 t5s t5 1k
+vk0 k0s 0 {vdd * bit(kcode, 0)}
+vk1 k1s 0 {vdd * bit(kcode, 1)}
+vk2 k2s 0 {vdd * bit(kcode, 2)}
+vk3 k3s 0 {vdd * bit(kcode, 3)}
+rk0 k0s k0 1k
+rk1 k1s k1 1k
+rk2 k2s k2 1k
+rk3 k3s k3 1k
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+xdut vdda vddo vddd vddb 0 ref en div_rst hold
++    b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 k0 k1 k2 k3 cmp_clk iq_i iq_q
++    clk_i clk_q fb q2 iq_late atilt_quad
+
+* -----------------------------------------------------------------------------
+* Loads: 200 fF spines in two sections, the logic's inputs
+* -----------------------------------------------------------------------------
+rsi1 clk_i si1 25
+csi1 si1 0 100f
+rsi2 si1 iq_i 25
+csi2 iq_i 0 100f
+rsq1 clk_q sq1 25
+csq1 sq1 0 100f
+rsq2 sq1 iq_q 25
+csq2 iq_q 0 100f
+cfb  fb 0 5f
+cq2  q2 0 5f
+clt  iq_late 0 5f
+
+* -----------------------------------------------------------------------------
+* Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
+* -----------------------------------------------------------------------------
+.param tstop = 4u
+.csparam tstop = {tstop}
+.meas tran ia avg i(vdda) from={tstop - 1u} to={tstop}
+.meas tran io avg i(vddo) from={tstop - 1u} to={tstop}
+.meas tran id avg i(vddd) from={tstop - 1u} to={tstop}
+.meas tran ib avg i(vddb) from={tstop - 1u} to={tstop}
+.meas tran power_mw param={-1e3 * vdd * (ia + io + id + ib)}
+.meas tran vctl_end avg v(xdut.vctl) from={tstop - 1u} to={tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p $&tstop 0 20p
+wrdata edges.txt v(ref) v(fb) v(xdut.vctl)
+quit
+.endc
+.end
