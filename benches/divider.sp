@@ -18,7 +18,7 @@ divider bench: div2, psel, former and div8 from a clock source
 * -----------------------------------------------------------------------------
 * Supply, clocks, reset and ratio code
 * -----------------------------------------------------------------------------
-vdd   vdd  0 {vdd}
+vdd   vdd   0 {vdd}
 vclk  clks  0 pulse(0 {vdd} {tper/4} 40p 40p {tper/2 - 40p} {tper})
 vclkb clkbs 0 pulse({vdd} 0 {tper/4} 40p 40p {tper/2 - 40p} {tper})
 rclk  clks  clk  200
@@ -85,7 +85,6 @@ let kk   = v(kv)[0]
 let fm   = v(fv)[0]
 let t0   = v(set)[0]
 let nf   = v(nfbv)[0]
-let half = 0.9
 let want = 16 + kk/2
 
 * feedback periods in oscillator periods
@@ -100,8 +99,8 @@ end
 let errs = 0
 let i = 0
 while i < nf
-  let per_i = (edge[i + 1] - edge[i])/tp
-  if abs(per_i - want) > 0.25
+  let period = (edge[i + 1] - edge[i])/tp
+  if abs(period - want) > 0.25
     let errs = errs + 1
   end
   let i = i + 1
@@ -177,9 +176,9 @@ if nrot > 0
         let ovlmin = of - sr
       end
       let tqf = sf - 0.9*tp
-      meas tran pf2 when v(ph$m)=0.9 fall=1 td=$&tqf > /dev/null
-      if pf2 - sf < clrmin
-        let clrmin = pf2 - sf
+      meas tran pf when v(ph$m)=0.9 fall=1 td=$&tqf > /dev/null
+      if pf - sf < clrmin
+        let clrmin = pf - sf
       end
       let j = j + 1
     end

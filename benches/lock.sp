@@ -8,7 +8,7 @@ lock: whole transistor loop from preset vctl, ratio {ratio}
 * Static codes: k from the ratio, band picked from the ring bench at tt
 * -----------------------------------------------------------------------------
 .param kcode  = {2*(ratio - 16)}
-.param bcode  = {ratio < 18 ? 11 : 4}
+.param bcode  = {ratio < 18 ? 9 : 3}
 .param tcode  = 32
 .param trel   = 40n
 .param tref   = {trel + 6n}
@@ -95,8 +95,9 @@ clt  iq_late 0 5f
 * -----------------------------------------------------------------------------
 * Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
 * -----------------------------------------------------------------------------
-.param tstop = 4u
+.param tstop = 3u
 .csparam tstop = {tstop}
+.options klu
 .meas tran ia avg i(vdda) from={tstop - 1u} to={tstop}
 .meas tran io avg i(vddo) from={tstop - 1u} to={tstop}
 .meas tran id avg i(vddd) from={tstop - 1u} to={tstop}

@@ -63,6 +63,8 @@ while band < 16
 end
 
 * window ends and overlap
+* Overlap of bands b and b+1 is the slower band's top (1.25 V) over the
+* faster band's bottom (0.45 V), relative to that bottom.
 let fmin_mhz = freq[75]
 let fmax_mhz = freq[4]
 let overlap_pct = 1000
@@ -130,8 +132,15 @@ alter vctl dc = 0.85
 tran 10p 19n 0 10p
 meas tran tcycle trig v(osc) val=0.9 td=5n rise=1 targ v(osc) val=0.9 td=5n rise=9
 meas tran iavg avg i(vddo) from=5n to=19n
+meas tran osc_rise when v(osc)=0.9 rise=1 td=10n
+meas tran osc_fall when v(osc)=0.9 fall=1 td=10n
+meas tran clk_rise when v(clk)=0.9 rise=1 td=10n
+meas tran clk_fall when v(clk)=0.9 fall=1 td=10n
 let i_ring_ua = -1e6*iavg
 let f_ring_mhz = 8/tcycle/1e6
+let period = tcycle/8
+let osc_duty_pct = 100*((osc_fall - osc_rise)/period - floor((osc_fall - osc_rise)/period))
+let clk_duty_pct = 100*((clk_fall - clk_rise)/period - floor((clk_fall - clk_rise)/period))
 
 echo fmin_mhz = $&fmin_mhz
 echo fmax_mhz = $&fmax_mhz
@@ -146,5 +155,7 @@ echo f_1000_mhz = $&f_1000_mhz
 echo kvco_1000_mhz_per_v = $&kvco_1000_mhz_per_v
 echo i_ring_ua = $&i_ring_ua
 echo f_ring_mhz = $&f_ring_mhz
+echo osc_duty_pct = $&osc_duty_pct
+echo clk_duty_pct = $&clk_duty_pct
 .endc
 .end

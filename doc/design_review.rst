@@ -1,12 +1,16 @@
-=====================================
-atilt-quad design review of the plan
-=====================================
+=============================================
+atilt-quad design review of the architecture
+=============================================
 
-The plan was reviewed before design work by reviewers who had no part in it and
-had only the requirements and the plan. They worked concrete cases through it by
+The architecture (atilt-quad architecture) was reviewed before design work by
+reviewers who had no part in it and had only the requirements and the
+architecture. They worked concrete cases through it by
 hand and with small calculations, without circuit simulation, and reported only
-faults they could show. A second review of the plan, also by reading alone, added
-R10 to R14. The table below gives each failing case, its severity, the fix taken
+faults they could show. A second review of the architecture, also by reading alone, added
+R10 to R14. A third review, by a reviewer new to the design, read the first-cut
+cells' departures from the architecture (shared ring tail, floating bank plates,
+the former's token scheme, the bias without CTAT branch or start-up bypass, the
+pump's pulse gain, the duty trim's top codes) and added R15 to R21. The table below gives each failing case, its severity, the fix taken
 into the design, and the test or run that covers it. "To come" marks a covering
 bench that is not built yet; each such bench stands in the pending list that CI
 prints.
@@ -141,10 +145,78 @@ The findings are listed in the order of the review.
        netlist, with its CPU time in the budget.
      - The analog configuration (to come).
 
+   * - R15
+     - The shared ring tail needs about 0.53 V of rail at vctl = 1.25 V and has
+       20 to 30 mV to spare at 1.8 V. The rail follows vdd, so at 1.71 V the
+       tail is in triode, the local gain at the top of the window falls below
+       10 % per V and fc to about 0.8 MHz.
+     - serious
+     - More tail headroom: a wider tail at lower overdrive, less degeneration,
+       or lower ring current.
+     - Ring bench at 1.71 V at tt and ss, printing the tail's margin and the
+       local gain from 1.05 to 1.25 V (to come).
+   * - R16
+     - The i_osc low-pass filters only the bias mirror gate. The output pfet and
+       the ring's input diode carry the current unfiltered and give 9 to 13 ps
+       against the 5 ps allocated to pump and bias, 14 to 17 ps in all.
+     - serious
+     - Filter after the last device that carries the current (a filtered gate
+       on the i_osc share of the tail), or degenerate the output pfet to 0.4 V.
+     - .noise of bias and ring at ss, by device, in the model's jitter row
+       (to come).
+   * - R17
+     - Open bank capacitors leave their lower plates floating. A band read after
+       5 ns and after 300 ns differs by 10 to 12 %, more than its half-span, so
+       the band search can pick a band whose settled frequency is out of reach.
+     - serious
+     - A defined level on every open lower plate, such as a weak switch to
+       vmid.
+     - Ring bench stepping the band code mid-run at -40, 27 and 125 °C
+       (to come). The lock deck's band codes come from a 300 ns check meanwhile.
+   * - R18
+     - i_osc settles with 2.7 µs after a supply ramp, so the band search runs
+       10 to 15 % slow, picks a band 2 to 4 codes too fast, and lock from reset
+       takes about 20 µs against 15 µs.
+     - serious
+     - A start-up bypass on the i_osc filter, held by the sequencer for about
+       1.5 µs.
+     - Bias bench from a supply ramp at ss and ff, and the model's lock_time
+       from a supply ramp (to come).
+   * - R19
+     - With no CTAT branch the ring drifts +13 to 24 % and -12 to 20 % over
+       temperature, so a loop calibrated at 27 °C loses lock after 22 to 45 K.
+     - serious
+     - A CTAT branch with its own feedback device, checked for a second
+       low-current operating point.
+     - Ring at a fixed code fed by the bias at -40, 27 and 125 °C at every
+       corner, and the drift margin row (to come).
+   * - R20
+     - The pump delivers 79 % of its static current on short pulses. With the
+       local gains of the tt table, fc is 1.22 to 1.40 MHz in several bands,
+       below 1.5 MHz.
+     - moderate
+     - Raise the static pump current so that the pulse charge matches 40 µA.
+     - cp bench pulse charge, and the model's bandwidth row at every local gain
+       (to come).
+   * - R21
+     - The duty trim stops the clock for codes 54 to 63 at 1.45 GHz at tt, which
+       scaled to ss is inside the operating range, and the former's 1.3 GHz
+       closure lies below the ring's 1455 MHz maximum.
+     - moderate
+     - Close the trim and the former at the ring's measured maximum at ss and
+       125 °C, or clamp the trim codes in the logic.
+     - dtrim bench at ss over all codes, and divider_overspeed with the ring at
+       band 0 and vctl at vdd at ss (to come).
+
 2. Checked without fault
 ========================
 
-The reviewers recomputed the loop crossover (2.01 MHz, 57.4° with the sampling
+The third review found no fault in the former's request equation and tokens,
+the divide-by-2 reset state and its release into the former, the pump's hold,
+the non-inverting output buffer, the i_osc headroom, and the lock-counting,
+quadrature-tracking, loop-gain and extracted-divider rules of the datasheet.
+
+The first reviewers recomputed the loop crossover (2.01 MHz, 57.4° with the sampling
 delay), pump compliance, the MIM unit size, pump and filter-resistor noise, the
 reference and odd-k spurs, power by C·V²·f, and the rotation timing at k = 8 and
 1 GHz, and found no fault in them.

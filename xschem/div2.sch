@@ -14,10 +14,10 @@ C {devices/opin.sym} -300 -270 0 0 {name=p6 lab=p0}
 C {devices/opin.sym} -300 -240 0 0 {name=p7 lab=p90}
 C {devices/opin.sym} -300 -210 0 0 {name=p8 lab=p180}
 C {devices/opin.sym} -300 -180 0 0 {name=p9 lab=p270}
-T {clocked inverters drive both nodes of each latch at once, so a phase and its complement switch together} 0 1400 0 0 0.25 0.25 {}
-T {rst freezes the master with p90 high, and the running slave then holds p0 low} 0 1440 0 0 0.25 0.25 {}
+T {clocked inverters drive both nodes of each latch at once, so a phase and its complement switch together} 0 1220 0 0 0.25 0.25 {}
+T {rst freezes the master with p90 high, and the running slave then holds p0 low} 0 1260 0 0 0.25 0.25 {}
 T {master, p90 follows p0 while clk is low} -20 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MM1 L=0.15 W=14 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MM1 L=0.15 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=mtop}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 lab=vdd}
 T {reset freezes the master} 110 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MM2 L=0.15 W=14 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MM2 L=0.15 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 -140 0 0 {name=l5 lab=clk}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l6 lab=mup}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=mtop}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 lab=vdd}
-T {open while clk is low, 2x wide for the series pair} 110 -150 0 0 0.2 0.2 {}
+T {open while clk is low, wide to match the slave through MM1} 110 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MM3 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} -20 -20 0 0 {name=l9 lab=clkb}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l10 lab=mdn}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l11 lab=mfoot}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l12 lab=vss}
-T {open while clk is low, 2x wide for the series pair} 110 -30 0 0 0.2 0.2 {}
+T {open while clk is low, wide to match the slave through MM4} 110 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MM4 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -300 -330 0 0 {name=p4 lab=rst}
 C {devices/opin.sym} -300 -300 0 0 {name=p5 lab=q1}
 C {devices/opin.sym} -300 -270 0 0 {name=p6 lab=q2}
 C {devices/opin.sym} -300 -240 0 0 {name=p7 lab=fb}
-T {each stage toggles on its clock's rising edge, so (fb, q2, q1) counts down from 7 after reset} 0 1200 0 0 0.25 0.25 {}
+T {each stage toggles on its clock's rising edge, so (fb, q2, q1) counts down, from 0 in reset to 7 on the first sel edge} 0 1100 0 0 0.25 0.25 {}
 T {stage 1, sel/2} -20 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 80 -100 0 0 {name=l9 lab=trim}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l10 lab=t0}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l11 lab=t0}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l12 lab=vdd}
-T {binary gate load, on while t0 high} 170 -110 0 0 0.15 0.15 {}
+T {pfet gate load, on while t0 high, binary W} 170 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 230 -100 0 0 {name=ML1 L=0.42 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 730 -100 0 0 {name=l29 lab=trim}
 C {devices/lab_pin.sym} 770 -70 0 1 {name=l30 lab=t5}
 C {devices/lab_pin.sym} 770 -130 0 1 {name=l31 lab=t5}
 C {devices/lab_pin.sym} 770 -100 0 1 {name=l32 lab=vdd}
-T {offset stage: slow rise centres code 32} -220 110 0 0 0.25 0.25 {}
+T {offset stage: slow rise of the other edge} -220 110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 250 0 0 {name=MP2 L=0.55 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} -220 250 0 0 {name=l33 lab=trim}
 C {devices/lab_pin.sym} -180 280 0 1 {name=l34 lab=skew}
 C {devices/lab_pin.sym} -180 220 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} -180 250 0 1 {name=l36 lab=vdd}
-T {long pull-up, fixed offset} -130 240 0 0 0.15 0.15 {}
+T {long pull-up, L sets the code 32 centre} -130 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 370 0 0 {name=MN2 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l57 lab=pass}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l58 lab=clk}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l60 lab=vdd}
-T {clk driver, 20 fF} 270 590 0 0 0.15 0.15 {}
+T {clk driver, pull-up matches the crossing} 270 590 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 720 0 0 {name=MN4 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -24,12 +24,12 @@ C {devices/opin.sym} -300 30 0 0 {name=p16 lab=s0}
 C {devices/opin.sym} -300 60 0 0 {name=p17 lab=s1}
 C {devices/opin.sym} -300 90 0 0 {name=p18 lab=s2}
 C {devices/opin.sym} -300 120 0 0 {name=p19 lab=s3}
-T {line m+1 is set while its token, both phases and en are high, then clears line m (make-before-break)} 0 800 0 0 0.25 0.25 {}
-T {a token holds the line's state from the moment its phase last rose, so a freshly set line cannot hand over in the same selector cycle} 0 840 0 0 0.25 0.25 {}
-T {dec is low when the next selector cycle must rotate: k3 + k2 fb + (k2 + fb)(k1 q2 + (k1 + q2) k0 q1)} 0 880 0 0 0.25 0.25 {}
-T {reset relies on the divide-by-2 reset state (p0 low, p90 and p180 high, p270 low)} 0 920 0 0 0.25 0.25 {}
+T {line m+1 is set while its token, both phases and en are high, then clears line m (make-before-break)} 0 1700 0 0 0.25 0.25 {}
+T {a token holds the line's state from the moment its phase last rose, so a freshly set line cannot hand over in the same selector cycle} 0 1740 0 0 0.25 0.25 {}
+T {dec is low when the next selector cycle must rotate: k3 + k2 fb + (k2 + fb)(k1 q2 + (k1 + q2) k0 q1), and en follows its complement while sel is low} 0 1780 0 0 0.25 0.25 {}
+T {reset relies on the divide-by-2 reset state (p0 low, p90 and p180 high, p270 low)} 0 1820 0 0 0.25 0.25 {}
 T {select line 0} -20 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MO01 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MO01 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=s0}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 lab=vdd}
 T {drives the pass gate and its inverter} 110 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MO02 L=0.15 W=0.75 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MO02 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l14 lab=x0}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=vss}
 T {weak keeper, loses to set and clear} 110 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MH0 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MH0 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 20 250 0 1 {name=l18 lab=x0}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l20 lab=vdd}
 T {clears line 0 once line 1 is set} 110 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MS01 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MS01 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l32 lab=vss}
 T {window: both phases high} 110 570 0 0 0.2 0.2 {}
 T {select line 1} 400 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MO11 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MO11 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 440 -230 0 1 {name=l34 lab=s1}
 C {devices/lab_pin.sym} 440 -290 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 440 -260 0 1 {name=l36 lab=vdd}
 T {drives the pass gate and its inverter} 530 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -140 0 0 {name=MO12 L=0.15 W=0.75 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 -140 0 0 {name=MO12 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 440 70 0 1 {name=l46 lab=x1}
 C {devices/lab_pin.sym} 440 130 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 440 100 0 1 {name=l48 lab=vss}
 T {weak keeper, loses to set and clear} 530 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MH1 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=MH1 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 440 250 0 1 {name=l50 lab=x1}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l52 lab=vdd}
 T {clears line 1 once line 2 is set} 530 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=MS11 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=MS11 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 440 610 0 1 {name=l63 lab=tail}
 C {devices/lab_pin.sym} 440 580 0 1 {name=l64 lab=vss}
 T {window: both phases high} 530 570 0 0 0.2 0.2 {}
 T {select line 2} 820 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -260 0 0 {name=MO21 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 840 -260 0 0 {name=MO21 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 860 -230 0 1 {name=l66 lab=s2}
 C {devices/lab_pin.sym} 860 -290 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 860 -260 0 1 {name=l68 lab=vdd}
 T {drives the pass gate and its inverter} 950 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -140 0 0 {name=MO22 L=0.15 W=0.75 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 -140 0 0 {name=MO22 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 860 70 0 1 {name=l78 lab=x2}
 C {devices/lab_pin.sym} 860 130 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 860 100 0 1 {name=l80 lab=vss}
 T {weak keeper, loses to set and clear} 950 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MH2 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MH2 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 860 250 0 1 {name=l82 lab=x2}
 C {devices/lab_pin.sym} 860 190 0 1 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 860 220 0 1 {name=l84 lab=vdd}
 T {clears line 2 once line 3 is set} 950 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MS21 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MS21 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 860 610 0 1 {name=l95 lab=tail}
 C {devices/lab_pin.sym} 860 580 0 1 {name=l96 lab=vss}
 T {window: both phases high} 950 570 0 0 0.2 0.2 {}
 T {select line 3} 1240 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 -260 0 0 {name=MO31 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -260 0 0 {name=MO31 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 1280 -230 0 1 {name=l98 lab=s3}
 C {devices/lab_pin.sym} 1280 -290 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 1280 -260 0 1 {name=l100 lab=vdd}
 T {drives the pass gate and its inverter} 1370 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -140 0 0 {name=MO32 L=0.15 W=0.75 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -140 0 0 {name=MO32 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 1280 70 0 1 {name=l110 lab=x3}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1280 100 0 1 {name=l112 lab=vss}
 T {weak keeper, loses to set and clear} 1370 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 220 0 0 {name=MH3 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1260 220 0 0 {name=MH3 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 1280 250 0 1 {name=l114 lab=x3}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1280 220 0 1 {name=l116 lab=vdd}
 T {clears line 3 once line 0 is set} 1370 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 340 0 0 {name=MS31 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 340 0 0 {name=MS31 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 1700 1510 0 1 {name=l191 lab=t3}
 C {devices/lab_pin.sym} 1700 1540 0 1 {name=l192 lab=vdd}
 T {slave} 1790 1530 0 0 0.2 0.2 {}
 T {request: count below k} 2080 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -260 0 0 {name=MD1 L=0.6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -260 0 0 {name=MD1 L=0.3 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -474,8 +474,8 @@ C {devices/lab_pin.sym} 2080 -260 0 0 {name=l193 lab=sel}
 C {devices/lab_pin.sym} 2120 -230 0 1 {name=l194 lab=dec}
 C {devices/lab_pin.sym} 2120 -290 0 1 {name=l195 lab=vdd}
 C {devices/lab_pin.sym} 2120 -260 0 1 {name=l196 lab=vdd}
-T {weak clocked load, 4 series nfets win} 2210 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -140 0 0 {name=MD2 L=0.15 W=0.84 nf=1 mult=1
+T {clocked load, loses to 4 series nfets} 2210 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -140 0 0 {name=MD2 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -484,125 +484,125 @@ C {devices/lab_pin.sym} 2120 -170 0 1 {name=l198 lab=dec}
 C {devices/lab_pin.sym} 2120 -110 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 2120 -140 0 1 {name=l200 lab=vss}
 T {k = 8} 2210 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -20 0 0 {name=MD3 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -20 0 0 {name=MD3 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -20 0 0 {name=l201 lab=k2}
+C {devices/lab_pin.sym} 2080 -20 0 0 {name=l201 lab=fb}
 C {devices/lab_pin.sym} 2120 -50 0 1 {name=l202 lab=dec}
 C {devices/lab_pin.sym} 2120 10 0 1 {name=l203 lab=c1}
 C {devices/lab_pin.sym} 2120 -20 0 1 {name=l204 lab=vss}
 T {k2 and fb} 2210 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MD4 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MD4 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 100 0 0 {name=l205 lab=fb}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l205 lab=k2}
 C {devices/lab_pin.sym} 2120 70 0 1 {name=l206 lab=c1}
 C {devices/lab_pin.sym} 2120 130 0 1 {name=l207 lab=vss}
 C {devices/lab_pin.sym} 2120 100 0 1 {name=l208 lab=vss}
 T {k2 and fb} 2210 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MD5 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MD5 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 220 0 0 {name=l209 lab=k2}
+C {devices/lab_pin.sym} 2080 220 0 0 {name=l209 lab=q2}
 C {devices/lab_pin.sym} 2120 190 0 1 {name=l210 lab=dec}
-C {devices/lab_pin.sym} 2120 250 0 1 {name=l211 lab=c2}
+C {devices/lab_pin.sym} 2120 250 0 1 {name=l211 lab=c3}
 C {devices/lab_pin.sym} 2120 220 0 1 {name=l212 lab=vss}
-T {k2 or fb} 2210 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 340 0 0 {name=MD6 L=0.15 W=0.84 nf=1 mult=1
+T {k1 and q2} 2210 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 340 0 0 {name=MD6 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 340 0 0 {name=l213 lab=fb}
-C {devices/lab_pin.sym} 2120 310 0 1 {name=l214 lab=dec}
+C {devices/lab_pin.sym} 2080 340 0 0 {name=l213 lab=k1}
+C {devices/lab_pin.sym} 2120 310 0 1 {name=l214 lab=c3}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l215 lab=c2}
 C {devices/lab_pin.sym} 2120 340 0 1 {name=l216 lab=vss}
-T {k2 or fb} 2210 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 460 0 0 {name=MD7 L=0.15 W=0.84 nf=1 mult=1
+T {k1 and q2} 2210 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 460 0 0 {name=MD7 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 460 0 0 {name=l217 lab=k1}
-C {devices/lab_pin.sym} 2120 430 0 1 {name=l218 lab=c2}
-C {devices/lab_pin.sym} 2120 490 0 1 {name=l219 lab=c3}
+C {devices/lab_pin.sym} 2080 460 0 0 {name=l217 lab=q1}
+C {devices/lab_pin.sym} 2120 430 0 1 {name=l218 lab=dec}
+C {devices/lab_pin.sym} 2120 490 0 1 {name=l219 lab=c5}
 C {devices/lab_pin.sym} 2120 460 0 1 {name=l220 lab=vss}
-T {k1 and q2} 2210 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 580 0 0 {name=MD8 L=0.15 W=0.84 nf=1 mult=1
+T {k0 and q1} 2210 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 580 0 0 {name=MD8 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 580 0 0 {name=l221 lab=q2}
-C {devices/lab_pin.sym} 2120 550 0 1 {name=l222 lab=c3}
-C {devices/lab_pin.sym} 2120 610 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 2080 580 0 0 {name=l221 lab=k0}
+C {devices/lab_pin.sym} 2120 550 0 1 {name=l222 lab=c5}
+C {devices/lab_pin.sym} 2120 610 0 1 {name=l223 lab=c4}
 C {devices/lab_pin.sym} 2120 580 0 1 {name=l224 lab=vss}
-T {k1 and q2} 2210 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MD9 L=0.15 W=0.84 nf=1 mult=1
+T {k0 and q1} 2210 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MD9 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 700 0 0 {name=l225 lab=k1}
-C {devices/lab_pin.sym} 2120 670 0 1 {name=l226 lab=c2}
-C {devices/lab_pin.sym} 2120 730 0 1 {name=l227 lab=c4}
+C {devices/lab_pin.sym} 2120 670 0 1 {name=l226 lab=c4}
+C {devices/lab_pin.sym} 2120 730 0 1 {name=l227 lab=c2}
 C {devices/lab_pin.sym} 2120 700 0 1 {name=l228 lab=vss}
 T {k1 or q2} 2210 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 820 0 0 {name=MD10 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 820 0 0 {name=MD10 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 820 0 0 {name=l229 lab=q2}
-C {devices/lab_pin.sym} 2120 790 0 1 {name=l230 lab=c2}
-C {devices/lab_pin.sym} 2120 850 0 1 {name=l231 lab=c4}
+C {devices/lab_pin.sym} 2120 790 0 1 {name=l230 lab=c4}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l231 lab=c2}
 C {devices/lab_pin.sym} 2120 820 0 1 {name=l232 lab=vss}
 T {k1 or q2} 2210 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 940 0 0 {name=MD11 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 940 0 0 {name=MD11 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 940 0 0 {name=l233 lab=k0}
-C {devices/lab_pin.sym} 2120 910 0 1 {name=l234 lab=c4}
-C {devices/lab_pin.sym} 2120 970 0 1 {name=l235 lab=c5}
+C {devices/lab_pin.sym} 2080 940 0 0 {name=l233 lab=k2}
+C {devices/lab_pin.sym} 2120 910 0 1 {name=l234 lab=c2}
+C {devices/lab_pin.sym} 2120 970 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 2120 940 0 1 {name=l236 lab=vss}
-T {k0 and q1} 2210 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1060 0 0 {name=MD12 L=0.15 W=0.84 nf=1 mult=1
+T {k2 or fb} 2210 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1060 0 0 {name=MD12 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1060 0 0 {name=l237 lab=q1}
-C {devices/lab_pin.sym} 2120 1030 0 1 {name=l238 lab=c5}
+C {devices/lab_pin.sym} 2080 1060 0 0 {name=l237 lab=fb}
+C {devices/lab_pin.sym} 2120 1030 0 1 {name=l238 lab=c2}
 C {devices/lab_pin.sym} 2120 1090 0 1 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 2120 1060 0 1 {name=l240 lab=vss}
-T {k0 and q1} 2210 1050 0 0 0.2 0.2 {}
+T {k2 or fb} 2210 1050 0 0 0.2 0.2 {}
 T {request latch and set-stack foot} 2500 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 -260 0 0 {name=MR1 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -260 0 0 {name=MR1 L=0.15 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -260 0 0 {name=l241 lab=sel}
-C {devices/lab_pin.sym} 2540 -230 0 1 {name=l242 lab=en}
+C {devices/lab_pin.sym} 2500 -260 0 0 {name=l241 lab=dec}
+C {devices/lab_pin.sym} 2540 -230 0 1 {name=l242 lab=e1}
 C {devices/lab_pin.sym} 2540 -290 0 1 {name=l243 lab=vdd}
 C {devices/lab_pin.sym} 2540 -260 0 1 {name=l244 lab=vdd}
-T {slow precharge while sel is low} 2630 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 -140 0 0 {name=MR2 L=0.15 W=0.84 nf=1 mult=1
+T {request latch, open while sel is low} 2630 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -140 0 0 {name=MR2 L=0.15 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -140 0 0 {name=l245 lab=dec}
-C {devices/lab_pin.sym} 2540 -170 0 1 {name=l246 lab=en}
-C {devices/lab_pin.sym} 2540 -110 0 1 {name=l247 lab=e1}
-C {devices/lab_pin.sym} 2540 -140 0 1 {name=l248 lab=vss}
-T {evaluate on sel rising} 2630 -150 0 0 0.2 0.2 {}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -140 0 0 {name=l245 lab=sel}
+C {devices/lab_pin.sym} 2540 -110 0 1 {name=l246 lab=en}
+C {devices/lab_pin.sym} 2540 -170 0 1 {name=l247 lab=e1}
+C {devices/lab_pin.sym} 2540 -140 0 1 {name=l248 lab=vdd}
+T {cuts the pull-up while sel is high} 2630 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 -20 0 0 {name=MR3 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2500 -20 0 0 {name=l249 lab=sel}
-C {devices/lab_pin.sym} 2540 -50 0 1 {name=l250 lab=e1}
+C {devices/lab_pin.sym} 2500 -20 0 0 {name=l249 lab=dec}
+C {devices/lab_pin.sym} 2540 -50 0 1 {name=l250 lab=en}
 C {devices/lab_pin.sym} 2540 10 0 1 {name=l251 lab=vss}
 C {devices/lab_pin.sym} 2540 -20 0 1 {name=l252 lab=vss}
-T {evaluate on sel rising} 2630 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2520 100 0 0 {name=MR4 L=0.15 W=3.0 nf=1 mult=1
+T {request latch, off if dec dips} 2630 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 100 0 0 {name=MR4 L=0.15 W=4.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -16,7 +16,7 @@ C {devices/ipin.sym} -300 -210 0 0 {name=p8 lab=s1}
 C {devices/ipin.sym} -300 -180 0 0 {name=p9 lab=s2}
 C {devices/ipin.sym} -300 -150 0 0 {name=p10 lab=s3}
 C {devices/opin.sym} -300 -120 0 0 {name=p11 lab=sel}
-T {the pass gates carry inverted phases and the output inverter restores polarity, so sel follows the selected phase} 0 1000 0 0 0.25 0.25 {}
+T {the pass gates carry inverted phases and the output inverter restores polarity, so sel follows the selected phase} 0 740 0 0 0.25 0.25 {}
 T {input inverters} -20 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MI1 L=0.15 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

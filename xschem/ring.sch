@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} -220 -100 0 0 {name=l1 lab=vctl}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l2 lab=vi}
 C {devices/lab_pin.sym} -180 -70 0 1 {name=l3 lab=src_vi}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l4 lab=vss}
-T {V-to-I, sets Kvco} -130 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -180 -10 0 0 {name=R3 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
+T {V-to-I, wide lvt to conduct at 0.45 V} -130 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -180 -10 0 0 {name=R3 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -180 -40 0 1 {name=l5 lab=src_vi}
 C {devices/lab_pin.sym} -180 20 0 1 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -200 -10 0 0 {name=l7 lab=vss}
-T {tracks the loop filter resistor} -140 -20 0 0 0.15 0.15 {}
+T {sets Kvco, tracks the loop filter resistor} -140 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l8 lab=vi}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l9 lab=vi}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l10 lab=src_vd}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l11 lab=vdd}
-T {pfet diode} 70 -110 0 0 0.15 0.15 {}
+T {lvt diode, 4:1 into the input} 70 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 20 -190 0 0 {name=R4 W=1.0 L=21.81 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l13 lab=src_vd}
@@ -50,35 +50,35 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l15 lab=vi}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l16 lab=i_osc}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l17 lab=src_vm}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l18 lab=vdd}
-T {adds the V-to-I share} 270 -110 0 0 0.15 0.15 {}
+T {adds a quarter of the V-to-I current} 270 -110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 220 -190 0 0 {name=R5 W=0.35 L=31.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 220 -160 0 1 {name=l20 lab=src_vm}
 C {devices/lab_pin.sym} 200 -190 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MN1 L=1 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MN1 L=1 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l22 lab=i_osc}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l23 lab=i_osc}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l24 lab=src_in}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l25 lab=vss}
-T {input diode} 470 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 420 -10 0 0 {name=R1 W=0.35 L=28.72 model=res_high_po spiceprefix=X mult=1}
+T {lvt input diode, long for flicker} 470 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 420 -10 0 0 {name=R1 W=0.35 L=21.73 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l26 lab=src_in}
 C {devices/lab_pin.sym} 420 20 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 400 -10 0 0 {name=l28 lab=vss}
-T {0.4 V degeneration} 460 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MN2 L=1 W=90 nf=12 mult=1
+T {0.3 V at the top of the window} 460 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MN2 L=1 W=76 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l29 lab=i_osc}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l30 lab=rail}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l31 lab=src_tail}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l32 lab=vss}
-T {tail, starves all stages} 670 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 620 -10 0 0 {name=R2 W=2.0 L=4.4 model=res_high_po spiceprefix=X mult=1}
+T {tail 25:1, starves all three stages} 670 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 620 -10 0 0 {name=R2 W=2.0 L=3.87 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -40 0 1 {name=l33 lab=src_tail}
 C {devices/lab_pin.sym} 620 20 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 600 -10 0 0 {name=l35 lab=vss}
@@ -95,6 +95,7 @@ C {devices/lab_pin.sym} -220 300 0 0 {name=l38 lab=ring1}
 C {devices/lab_pin.sym} -180 330 0 1 {name=l39 lab=ring2}
 C {devices/lab_pin.sym} -180 270 0 1 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} -180 300 0 1 {name=l41 lab=vdd}
+T {lvt pull-up, switches from the raised rail} -130 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 420 0 0 {name=MN10 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,11 +107,11 @@ C {devices/lab_pin.sym} -180 420 0 1 {name=l45 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=CF1 W=3.0 L=3.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l46 lab=ring2}
 C {devices/lab_pin.sym} 0 390 0 1 {name=l47 lab=vss}
-T {fixed load} 40 350 0 0 0.15 0.15 {}
+T {fixed load sets band 0} 40 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 700 0 0 {name=C10 W=1.45 L=1.45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 670 0 1 {name=l48 lab=ring2}
 C {devices/lab_pin.sym} -200 730 0 1 {name=l49 lab=bank10}
-T {band bit 0} -160 690 0 0 0.15 0.15 {}
+T {band bit 0, binary area} -160 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -220 800 0 0 {name=MS10 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,10 +120,11 @@ C {devices/lab_pin.sym} -240 800 0 0 {name=l50 lab=b0}
 C {devices/lab_pin.sym} -200 770 0 1 {name=l51 lab=bank10}
 C {devices/lab_pin.sym} -200 830 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} -200 800 0 1 {name=l53 lab=vss}
+T {switch scaled with its cap} -150 790 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -90 700 0 0 {name=C11 W=2.9 L=1.45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -90 670 0 1 {name=l54 lab=ring2}
 C {devices/lab_pin.sym} -90 730 0 1 {name=l55 lab=bank11}
-T {band bit 1} -50 690 0 0 0.15 0.15 {}
+T {band bit 1, binary area} -50 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -110 800 0 0 {name=MS11 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,7 +136,7 @@ C {devices/lab_pin.sym} -90 800 0 1 {name=l59 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 700 0 0 {name=C12 W=2.9 L=2.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l60 lab=ring2}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l61 lab=bank12}
-T {band bit 2} 60 690 0 0 0.15 0.15 {}
+T {band bit 2, binary area} 60 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MS12 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,7 +148,7 @@ C {devices/lab_pin.sym} 20 800 0 1 {name=l65 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 130 700 0 0 {name=C13 W=5.8 L=2.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 130 670 0 1 {name=l66 lab=ring2}
 C {devices/lab_pin.sym} 130 730 0 1 {name=l67 lab=bank13}
-T {band bit 3} 170 690 0 0 0.15 0.15 {}
+T {band bit 3, binary area} 170 690 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 110 800 0 0 {name=MS13 L=0.15 W=4.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -292,6 +294,7 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l140 lab=ring1}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l141 lab=osc}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l142 lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l143 lab=vdd}
+T {lvt, threshold near mid swing} 1270 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 420 0 0 {name=MNB L=0.5 W=0.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -300,3 +303,4 @@ C {devices/lab_pin.sym} 1180 420 0 0 {name=l144 lab=ring1}
 C {devices/lab_pin.sym} 1220 390 0 1 {name=l145 lab=osc}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l146 lab=vss}
 C {devices/lab_pin.sym} 1220 420 0 1 {name=l147 lab=vss}
+T {weak, its input low sits at the rail} 1270 410 0 0 0.15 0.15 {}

@@ -1,0 +1,37 @@
+psel: four-phase selector
+=========================
+
+1. Design
+---------
+
+Each phase enters through its own inverter (1.4/0.7 um), so a divide-by-2 node sees the same
+small load whether or not its phase is selected and never sees the sel net. Four
+transmission gates (1.0/1.5 um) pass the inverted phases onto a common node, each gate with
+its own select inverter, and an output inverter (3.0/1.5 um) restores the polarity. sel
+therefore follows the selected phase with the same polarity. The cell has 26 transistors.
+
+During a hand-over the former raises the new select line while both the old and the new
+phase are high, and clears the old line before the old phase falls. Both gates then pass a
+low level to the common node, so sel stays high and no glitch reaches the divide-by-8.
+
+2. Ports
+--------
+
+The ports are listed below in netlist order.
+
+=======================  =========  ============================================
+Port                     Direction  Use
+=======================  =========  ============================================
+vdd, vss                 supply     vddd domain
+p0, p90, p180, p270      in         divide-by-2 phases
+s0, s1, s2, s3           in         select lines, active high, one-hot with
+                                    make-before-break overlap
+sel                      out        selected phase, same polarity
+=======================  =========  ============================================
+
+3. Performance at tt
+--------------------
+
+In divider.sp at tt (sel loaded by 20 fF of wire, the divide-by-8 and the former) no sel
+pulse shorter than a quarter oscillator period was seen in any case run, from 800 to 1300
+MHz and k from 0 to 8.
