@@ -76,7 +76,7 @@ former rotates in the first k of them, at most once in each.
 =======
 
 The loop parameters are given below. The pump gain is the charge per cycle
-measured with the real detector, which is 79 % of the static current because
+measured with the real detector, which is 74 % of the static current because
 charge left on the source-switched nodes flows on after each pulse.
 
 ===================== ============ ===========================================
@@ -84,22 +84,40 @@ Quantity              Value        Source
 ===================== ============ ===========================================
 Icp, static           40.3 µA up,  cp bench, tt, schematic
                       40.9 µA down
-Icp, effective        31.7 µA      cp bench, charge per ns of phase error
+Icp, effective        30.0 µA      cp bench, charge for a 1 ns lead
 R, C1, C2             33 kΩ,       lpf cell (res_high_po, cap_mim_m3_1),
                       10.5 pF,     scratch AC run, tt
                       0.53 pF
 Kvco near 1000 MHz    227 MHz/V    ring bench, tt, 5 ns table (see 6)
 Kvco near 800 MHz     188 MHz/V    ring bench, tt, 5 ns table (see 6)
-fc estimate           1.9 to 2.0   Icp·R·Kvco/(2π·N) with the effective Icp,
-                      MHz          by hand, not the model
-PFD reset pulse       217 ps       pfd bench, tt
+fc estimate           1.8 to 1.9   Icp·R·Kvco/(2π·N) with the effective Icp
+                      MHz          and the 0.4 V average gain, by hand, not
+                                   the model
+PFD reset pulse       198 ps       pfd bench, tt
 vmid                  0.858 V      bias bench, tt
 ===================== ============ ===========================================
 
 5. Results
 ==========
 
-LOCK_RESULTS
+The loop locks from preset at both ends of its ratio range. The runs are the
+two lock runs of ``make lock`` (the lock bench through ``signoff sim`` at tt,
+schematic): hold and divider reset are released at 40 ns with vctl at vmid,
+the band is a static code (9 for N = 16, 3 for N = 20, k = 0 and 8, trim 32),
+and the run lasts 3 µs at 20 ps steps.
+
+=========================================== ======== ======== ===============
+Figure                                      N = 16   N = 20   Limit
+=========================================== ======== ======== ===============
+lock time, fb within ±100 ps from then on 0.83 µs  0.67 µs  10 µs
+first phase error after release             -3.71 ns -3.97 ns 2 ns or more
+static phase error at the end               24 ps    34 ps
+vctl in lock                                0.882 V  0.824 V  0.45 to 1.25 V
+power, four domains, last 1 µs              2.73 mW  3.25 mW  9 mW at N = 20
+=========================================== ======== ======== ===============
+
+The lock transient of both runs is plotted in the README (section 1). The run is
+noiseless, so the static phase error says nothing of jitter.
 
 6. Blocks
 =========
@@ -111,7 +129,8 @@ its main figures from its own bench at tt.
 Cell      MOS   Figures (bench, tt, schematic)
 ========= ===== ==============================================================
 bias      17    i_cp 10.17 µA, i_osc 9.83 µA, vmid 0.858 V, 115 µW (bias)
-pfd       36    reset pulse 217 ps, up/upb skew 5.5 ps (pfd)
+pfd       60    static NAND detector, reset pulse 198 ps, complement skew
+                2.4 ps, state held with fb stopped for 1 µs (pfd)
 cp        19    up/down mismatch +1.6 / -1.6 / -4.6 % at vctl 0.45 / 0.85 /
                 1.25 V, hold settles 10 pF from vdd in 147 ns (cp)
 lpf       0     R 33 kΩ, C1 10.52 pF, C2 0.53 pF (scratch AC run)
@@ -133,15 +152,44 @@ qsense    39    22.9 mV per degree, ripple ±0.017°, 3° step settles to 0.1°
                 in 79 ns, 88 µW (qsense)
 ========= ===== ==============================================================
 
-The descriptions of the ring, duty trim, divide-by-2, selector, former and
-divide-by-8 are in doc/blocks. The
+The descriptions of the detector, ring, duty trim, divide-by-2, selector,
+former and divide-by-8 are in their block descriptions. The
 ring's band table there was read 5 ns after start, before the open bank
 capacitors settled, and runs about 10 % fast against the loop.
 
 7. Power and current
 ====================
 
-POWER_TABLE
+The current of each supply domain in lock is given below, from the same runs
+(mean over the last 1 µs).
+
+======= ============================================= ======== ========
+Domain  Blocks                                        N = 16   N = 20
+======= ============================================= ======== ========
+vdda    bias, pump, filter, quadrature sensor         119 µA   122 µA
+vddo    ring and duty trim                            541 µA   581 µA
+vddd    divide-by-2, selector, former, divide-by-8,   192 µA   276 µA
+        detector
+vddb    four output buffers                           663 µA   829 µA
+======= ============================================= ======== ========
+
+The current of each block from its own bench at tt is given below. The ring
+and trim figures are near 1 GHz and the buffers' at 500 MHz.
+
+========= ============== ========================================
+Block     Current        Bench
+========= ============== ========================================
+bias      64 µA          bias
+ring      394 µA         ring, band 6 at 994 MHz (5 ns table)
+dtrim     218 µA         dtrim, 1 GHz
+div2      115 to 179 µA  div2, 800 to 1300 MHz
+obuf      294 µA         obuf, spine buffer at 500 MHz
+obuf      111 µA         obuf, dummy buffer at 500 MHz
+qsense    49 µA          qsense
+========= ============== ========================================
+
+The selector, former, divide-by-8, detector and pump have no current figure of
+their own yet; their share is within the vddd and vdda figures above.
 
 8. Jitter
 =========

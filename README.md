@@ -19,7 +19,50 @@ to 20 in steps of 0.5.
 
 ## 1. Results
 
-RESULTS_TABLE
+The whole loop is built as first-cut transistor circuits, one xschem cell a
+block, and it locks at the typical corner at both ends of its ratio range. The
+table gives each figure with the run that made it. Every figure here comes from
+the schematic (transistor netlists with junction areas and estimated wire
+loads). None comes from an extracted layout, since nothing is drawn yet, or
+from the phase-domain model, which is not built yet.
+
+| Figure | N = 16 | N = 20 | Limit | Run |
+|---|---|---|---|---|
+| Lock from preset, every fb edge within ±100 ps to the end | 0.83 µs | 0.67 µs | 10 µs | `make lock`, lock bench, tt |
+| Held in lock at the end of the 3 µs run | 2.17 µs | 2.33 µs | 1 µs or more | same |
+| First phase error after release | -3.71 ns | -3.97 ns | 2 ns or more | same |
+| Static phase error at the end | 24 ps | 34 ps | | same |
+| vctl in lock | 0.882 V | 0.824 V | 0.45 to 1.25 V | same |
+| Power, four supply domains, last 1 µs | 2.73 mW | 3.25 mW | 9 mW at N = 20 (6 mW stretch) | same |
+
+The lock transient below is drawn from the same runs by `tools/lockplot.py`.
+
+![Lock transient at tt](doc/img/lock_transient.png)
+
+The block figures (detector reset pulse, pump current, band table, trim step,
+divider counts, buffer edges, sensor gain) are in the atilt-quad datasheet
+(section 6), each with its bench. Every other row of the specification is
+not built or not met yet and stands in `signoff/pending`, which CI prints, so
+the sign-off verdict is SIGNOFF OPEN.
+
+The CPU time of each bench at tt, one ngspice thread a run, is given below.
+
+| Bench | CPU time a run | Plan's budget |
+|---|---|---|
+| lock, 3 µs at 20 ps steps, whole transistor loop | 24 min | 15 min |
+| ring, 16 bands at five vctl points | 124 s | 3 min |
+| divider, one k at one frequency | 50 to 71 s | |
+| dtrim, all 64 codes | 33 s | |
+| bias | 16 s | |
+| cp | 66 s | |
+| pfd | 71 s | |
+| obuf | 11 s | |
+| qsense, six cases | 81 s | |
+
+The lock run exceeds the plan's 15 CPU-minutes: the loop has 369
+transistors and ngspice takes about 4 Newton iterations a step, each about 2 ms
+with the KLU solver. CI runs the two lock runs side by side, and its wall time
+was 25 minutes on 8 cores.
 
 ## 2. Set-up and use
 
