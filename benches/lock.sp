@@ -5,7 +5,7 @@ lock: whole transistor loop from preset vctl, ratio {ratio}
 .include $ROOT/spice/atilt_quad.spice
 
 * -----------------------------------------------------------------------------
-* Static codes: k from the ratio, band picked from the ring bench at tt
+* Static codes: k from the ratio, band from a settled ring check at tt
 * -----------------------------------------------------------------------------
 .param kcode  = {2*(ratio - 16)}
 .param bcode  = {ratio < 18 ? 9 : 3}
