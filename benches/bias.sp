@@ -1,76 +1,163 @@
-bias testbench: output currents, vmid, supply current, start-up
+bias bench: output currents, vmid, start-up after en and after supply ramps
 * =============================================================================
-* bias.sp              bias outputs, idle current and start-up
+* bias.sp              bias outputs, start-up and ramp recovery
 * =============================================================================
+* i_osc is the filtered gate of the ring tail, so each copy of the cell drives
+* a copy of the ring's fixed tail held at the rail level. The tail current is
+* given per finger (25 fingers), which is the cell's 10 uA output.
+.param vrail = 0.75
+.param tramp = 100u
+.param tsettle = 40u
 
 * -----------------------------------------------------------------------------
-* Steady supply
+* Steady supply, en stepped at 0.2 us through the logic's 1 kOhm
 * -----------------------------------------------------------------------------
-vdda vdda 0 {vdd}
-xbiasa vdda 0 vdda icpa ioa vmida bias
-vcpa icpa dcpa 0
-vosa ioa dosa 0
+vdda  vdda 0 {vdd}
+ven   ensrc 0 pwl(0 0 0.2u 0 0.201u {vdd})
+ren   ensrc ena 1k
+xbiasa vdda 0 ena icpa ioa vmida bias
+vcpa  icpa dcpa 0
 xdcpa dcpa dcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-xdosa dosa dosa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-cvma vmida 0 50f
-
-* -----------------------------------------------------------------------------
-* Output compliance, i_cp into a swept source
-* -----------------------------------------------------------------------------
-vddd vddd 0 {vdd}
-xbiasd vddd 0 vddd icpd iod vmidd bias
-vcomp icpd 0 0.3
-xdosd iod iod 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtaila rla ioa sta 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtaila 0 sta 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrla  rla 0 {vrail}
+cw_ioa ioa 0 10f
+cw_vma vmida 0 10f
 
 * -----------------------------------------------------------------------------
 * Disabled
 * -----------------------------------------------------------------------------
-vddc vddc 0 {vdd}
+vddc  vddc 0 {vdd}
 xbiasc vddc 0 0 icpc ioc vmidc bias
 xdcpc icpc icpc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-xdosc ioc ioc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtailc rlc ioc stc 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtailc 0 stc 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrlc  rlc 0 {vrail}
 
 * -----------------------------------------------------------------------------
-* Supply ramp, 0 to vdd in 1 us, en tied to the supply
+* Supply ramps of 1 ns, 1 us and tramp, en tied to the supply
 * -----------------------------------------------------------------------------
-vddb vddb 0 pwl(0 0 1u {vdd})
-xbiasb vddb 0 vddb icpb iob vmidb bias
-vcpb icpb dcpb 0
-vosb iob dosb 0
-xdcpb dcpb dcpb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-xdosb dosb dosb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
-cvmb vmidb 0 50f
+vdd1  vdd1 0 pwl(0 0 1n {vdd})
+ren1  vdd1 en1 1k
+xbias1 vdd1 0 en1 icp1 io1 vmid1 bias
+vcp1  icp1 dcp1 0
+xdcp1 dcp1 dcp1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtail1 rl1 io1 st1 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtail1 0 st1 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrl1  rl1 0 {vrail}
+
+vdd2  vdd2 0 pwl(0 0 1u {vdd})
+ren2  vdd2 en2 1k
+xbias2 vdd2 0 en2 icp2 io2 vmid2 bias
+vcp2  icp2 dcp2 0
+xdcp2 dcp2 dcp2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtail2 rl2 io2 st2 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtail2 0 st2 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrl2  rl2 0 {vrail}
+
+vdd3  vdd3 0 pwl(0 0 {tramp} {vdd})
+ren3  vdd3 en3 1k
+xbias3 vdd3 0 en3 icp3 io3 vmid3 bias
+vcp3  icp3 dcp3 0
+xdcp3 dcp3 dcp3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtail3 rl3 io3 st3 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtail3 0 st3 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrl3  rl3 0 {vrail}
+
+vpend pend 0 {tramp + tsettle}
 
 .control
 op
-let i_cp_ua     = i(vcpa)*1e6
-let i_osc_ua    = i(vosa)*1e6
-let vmid_v      = v(vmida)
-let idd_ua      = -i(vdda)*1e6
-let power_uw    = idd_ua*v(vdda)
-let idd_off_ua  = -i(vddc)*1e6
-let icp_th      = 0.9*i(vcpa)
-let iosc_th     = 0.9*i(vosa)
-let vmid_th     = 0.9*v(vmida)
-print i_cp_ua i_osc_ua vmid_v idd_ua power_uw idd_off_ua
-set icp_th  = $&icp_th
-set iosc_th = $&iosc_th
-set vmid_th = $&vmid_th
+let tend = v(pend)
+setplot const
+let tstop = op1.tend
+let tread = tstop - 1u
 
-dc vcomp 0.3 1.3 1.0
-let icp_at_0v3_ua = i(vcomp)[0]*1e6
-let icp_at_1v3_ua = i(vcomp)[1]*1e6
-print icp_at_0v3_ua icp_at_1v3_ua
+* -----------------------------------------------------------------------------
+* en step and supply ramps in one transient
+* -----------------------------------------------------------------------------
+tran 2n $&tstop 0 20n
+meas tran iosca avg i(vrla) from=$&tread to=$&tstop
+meas tran icpa  avg i(vcpa) from=$&tread to=$&tstop
+meas tran vmida avg v(vmida) from=$&tread to=$&tstop
+meas tran idda  avg i(vdda) from=$&tread to=$&tstop
+meas tran iddc  avg i(vddc) from=$&tread to=$&tstop
+let iosc_final = -1e6*iosca/25
+let icp_final  = 1e6*icpa
+let vmid_v     = vmida
+let idd_ua     = -1e6*idda
+let idd_off_ua = -1e6*iddc
+let iosc_th = 0.9*iosca
+let icp_th  = 0.9*icpa
+meas tran t_iosc when i(vrla)=$&iosc_th fall=1
+meas tran t_icp  when i(vcpa)=$&icp_th rise=1
+let startup_iosc_us = t_iosc*1e6 - 0.201
+let iosc_lo = 0.99*iosca
+let iosc_hi = 1.01*iosca
+let t_lo = 0
+let t_hi = 0
+meas tran t_lo when i(vrla)=$&iosc_lo cross=last
+meas tran t_hi when i(vrla)=$&iosc_hi cross=last
+let settle_iosc_us = t_iosc*1e6 - 0.201
+if t_lo*1e6 - 0.201 > settle_iosc_us
+  let settle_iosc_us = t_lo*1e6 - 0.201
+end
+if t_hi*1e6 - 0.201 > settle_iosc_us
+  let settle_iosc_us = t_hi*1e6 - 0.201
+end
+let startup_icp_us  = t_icp*1e6 - 0.201
+meas tran iosc1 avg i(vrl1) from=$&tread to=$&tstop
+meas tran iosc2 avg i(vrl2) from=$&tread to=$&tstop
+meas tran iosc3 avg i(vrl3) from=$&tread to=$&tstop
+meas tran icp1  avg i(vcp1) from=$&tread to=$&tstop
+meas tran icp2  avg i(vcp2) from=$&tread to=$&tstop
+meas tran icp3  avg i(vcp3) from=$&tread to=$&tstop
+let ramp_iosc = vector(3)
+let ramp_iosc[0] = -1e6*iosc1/25
+let ramp_iosc[1] = -1e6*iosc2/25
+let ramp_iosc[2] = -1e6*iosc3/25
+let ramp_icp = vector(3)
+let ramp_icp[0] = 1e6*icp1
+let ramp_icp[1] = 1e6*icp2
+let ramp_icp[2] = 1e6*icp3
+let iout_min_ua = iosc_final
+let iout_max_ua = iosc_final
+let index = 0
+while index < 3
+  let a = ramp_iosc[index]
+  let b = ramp_icp[index]
+  echo ramp $&index i_osc_ua $&a i_cp_ua $&b
+  if a < iout_min_ua
+    let iout_min_ua = a
+  end
+  if b < iout_min_ua
+    let iout_min_ua = b
+  end
+  if a > iout_max_ua
+    let iout_max_ua = a
+  end
+  if b > iout_max_ua
+    let iout_max_ua = b
+  end
+  let index = index + 1
+end
+if icp_final < iout_min_ua
+  let iout_min_ua = icp_final
+end
+if icp_final > iout_max_ua
+  let iout_max_ua = icp_final
+end
 
-tran 4n 40u
-meas tran t_icp  when i(vcpb)=$icp_th rise=1
-meas tran t_iosc when i(vosb)=$iosc_th rise=1
-meas tran t_vmid when v(vmidb)=$vmid_th rise=1
-let startup_icp_us  = t_icp*1e6
-let startup_iosc_us = t_iosc*1e6
-let startup_vmid_us = t_vmid*1e6
-let startup_us      = (startup_icp_us + startup_vmid_us + abs(startup_icp_us - startup_vmid_us))/2
-print startup_icp_us startup_iosc_us startup_vmid_us startup_us
-wrdata bias_startup i(vcpb) i(vosb) v(vmidb) v(vddb)
+echo i_cp_ua = $&icp_final
+echo i_osc_ua = $&iosc_final
+echo vmid_v = $&vmid_v
+echo idd_ua = $&idd_ua
+echo idd_off_ua = $&idd_off_ua
+echo startup_iosc_us = $&startup_iosc_us
+echo startup_icp_us = $&startup_icp_us
+echo settle_iosc_us = $&settle_iosc_us
+echo iout_min_ua = $&iout_min_ua
+echo iout_max_ua = $&iout_max_ua
+wrdata bias_startup i(vrla) i(vcpa) v(vmida) v(ioa) v(ena)
 .endc
 .end

@@ -1,123 +1,151 @@
-div2 bench: divide-by-2 phases, edges and high times
-* -----------------------------------------------------------------------------
-* div2.sp              divide-by-2 alone with replica phase loads
-* -----------------------------------------------------------------------------
+div2 bench: divide-by-2 driven by the duty trim, with its top-level loads
+* =============================================================================
+* div2.sp              phase edges, I and Q high times and power
+* =============================================================================
 
 * -----------------------------------------------------------------------------
 * Case
 * -----------------------------------------------------------------------------
 .param fosc  = 1000
 .param tper  = {1u/fosc}
-.param trst  = 2n
-.param tstop = {trst + 20*tper}
+.param edge  = 60p
+.param tcode = 32
+.param tmeas = 20n
+.csparam tper  = {tper}
+.csparam tmeas = {tmeas}
+.csparam supply = {vdd}
+
+.func bit(n, i) {floor(n / pwr(2, i)) - 2 * floor(n / pwr(2, i + 1))}
 
 * -----------------------------------------------------------------------------
-* Supply, clocks and reset
+* Supplies, ring-like drive, trim code and reset
 * -----------------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vdiv  vddd  0 {vdd}
-vclk  clks  0 pulse(0 {vdd} {tper/4} 40p 40p {tper/2 - 40p} {tper})
-vclkb clkbs 0 pulse({vdd} 0 {tper/4} 40p 40p {tper/2 - 40p} {tper})
-rclk  clks  clk  200
-rclkb clkbs clkb 200
-vrst  rsts  0 pwl(0 {vdd} {trst} {vdd} {trst + 100p} 0)
-rrst  rsts  rst  200
-vper  per   0 {tper}
-
-xdiv2 vddd 0 clk clkb rst ph0 ph1 ph2 ph3 div2
-
-* -----------------------------------------------------------------------------
-* Loads: buffer input, selector inputs with no line selected, former gates
-* -----------------------------------------------------------------------------
-.subckt bufload vdd vss in
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.26 nrs=0.26
-xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-cout out vss 8f
-.ends
-.subckt formerload vdd vss in
-xs vss in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.0 nf=1
-xn vss in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1
-xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1
-.ends
-xpsel vdd 0 ph0 ph1 ph2 ph3 0 0 0 0 sel psel
-csel sel 0 20f
-xb0 vdd 0 ph0 bufload
-xb1 vdd 0 ph1 bufload
-xb2 vdd 0 ph2 bufload
-xb3 vdd 0 ph3 bufload
-xf0 vdd 0 ph0 formerload
-xf1 vdd 0 ph1 formerload
-xf2 vdd 0 ph2 formerload
-xf3 vdd 0 ph3 formerload
-cw0 ph0 0 3f
-cw1 ph1 0 3f
-cw2 ph2 0 3f
-cw3 ph3 0 3f
-
-.tran {tper/100} {tstop}
+vddo vddo 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
+vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {tper/2 - edge} {tper})
+rsrc src osc 200
+cw_osc osc 0 4f
+vt0 t0 0 {vdd * bit(tcode, 0)}
+vt1 t1 0 {vdd * bit(tcode, 1)}
+vt2 t2 0 {vdd * bit(tcode, 2)}
+vt3 t3 0 {vdd * bit(tcode, 3)}
+vt4 t4 0 {vdd * bit(tcode, 4)}
+vt5 t5 0 {vdd * bit(tcode, 5)}
+vrst rsts 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+rrst rsts div_rst 1k
+xdtrim vddo 0 osc t0 t1 t2 t3 t4 t5 clk clkb dtrim
 
 * -----------------------------------------------------------------------------
-* Measurements over eight cycles after the first ten clock periods
+* Device under test with the selector, former and counter at k = 8
+* -----------------------------------------------------------------------------
+xdiv2   vddd 0 clk clkb div_rst p0 p90 p180 p270 div2
+xpsel   vddd 0 p0 p90 p180 p270 s0 s1 s2 s3 sel psel
+xformer vddd 0 sel q1 q2 fb 0 0 0 vddd div_rst
++       p0 p90 p180 p270 s0 s1 s2 s3 former
+xdiv8   vddd 0 sel div_rst q1 q2 fb div8
+cw_clk  clk  0 8f
+cw_clkb clkb 0 8f
+cw_p0   p0   0 6f
+cw_p90  p90  0 6f
+cw_p180 p180 0 6f
+cw_p270 p270 0 6f
+cw_s0   s0   0 4f
+cw_s1   s1   0 4f
+cw_s2   s2   0 4f
+cw_s3   s3   0 4f
+cw_sel  sel  0 20f
+cw_q1   q1   0 4f
+cw_q2   q2   0 6f
+cw_fb   fb   0 10f
+
+* -----------------------------------------------------------------------------
+* Buffers with spines on I and Q, dummies on p180 and p270
+* -----------------------------------------------------------------------------
+xbuf_i  vddb 0 p0   clk_i    obuf
+xbuf_q  vddb 0 p90  clk_q    obuf
+xbuf_d2 vddb 0 p180 dummy180 obuf
+xbuf_d3 vddb 0 p270 dummy270 obuf
+cw_d180 dummy180 0 20f
+cw_d270 dummy270 0 20f
+rsi1 clk_i si1  25
+csi1 si1   0    100f
+rsi2 si1   iq_i 25
+csi2 iq_i  0    100f
+rsq1 clk_q sq1  25
+csq1 sq1   0    100f
+rsq2 sq1   iq_q 25
+csq2 iq_q  0    100f
+
+.save v(clk) v(clkb) v(p0) v(p90) v(p180) v(p270) vddd#branch
+.options klu
+.tran 20p {tmeas + 12*tper} 0 20p
+
+* -----------------------------------------------------------------------------
+* High times over four output periods, delays from the clock edges
 * -----------------------------------------------------------------------------
 .control
 run
-let tp = v(per)[0]
-let t0 = 2n + 10*tp
+let mid = supply/2
+let t0 = tmeas
 let h0 = 0
 let h1 = 0
 let h2 = 0
 let h3 = 0
 let j = 1
 while j <= 4
-  meas tran c0 when v(clk)=0.9 rise=$&j td=$&t0 > /dev/null
-  meas tran a0 when v(ph0)=0.9 rise=1 td=$&c0 > /dev/null
-  meas tran b0 when v(ph0)=0.9 fall=1 td=$&a0 > /dev/null
-  meas tran a1 when v(ph1)=0.9 rise=1 td=$&a0 > /dev/null
-  meas tran b1 when v(ph1)=0.9 fall=1 td=$&a1 > /dev/null
-  meas tran a2 when v(ph2)=0.9 rise=1 td=$&c0 > /dev/null
-  meas tran b2 when v(ph2)=0.9 fall=1 td=$&a2 > /dev/null
-  meas tran a3 when v(ph3)=0.9 rise=1 td=$&c0 > /dev/null
-  meas tran b3 when v(ph3)=0.9 fall=1 td=$&a3 > /dev/null
+  meas tran a0 when v(p0)=$&mid rise=$&j td=$&t0
+  meas tran b0 when v(p0)=$&mid fall=1 td=$&a0
+  meas tran a1 when v(p90)=$&mid rise=1 td=$&a0
+  meas tran b1 when v(p90)=$&mid fall=1 td=$&a1
+  meas tran a2 when v(p180)=$&mid rise=1 td=$&a0
+  meas tran b2 when v(p180)=$&mid fall=1 td=$&a2
+  meas tran a3 when v(p270)=$&mid rise=1 td=$&a0
+  meas tran b3 when v(p270)=$&mid fall=1 td=$&a3
   let h0 = h0 + (b0 - a0)/4
   let h1 = h1 + (b1 - a1)/4
   let h2 = h2 + (b2 - a2)/4
   let h3 = h3 + (b3 - a3)/4
   let j = j + 1
 end
-meas tran cx when v(clk)=0.9 rise=1 td=$&t0 > /dev/null
-meas tran rx when v(ph0)=0.9 rise=1 td=$&cx > /dev/null
-meas tran fx when v(ph0)=0.9 fall=1 td=$&cx > /dev/null
-let ck = cx
-if rx > fx
-  let ck = cx + tp
-end
-meas tran rz when v(ph0)=0.9 rise=1 td=$&ck > /dev/null
-meas tran cf when v(clk)=0.9 fall=1 td=$&ck > /dev/null
-meas tran sz when v(ph1)=0.9 rise=1 td=$&cf > /dev/null
-meas tran cz when v(clk)=0.9 rise=1 td=$&rz > /dev/null
-meas tran fz when v(ph0)=0.9 fall=1 td=$&cz > /dev/null
-let t1 = t0 + 8*tp
-meas tran pw avg i(vdiv) from=$&t0 to=$&t1 > /dev/null
+meas tran rz when v(p0)=$&mid rise=1 td=$&t0
+meas tran fz when v(p0)=$&mid fall=1 td=$&rz
+let ckr = rz - tper/2
+meas tran cz when v(clk)=$&mid rise=1 td=$&ckr
+let fzc = fz - tper/2
+meas tran cg when v(clk)=$&mid rise=1 td=$&fzc
+meas tran bf when v(clkb)=$&mid fall=1 td=$&t0
+meas tran cb when v(clk)=$&mid rise=1 td=$&t0
+meas tran br when v(clkb)=$&mid rise=1 td=$&t0
+meas tran cd when v(clk)=$&mid fall=1 td=$&t0
+let t1 = t0 + 8*tper
+meas tran pw avg i(vddd) from=$&t0 to=$&t1
 
-let p0_rise_ps = (rz - ck)*1e12
-let p0_fall_ps = (fz - cz)*1e12
-let p90_rise_ps = (sz - cf)*1e12
+let p0_rise_ps = (rz - cz)*1e12
+let p0_fall_ps = (fz - cg)*1e12
 let p0_high_ps = h0*1e12
 let p90_high_ps = h1*1e12
 let p180_high_ps = h2*1e12
 let p270_high_ps = h3*1e12
 let iq_high_diff_ps = (h0 - h1)*1e12
-let duty_p0_pct = 100*h0/(2*tp)
-let power_uw = -pw*v(vddd)[0]*1e6
+let iq_high_abs_ps = abs(iq_high_diff_ps)
+let duty_p0_pct = 100*h0/(2*tper)
+let duty_p90_pct = 100*h1/(2*tper)
+let clk_skew_rise_ps = (cb - bf)*1e12
+let clk_skew_fall_ps = (cd - br)*1e12
+let power_uw = -pw*supply*1e6
 echo "p0_rise_ps = $&p0_rise_ps"
 echo "p0_fall_ps = $&p0_fall_ps"
-echo "p90_rise_ps = $&p90_rise_ps"
 echo "p0_high_ps = $&p0_high_ps"
 echo "p90_high_ps = $&p90_high_ps"
 echo "p180_high_ps = $&p180_high_ps"
 echo "p270_high_ps = $&p270_high_ps"
 echo "iq_high_diff_ps = $&iq_high_diff_ps"
+echo "iq_high_abs_ps = $&iq_high_abs_ps"
 echo "duty_p0_pct = $&duty_p0_pct"
+echo "duty_p90_pct = $&duty_p90_pct"
+echo "clk_skew_rise_ps = $&clk_skew_rise_ps"
+echo "clk_skew_fall_ps = $&clk_skew_fall_ps"
 echo "power_uw = $&power_uw"
 .endc
 .end

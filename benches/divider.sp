@@ -1,219 +1,194 @@
-divider bench: div2, psel, former and div8 from a clock source
-* -----------------------------------------------------------------------------
-* divider.sp           phase-switching divider chain at one clock and k
-* -----------------------------------------------------------------------------
+divider bench: phase-switching divider from the duty trim, every k, and from the ring at band 0
+* =============================================================================
+* divider.sp           divider chain at 800 and 1000 MHz and ring overspeed
+* =============================================================================
 
 * -----------------------------------------------------------------------------
-* Case
+* Cases
 * -----------------------------------------------------------------------------
-.param fosc   = 1000
-.param k      = 0
-.param nfb    = 8
-.param tper   = {1u/fosc}
-.param ratio  = {16 + k/2}
-.param trst   = 3n
-.param tset   = {trst + 2*ratio*tper}
-.param tstop  = {tset + (nfb + 1.5)*ratio*tper}
+* cases is a bit mask of the runs: 1 at flow, 2 at fhigh, 4 from the ring.
+* The ring sets its own frequency. fring only places the ratio writes of the
+* ring run, and fstep sets its step at 1/50 of a period, which fits the ring
+* at ss. The ring runs faster at tt and ff, where it gets fewer steps.
+.param flow    = 800
+.param fhigh   = 1000
+.param fring   = 1350
+.param fstep   = 1400
+.param cases   = 7
+.param ringon  = 0
+.param fosc    = {flow}
+.param tper    = {1u/fosc}
+.param trst    = 3n
+.param tr      = 200p
+.param tfirst  = {trst + 2*tper}
+.param tstop   = {tfirst + (ringon > 0.5 ? 86 : 164)*tper}
+.param tstep   = {ringon > 0.5 ? 0.02u/fstep : tper/50}
+
+* Ratio write j lands in the middle of feedback period j - 1, whose length
+* is 16 + (j - 1)/2 oscillator periods.
+.func tk(j) {tfirst + tper*(16*(j - 1) + (j - 1)*(j - 2)/4 + 8 + (j - 1)/4)}
+
+* run lengths and the mask, read by the control section
+vstep step  0 {tstep}
+vstop stop  0 {tstop}
+vmask mask  0 {cases}
 
 * -----------------------------------------------------------------------------
-* Supply, clocks, reset and ratio code
+* Supplies
 * -----------------------------------------------------------------------------
-vdd   vdd   0 {vdd}
-vclk  clks  0 pulse(0 {vdd} {tper/4} 40p 40p {tper/2 - 40p} {tper})
-vclkb clkbs 0 pulse({vdd} 0 {tper/4} 40p 40p {tper/2 - 40p} {tper})
-rclk  clks  clk  200
-rclkb clkbs clkb 200
+vdda  vdda  0 {vdd}
+vddd  vddd  0 {vdd}
+vddb  vddb  0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Clock into the duty trim
+* -----------------------------------------------------------------------------
+* Both drivers stay in the netlist because ngspice's .if breaks the kit's
+* parameter files. The idle one is cut off by 1 Gohm and, for the ring,
+* left unpowered.
+vddo  vddo  0 {vdd}
+vddr  vddr  0 pwl(0 0 0.5n {vdd*ringon})
+
+* ring output stage replaced by a 200 ohm source with 60 ps edges
+vosc  oscs  0 pulse(0 {vdd*(1 - ringon)} {tper/4} 60p 60p {tper/2 - 60p} {tper})
+rosc  oscs  osc {ringon > 0.5 ? 1g : 200}
+
+* ring fed by the bias cell at band 0 with vctl at vdd, pump as the i_cp load
+ven   ens   0 {vdd}
+ren   ens   en 1k
+xbias vdda  0 en icp iosc vmid bias
+xcp   vdda  0 0 vdda 0 vdda icp 0 vmid vctl cp
+vctl  vctl  0 {vdd}
+rb0   b0    0 1k
+rb1   b1    0 1k
+rb2   b2    0 1k
+rb3   b3    0 1k
+xring vddr  0 vctl iosc b0 b1 b2 b3 oscr ring
+rring oscr  osc {ringon > 0.5 ? 1 : 1g}
+
+* -----------------------------------------------------------------------------
+* Reset, trim code 32 and ratio writes
+* -----------------------------------------------------------------------------
 vrst  rsts  0 pwl(0 {vdd} {trst} {vdd} {trst + 100p} 0)
-rrst  rsts  rst  200
-vk0   k0s   0 {vdd*(k - 2*floor(k/2))}
-vk1   k1s   0 {vdd*(floor(k/2) - 2*floor(k/4))}
-vk2   k2s   0 {vdd*(floor(k/4) - 2*floor(k/8))}
-vk3   k3s   0 {vdd*floor(k/8)}
+rrst  rsts  rst 200
+rt0   t0    0    1k
+rt1   t1    0    1k
+rt2   t2    0    1k
+rt3   t3    0    1k
+rt4   t4    0    1k
+rt5   t5    vddo 1k
+
+vk0   k0s   0 pwl(0 0
++ {tk(1)} 0 {tk(1) + tr} {vdd}
++ {tk(2)} {vdd} {tk(2) + tr} 0
++ {tk(3)} 0 {tk(3) + tr} {vdd}
++ {tk(4)} {vdd} {tk(4) + tr} 0
++ {tk(5)} 0 {tk(5) + tr} {vdd}
++ {tk(6)} {vdd} {tk(6) + tr} 0
++ {tk(7)} 0 {tk(7) + tr} {vdd}
++ {tk(8)} {vdd} {tk(8) + tr} 0)
+vk1   k1s   0 pwl(0 0
++ {tk(2)} 0 {tk(2) + tr} {vdd}
++ {tk(4)} {vdd} {tk(4) + tr} 0
++ {tk(6)} 0 {tk(6) + tr} {vdd}
++ {tk(8)} {vdd} {tk(8) + tr} 0)
+vk2   k2s   0 pwl(0 0
++ {tk(4)} 0 {tk(4) + tr} {vdd}
++ {tk(8)} {vdd} {tk(8) + tr} 0)
+vk3   k3s   0 pwl(0 0
++ {tk(8)} 0 {tk(8) + tr} {vdd})
+* k bus from the logic, source and wire
 rk0   k0s   k0 1k
 rk1   k1s   k1 1k
 rk2   k2s   k2 1k
 rk3   k3s   k3 1k
-
-* case values for the control section
-vper  per   0 {tper}
-vkv   kv    0 {k}
-vfv   fv    0 {fosc}
-vset  set   0 {tset}
-vnfb  nfbv  0 {nfb}
+ck0   k0    0  5f
+ck1   k1    0  5f
+ck2   k2    0  5f
+ck3   k3    0  5f
 
 * -----------------------------------------------------------------------------
 * Chain, wired as at the top level
 * -----------------------------------------------------------------------------
-xdiv2   vdd 0 clk clkb rst ph0 ph1 ph2 ph3 div2
-xpsel   vdd 0 ph0 ph1 ph2 ph3 s0 s1 s2 s3 sel psel
-xformer vdd 0 sel q1 q2 fb k0 k1 k2 k3 rst ph0 ph1 ph2 ph3 s0 s1 s2 s3 former
-xdiv8   vdd 0 sel rst q1 q2 fb div8
+xdtrim  vddo 0 osc t0 t1 t2 t3 t4 t5 clk clkb              dtrim
+xdiv2   vddd 0 clk clkb rst p0 p90 p180 p270               div2
+xpsel   vddd 0 p0 p90 p180 p270 s0 s1 s2 s3 sel            psel
+xformer vddd 0 sel q1 q2 fb k0 k1 k2 k3 rst
++       p0 p90 p180 p270 s0 s1 s2 s3                       former
+xdiv8   vddd 0 sel rst q1 q2 fb                            div8
+xpfd    vddd 0 0 fb up upb dn dnb                          pfd
+xbuf_i  vddb 0 p0   clk_i                                  obuf
+xbuf_q  vddb 0 p90  clk_q                                  obuf
+xbuf_d2 vddb 0 p180 dummy180                               obuf
+xbuf_d3 vddb 0 p270 dummy270                               obuf
 
 * -----------------------------------------------------------------------------
-* Loads: buffer input replica and wire on each phase, estimated nets
+* Wire loads of the top level, spines lumped
 * -----------------------------------------------------------------------------
-.subckt bufload vdd vss in
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0.26 nrs=0.26
-xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-cout out vss 8f
-.ends
-xl0 vdd 0 ph0 bufload
-xl1 vdd 0 ph1 bufload
-xl2 vdd 0 ph2 bufload
-xl3 vdd 0 ph3 bufload
-cw0 ph0 0 3f
-cw1 ph1 0 3f
-cw2 ph2 0 3f
-cw3 ph3 0 3f
-cws sel 0 20f
-cwf fb  0 10f
-cwq q2  0 5f
-cs0 s0  0 2f
-cs1 s1  0 2f
-cs2 s2  0 2f
-cs3 s3  0 2f
-
-.tran {tper/50} {tstop}
+cw_osc   osc      0  4f
+cw_clk   clk      0  8f
+cw_clkb  clkb     0  8f
+cw_p0    p0       0  6f
+cw_p90   p90      0  6f
+cw_p180  p180     0  6f
+cw_p270  p270     0  6f
+cw_s0    s0       0  4f
+cw_s1    s1       0  4f
+cw_s2    s2       0  4f
+cw_s3    s3       0  4f
+cw_sel   sel      0  20f
+cw_q1    q1       0  4f
+cw_q2    q2       0  6f
+cw_fb    fb       0  10f
+cw_up    up       0  3f
+cw_upb   upb      0  3f
+cw_dn    dn       0  3f
+cw_dnb   dnb      0  3f
+cw_i     clk_i    0  200f
+cw_q     clk_q    0  200f
+cw_d180  dummy180 0  20f
+cw_d270  dummy270 0  20f
 
 * -----------------------------------------------------------------------------
-* Measurements
+* Runs
 * -----------------------------------------------------------------------------
 .control
-run
-let tp   = v(per)[0]
-let kk   = v(kv)[0]
-let fm   = v(fv)[0]
-let t0   = v(set)[0]
-let nf   = v(nfbv)[0]
-let want = 16 + kk/2
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+let runs = @vmask[dc]
 
-* feedback periods in oscillator periods
-let edge = vector(nf + 1)
-let i = 0
-while i < nf + 1
-  let n = i + 1
-  meas tran tx when v(fb)=0.9 rise=$&n td=$&t0 > /dev/null
-  let edge[i] = tx
-  let i = i + 1
-end
-let errs = 0
-let i = 0
-while i < nf
-  let period = (edge[i + 1] - edge[i])/tp
-  if abs(period - want) > 0.25
-    let errs = errs + 1
-  end
-  let i = i + 1
-end
-let mean = (edge[nf] - edge[0])/(nf*tp)
-
-* sel pulses: any high or low pulse under a quarter period is a glitch
-let glitches = 0
-let minhi = 1
-let minlo = 1
-let nsel = 8*nf
-let j = 1
-meas tran ra when v(sel)=0.9 rise=1 td=$&t0 > /dev/null
-while j <= nsel
-  meas tran fa when v(sel)=0.9 fall=1 td=$&ra > /dev/null
-  meas tran rb when v(sel)=0.9 rise=1 td=$&fa > /dev/null
-  let hi = fa - ra
-  let lo = rb - fa
-  if hi < tp/4
-    let glitches = glitches + 1
-  end
-  if lo < tp/4
-    let glitches = glitches + 1
-  end
-  if hi < minhi
-    let minhi = hi
-  end
-  if lo < minlo
-    let minlo = lo
-  end
-  let ra = rb
-  let j = j + 1
+if runs - 2*floor(runs/2) > 0.5
+  let step = @vstep[dc]
+  let stop = @vstop[dc]
+  tran $&step $&stop
+  wrdata run_low.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
+  destroy all
 end
 
-* phase high times, averaged over eight cycles
-let h0 = 0
-let h1 = 0
-let j = 1
-while j <= 8
-  meas tran ua when v(ph0)=0.9 rise=$&j td=$&t0 > /dev/null
-  meas tran ub when v(ph0)=0.9 fall=1 td=$&ua > /dev/null
-  meas tran va when v(ph1)=0.9 rise=$&j td=$&t0 > /dev/null
-  meas tran vb when v(ph1)=0.9 fall=1 td=$&va > /dev/null
-  let h0 = h0 + (ub - ua)/8
-  let h1 = h1 + (vb - va)/8
-  let j = j + 1
+if floor(runs/2) - 2*floor(runs/4) > 0.5
+  alterparam fosc = {fhigh}
+  reset
+  let step = @vstep[dc]
+  let stop = @vstop[dc]
+  tran $&step $&stop
+  wrdata run_high.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
+  destroy all
 end
 
-* rotation timing per select line: rise after its phase, fall before its phase
-let setmax = 0
-let clrmin = 1
-let ovlmin = 1
-let nrot = floor(kk*nf/4) - 1
-if nrot > 0
-  foreach m 0 1 2 3
-    let mv = $m
-    let pv = mv - 1
-    if pv < 0
-      let pv = 3
-    end
-    set p = "$&pv"
-    let j = 1
-    while j <= nrot
-      meas tran sr when v(s$m)=0.9 rise=$&j td=$&t0 > /dev/null
-      let tq = sr - 0.9*tp
-      meas tran pr when v(ph$m)=0.9 rise=1 td=$&tq > /dev/null
-      meas tran of when v(s$p)=0.9 fall=1 td=$&tq > /dev/null
-      meas tran sf when v(s$m)=0.9 fall=1 td=$&sr > /dev/null
-      if sr - pr > setmax
-        let setmax = sr - pr
-      end
-      if of - sr < ovlmin
-        let ovlmin = of - sr
-      end
-      let tqf = sf - 0.9*tp
-      meas tran pf when v(ph$m)=0.9 fall=1 td=$&tqf > /dev/null
-      if pf - sf < clrmin
-        let clrmin = pf - sf
-      end
-      let j = j + 1
-    end
-  end
+* The ring starts from a supply ramp while the chain is held in reset for
+* 15 ns, and the ring run covers k = 0 to 4.
+if floor(runs/4) > 0.5
+  alterparam fosc = {fring}
+  alterparam ringon = 1
+  alterparam trst = 15n
+  reset
+  let step = @vstep[dc]
+  let stop = @vstop[dc]
+  tran $&step $&stop
+  wrdata run_ring.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
+  destroy all
 end
-
-* figures
-let kint = floor(kk + 0.5)
-let fint = floor(fm + 0.5)
-set kn = "$&kint"
-set fn = "$&fint"
-if fm > 1100
-  echo "overspeed_errors = $&errs"
-else
-  echo "ratio_errors = $&errs"
-end
-echo "ratio_k{$kn}_f{$fn} = $&mean"
-echo "sel_glitches = $&glitches"
-let minhi_ps = minhi*1e12
-let minlo_ps = minlo*1e12
-echo "sel_min_high_ps = $&minhi_ps"
-echo "sel_min_low_ps = $&minlo_ps"
-let h0_ps = h0*1e12
-let h1_ps = h1*1e12
-let dh_ps = (h0 - h1)*1e12
-echo "p0_high_ps = $&h0_ps"
-echo "p90_high_ps = $&h1_ps"
-echo "iq_high_diff_ps = $&dh_ps"
-if nrot > 0
-  let set_ps = setmax*1e12
-  let clr_ps = clrmin*1e12
-  let ovl_ps = ovlmin*1e12
-  echo "set_delay_max_ps = $&set_ps"
-  echo "clear_margin_min_ps = $&clr_ps"
-  echo "overlap_min_ps = $&ovl_ps"
-end
+echo "runs = $&runs"
 .endc
 .end

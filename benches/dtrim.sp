@@ -1,98 +1,216 @@
-dtrim bench: high time of clk against trim code at tt
+dtrim bench: duty trim driven by the ring, loaded by the divide-by-2
 * =============================================================================
-* dtrim.sp             duty trim step, range and splitter skew
+* dtrim.sp             trim step, range, splitter skew and fastest clock
 * =============================================================================
-.param period=1n edge=60p
 
-* supplies
-vddt  vddt  0 {vdd}
-vdrv  vdrv  0 {vdd}
+* -----------------------------------------------------------------------------
+* Case
+* -----------------------------------------------------------------------------
+* bstart is a band near 1000 MHz at 0.85 V in the ring bench at each corner.
+.param bstart = {vdd < 1.75 ? 4 : vdd > 1.85 ? 8 : 5}
+.csparam bstart = {bstart}
+.csparam supply = {vdd}
 
-* 1 GHz drive through 200 ohm, shaped like the ring output
-vsrc  src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
-rsrc  src osc 200
-cosc  osc 0 5f
+* -----------------------------------------------------------------------------
+* Supplies and control lines
+* -----------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vddo vddo 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
+ven  ensrc 0 {vdd}
+ren  ensrc en 1k
+vrst rstsrc 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+rrst rstsrc div_rst 1k
+vb0  b0s 0 0
+vb1  b1s 0 0
+vb2  b2s 0 0
+vb3  b3s 0 0
+rb0  b0s b0 1k
+rb1  b1s b1 1k
+rb2  b2s b2 1k
+rb3  b3s b3 1k
+vt0  t0s 0 0
+vt1  t1s 0 0
+vt2  t2s 0 0
+vt3  t3s 0 0
+vt4  t4s 0 0
+vt5  t5s 0 0
+rt0  t0s t0 1k
+rt1  t1s t1 1k
+rt2  t2s t2 1k
+rt3  t3s t3 1k
+rt4  t4s t4 1k
+rt5  t5s t5 1k
 
-* trim code and loads
-vt0   t0 0 0
-vt1   t1 0 0
-vt2   t2 0 0
-vt3   t3 0 0
-vt4   t4 0 0
-vt5   t5 0 {vdd}
-xtrim vddt 0 osc t0 t1 t2 t3 t4 t5 clk clkb dtrim
-cclk  clk  0 20f
-cclkb clkb 0 20f
+* -----------------------------------------------------------------------------
+* Driver: ring fed by the bias cell
+* -----------------------------------------------------------------------------
+xbias vdda 0 en i_cp i_osc vmid bias
+xcpin i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+vvctl vctlsrc 0 0.85
+rvctl vctlsrc vctl 1k
+xlpf  vctl 0 lpf
+xring vddo 0 vctl i_osc b0 b1 b2 b3 osc ring
+cw_osc osc 0 4f
+
+* -----------------------------------------------------------------------------
+* Device under test and its load: the divide-by-2 with buffer inputs
+* -----------------------------------------------------------------------------
+xdtrim vddo 0 osc t0 t1 t2 t3 t4 t5 clk clkb dtrim
+cw_clk  clk  0 8f
+cw_clkb clkb 0 8f
+xdiv2 vddd 0 clk clkb div_rst p0 p90 p180 p270 div2
+xpsel vddd 0 p0 p90 p180 p270 0 0 0 0 sel psel
+cw_sel sel 0 20f
+xb0 vddb 0 p0   o0 obuf
+xb1 vddb 0 p90  o1 obuf
+xb2 vddb 0 p180 o2 obuf
+xb3 vddb 0 p270 o3 obuf
+cw_p0   p0   0 10f
+cw_p90  p90  0 10f
+cw_p180 p180 0 10f
+cw_p270 p270 0 10f
+co0 o0 0 20f
+co1 o1 0 20f
+co2 o2 0 20f
+co3 o3 0 20f
+
+.save v(osc) v(clk) v(clkb) v(vddo) vddo#branch
+.options klu
 
 .control
-op
-let supply = v(vdrv)
-setplot const
-let vsup  = op1.supply
-let high  = vector(64)
-let skew_rise_ps = 0
-let skew_fall_ps = 0
-let p_trim_uw = 0
-let code  = 0
-while code < 64
-  let rest = code
-  let bit  = 0
-  while bit < 6
-    let level = (rest - 2*floor(rest/2)) * vsup
-    alter vt$&bit dc = $&level
+let mid = supply/2
+let settle = 30n
+let dwell = 4n
+let fast_settle = 12n
+let fast_dwell = 3n
+let tfast = settle + 64*dwell
+let tend = tfast + fast_settle + 64*fast_dwell
+
+* -----------------------------------------------------------------------------
+* One run: every code near 1 GHz, then every code at the fastest clock
+* -----------------------------------------------------------------------------
+let rest = bstart
+let b = 0
+while b < 4
+  let level = (rest - 2*floor(rest/2))*supply
+  alter vb$&b dc = $&level
+  let rest = floor(rest/2)
+  let b = b + 1
+end
+let code = 0
+while code < 128
+  let t = settle + code*dwell
+  if code ge 64
+    let t = tfast + fast_settle + (code - 64)*fast_dwell
+  end
+  stop when time = $&t
+  let code = code + 1
+end
+stop when time = $&tfast
+tran 20p $&tend 0 20p
+
+let code = 0
+while code < 128
+  if code = 64
+    alter vb0 dc = 0
+    alter vb1 dc = 0
+    alter vb2 dc = 0
+    alter vb3 dc = 0
+    alter vvctl dc = $&supply
+    resume
+  end
+  let rest = code - 64*(code ge 64)
+  let b = 0
+  while b < 6
+    let level = (rest - 2*floor(rest/2))*supply
+    alter vt$&b dc = $&level
     let rest = floor(rest/2)
-    let bit  = bit + 1
+    let b = b + 1
   end
-  tran 5p 8n 0 5p
-  meas tran t_rise when v(clk)=0.9 rise=1 td=5n
-  meas tran t_fall when v(clk)=0.9 fall=1 td=5n
-  if t_fall < t_rise
-    meas tran t_fall when v(clk)=0.9 fall=2 td=5n
-  end
-  let high[code] = (t_fall - t_rise)*1e12
-  if code = 32
-    meas tran tb_fall when v(clkb)=0.9 fall=1 td=5n
-    meas tran tb_rise when v(clkb)=0.9 rise=1 td=5n
-    if tb_rise < tb_fall
-      meas tran tb_rise when v(clkb)=0.9 rise=2 td=5n
-    end
-    meas tran iavg avg i(vddt) from=5n to=7n
-    let skew_rise_ps = (t_rise - tb_fall)*1e12
-    let skew_fall_ps = (t_fall - tb_rise)*1e12
-    let p_trim_uw = -iavg*vsup*1e6
-  end
-  let h = high[code]
-  echo code $&code high_ps $&h
-  destroy all
+  resume
   let code = code + 1
 end
 
-* figures
-let duty_mid_pct     = high[32]/10
-let trim_step_ps     = (high[48] - high[16])/32
-let trim_range_lo_ps = high[0] - high[32]
-let trim_range_hi_ps = high[63] - high[32]
+* -----------------------------------------------------------------------------
+* High time added by the trim, last whole cycle of each code
+* -----------------------------------------------------------------------------
+let added = vector(64)
+let code = 0
+while code < 64
+  let t = settle + code*dwell + dwell - 3.2n
+  meas tran cr when v(clk)=$&mid rise=1 td=$&t
+  meas tran cf when v(clk)=$&mid fall=1 td=$&cr
+  meas tran orr when v(osc)=$&mid rise=1 td=$&t
+  meas tran of when v(osc)=$&mid fall=1 td=$&orr
+  meas tran cr2 when v(clk)=$&mid rise=1 td=$&cf
+  meas tran cf2 when v(clk)=$&mid fall=1 td=$&cr2
+  meas tran or2 when v(osc)=$&mid rise=1 td=$&of
+  meas tran of2 when v(osc)=$&mid fall=1 td=$&or2
+  let added[code] = (cf - cr - (of - orr) + cf2 - cr2 - (of2 - or2))/2*1e12
+  let a = added[code]
+  echo "code $&code added_ps $&a"
+  if code = 32
+    meas tran bf when v(clkb)=$&mid fall=1 td=$&t
+    meas tran br when v(clkb)=$&mid rise=1 td=$&bf
+    meas tran cy when v(osc)=$&mid rise=2 td=$&t
+    meas tran ivdd avg i(vddo) from=$&orr to=$&cy
+    let skew_rise_ps = (cr - bf)*1e12
+    let skew_fall_ps = (cf - br)*1e12
+    let duty_mid_pct = 100*(cf - cr)/(cy - orr)
+    let osc_duty_pct = 100*(of - orr)/(cy - orr)
+    let fosc_mhz = 1e-6/(cy - orr)
+  end
+  let code = code + 1
+end
+
 let step_min_ps = 1000
 let step_max_ps = -1000
 let code = 0
 while code < 63
-  let step = high[code + 1] - high[code]
-  if step < step_min_ps
-    let step_min_ps = step
-  end
-  if step > step_max_ps
-    let step_max_ps = step
-  end
+  let step = added[code + 1] - added[code]
+  let step_min_ps = step_min_ps - (step_min_ps - step)*(step lt step_min_ps)
+  let step_max_ps = step_max_ps - (step_max_ps - step)*(step gt step_max_ps)
   let code = code + 1
 end
-echo duty_mid_pct = $&duty_mid_pct
-echo trim_step_ps = $&trim_step_ps
-echo trim_range_lo_ps = $&trim_range_lo_ps
-echo trim_range_hi_ps = $&trim_range_hi_ps
-echo step_min_ps = $&step_min_ps
-echo step_max_ps = $&step_max_ps
-echo skew_rise_ps = $&skew_rise_ps
-echo skew_fall_ps = $&skew_fall_ps
-echo p_trim_uw = $&p_trim_uw
+let trim_step_ps     = (added[63] - added[0])/63
+let trim_range_lo_ps = added[0] - added[32]
+let trim_range_hi_ps = added[63] - added[32]
+
+* -----------------------------------------------------------------------------
+* Fastest clock: clk must rise twice within 2.5 periods at every code
+* -----------------------------------------------------------------------------
+let tf = tfast + fast_settle - 3n
+meas tran fcy trig v(osc) val=$&mid td=$&tf rise=1 targ v(osc) val=$&mid td=$&tf rise=3
+let fperiod = fcy/2
+let fast_mhz = 1e-6/fperiod
+let fast_fail_codes = 0
+let code = 0
+while code < 64
+  let t = tfast + fast_settle + code*fast_dwell + 0.3n
+  let t2 = t + 2.5*fperiod
+  let fr2 = 1
+  meas tran fr2 when v(clk)=$&mid rise=2 td=$&t
+  let fast_fail_codes = fast_fail_codes + (fr2 gt t2)
+  let ok = fr2 le t2
+  echo "fast code $&code toggles $&ok"
+  let code = code + 1
+end
+let p_trim_uw = -ivdd*supply*1e6
+
+echo "fosc_mhz = $&fosc_mhz"
+echo "osc_duty_pct = $&osc_duty_pct"
+echo "duty_mid_pct = $&duty_mid_pct"
+echo "trim_step_ps = $&trim_step_ps"
+echo "trim_range_lo_ps = $&trim_range_lo_ps"
+echo "trim_range_hi_ps = $&trim_range_hi_ps"
+echo "step_min_ps = $&step_min_ps"
+echo "step_max_ps = $&step_max_ps"
+echo "skew_rise_ps = $&skew_rise_ps"
+echo "skew_fall_ps = $&skew_fall_ps"
+echo "fast_mhz = $&fast_mhz"
+echo "fast_fail_codes = $&fast_fail_codes"
+echo "p_ring_trim_uw = $&p_trim_uw"
 .endc
 .end

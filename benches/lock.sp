@@ -5,10 +5,10 @@ lock: whole transistor loop from preset vctl, ratio {ratio}
 .include $ROOT/spice/atilt_quad.spice
 
 * -----------------------------------------------------------------------------
-* Static codes: k from the ratio, band from a settled ring check at tt
+* Static codes: k from the ratio, band from the logic's search on the ring deck at tt
 * -----------------------------------------------------------------------------
 .param kcode  = {2*(ratio - 16)}
-.param bcode  = {ratio < 18 ? 9 : 3}
+.param bcode  = {ratio < 17 ? 7 : ratio < 19 ? 5 : 3}
 .param tcode  = 32
 .param trel   = 40n
 .param tref   = {trel + 6n}
@@ -95,7 +95,9 @@ clt  iq_late 0 5f
 * -----------------------------------------------------------------------------
 * Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
 * -----------------------------------------------------------------------------
-.param tstop = 3u
+* The run stops at 2.4 us, so a lock as late as 1.4 us still shows the 1 us
+* of hold that lockmeas asks for.
+.param tstop = 2.4u
 .csparam tstop = {tstop}
 .options klu
 .meas tran ia avg i(vdda) from={tstop - 1u} to={tstop}

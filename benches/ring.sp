@@ -1,40 +1,84 @@
-ring bench: band table and oscillator gain at tt
+ring bench: band table and oscillator gain, ring fed by the bias cell
 * =============================================================================
-* ring.sp              band table and oscillator gain
+* ring.sp              band table and oscillator gain from the bias cell
 * =============================================================================
-.param vctl0=0.85
+.param tstep  = 14p
+.param tfirst = 40n
+.param twin   = 23n
+.param tset   = 15n
+.param thold  = {twin + tset}
 
-* supplies
-vddo  vddo  0 pwl(0 0 0.5n {vdd})
-vddt  vddt  0 {vdd}
-vbias vbias 0 {vdd}
-iosc  vbias iosc 10u
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+vdda  vdda 0 {vdd}
+vddo  vddo 0 {vdd}
+vddt  vddt 0 {vdd}
+ven   ensrc 0 {vdd}
+ren   ensrc en 1k
+xbias vdda 0 en icp iosc vmid bias
+xdcp  icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+cw_iosc iosc 0 10f
+cw_vmid vmid 0 10f
 
-* oscillator with its dtrim load at code 32
-vctl  vctl 0 {vctl0}
+* timing parameters handed to the control section
+vpstep pstep 0 {tstep}
+vpfirst pfirst 0 {tfirst}
+vpwin  pwin  0 {twin}
+vpset  pset  0 {tset}
+
+* -----------------------------------------------------------------------------
+* vctl in five steps from the filter side, band code from static sources
+* -----------------------------------------------------------------------------
+vvctl vctlsrc 0 pwl(0 0.45
++ {tfirst + twin} 0.45 {tfirst + twin + 200p} 0.65
++ {tfirst + twin + thold} 0.65 {tfirst + twin + thold + 200p} 0.85
++ {tfirst + twin + 2*thold} 0.85 {tfirst + twin + 2*thold + 200p} 1.05
++ {tfirst + twin + 3*thold} 1.05 {tfirst + twin + 3*thold + 200p} 1.25)
+rvctl vctlsrc vctl 1k
 vb0   b0 0 0
 vb1   b1 0 0
 vb2   b2 0 0
 vb3   b3 0 0
+
+* -----------------------------------------------------------------------------
+* Oscillator with its dtrim load at code 32
+* -----------------------------------------------------------------------------
 xring vddo 0 vctl iosc b0 b1 b2 b3 osc ring
 xtrim vddt 0 osc tlow tlow tlow tlow tlow thigh clk clkb dtrim
 vtlow  tlow  0 0
 vthigh thigh 0 {vdd}
-cwire osc  0 5f
-cclk  clk  0 20f
-cclkb clkb 0 20f
+cw_osc osc  0 5f
+cclk   clk  0 20f
+cclkb  clkb 0 20f
 
 .control
 op
-let supply = v(vbias)
+let supply = v(vdda)
+let ostep  = v(pstep)
+let ofirst = v(pfirst)
+let owin   = v(pwin)
+let oset   = v(pset)
 setplot const
-let vsup  = op1.supply
-let vset  = vector(5)*0.2 + 0.45
-let freq  = vector(80)
+let vsup   = op1.supply
+let tstep  = op1.ostep
+let tfirst = op1.ofirst
+let twin   = op1.owin
+let tset   = op1.oset
+let freq   = vector(80)
+let iring  = vector(16)
+let oduty  = vector(16)
+let t0     = tfirst
+let tw     = twin + tset
+let tband  = tstep
 
-* band sweep
+* -----------------------------------------------------------------------------
+* One transient a band, vctl stepped inside it
+* -----------------------------------------------------------------------------
 let band = 0
 while band < 16
+  alterparam twin = $&twin
+  reset
   let bit0 = band - 2*floor(band/2)
   let bit1 = floor(band/2) - 2*floor(band/4)
   let bit2 = floor(band/4) - 2*floor(band/8)
@@ -43,43 +87,73 @@ while band < 16
   alter vb1 dc = $&bit1 * $&vsup
   alter vb2 dc = $&bit2 * $&vsup
   alter vb3 dc = $&bit3 * $&vsup
+  let tw = twin + tset
+  let tstop = t0 + 5*twin + 4*tset
+  tran $&tband $&tstop 0 $&tband
   let point = 0
   while point < 5
-    let v = vset[point]
-    alter vctl dc = $&v
-    tran 10p 19n 0 10p
-    meas tran tcycle trig v(osc) val=0.9 td=5n rise=1 targ v(osc) val=0.9 td=5n rise=9
+    let tstart = t0 + point*tw
+    let tcycle = 0
+    meas tran tcycle trig v(osc) val=0.9 td=$&tstart rise=1 targ v(osc) val=0.9 td=$&tstart rise=9
     let freq[5*band + point] = 8/tcycle/1e6
-    destroy all
     let point = point + 1
   end
+  let tmid = t0 + 2*tw
+  let tend = tmid + twin
+  meas tran iavg avg i(vddo) from=$&tmid to=$&tend
+  meas tran osc_rise when v(osc)=0.9 rise=2 td=$&tmid
+  meas tran osc_fall when v(osc)=0.9 fall=1 td=osc_rise
+  let period = 1e-6/freq[5*band + 2]
+  let iring[band] = -1e6*iavg
+  let oduty[band] = 100*(osc_fall - osc_rise)/period
   let f0 = freq[5*band]
   let f1 = freq[5*band + 1]
   let f2 = freq[5*band + 2]
   let f3 = freq[5*band + 3]
   let f4 = freq[5*band + 4]
   echo band $&band f_mhz $&f0 $&f1 $&f2 $&f3 $&f4
+
+* The next band is slower, so its step is a fortieth of this band's fastest
+* period and its window ten of this band's slowest periods, with 12 % spare.
+  let tband = 1e-6/(40*1.05*f4)
+  if tband > 2*tstep
+    let tband = 2*tstep
+  end
+  let twin = 1e-6*10/(0.88*f0)
+  destroy all
   let band = band + 1
 end
 
-* window ends and overlap
+* -----------------------------------------------------------------------------
+* Window ends and overlap
+* -----------------------------------------------------------------------------
 * Overlap of bands b and b+1 is the slower band's top (1.25 V) over the
 * faster band's bottom (0.45 V), relative to that bottom.
-let fmin_mhz = freq[75]
+let fmin_mhz = freq[0]
 let fmax_mhz = freq[4]
 let overlap_pct = 1000
 let band = 0
-while band < 15
-  let f_lo = freq[5*band]
-  let f_hi = freq[5*band + 9]
-  let gap = 100*(f_hi - f_lo)/f_lo
-  if gap < overlap_pct
-    let overlap_pct = gap
+while band < 16
+  if freq[5*band] < fmin_mhz
+    let fmin_mhz = freq[5*band]
+  end
+  if freq[5*band + 4] > fmax_mhz
+    let fmax_mhz = freq[5*band + 4]
+  end
+  if band < 15
+    let f_lo = freq[5*band]
+    let f_hi = freq[5*band + 9]
+    let gap = 100*(f_hi - f_lo)/f_lo
+    if gap < overlap_pct
+      let overlap_pct = gap
+    end
   end
   let band = band + 1
 end
 
-* local gain over each 0.2 V segment
+* -----------------------------------------------------------------------------
+* Local gain over each 0.2 V segment
+* -----------------------------------------------------------------------------
 let kvco_min_pct_per_v = 1000
 let kvco_max_pct_per_v = 0
 let index = 0
@@ -97,8 +171,11 @@ while index < 80
   end
   let index = index + 1
 end
+let kvco_spread = kvco_max_pct_per_v/kvco_min_pct_per_v
 
-* bands nearest 800 and 1000 MHz at 0.85 V
+* -----------------------------------------------------------------------------
+* Bands nearest 800 and 1000 MHz at 0.85 V
+* -----------------------------------------------------------------------------
 let band_800 = 0
 let band_1000 = 0
 let band = 0
@@ -118,35 +195,15 @@ let f_800_mhz = freq[5*band_800 + 2]
 let f_1000_mhz = freq[5*band_1000 + 2]
 let kvco_800_mhz_per_v = (freq[5*band_800 + 3] - freq[5*band_800 + 1])/0.4
 let kvco_1000_mhz_per_v = (freq[5*band_1000 + 3] - freq[5*band_1000 + 1])/0.4
-
-* supply current near 1 GHz
-let bit0 = band_1000 - 2*floor(band_1000/2)
-let bit1 = floor(band_1000/2) - 2*floor(band_1000/4)
-let bit2 = floor(band_1000/4) - 2*floor(band_1000/8)
-let bit3 = floor(band_1000/8)
-alter vb0 dc = $&bit0 * $&vsup
-alter vb1 dc = $&bit1 * $&vsup
-alter vb2 dc = $&bit2 * $&vsup
-alter vb3 dc = $&bit3 * $&vsup
-alter vctl dc = 0.85
-tran 10p 19n 0 10p
-meas tran tcycle trig v(osc) val=0.9 td=5n rise=1 targ v(osc) val=0.9 td=5n rise=9
-meas tran iavg avg i(vddo) from=5n to=19n
-meas tran osc_rise when v(osc)=0.9 rise=1 td=10n
-meas tran osc_fall when v(osc)=0.9 fall=1 td=10n
-meas tran clk_rise when v(clk)=0.9 rise=1 td=10n
-meas tran clk_fall when v(clk)=0.9 fall=1 td=10n
-let i_ring_ua = -1e6*iavg
-let f_ring_mhz = 8/tcycle/1e6
-let period = tcycle/8
-let osc_duty_pct = 100*((osc_fall - osc_rise)/period - floor((osc_fall - osc_rise)/period))
-let clk_duty_pct = 100*((clk_fall - clk_rise)/period - floor((clk_fall - clk_rise)/period))
+let i_ring_ua = iring[band_1000]
+let osc_duty_pct = oduty[band_1000]
 
 echo fmin_mhz = $&fmin_mhz
 echo fmax_mhz = $&fmax_mhz
 echo overlap_pct = $&overlap_pct
 echo kvco_min_pct_per_v = $&kvco_min_pct_per_v
 echo kvco_max_pct_per_v = $&kvco_max_pct_per_v
+echo kvco_spread = $&kvco_spread
 echo band_800 = $&band_800
 echo f_800_mhz = $&f_800_mhz
 echo kvco_800_mhz_per_v = $&kvco_800_mhz_per_v
@@ -154,8 +211,6 @@ echo band_1000 = $&band_1000
 echo f_1000_mhz = $&f_1000_mhz
 echo kvco_1000_mhz_per_v = $&kvco_1000_mhz_per_v
 echo i_ring_ua = $&i_ring_ua
-echo f_ring_mhz = $&f_ring_mhz
 echo osc_duty_pct = $&osc_duty_pct
-echo clk_duty_pct = $&clk_duty_pct
 .endc
 .end

@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1060 -270 0 1 {name=l18 lab=n_srp}
 C {devices/lab_pin.sym} 1060 -330 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1060 -300 0 1 {name=l20 lab=vdd}
 T {replica of MP4 at 10 uA} 1080 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP3 L=1.0 W=32.0 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP3 L=1.0 W=28.0 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l21 lab=n_bp}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l22 lab=vctl}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l23 lab=n_usw}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l24 lab=vdd}
-T {up source, 4 x MP1} 40 -60 0 0 0.2 0.2 {}
+T {up source, 3.5 x MP1, sets the loop bandwidth} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -100 0 0 {name=MP4 L=0.15 W=8.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 540 -70 0 1 {name=l30 lab=n_usw}
 C {devices/lab_pin.sym} 540 -130 0 1 {name=l31 lab=n_usw}
 C {devices/lab_pin.sym} 540 -100 0 1 {name=l32 lab=vdd}
 T {half-size dummy, cancels MP4 charge} 560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=MN4 L=2.0 W=16.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 780 -100 0 0 {name=MN4 L=2.0 W=14.2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 760 -100 0 0 {name=l33 lab=i_cp}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l34 lab=vctl}
 C {devices/lab_pin.sym} 800 -70 0 1 {name=l35 lab=n_dsw}
 C {devices/lab_pin.sym} 800 -100 0 1 {name=l36 lab=vss}
-T {down sink, 4 x MN1} 820 -60 0 0 0.2 0.2 {}
+T {down sink, 14.2 um matches the up source at 0.85 V} 820 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -100 0 0 {name=MN5 L=0.15 W=4.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l42 lab=n_dsw}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=n_dsw}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=vss}
 T {half-size dummy, cancels MN5 charge} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MP8 L=10 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MP8 L=10 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -124,8 +124,8 @@ C {devices/lab_pin.sym} 240 100 0 0 {name=l45 lab=n_bp}
 C {devices/lab_pin.sym} 280 130 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 280 70 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 280 100 0 1 {name=l48 lab=vdd}
-T {decap, holds n_bp against MP3 source steps} 300 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=MN11 L=10 W=10 nf=1 mult=1
+T {decap 40x10 um; at 10x10 each pulse cut Icp by a fifth} 300 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 100 0 0 {name=MN11 L=10 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 500 100 0 0 {name=l49 lab=i_cp}
 C {devices/lab_pin.sym} 540 70 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l52 lab=vss}
-T {decap, holds i_cp against MN4 source steps} 560 140 0 0 0.2 0.2 {}
+T {decap 40x10 um, holds i_cp as MP8 holds n_bp} 560 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 100 0 0 {name=MN7 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

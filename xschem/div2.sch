@@ -17,7 +17,7 @@ C {devices/opin.sym} -300 -180 0 0 {name=p9 lab=p270}
 T {clocked inverters drive both nodes of each latch at once, so a phase and its complement switch together} 0 1220 0 0 0.25 0.25 {}
 T {rst freezes the master with p90 high, and the running slave then holds p0 low} 0 1260 0 0 0.25 0.25 {}
 T {master, p90 follows p0 while clk is low} -20 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MM1 L=0.15 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MM1 L=0.15 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=mtop}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 lab=vdd}
 T {reset freezes the master} 110 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MM2 L=0.15 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MM2 L=0.15 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 -140 0 0 {name=l5 lab=clk}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l6 lab=mup}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=mtop}
 C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 lab=vdd}
-T {open while clk is low, wide to match the slave through MM1} 110 -150 0 0 0.2 0.2 {}
+T {open while clk is low, 24 um for a fast rise} 110 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MM3 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} -20 -20 0 0 {name=l9 lab=clkb}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l10 lab=mdn}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l11 lab=mfoot}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=l12 lab=vss}
-T {open while clk is low, wide to match the slave through MM4} 110 -30 0 0 0.2 0.2 {}
+T {open while clk is low} 110 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MM4 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l22 lab=p270}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l23 lab=mup}
 C {devices/lab_pin.sym} 20 340 0 1 {name=l24 lab=vdd}
 T {data pull-up, both nodes driven} 110 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MM7 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MM7 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -79,8 +79,8 @@ C {devices/lab_pin.sym} -20 460 0 0 {name=l25 lab=p180}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l26 lab=p90}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l27 lab=mdn}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l28 lab=vss}
-T {data pull-down, edges matched to the pull-up} 110 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 580 0 0 {name=MM8 L=0.15 W=0.84 nf=1 mult=1
+T {data pull-down, 1.5 um to win against the keeper at ss} 110 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 580 0 0 {name=MM8 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} -20 580 0 0 {name=l29 lab=p0}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l30 lab=p270}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l31 lab=mdn}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l32 lab=vss}
-T {data pull-down, edges matched to the pull-up} 110 570 0 0 0.2 0.2 {}
+T {data pull-down, 1.5 um to win against the keeper at ss} 110 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MM9 L=0.3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,24 +126,24 @@ C {devices/lab_pin.sym} 20 1090 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 20 1060 0 1 {name=l48 lab=vss}
 T {weak keeper, static hold} 110 1050 0 0 0.2 0.2 {}
 T {slave, p0 follows p270 while clk is high} 400 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MS1 L=0.15 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 -260 0 0 {name=MS1 L=0.15 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -260 0 0 {name=l49 lab=clkb}
 C {devices/lab_pin.sym} 440 -230 0 1 {name=l50 lab=sup}
-C {devices/lab_pin.sym} 440 -290 0 1 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 440 -290 0 1 {name=l51 lab=stop}
 C {devices/lab_pin.sym} 440 -260 0 1 {name=l52 lab=vdd}
-T {open while clk is high} 530 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -140 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1
+T {open while clk is high, same as MM2} 530 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -140 0 0 {name=MS2 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -140 0 0 {name=l53 lab=clk}
 C {devices/lab_pin.sym} 440 -170 0 1 {name=l54 lab=sdn}
-C {devices/lab_pin.sym} 440 -110 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 440 -110 0 1 {name=l55 lab=sfoot}
 C {devices/lab_pin.sym} 440 -140 0 1 {name=l56 lab=vss}
-T {open while clk is high} 530 -150 0 0 0.2 0.2 {}
+T {open while clk is high, same as MM3} 530 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -20 0 0 {name=MS3 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 440 130 0 1 {name=l62 lab=p180}
 C {devices/lab_pin.sym} 440 70 0 1 {name=l63 lab=sup}
 C {devices/lab_pin.sym} 440 100 0 1 {name=l64 lab=vdd}
 T {data pull-up, both nodes driven} 530 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=MS5 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=MS5 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -170,8 +170,8 @@ C {devices/lab_pin.sym} 400 220 0 0 {name=l65 lab=p90}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l66 lab=p0}
 C {devices/lab_pin.sym} 440 250 0 1 {name=l67 lab=sdn}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l68 lab=vss}
-T {data pull-down, edges matched to the pull-up} 530 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=MS6 L=0.15 W=0.84 nf=1 mult=1
+T {data pull-down, 1.5 um to win against the keeper at ss} 530 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 340 0 0 {name=MS6 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 400 340 0 0 {name=l69 lab=p270}
 C {devices/lab_pin.sym} 440 310 0 1 {name=l70 lab=p180}
 C {devices/lab_pin.sym} 440 370 0 1 {name=l71 lab=sdn}
 C {devices/lab_pin.sym} 440 340 0 1 {name=l72 lab=vss}
-T {data pull-down, edges matched to the pull-up} 530 330 0 0 0.2 0.2 {}
+T {data pull-down, 1.5 um to win against the keeper at ss} 530 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 460 0 0 {name=MS7 L=0.3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -244,3 +244,31 @@ C {devices/lab_pin.sym} 860 -50 0 1 {name=l98 lab=rstb}
 C {devices/lab_pin.sym} 860 10 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 860 -20 0 1 {name=l100 lab=vss}
 T {reset inverter} 950 -30 0 0 0.2 0.2 {}
+T {slave stack matches the master's reset stack, so clk and clkb load alike} 400 880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 960 0 0 {name=MS11 L=0.15 W=24 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 400 960 0 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 440 990 0 1 {name=l102 lab=stop}
+C {devices/lab_pin.sym} 440 930 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 440 960 0 1 {name=l104 lab=vdd}
+T {always on, as MM1} 530 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1080 0 0 {name=MS12 L=0.15 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1080 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 440 1050 0 1 {name=l106 lab=sfoot}
+C {devices/lab_pin.sym} 440 1110 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 440 1080 0 1 {name=l108 lab=vss}
+T {always on, as MM4} 530 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 0 {name=MR4 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 100 0 0 {name=l109 lab=rstb}
+C {devices/lab_pin.sym} 860 130 0 1 {name=l110 lab=p90}
+C {devices/lab_pin.sym} 860 70 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 860 100 0 1 {name=l112 lab=vdd}
+T {Drives p90 high in reset. The keeper alone lost p90 to charge sharing with the frozen master's stack at ss.} 950 90 0 0 0.2 0.2 {}

@@ -5,25 +5,26 @@ V {}
 S {}
 E {}
 T {obuf: four-stage tapered inverter into 200 fF of spine} 0 -420 0 0 0.4 0.4 {}
-T {stage 1, light load on the phase} -20 -340 0 0 0.25 0.25 {}
-T {input under 1.1/0.5} 70 -210 0 0 0.2 0.2 {}
-T {weak n evens the delays} 70 -70 0 0 0.2 0.2 {}
-T {stage 2, taper near 2.4} 300 -340 0 0 0.25 0.25 {}
-T {taper near 2.4} 390 -210 0 0 0.2 0.2 {}
-T {taper near 2.4} 390 -70 0 0 0.2 0.2 {}
-T {stage 3, taper near 3.2} 620 -340 0 0 0.25 0.25 {}
-T {taper near 3.2} 710 -210 0 0 0.2 0.2 {}
-T {taper near 3.2} 710 -70 0 0 0.2 0.2 {}
+T {stage 1} -20 -340 0 0 0.25 0.25 {}
+T {3.3 um for delay matching} 70 -210 0 0 0.2 0.2 {}
+T {p/n near 2.6} 70 -70 0 0 0.2 0.2 {}
+T {stage 2} 300 -340 0 0 0.25 0.25 {}
+T {taper near 1.9} 390 -210 0 0 0.2 0.2 {}
+T {strong p} 390 -70 0 0 0.2 0.2 {}
+T {stage 3} 620 -340 0 0 0.25 0.25 {}
+T {taper near 2.3} 710 -210 0 0 0.2 0.2 {}
+T {strong n} 710 -70 0 0 0.2 0.2 {}
 T {stage 4, 200 fF of spine} 940 -340 0 0 0.25 0.25 {}
-T {rise near 67 ps at tt} 1030 -210 0 0 0.2 0.2 {}
-T {fall near 68 ps at tt} 1030 -70 0 0 0.2 0.2 {}
+T {rise near 61 ps at tt} 1030 -210 0 0 0.2 0.2 {}
+T {fall near 62 ps at tt} 1030 -70 0 0 0.2 0.2 {}
 T {four stages, so out has the polarity of in} 0 100 0 0 0.2 0.2 {}
 T {p/n near 3.4 at the output for equal edges through the spine} 0 130 0 0 0.2 0.2 {}
+T {Stages 2 and 3 lengthen the high time by about 11 ps at tt, which cancels the short high time of the divide-by-2 phases.} 0 160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -270 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -210 0 0 {name=p3 lab=in}
 C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=out}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=1.1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=0.15 W=3.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +32,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l2 lab=n1}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,7 +40,7 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=M3 L=0.15 W=2.6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=M3 L=0.15 W=6.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 300 -200 0 0 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 340 -170 0 1 {name=l10 lab=n2}
 C {devices/lab_pin.sym} 340 -230 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 340 -200 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -60 0 0 {name=M4 L=0.15 W=1.2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 320 -60 0 0 {name=M4 L=0.15 W=2.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,7 +56,7 @@ C {devices/lab_pin.sym} 300 -60 0 0 {name=l13 lab=n1}
 C {devices/lab_pin.sym} 340 -90 0 1 {name=l14 lab=n2}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=M5 L=0.15 W=8.5 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=M5 L=0.15 W=14 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -63,7 +64,7 @@ C {devices/lab_pin.sym} 620 -200 0 0 {name=l17 lab=n2}
 C {devices/lab_pin.sym} 660 -170 0 1 {name=l18 lab=n3}
 C {devices/lab_pin.sym} 660 -230 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -60 0 0 {name=M6 L=0.15 W=3.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 640 -60 0 0 {name=M6 L=0.15 W=5.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

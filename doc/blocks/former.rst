@@ -8,22 +8,30 @@ The former holds the selector's four select lines and moves the selection forwar
 phase in each selector cycle that is due to rotate, following the phase-switching principle
 of the Low Power Programmable Frequency Divider for IEEE 802.15.4a Standard (Section II.B).
 As that paper's Section II.D requires of its control impulses, the new line is asserted
-before the old one is released. The cell has 69 transistors in four groups.
+before the old one is released. The cell has 144 transistors in six groups.
 
-- Select lines. Each line s_m is an output inverter on a node x_m held by a weak keeper.
-  Line m is set by a stack of four nfets (token of line m-1, phase m, phase m-1, shared
-  foot) that pulls x_m low, and it is cleared by a pfet on x_m gated by x_(m+1), so a line
-  can only fall after its successor has risen.
+- Select lines. Each line s_m is an output inverter (3 um pfet, 2 um low-threshold nfet) on a
+  node x_m held by a weak keeper. Line m is cleared by a 4 um pfet on x_m gated by x_(m+1), so
+  a line can only fall after its successor's node has fallen.
+- Set stacks. Line m is set by three low-threshold nfets in series that pull x_m low: phase m
+  on top, phase m-1 below it and the line's enable at the foot. The enable and phase m-1 are
+  high before phase m rises, so the nodes under the top device are already discharged and the
+  rising phase switches a single device.
+- Line enables. A NAND and an inverter per line form the enable of line m from the token of
+  line m-1 and the request en. Both settle during the selector cycle before the window.
 - Tokens. Line m's token a_m is s_m passed through two transmission gates clocked by the
   phases themselves: the first is open while phase m+1 is high, the second while phase m is
   low. The token therefore holds, for the whole time phase m is high, the state the line had
   half an oscillator period before phase m rose.
-- Request. A clocked pseudo-nMOS gate (dec) computes the rotate request for the next
-  selector cycle from q1, q2, fb and k while sel is low. A single-clock latch stage makes en
-  the complement of dec while sel is low and holds it while sel is high, and an inverter
-  drives the shared foot of the four set stacks from en. The two stages form a TSPC latch
-  that closes on the rising edge of sel.
-- Reset. rst pulls x0 low and s1, s2 and token a1 low, and line 3 is cleared through x0.
+- Request. dec is precharged while sel is high and evaluated while sel is low through a
+  footed pull-down network of q1, q2, fb and the latched k. A latch makes en the complement of
+  dec while sel is low and holds it while sel is high.
+- Ratio latch. k passes through a four-bit latch that is open while the count (fb, q2, q1) is
+  000 and closed otherwise.
+
+Reset pulls x0 low and s1, s2 and token a1 low, and line 3 is cleared through x0. Each reset
+nfet is wider than the device it overrides (4 um against the 4 um clear pfet on x0, 3.5 um
+against the 3 um select-line pfets).
 
 2. Ports
 --------
@@ -43,24 +51,25 @@ p270
 s0, s1, s2, s3     out        select lines to the selector, active high
 =================  =========  ==================================================
 
-Each phase drives the same load in the cell: two stack nfets of 1.5 um and four transmission
-gate devices of 0.42 um.
+Each phase drives the same load in the cell: two low-threshold stack nfets of 2 um and four
+transmission gate devices of 0.42 um.
 
 3. Normal operation
 -------------------
 
 Let phase m be selected and rise at t = 0. en already holds the request, because it was
-settled while sel was low, so the selector's own delay (about 225 ps at tt from phase to
-sel) does not eat into the window. Phase m+1 rises at T/2, and while both phases are high
-the stack of line m+1 conducts if a_m and en are high. x_(m+1) falls, s_(m+1) rises, and
-x_(m+1) then clears line m. Both pass gates are on for a short overlap while both phases are
-high, so sel stays high (make-before-break). The window closes when phase m falls at T.
+settled while sel was low, so the selector's own delay from phase to sel does not eat into
+the window. Phase m+1 rises at T/2, and while both phases are high the stack of line m+1
+conducts if its enable is high. x_(m+1) falls, s_(m+1) rises, and x_(m+1) then clears line
+m. Both pass gates are on for a short overlap while both phases are high, so sel stays high
+(make-before-break). The window closes when phase m falls at T.
 
 A freshly set line cannot hand over again in the same selector cycle. Its token was taken
-before its own phase rose, when the line was still low, so a_(m+1) stays low while phases
-m+1 and m+2 are both high (T to 3T/2). The token of line m+1 becomes high only after phase
-m+1 has risen again with the line selected, which is the next rising edge of sel. No clear
-signal has to arrive in time for this, so a slow clear cannot cause a second rotation.
+before its own phase rose, when the line was still low, so the enable of line m+2 stays low
+while phases m+1 and m+2 are both high (T to 3T/2). The token of line m+1 becomes high only
+after phase m+1 has risen again with the line selected, which is the next rising edge of sel.
+No clear signal has to arrive in time for this, so a slow clear cannot cause a second
+rotation.
 
 4. Rotation pattern
 -------------------
@@ -75,10 +84,14 @@ is (16 + k/2) oscillator periods. The ripple divider counts down, so the binary 
     d = k3 + k2 fb + (k2 + fb) (k1 q2 + (k1 + q2) k0 q1)
 
 which dec evaluates as a single pull-down network with every count input at the top of its
-branch. The ripple divider passes through transient counts just after each sel edge, so dec
-may fall during sel high, and its clocked pull-up restores it while sel is low. k is read
-live and is not registered at the terminal count, so a change of k can give one feedback
-period with a count between the old and the new ratio.
+branch. The ripple divider passes through transient counts just after each sel edge, which
+is why dec is precharged during sel high and evaluated only during sel low.
+
+The ratio latch is open during the cycle u = 7, whose request decides the first rotation of
+the next feedback period, and closed during the other seven, so all eight requests of a
+period use the same code. A ratio write therefore takes effect at the next feedback boundary,
+or one period later when it lands during u = 7. In reset the count is held at 000 and the
+latch follows k.
 
 5. Reset
 --------
@@ -86,27 +99,53 @@ period with a count between the old and the new ratio.
 The reset assumes the divide-by-2 reset state (p0 low, p90 and p180 high, p270 low). In that
 state only the window of lines 1 to 2 is open, and its token a1 is held low. The window of
 lines 3 to 0 opens on the first p0 rising edge with a token that may be stale, but it can
-only set line 0, which is already selected.
+only set line 0, which is already selected. sel stays low in reset, so dec is never
+precharged there, and a weak pfet holds it high instead.
 
-6. Timing at tt
----------------
+6. Timing
+---------
 
-The figures below come from divider.sp at tt with k = 8, measured at 0.9 V over 15 rotations
-per line. The set delay runs from the new phase's rising edge to its select line's rising
-edge, the overlap from the new line's rise to the old line's fall, and the clear margin from
-the old line's fall to its phase's fall.
+The figures below come from divider.sp, every figure from the schematic. The set margin runs
+from the new phase's rising edge to its select line's rising edge, the overlap from the new
+line's rise to the old line's fall, and the clear margin from the old line's fall to its
+phase's fall, all at half the supply. Each is the worst over every hand-over of the run.
 
-=========================  ========  ========  ========
-Figure                     800 MHz   1000 MHz  1300 MHz
-=========================  ========  ========  ========
-set delay, max (ps)        157       155       152
-overlap, min (ps)          69        69        69
-clear margin, min (ps)     396       275       164
-=========================  ========  ========  ========
+The bench drives the chain from the duty trim at code 32 with the top level's loads, through
+a 200 ohm source with 60 ps edges at 800 and 1000 MHz, and from the ring fed by the bias cell
+at band 0 with vctl at vdd. It sweeps k from 0 to 8 at each source clock and from 0 to 4 from
+the ring, and writes each new k in the middle of a feedback period. The table gives each run
+of the divider bench at the signed corners and at ss, -40 °C.
 
-With k = 1 and k = 7, where a rotating cycle follows cycles that did not rotate, the set
-delay reaches 178 ps and the clear margin at 1300 MHz falls to 133 ps, so the old line falls
-about 250 ps after the new phase rises, inside a window of 385 ps. The slow corner has not
-been simulated. If the hand-over slows there by the factor of 1.5 to 1.7 usual for these
-devices, it takes 375 to 425 ps, so the window at 1300 MHz is not expected to hold at ss,
-and the hand-over must be made faster before the corners are closed.
+==========  ===========  ======  =======  ===========  =========
+Corner      Clock, MHz   Errors  Set, ps  Overlap, ps  Clear, ps
+==========  ===========  ======  =======  ===========  =========
+tt, 27 °C   800          0       106      35           442
+tt, 27 °C   1000         0       105      35           316
+tt, 27 °C   1691 (ring)  0       105      33           43
+ss, 125 °C  800          0       140      48           382
+ss, 125 °C  1000         0       138      47           204
+ss, 125 °C  1311 (ring)  4       --       --           --
+ff, -40 °C  800          0       77       26           470
+ff, -40 °C  1000         0       79       26           346
+ff, -40 °C  2186 (ring)  0       77       25           101
+ss, -40 °C  800          0       146      45           311
+ss, -40 °C  1000         9       --       --           --
+ss, -40 °C  1396 (ring)  4       --       --           --
+==========  ===========  ======  =======  ===========  =========
+
+From the ring at ss at both temperatures the duty trim at code 32 passes no clock to the
+divide-by-2, so the chain never counts. Those runs count four errors each (periods missing)
+and give no margin, and the divider_overspeed row fails there on the duty trim, not on the
+chain. At ss, -40 °C and 1000 MHz the divide-by-2 did not hold p0 low in reset (p0 at 1.71 V
+2 ns into the run) and stopped after seven cycles, so that run counts nine errors. The same
+run at 800 MHz, and an earlier run at 1000 MHz that differed only in the former's reset
+nfets, started cleanly, so the divide-by-2's start is marginal there.
+
+Where the trim does deliver the ring's clock, its duty sets the margin. From the ring at tt
+(1691 MHz) p90 rises 401 ps after p0 against 296 ps, which leaves 185 ps for the windows of
+lines 1 and 3 and a clear margin of 43 ps. With the first-cut duty trim, which still passes a
+1400 MHz source at ss, -40 °C, the clear margin there is 40.3 ps (cases = 1, flow = 1400,
+windows of 221 ps), and at ss, 125 °C an earlier revision of the trim passed the ring's 1326
+MHz with a clear margin of 33.0 ps (windows of 212 ps). The hand-over itself, from the new
+phase's rise to the old line's fall, takes about 180 ps at ss at both temperatures and 142 ps
+at tt.

@@ -29,9 +29,13 @@ s0, s1, s2, s3           in         select lines, active high, one-hot with
 sel                      out        selected phase, same polarity
 =======================  =========  ============================================
 
-3. Performance at tt
---------------------
+3. Performance
+--------------
 
-In divider.sp at tt (sel loaded by 20 fF of wire, the divide-by-8 and the former) no sel
-pulse shorter than a quarter oscillator period was seen in any case run, from 800 to 1300
-MHz and k from 0 to 8.
+The selector is judged in divider.sp, fed from the duty trim with the top level's loads (sel
+loaded by 20 fF of wire, the divide-by-8 and the former). A sel pulse shorter than a quarter
+oscillator period counts as an error of the run. None was seen in any run that gave the chain
+a clock: at tt, ss and ff and at ss, -40 °C at 800 and 1000 MHz for k from 0 to 8, and from
+the ring at band 0 with vctl at vdd at tt (1709 MHz). From the ring at ss and ff the duty trim
+passed no clock (figures in the former's section 6). The hand-over timing that keeps sel clean is the former's, and its
+margins are given there.

@@ -1,0 +1,106 @@
+loop transistor run: whole transistor loop started in lock, thirty reference cycles
+* =============================================================================
+* transistor.sp        transistor loop started in lock, no logic
+* =============================================================================
+* The command that runs this deck adds the corner's models and cells, and
+* writes loop_params.spice (codes, lock voltage, reference phase) into the run
+* folder.
+.include loop_params.spice
+.include $ROOT/spice/atilt_quad.spice
+
+.func bit(n, i) {floor(n / pwr(2, i)) - 2 * floor(n / pwr(2, i + 1))}
+
+* -----------------------------------------------------------------------------
+* Supplies, one source a domain
+* -----------------------------------------------------------------------------
+vdda vdda 0 {vdd}
+vddo vddo 0 {vdd}
+vddd vddd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Reference: 50 MHz, 200 ps edges, 50 ohm source, first edge near the first fb
+* -----------------------------------------------------------------------------
+vref refsrc 0 pulse(0 {vdd} {tref} 200p 200p 9.8n 20n)
+rref refsrc ref 50
+
+* -----------------------------------------------------------------------------
+* Control lines: bias on, pump free, dividers held until trel
+* -----------------------------------------------------------------------------
+* The filter starts at the lock voltage from .ic, so hold stays low and the
+* idle detector leaves vctl alone until the first edges.
+ven  ensrc 0 {vdd}
+ren  ensrc en 1k
+vrst rstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0)
+rrst rstsrc div_rst 1k
+vhld hldsrc 0 0
+rhld hldsrc hold 1k
+vcmp cmpsrc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+rcmp cmpsrc cmp_clk 1k
+
+vb0 b0s 0 {vdd * bit(bcode, 0)}
+vb1 b1s 0 {vdd * bit(bcode, 1)}
+vb2 b2s 0 {vdd * bit(bcode, 2)}
+vb3 b3s 0 {vdd * bit(bcode, 3)}
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+rb2 b2s b2 1k
+rb3 b3s b3 1k
+vt0 t0s 0 {vdd * bit(tcode, 0)}
+vt1 t1s 0 {vdd * bit(tcode, 1)}
+vt2 t2s 0 {vdd * bit(tcode, 2)}
+vt3 t3s 0 {vdd * bit(tcode, 3)}
+vt4 t4s 0 {vdd * bit(tcode, 4)}
+vt5 t5s 0 {vdd * bit(tcode, 5)}
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rt3 t3s t3 1k
+rt4 t4s t4 1k
+rt5 t5s t5 1k
+vk0 k0s 0 {vdd * bit(kcode, 0)}
+vk1 k1s 0 {vdd * bit(kcode, 1)}
+vk2 k2s 0 {vdd * bit(kcode, 2)}
+vk3 k3s 0 {vdd * bit(kcode, 3)}
+rk0 k0s k0 1k
+rk1 k1s k1 1k
+rk2 k2s k2 1k
+rk3 k3s k3 1k
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+xdut vdda vddo vddd vddb 0 ref en div_rst hold
++    b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 k0 k1 k2 k3 cmp_clk iq_i iq_q
++    clk_i clk_q fb q2 iq_late atilt_quad
+
+.ic v(xdut.vctl)={vlock}
+
+* -----------------------------------------------------------------------------
+* Loads: 200 fF spines in two sections, the logic's inputs
+* -----------------------------------------------------------------------------
+rsi1 clk_i si1 25
+csi1 si1 0 100f
+rsi2 si1 iq_i 25
+csi2 iq_i 0 100f
+rsq1 clk_q sq1 25
+csq1 sq1 0 100f
+rsq2 sq1 iq_q 25
+csq2 iq_q 0 100f
+cfb  fb 0 5f
+cq2  q2 0 5f
+clt  iq_late 0 5f
+
+* -----------------------------------------------------------------------------
+* Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
+* -----------------------------------------------------------------------------
+.csparam tstop = {tstop}
+.options klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p $&tstop 0 20p
+wrdata transistor.txt v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc)
+quit
+.endc
+.end

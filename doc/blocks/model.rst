@@ -1,0 +1,177 @@
+Phase-domain model of the loop
+==============================
+
+1. Design
+---------
+
+The model predicts the loop's bandwidth, phase margin, start-up time and temperature reach at one
+corner from block simulations made at that corner. It has three parts: an open-loop gain for
+crossover and margin, an event-driven time-domain loop for the ratio step and for acquisition, and
+the start-up sequence of the control logic on top of the time-domain loop.
+
+The open-loop gain is
+
+    G(s) = (Icp / 2π) · Z(s) · (2π Kvco) / (N s) · exp(-s Tref / 2)
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
+
+with Icp the pump's effective current on real detector pulses, Kvco the oscillator's local gain in
+Hz per volt at the vctl where the loop sits, N = 16 + k/2 and Tref = 20 ns. The detector gives
+Icp / 2π per radian of reference phase, which cancels the 2π of the oscillator gain, so
+fc ≈ Icp·R·Kvco / (2π N) above the zero. The exponential is the half-period sampling delay. The
+ring follows vctl with a lag, so the oscillator gain is taken as Kvco / (1 + s τ), with τ the
+ring's mean delay behind a vctl step at the loop's vctl. Z(s) is the impedance of the lpf cell at
+vctl (R in series with C1, C2 in shunt), and the fit of the cell's own AC run to this form is
+printed as ``lpf_fit_error_pct``. The crossover is the frequency
+where |G| = 1, and the phase margin is 180° plus the phase of G there.
+
+The time-domain loop follows the tri-state detector edge by edge. Between two detector events the
+pump current is constant, so the filter voltages have a closed form, and the oscillator phase is
+the integral of the tuning curve f(vctl), taken by Simpson's rule. A reference edge sets up (or
+clears dn), and a feedback edge comes when the oscillator has run N cycles since the last one.
+The oscillator sees vctl through the same first-order lag, which also has a closed form over each
+event. The model uses a linear tuning curve for a given Kvco, or the measured piecewise-linear curve
+of a band. It has no noise.
+
+The start-up follows the sequencer in the RTL. Its counts are read from ``rtl/atilt_ctrl.sv``
+(BIAS_CYCLES, SETTLE_CYCLES, COUNT_CYCLES, TRIM_STEPS, TRIM_WAIT_CYCLES, LOCK_WINDOW_CYCLES,
+LOCK_WINDOWS, LOCK_TIMEOUT_CYCLES), and a missing file or parameter fails the bench. The sequence
+is the bias wait, five search steps of SETTLE_CYCLES plus COUNT_CYCLES, acquisition until one
+exact window, the trim, and lock detection until LOCK_WINDOWS exact windows in a row. The search
+is the RTL's: four binary steps from band 8 on the q2 count at vmid, then a count of the neighbour
+across the target, keeping the band of the fourth step on a tie. A window is exact when q2 gives
+exactly twice LOCK_WINDOW_CYCLES edges, counted from the model's oscillator phase between
+reference falling edges. Acquisition starts from vctl = vmid at two release phases (a quarter and
+three quarters of a reference period), and the slower counts.
+
+2. Block measurements
+---------------------
+
+The model bench measures every parameter itself at the bench's corner, through the corner header
+and cell netlists that the sign-off tool supplies. Each deck runs in its own folder under the
+run's folder. The measurements are listed below.
+
+============== ======================================================================================
+Parameter      Measurement
+============== ======================================================================================
+band table     ``benches/ring.sp``, the project's ring deck, lines ``band B f_mhz f0 f1 f2 f3 f4`` at
+               vctl 0.45, 0.65, 0.85, 1.05 and 1.25 V. A garbled line, a band twice or a band missing
+               fails.
+Kvco           slope of each 0.2 V segment of the band table
+Icp            ``model/decks/pump.sp``: the detector cell drives the pump cell from a 50 MHz reference
+               and fb through 200 Ω with 50 ps edges, vctl held at 0.85 V. The charge of each cycle is
+               integrated for fb lags of -1, -0.5, 0, +0.5 and +1 ns, and Icp is the slope between
+               -0.5 and +0.5 ns.
+R, C1, C2      ``model/decks/lpf.sp``: AC impedance of the lpf cell from 10 kHz to 1 GHz, fitted to Z(s)
+vmid, bias     ``model/decks/bias.sp``: the bias cell enabled at 20 ns through 1 kΩ, loaded by the pump
+start-up       cell, with i_osc on a copy of the ring's tail (drain held at 0.75 V). The start-up time
+               is the time after en from which the tail current stays within 1 % of its final value,
+               since a search count resolves 1.6 %.
+lag τ          ``model/decks/lag.sp``: the ring fed by the bias cell at band 8 with its trim load,
+               vctl stepped by 0.1 V at 0.45 V and at 1.15 V. τ is the integral of 1 - y over 40 ns
+               after each step, y being the frequency normalised to its level before the step and at
+               the end of the window, after the ring's slow drift seen before the step is taken out.
+               It is interpolated between the two steps by the loop's vctl.
+ends of the    the ring fed by the bias cell, with the ring deck's trim load, at -40 and at 125 °C in
+temperature    one deck (``option temp``), from the operating point with steady supplies as in the
+range          ring deck. Every band is stepped at 0.45 V, vmid and 1.25 V. A band switch settles
+               within 3 ns, each vctl step waits ten times τ (at least 20 ns), and each band is read
+               over the last 4 ns of its 7 ns. Where the corner sits at a temperature end, the bench
+               prints the largest difference from the ring deck's table as ``sweep_vs_ring_pct``.
+============== ======================================================================================
+
+3. Figures
+----------
+
+The bench prints the figures below. Only those with a row of the specification are judged.
+
+=================== ========================================================================
+Figure              Meaning
+=================== ========================================================================
+bw_mhz              the lowest and the highest crossover over the gain cases, each printed
+pm_deg              the least phase margin over the same cases
+lock_us             the longest time from reset to the lock flag over every ratio
+drift_margin_pct    the least tuning reach left after calibrating at one temperature end
+                    and running at the other, as a percentage of the target
+icp_eff_ua and more the block parameters above, for the record
+=================== ========================================================================
+
+The gain cases are chosen as follows. For each ratio, the bands are those that a search can end on
+at -40 °C, at the corner's own temperature or at 125 °C, each from its own table at vmid. The
+rival band of the fifth step is added when its distance from the target differs from the chosen
+band's by at most one count, since the count's phase can flip the choice. Each band is taken at
+the vctl where the corner's table gives the target, which is where the loop sits at this corner
+after calibrating at any temperature. A band that cannot reach the target inside 0.45 to 1.25 V
+is no gain case, and it shows as a negative drift margin instead. The case's Kvco is the slope of
+the segment that holds that vctl. The run folder keeps every case in ``model_cases.txt``, every
+drift case in ``model_drift.txt`` and the lock time of each ratio in ``model_lock.txt``.
+
+The drift margin takes each ratio, searches on the table of one temperature end, and measures on
+the other end's table how far the target lies inside the band's reach from 0.45 to 1.25 V. The
+rival band of the fifth step is added under the same one-count rule.
+
+The lock time charges the bias start-up as extra wait where it is longer than BIAS_CYCLES, because
+the model assumes that every count sees a settled ring. The logic itself does not wait, so such a
+case also stands as a bias fault of its own.
+
+4. Results
+----------
+
+The model bench was run through ``signoff sim`` at each corner on the schematic netlists of
+01:14 UTC. Every figure below comes from the model, fed by the schematic block runs of the same
+bench at the same corner. The results are given below.
+
+============================= ============== ============== ============== ===============
+Figure                        tt             ss             ff             Limit
+============================= ============== ============== ============== ===============
+bw_mhz, lowest and highest    1.858, 2.100   1.786, 1.997   2.070, 2.205   1.5 to 3
+pm_deg, least                 53.4           52.8           52.5           50 or more
+lock_us, longest              8.12           8.12           8.76           15 or less
+drift_margin_pct, least       +0.93          -0.23          -1.99          0 or more
+                                                                           (stretch)
+============================= ============== ============== ============== ===============
+
+The block parameters of the same runs are given below.
+
+============================= ============== ============== ==============
+Parameter                     tt             ss             ff
+============================= ============== ============== ==============
+Icp, pulses (up, down)        33.5 µA        31.4 µA        36.8 µA
+                              (32.9, 31.8)   (30.9, 29.9)   (36.5, 35.2)
+R, C1, C2                     33.0 kΩ,       38.5 kΩ,       28.3 kΩ,
+                              9.99 pF,       11.21 pF,      8.83 pF,
+                              0.529 pF       0.597 pF       0.465 pF
+lag at 0.5 V, at 1.2 V        5.7, 3.2 ns    6.4, 4.4 ns    5.2, 2.6 ns
+local gain, every segment     127 to 305     92 to 222      170 to 401
+                              MHz/V          MHz/V          MHz/V
+vmid                          0.858 V        0.846 V        0.831 V
+bias start-up to 1 %          0.31 µs        0.41 µs        0.23 µs
+sweep against ring deck       (27 °C)        0.20 %         0.17 %
+============================= ============== ============== ==============
+
+The least margin sits at the low end of the window on the fastest band that a ratio can use
+(ratio 16 on band 3 at ss, ratio 19.5 on band 8 at ff), where the ring's lag is largest. At tt and ss
+every ratio locks in 8.12 µs: 0.6 µs of bias wait, 4.0 µs of search, two acquisition windows
+(the first is not yet exact), 0.96 µs of trim and 1.28 µs of lock detection. At ff every ratio
+but 17.5 needs a third acquisition window. The drift margin is negative at ss (ratio 20, band 0, searched
+at 125 °C and run at -40 °C) and at ff (ratio 16, band 13, searched at -40 °C and run at 125 °C),
+because the ring at a fixed code still moves more over temperature than the reach left after the
+search.
+
+The CPU time of a run, one thread, was 187 s at tt, 170 s at ss and 182 s at ff, of which the ring
+deck took 103, 90 and 111 s and the two-temperature sweep 42 to 50 s. The bench's budget of 180 s
+a corner is therefore exceeded by up to 7 s, mostly by the ring deck, and the CPU time of each deck
+is kept in ``deck_cpu.txt`` in the run folder.
+
+The planted fault ``tests/faults/halved_pump_mirror.patch`` halves the width of the pump's
+output mirror. Applied to a copy of the project, it gives bw_mhz of 1.106 to 1.233 at ss and
+1.300 to 1.380 at ff (model bench, schematic), so the bandwidth row fails at every corner.
+
+5. Limits of the model
+----------------------
+
+The model holds vctl at vmid during the search, and the pump's hold settling is not modelled. The
+pump gain is measured at vctl = 0.85 V only, and its up/down match over the window is the pump
+bench's figure. The lag is a first-order stand-in for the ring's delay behind vctl, which has a
+dead time of about 2 ns and a slight inverse start, and it is exact only in its low-frequency
+phase. The loop bench compares the model with the transistor loop on the ratio step from 18 to 19.

@@ -1,0 +1,416 @@
+# =============================================================================
+# blocks.py            block measurements that feed the model
+# =============================================================================
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECKS = ROOT / "model" / "decks"
+RING_DECK = ROOT / "benches" / "ring.sp"
+
+VCTL_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+BANDS = 16
+TEMP_ENDS = (-40, 125)
+
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+BAND_LINE = re.compile(r"^band\s")
+BAND_ROW = re.compile(rf"^band\s+(\d+)\s+f_mhz((?:\s+{NUMBER}){{5}})\s*$")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Running decks
+# -----------------------------------------------------------------------------
+def compose(title, body):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path} does not exist")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def deck_file(path):
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    return compose(lines[0], "\n".join(lines[1:]) + "\n")
+
+
+def run(workdir, name, text):
+    folder = pathlib.Path(workdir) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    with open(pathlib.Path(workdir) / "deck_cpu.txt", "a") as record:
+        record.write(f"{name:12s} {cpu:7.1f} s\n")
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {folder}/{name}.log)")
+    bad = [line for line in log.splitlines() if ERROR_LINE.match(line)]
+    if bad:
+        raise BenchError(f"{name}: ngspice reported '{bad[0].strip()}'")
+    return folder, log
+
+
+def figures(log, names, source):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{source}: no line '{missing[0]} = number'")
+    values = {name: found[name] for name in names}
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {name} is not finite")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Band table
+# -----------------------------------------------------------------------------
+def parse_band_table(text, source="band table"):
+    """Reads 'band B f_mhz f0 f1 f2 f3 f4' lines into a 16 x 5 array in Hz.
+    A garbled band line, a band twice, a band missing or a frequency that is
+    not positive fails."""
+    table = {}
+    for line in text.splitlines():
+        if not BAND_LINE.match(line):
+            continue
+        match = BAND_ROW.match(line.strip())
+        if not match:
+            raise BenchError(f"{source}: garbled line '{line.strip()}'")
+        band = int(match.group(1))
+        if band in table:
+            raise BenchError(f"{source}: band {band} twice")
+        table[band] = [float(value) * 1e6 for value in match.group(2).split()]
+    missing = [band for band in range(BANDS) if band not in table]
+    if missing or len(table) != BANDS:
+        raise BenchError(f"{source}: band {missing[0] if missing else len(table)} missing or extra")
+    array = np.array([table[band] for band in range(BANDS)])
+    if not np.all(np.isfinite(array)) or np.any(array <= 0):
+        raise BenchError(f"{source}: a frequency is not a positive number")
+    return array
+
+
+def local_gains(table):
+    """Oscillator gain in Hz per volt on each 0.2 V segment of every band."""
+    return np.diff(table, axis=1) / np.diff(VCTL_POINTS)
+
+
+# -----------------------------------------------------------------------------
+# Pump, filter and bias
+# -----------------------------------------------------------------------------
+def measure_pump(workdir):
+    _, log = run(workdir, "pump", deck_file(DECKS / "pump.sp"))
+    names = ["q_lead_m10_fc", "q_lead_m05_fc", "q_lead_000_fc", "q_lead_p05_fc", "q_lead_p10_fc"]
+    charge = figures(log, names, "pump")
+    # lead is the fb lag in ns, positive pumps up
+    up = (charge["q_lead_p10_fc"] - charge["q_lead_p05_fc"]) / 0.5e-9 * 1e-15
+    down = (charge["q_lead_m05_fc"] - charge["q_lead_m10_fc"]) / 0.5e-9 * 1e-15
+    centre = (charge["q_lead_p05_fc"] - charge["q_lead_m05_fc"]) / 1e-9 * 1e-15
+    return {
+        "icp_eff_a": centre,
+        "icp_up_a": up,
+        "icp_down_a": down,
+        "q_aligned_c": charge["q_lead_000_fc"] * 1e-15,
+    }
+
+
+def filter_impedance(r, c1, c2, omega):
+    s = 1j * omega
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def measure_filter(workdir):
+    folder, _ = run(workdir, "lpf", deck_file(DECKS / "lpf.sp"))
+    try:
+        data = np.loadtxt(folder / "lpf_z")
+    except (OSError, ValueError) as error:
+        raise BenchError(f"lpf: cannot read the impedance table: {error}") from None
+    if data.ndim != 2 or data.shape[1] < 4 or len(data) < 20:
+        raise BenchError("lpf: impedance table too short or garbled")
+    omega = 2 * math.pi * data[:, 0]
+    z = data[:, 1] + 1j * data[:, 3]
+
+    def residual(x):
+        model = filter_impedance(x[0] * 1e3, x[1] * 1e-12, x[2] * 1e-12, omega)
+        error = (model - z) / np.abs(z)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, [33.0, 10.0, 0.5], bounds=([1, 0.1, 0.01], [1e3, 1e3, 100]))
+    r, c1, c2 = fit.x[0] * 1e3, fit.x[1] * 1e-12, fit.x[2] * 1e-12
+    error = np.abs(filter_impedance(r, c1, c2, omega) - z) / np.abs(z)
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "lpf_fit_error_pct": 100 * float(np.max(error))}
+
+
+BIAS_ENABLE_S = 20e-9
+BIAS_SETTLE = 0.01
+
+
+def settle_time(time, value, start, tolerance=BIAS_SETTLE):
+    """Time after start at which value enters, for good, a band of
+    +-tolerance about its mean over the last 5 % of the run."""
+    final = value[time >= 0.95 * time[-1]].mean()
+    if not final > 0:
+        raise BenchError(f"bias: no start-up, final tail current {final:.3g} A")
+    outside = np.nonzero(np.abs(value - final) > tolerance * final)[0]
+    if len(outside) == 0 or time[outside[-1]] < start:
+        return 0.0
+    if outside[-1] + 1 >= len(time):
+        raise BenchError("bias: the tail current has not settled by the end of the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+def measure_bias(workdir):
+    folder, _ = run(workdir, "bias", deck_file(DECKS / "bias.sp"))
+    try:
+        data = np.loadtxt(folder / "bias_start")
+    except (OSError, ValueError) as error:
+        raise BenchError(f"bias: cannot read the start-up run: {error}") from None
+    if data.ndim != 2 or data.shape[1] < 4 or len(data) < 100:
+        raise BenchError("bias: start-up run too short or garbled")
+    time, tail, vmid = data[:, 0], -data[:, 1], data[:, 3]
+    return {"vmid_v": float(vmid[-1]), "i_tail_a": float(tail[-1]),
+            "bias_startup_s": settle_time(time, tail, BIAS_ENABLE_S)}
+
+
+# -----------------------------------------------------------------------------
+# Oscillator lag behind vctl
+# -----------------------------------------------------------------------------
+LAG_STEPS_S = (100e-9, 260e-9)
+LAG_WINDOW_S = 40e-9
+LAG_VCTL_V = (0.50, 1.20)
+
+
+def step_delay(times, freqs, t_step, window=LAG_WINDOW_S):
+    """Mean delay of a step response, the integral of (1 - y) over a window
+    after the step, with y the frequency normalised to its level before the
+    step and in the last quarter of the window. It sets the phase lag at low
+    frequency, omega times the delay. The ring drifts slowly (a few % a
+    microsecond) after its start, so that drift, fitted before the step, is
+    taken out, and the window is kept short against it."""
+    early = (times > t_step - 20e-9) & (times < t_step)
+    late = (times > t_step + 0.75 * window) & (times < t_step + window)
+    if np.count_nonzero(early) < 5 or np.count_nonzero(late) < 3:
+        raise BenchError("lag: too few ring periods before or after the step")
+    slope, _ = np.polyfit(times[early] - t_step, freqs[early], 1)
+    level = freqs - slope * (times - t_step)
+    f0, f1 = level[early].mean(), level[late].mean()
+    if not f1 - f0 > 0.005 * f0:
+        raise BenchError(f"lag: the ring moved from {f0 / 1e6:.1f} to {f1 / 1e6:.1f} MHz, too little to read a lag")
+    keep = (times >= t_step) & (times < t_step + window)
+    samples = np.concatenate([[t_step], times[keep], [t_step + window]])
+    settled = np.concatenate([[0.0], (level[keep] - f0) / (f1 - f0), [1.0]])
+    delay = float(np.sum(np.diff(samples) * (1 - 0.5 * (settled[1:] + settled[:-1]))))
+    if delay > window / 6:
+        raise BenchError(f"lag: {delay * 1e9:.1f} ns is too long to read in a {window * 1e9:.0f} ns window")
+    return delay
+
+
+def measure_lag(workdir, vdd):
+    folder, _ = run(workdir, "lag", deck_file(DECKS / "lag.sp"))
+    crossings = rising_edges(folder / "lag_osc", vdd)
+    periods = np.diff(crossings)
+    middle = crossings[:-1] + periods / 2
+    delays = [step_delay(middle, 1 / periods, step) for step in LAG_STEPS_S]
+    return {"vco_lag_s": max(delays), "vco_lag_vctl_v": np.array(LAG_VCTL_V), "vco_lag_by_vctl_s": np.array(delays)}
+
+
+def lag_at(params, vctl):
+    """The ring's lag at a vctl, between the two measured steps."""
+    return float(np.interp(vctl, params["vco_lag_vctl_v"], params["vco_lag_by_vctl_s"]))
+
+
+# -----------------------------------------------------------------------------
+# Ring at the corner, from the project's ring deck
+# -----------------------------------------------------------------------------
+def measure_ring(workdir):
+    if not RING_DECK.is_file():
+        raise BenchError(f"{RING_DECK} does not exist")
+    _, log = run(workdir, "ring", deck_file(RING_DECK))
+    return parse_band_table(log, "ring deck")
+
+
+# -----------------------------------------------------------------------------
+# Ring at both temperature ends
+# -----------------------------------------------------------------------------
+START_S = 40e-9
+VCTL_SETTLE_S = 20e-9
+BAND_READ_S = 4e-9
+BAND_SETTLE_S = 3e-9
+STEP_S = 20e-12
+EDGE_S = 100e-12
+
+
+def sweep_plan(vmid, estimate, vctl_wait=VCTL_SETTLE_S):
+    """Every band at 0.45 V, vmid and 1.25 V, bands stepped up and then down.
+    A band switch settles within 3 ns. vctl steps get a wait of their own,
+    ten times the ring's lag behind vctl (lag.sp). Each band is read over at
+    least four periods of the frequency that estimate(band, vctl) expects.
+    The supplies are steady from the operating point, as in the ring deck,
+    because a ring supply ramp against a steady bias displaces the filtered
+    tail gate for microseconds."""
+    plan = []
+    t = START_S
+    for index, volts in enumerate((VCTL_POINTS[0], vmid, VCTL_POINTS[-1])):
+        if index:
+            t += vctl_wait
+        bands = range(BANDS) if index % 2 == 0 else range(BANDS - 1, -1, -1)
+        for band in bands:
+            length = BAND_SETTLE_S + max(BAND_READ_S, 4 / estimate(band, volts))
+            plan.append((band, volts, t, t + length))
+            t += length
+    return plan, t
+
+
+def sweep_deck(plan, stop, vdd, vctl_wait):
+    def pwl(values):
+        points = [f"0 {values[0]:.4g}"]
+        for index in range(1, len(values)):
+            if values[index] != values[index - 1]:
+                start = plan[index][2] - (vctl_wait if plan[index][1] != plan[index - 1][1] else 0)
+                points.append(f"{start:.5e} {values[index - 1]:.4g} {start + EDGE_S:.5e} {values[index]:.4g}")
+        return "pwl(" + " ".join(points) + ")"
+
+    bits = [[vdd * ((band >> bit) & 1) for band, _, _, _ in plan] for bit in range(4)]
+    vctl = [volts for _, volts, _, _ in plan]
+    body = f"""vddo  vddo  0 {{vdd}}
+vdda  vdda  0 {{vdd}}
+vddt  vddt  0 {{vdd}}
+xbias vdda 0 vdda icp iosc vmid bias
+xdcp  icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xring vddo 0 vctl iosc b0 b1 b2 b3 osc ring
+xtrim vddt 0 osc tlow tlow tlow tlow tlow thigh clk clkb dtrim
+vtlow  tlow  0 0
+vthigh thigh 0 {{vdd}}
+cwire osc  0 5f
+cclk  clk  0 20f
+cclkb clkb 0 20f
+vctl  vctl 0 {pwl(vctl)}
+vb0   b0 0 {pwl(bits[0])}
+vb1   b1 0 {pwl(bits[1])}
+vb2   b2 0 {pwl(bits[2])}
+vb3   b3 0 {pwl(bits[3])}
+
+.control
+"""
+    for temp in TEMP_ENDS:
+        tag = f"t{temp}".replace("-", "m")
+        body += f"""option temp={temp}
+tran {STEP_S:.3g} {stop:.5e} 0 {STEP_S:.3g}
+wrdata osc_{tag} v(osc)
+destroy all
+"""
+    body += ".endc\n.end\n"
+    return compose("ring at both temperature ends, band and vctl stepped", body)
+
+
+def rising_edges(path, vdd):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"drift: cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
+        raise BenchError(f"drift: {path} is garbled")
+    time, volts = data[:, 0], data[:, 1]
+    half = vdd / 2
+    above = volts > half
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (half - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
+
+
+def window_frequency(crossings, start, stop):
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    # fewer than two edges in four expected periods is a ring that has stopped
+    if len(inside) < 2:
+        return 0.0
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def measure_drift(workdir, vmid, vdd, table, lag_s=0.0):
+    """Every band at 0.45 V, vmid and 1.25 V at both temperature ends, from
+    the ring fed by the bias cell. The corner's band table sets how long each
+    band is read."""
+    def estimate(band, volts):
+        return max(float(np.interp(volts, VCTL_POINTS, table[band])), 1e8)
+
+    vctl_wait = max(VCTL_SETTLE_S, 10 * lag_s)
+    plan, stop = sweep_plan(vmid, estimate, vctl_wait)
+    folder, _ = run(workdir, "drift", sweep_deck(plan, stop, vdd, vctl_wait))
+    drift = {}
+    for temp in TEMP_ENDS:
+        tag = f"t{temp}".replace("-", "m")
+        crossings = rising_edges(folder / f"osc_{tag}", vdd)
+        table = np.zeros((BANDS, 3))
+        for band, volts, start, stop_segment in plan:
+            column = 0 if volts == VCTL_POINTS[0] else (2 if volts == VCTL_POINTS[-1] else 1)
+            table[band, column] = window_frequency(crossings, start + BAND_SETTLE_S, stop_segment)
+        drift[temp] = {"table_hz": table}
+    return drift
+
+
+# -----------------------------------------------------------------------------
+# Everything, at the bench's corner
+# -----------------------------------------------------------------------------
+def measure(workdir):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not (math.isfinite(vdd) and math.isfinite(temp)):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd_v": vdd, "temp_c": temp}
+    params.update(measure_filter(workdir))
+    params.update(measure_bias(workdir))
+    params.update(measure_pump(workdir))
+    params.update(measure_lag(workdir, vdd))
+    table = measure_ring(workdir)
+    params["band_table_hz"] = table
+    params["kvco_hz_per_v"] = local_gains(table)
+    params["vctl_points_v"] = np.array(VCTL_POINTS)
+    params["drift"] = measure_drift(workdir, params["vmid_v"], vdd, table, params["vco_lag_s"])
+    return params
+
+
+def load(path):
+    """Parameters as the model bench recorded them in model_params.json."""
+    record = json.loads(pathlib.Path(path).read_text())
+    params = {key: (np.array(value) if isinstance(value, list) else value) for key, value in record.items()
+              if key != "drift"}
+    params["drift"] = {int(temp): {"table_hz": np.array(entry["table_hz"])}
+                       for temp, entry in record["drift"].items()}
+    return params

@@ -1,0 +1,261 @@
+# =============================================================================
+# test_dividermeas.py  divider counts and hand-over margins, known answers
+# =============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import dividermeas  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+TOSC = 1e-9
+STEP = 2e-12
+RAMP = 20e-12
+
+
+def ramp(time, edge):
+    return np.clip((time - edge) / RAMP + 0.5, 0, 1)
+
+
+def pulses(time, intervals):
+    value = np.zeros_like(time)
+    for start, end in intervals:
+        value = value + ramp(time, start) - ramp(time, end)
+    return VDD * value
+
+
+def phase(time, index, skew=0.0):
+    """Phase m rises at m T/2 + n 2T and stays high for T. skew delays p90
+    and p270."""
+    starts = np.arange(phase_edge(index, 0, skew), time[-1] + 2 * TOSC, 2 * TOSC)
+    return pulses(time, [(start, start + TOSC) for start in starts])
+
+
+def phase_edge(index, cycle, skew=0.0):
+    return index * TOSC / 2 + cycle * 2 * TOSC + (skew if index % 2 else 0.0)
+
+
+def divider(rotations, delays, codes, first=10e-9, lead=300e-12, skew=0.0):
+    """Edges of an ideal chain. sel follows the selected phase, fb rises lead
+    after every eighth sel rise, and period j rotates rotations[j] times, in
+    its first cycles, each hand-over with its own (set delay, overlap)."""
+    line, clock, count = 0, phase_edge(0, int(np.ceil(first / (2 * TOSC)))), 0
+    fb_edges, moves, pending, selected = [], [], iter(delays), [(0.0, 0)]
+    while len(fb_edges) <= len(rotations):
+        if count % 8 == 0:
+            fb_edges.append(clock + lead)
+        cycle = count % 8
+        period = len(fb_edges) - 1
+        count += 1
+        if period < len(rotations) and 1 <= cycle <= rotations[period]:
+            new = (line + 1) % 4
+            edge = clock + TOSC / 2 + (skew if new % 2 else -skew)
+            delay, overlap = next(pending)
+            moves.append((new, edge, delay, overlap))
+            selected.append((edge, new))
+            line, clock = new, edge + 2 * TOSC
+        else:
+            clock += 2 * TOSC
+    end = fb_edges[-1] + 6 * TOSC
+    time = np.arange(0, end, STEP)
+    lines = [[] for _ in range(4)]
+    owner, since = 0, 0.0
+    for new, edge, delay, overlap in moves:
+        made = edge + delay
+        lines[owner].append((since, made + overlap))
+        owner, since = new, made
+    lines[owner].append((since, end + 1e-9))
+    waves = {name: phase(time, index, skew) for index, name in enumerate(dividermeas.PHASES)}
+    for index in range(4):
+        waves[f"v(s{index})"] = pulses(time, lines[index])
+    sel = np.zeros_like(time)
+    for (start, index), (stop, _) in zip(selected, selected[1:] + [(end + 1e-9, 0)]):
+        inside = (time >= start) & (time < stop)
+        sel[inside] = waves[dividermeas.PHASES[index]][inside]
+    waves["v(sel)"] = sel
+    waves["v(fb)"] = pulses(time, [(edge, edge + 4 * TOSC) for edge in fb_edges])
+    writes = [0.0] + [(a + b) / 2 for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+    levels = list(codes) + [codes[-1]]
+    for bit in range(4):
+        waves[f"v(k{bit})"] = pulses(time, [(start, stop) for start, stop, code in
+                                            zip(writes, writes[1:] + [end + 1e-9], levels)
+                                            if (code >> bit) & 1])
+    return time, waves
+
+
+def write(path, time, waves):
+    names = list(dividermeas.COLUMNS)
+    with open(path, "w") as stream:
+        stream.write("time " + " ".join(names) + "\n")
+        for row in zip(time, *(waves[name] for name in names)):
+            stream.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+    return path
+
+
+def steady(tmp_path, delays, rotations=None, skew=0.0):
+    """Feedback periods at k = 1, one hand-over in each unless rotations
+    says otherwise, each hand-over with its own set delay and overlap."""
+    rotations = rotations or [1] * len(delays)
+    time, waves = divider(rotations, delays, [1] * len(rotations), skew=skew)
+    return write(tmp_path / "run_ring.txt", time, waves)
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+def test_margins_of_a_known_handover(tmp_path):
+    # set 150 ps after the phase, old line 60 ps later: clear margin 500 - 210 ps
+    path = steady(tmp_path, [(150e-12, 60e-12)] * 5)
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] == 0
+    assert run["periods"] == 5
+    assert run["handovers"] == 5
+    assert run["set_margin_ps"] == pytest.approx(150, abs=1)
+    assert run["clear_margin_ps"] == pytest.approx(290, abs=1)
+    assert run["overlap_ps"] == pytest.approx(60, abs=1)
+    assert run["f_mhz"] == pytest.approx(1000, rel=1e-3)
+    assert run["osc_mhz"] == 0.0
+
+
+def test_oscillator_read_without_a_chain(tmp_path):
+    # a 1.25 GHz clock at the trim input, nothing downstream: the ring's
+    # frequency still stands, and the stopped chain fails
+    time = np.arange(0, 40e-9, STEP)
+    waves = {name: np.zeros_like(time) for name in dividermeas.COLUMNS}
+    starts = np.arange(0, 40e-9, 0.8e-9)
+    waves["v(osc)"] = pulses(time, [(start, start + 0.4e-9) for start in starts])
+    path = tmp_path / "run_ring.txt"
+    names = ["v(osc)"] + list(dividermeas.COLUMNS)
+    with open(path, "w") as stream:
+        stream.write("time " + " ".join(names) + "\n")
+        for row in zip(time, *(waves[name] for name in names)):
+            stream.write(" ".join(f"{value:.7e}" for value in row) + "\n")
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["osc_mhz"] == pytest.approx(1250, rel=1e-3)
+    assert run["errors"] == dividermeas.MIN_RING_PERIODS
+
+
+def test_extra_rotation_is_an_error(tmp_path):
+    # the third period rotates twice at k = 1, so it is 17 periods long
+    path = steady(tmp_path, [(150e-12, 60e-12)] * 6, rotations=[1, 1, 2, 1, 1])
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] == 1
+    assert run["worst_period"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_uneven_phases_are_not_a_wrong_count(tmp_path):
+    # p90 and p270 late by 0.3 T: periods alternate 16.8 and 16.2, counts right
+    path = steady(tmp_path, [(100e-12, 30e-12)] * 5, skew=0.3 * TOSC)
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] == 0
+    assert run["worst_period"] == pytest.approx(0.3, abs=0.01)
+    assert run["clear_margin_ps"] == pytest.approx(200 - 130, abs=1)
+
+
+def test_select_line_before_its_phase_is_an_error(tmp_path):
+    path = steady(tmp_path, [(150e-12, 60e-12), (-40e-12, 60e-12), (150e-12, 60e-12),
+                             (150e-12, 60e-12), (150e-12, 60e-12)])
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] == 1
+    assert run["set_margin_ps"] == pytest.approx(-40, abs=1)
+
+
+def test_old_line_past_its_phase_is_an_error(tmp_path):
+    path = steady(tmp_path, [(150e-12, 60e-12), (150e-12, 60e-12), (400e-12, 160e-12),
+                             (150e-12, 60e-12), (150e-12, 60e-12)])
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] == 1
+    assert run["clear_margin_ps"] == pytest.approx(-60, abs=1)
+
+
+def test_break_before_make_is_an_error(tmp_path):
+    path = steady(tmp_path, [(150e-12, 60e-12), (150e-12, -50e-12), (150e-12, 60e-12),
+                             (150e-12, 60e-12), (150e-12, 60e-12)])
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] == 1
+    assert run["overlap_ps"] == pytest.approx(-50, abs=1)
+
+
+def test_old_line_cleared_a_cycle_early_is_an_error(tmp_path):
+    path = steady(tmp_path, [(150e-12, 60e-12), (150e-12, -1.5 * TOSC), (150e-12, 60e-12),
+                             (150e-12, 60e-12), (150e-12, 60e-12)])
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] == 1
+    assert run["overlap_ps"] == pytest.approx(-1500, abs=1)
+
+
+# -----------------------------------------------------------------------------
+# Worst-case picks, both orders
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_margins_in_either_order(tmp_path, order):
+    pair = [(150e-12, 60e-12), (230e-12, 90e-12)]
+    delays = [pair[order[0]], pair[order[1]], pair[order[0]], pair[order[1]]]
+    run = dividermeas.measure_run(steady(tmp_path, delays), VDD, every_k=False)
+    assert run["set_margin_ps"] == pytest.approx(150, abs=1)
+    assert run["clear_margin_ps"] == pytest.approx(500 - 230 - 90, abs=1)
+    assert run["overlap_ps"] == pytest.approx(60, abs=1)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_margin_over_runs_in_either_order(tmp_path, swap):
+    slow, fast = (230e-12, 90e-12), (150e-12, 60e-12)
+    first, second = (fast, slow) if swap else (slow, fast)
+    for name, delay in (("low", first), ("high", second), ("ring", fast)):
+        folder = tmp_path / name
+        folder.mkdir()
+        (tmp_path / f"run_{name}.txt").write_bytes(steady(folder, [delay] * 5).read_bytes())
+    runs = {name: dividermeas.measure_run(tmp_path / f"run_{name}.txt", VDD, every_k=False)
+            for name in ("low", "high", "ring")}
+    least = min(run["clear_margin_ps"] for run in runs.values())
+    assert least == pytest.approx(500 - 230 - 90, abs=1)
+
+
+# -----------------------------------------------------------------------------
+# Coverage, missing and garbled inputs
+# -----------------------------------------------------------------------------
+def test_every_k_missing_from_a_source_run_is_an_error(tmp_path):
+    # five periods, all at k = 1: k = 0 and 2 to 8 were never judged
+    path = steady(tmp_path, [(150e-12, 60e-12)] * 5)
+    run = dividermeas.measure_run(path, VDD, every_k=True)
+    assert run["missing"] == 8
+    assert run["errors"] == 8
+
+
+def test_stopped_chain_counts_errors_and_has_no_margin(tmp_path):
+    time = np.arange(0, 40e-9, STEP)
+    waves = {name: np.zeros_like(time) for name in dividermeas.COLUMNS}
+    waves["v(p0)"] = phase(time, 0)
+    run = dividermeas.measure_run(write(tmp_path / "run_ring.txt", time, waves), VDD, every_k=False)
+    assert run["errors"] == dividermeas.MIN_RING_PERIODS
+    assert run["clear_margin_ps"] is None
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(dividermeas.MeasureError, match="cannot read"):
+        dividermeas.measure(tmp_path, VDD, mask=7)
+
+
+def test_file_cut_mid_line_fails(tmp_path):
+    path = steady(tmp_path, [(150e-12, 60e-12)] * 5)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 3])
+    with pytest.raises(dividermeas.MeasureError, match="wrong width"):
+        dividermeas.measure_run(path, VDD, every_k=False)
+
+
+def test_run_cut_short_counts_errors(tmp_path):
+    path = steady(tmp_path, [(150e-12, 60e-12)] * 5)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
+    run = dividermeas.measure_run(path, VDD, every_k=False)
+    assert run["errors"] >= dividermeas.MIN_RING_PERIODS - 1
+
+
+def test_garbled_file_fails():
+    with pytest.raises(dividermeas.MeasureError, match="not all numbers"):
+        dividermeas.read_waveforms(CASES / "divider_garbled.txt")

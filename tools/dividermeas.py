@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+# =============================================================================
+# dividermeas.py       divider counts and hand-over margins from a run
+# =============================================================================
+"""Reads the waveform files of the divider deck (run_low.txt, run_high.txt,
+run_ring.txt) and prints ratio_errors, overspeed_errors, set_margin_ps,
+clear_margin_ps and the figures of each run as 'name = number' lines."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("v(p0)", "v(p90)", "v(p180)", "v(p270)", "v(s0)", "v(s1)", "v(s2)", "v(s3)",
+           "v(sel)", "v(fb)", "v(k0)", "v(k1)", "v(k2)", "v(k3)")
+PHASES = ("v(p0)", "v(p90)", "v(p180)", "v(p270)")
+RUNS = (("low", 1), ("high", 2), ("ring", 4))
+MIN_RING_PERIODS = 4
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Waveform file
+# -----------------------------------------------------------------------------
+def read_waveforms(path, names=COLUMNS, optional=()):
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    if not header or header[0].lower() != "time":
+        raise MeasureError(f"{path}: no 'time' header")
+    columns = [name.lower() for name in header]
+    try:
+        picks = [columns.index(name) for name in names]
+    except ValueError:
+        raise MeasureError(f"{path}: header lacks one of {names}") from None
+    extra = [name for name in optional if name in columns]
+    names = list(names) + extra
+    picks = picks + [columns.index(name) for name in extra]
+
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not all numbers or has the wrong width") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 3:
+        raise MeasureError(f"{path}: expected {len(header)} columns and more than two rows")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    # ngspice repeats a time point at some breakpoints; keep the later row
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table = table[np.append(step > 0, True)]
+    return table[:, 0], {name: table[:, pick] for name, pick in zip(names, picks)}
+
+
+# -----------------------------------------------------------------------------
+# Edges and levels
+# -----------------------------------------------------------------------------
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, by linear interpolation."""
+    if rising:
+        index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    else:
+        index = np.nonzero((value[:-1] >= level) & (value[1:] < level))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def ratio_code(time, bits, when, level):
+    return sum(1 << index for index, bit in enumerate(bits) if value_at(time, bit, when) > level)
+
+
+def last_before(edges, when):
+    index = np.searchsorted(edges, when, side="right") - 1
+    return edges[index] if index >= 0 else None
+
+
+def first_after(edges, when):
+    index = np.searchsorted(edges, when, side="right")
+    return edges[index] if index < len(edges) else None
+
+
+# -----------------------------------------------------------------------------
+# One run
+# -----------------------------------------------------------------------------
+def source_edges(time, waves, level, fb_edges):
+    """For each fb edge, the rise of the selected phase that started it: the
+    phase of the line that was high at the last sel rise before the edge."""
+    phase_rise = [crossings(time, waves[name], level, True) for name in PHASES]
+    sel_rise = crossings(time, waves["v(sel)"], level, True)
+    sources = []
+    for edge in fb_edges:
+        clock = last_before(sel_rise, edge)
+        high = [] if clock is None else [index for index in range(4)
+                                         if value_at(time, waves[f"v(s{index})"], clock) > level]
+        sources.append(last_before(phase_rise[high[0]], clock) if len(high) == 1 else None)
+    return sources, np.sort(np.concatenate(phase_rise))
+
+
+def feedback_periods(time, waves, level, fb_edges, p0_rises):
+    """Each feedback period against 16 + k/2, k read at its opening edge. The
+    count is the number of phase rises, one each half oscillator period,
+    between the phase edges that started the two fb edges, so that unequal
+    phase spacing cannot pass for a wrong count. A write that lands within
+    three oscillator periods before the edge or half a period after it may
+    take either value."""
+    bits = [waves[f"v(k{index})"] for index in range(4)]
+    sources, rises = source_edges(time, waves, level, fb_edges)
+    periods = []
+    for number, (start, end) in enumerate(zip(fb_edges[:-1], fb_edges[1:])):
+        inside = p0_rises[(p0_rises >= start) & (p0_rises <= end)]
+        if len(inside) < 2:
+            raise MeasureError(f"fewer than two p0 edges in the feedback period at {start:.4e} s")
+        tosc = float(np.mean(np.diff(inside))) / 2
+        codes = {ratio_code(time, bits, when, level)
+                 for when in (start - 3 * tosc, start, start + tosc / 2)}
+        first, last = sources[number], sources[number + 1]
+        if first is None or last is None:
+            halves = -1
+        else:
+            halves = int(np.sum((rises > first + tosc / 8) & (rises <= last + tosc / 8)))
+        good = any(halves == 32 + code for code in codes if code <= 8)
+        periods.append({"start": start, "k": max(codes), "codes": codes, "halves": halves,
+                        "length": (end - start) / tosc, "tosc": tosc, "good": good})
+    return periods
+
+
+def handovers(time, waves, level, start, tosc):
+    """Each rise of a select line after start, judged against its own phase
+    and the line before it. A hand-over whose window closes after the end of
+    the run is left out."""
+    phase = [waves[name] for name in PHASES]
+    line = [waves[f"v(s{index})"] for index in range(4)]
+    phase_rise = [crossings(time, wave, level, True) for wave in phase]
+    phase_fall = [crossings(time, wave, level, False) for wave in phase]
+    line_fall = [crossings(time, wave, level, False) for wave in line]
+    result = []
+    for new in range(4):
+        old = (new - 1) % 4
+        for made in crossings(time, line[new], level, True):
+            if made < start:
+                continue
+            if value_at(time, phase[new], made) > level:
+                opened = last_before(phase_rise[new], made)
+            else:
+                opened = first_after(phase_rise[new], made)
+            if opened is None:
+                raise MeasureError(f"no edge of phase {new} near the hand-over at {made:.4e} s")
+            closed = first_after(phase_fall[old], opened)
+            if closed is None:
+                continue
+            selected = value_at(time, line[old], made) > level
+            if selected:
+                # an old line that never falls is held to the end of the run
+                broken = first_after(line_fall[old], made)
+                broken = time[-1] if broken is None else broken
+            else:
+                broken = last_before(line_fall[old], made)
+                broken = time[0] if broken is None else broken
+            item = {
+                "time": made,
+                "line": new,
+                "from_selected": selected,
+                "set_margin": made - opened,
+                "clear_margin": closed - broken,
+                "overlap": broken - made,
+            }
+            item["good"] = (item["from_selected"] and item["set_margin"] > 0
+                            and item["clear_margin"] > 0 and item["overlap"] > 0)
+            result.append(item)
+    return sorted(result, key=lambda item: item["time"])
+
+
+def glitches(time, sel, level, start, tosc):
+    """sel pulses, high or low, shorter than a quarter oscillator period."""
+    edges = np.sort(np.concatenate([crossings(time, sel, level, True),
+                                    crossings(time, sel, level, False)]))
+    edges = edges[edges >= start]
+    return int(np.sum(np.diff(edges) < tosc / 4))
+
+
+def oscillator_mhz(time, osc, level):
+    """Frequency at the duty trim's input over the second half of the run,
+    which stands even where the chain has no clock. 0 when not recorded."""
+    if osc is None:
+        return 0.0
+    rises = crossings(time, osc, level, True)
+    rises = rises[rises > time[-1] / 2]
+    return 1e-6 / float(np.median(np.diff(rises))) if len(rises) > 2 else 0.0
+
+
+def measure_run(path, vdd, every_k):
+    """Errors and margins of one run. A k that no period was judged at, and
+    each period short of MIN_RING_PERIODS in the ring run, count as errors,
+    so a chain that stops counting fails. Margins are None without a
+    hand-over."""
+    time, waves = read_waveforms(path, optional=("v(osc)",))
+    level = vdd / 2
+    fb_edges = crossings(time, waves["v(fb)"], level, True)
+    p0_rises = crossings(time, waves["v(p0)"], level, True)
+    periods = feedback_periods(time, waves, level, fb_edges, p0_rises) if len(fb_edges) > 1 else []
+    if periods:
+        tosc = float(np.median([period["tosc"] for period in periods]))
+    elif len(p0_rises) > 1:
+        tosc = float(np.median(np.diff(p0_rises))) / 2
+    else:
+        tosc = None
+    start = fb_edges[0] if len(fb_edges) else time[-1]
+    moves = handovers(time, waves, level, start, tosc) if tosc else []
+    short = glitches(time, waves["v(sel)"], level, start, tosc) if tosc else 0
+
+    if every_k:
+        judged = {period["k"] for period in periods if len(period["codes"]) == 1}
+        missing = len(set(range(9)) - judged)
+    else:
+        missing = max(0, MIN_RING_PERIODS - len(periods))
+    errors = (sum(not period["good"] for period in periods)
+              + sum(not move["good"] for move in moves) + short + missing)
+
+    def least(key):
+        return min(move[key] for move in moves) * 1e12 if moves else None
+
+    return {
+        "errors": errors,
+        "periods": len(periods),
+        "missing": missing,
+        "handovers": len(moves),
+        "glitches": short,
+        "f_mhz": 1e-6 / tosc if tosc else 0.0,
+        "osc_mhz": oscillator_mhz(time, waves.get("v(osc)"), level),
+        "set_margin_ps": least("set_margin"),
+        "clear_margin_ps": least("clear_margin"),
+        "overlap_ps": least("overlap"),
+        "worst_period": max((abs(period["length"] - 16 - period["k"] / 2) for period in periods), default=0.0),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+def measure(folder, vdd, mask=7):
+    runs = {}
+    for name, bit in RUNS:
+        if mask & bit:
+            runs[name] = measure_run(os.path.join(folder, f"run_{name}.txt"), vdd, name != "ring")
+    if not runs:
+        raise MeasureError("no run selected")
+
+    figures = {}
+    sources = [runs[name] for name in ("low", "high") if name in runs]
+    if sources:
+        figures["ratio_errors"] = sum(run["errors"] for run in sources)
+    if "ring" in runs:
+        figures["overspeed_errors"] = runs["ring"]["errors"]
+    for key in ("set_margin_ps", "clear_margin_ps"):
+        values = [run[key] for run in runs.values()]
+        if None in values:
+            print(f"dividermeas: {key} not measured, a run has no hand-over", file=sys.stderr)
+        else:
+            figures[key] = min(values)
+    for name, run in runs.items():
+        for key in ("errors", "periods", "missing", "handovers", "glitches", "f_mhz", "osc_mhz",
+                    "set_margin_ps", "clear_margin_ps", "overlap_ps", "worst_period"):
+            if run[key] is not None:
+                figures[f"{name}_{key}"] = run[key]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--cases", type=float, default=os.environ.get("SIGNOFF_CASES", 7))
+    args = parser.parse_args(argv)
+    if args.vdd is None:
+        print("dividermeas: no supply voltage (SIGNOFF_VDD or --vdd)", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(args.folder, float(args.vdd), int(round(float(args.cases))))
+    except MeasureError as error:
+        print(f"dividermeas: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
