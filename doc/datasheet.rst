@@ -21,11 +21,16 @@ each move adding half an oscillator period. The ratio is N = 16 + k/2, and the
 phase-switching principle follows the Low Power Programmable Frequency Divider
 for IEEE 802.15.4a Standard (Section II.B).
 
-The figures in this datasheet are from the schematic (transistor netlists
-with junction areas and estimated wire loads) at the typical corner (tt,
-1.8 V, 27 °C), unless a row says otherwise. Nothing is drawn yet, and no figure
-comes from an extracted layout or from the phase-domain model, which is not
-built yet.
+The control logic ``atilt_ctrl`` starts the part from reset. It enables the
+bias, searches the band on a count of the divided clock, releases the loop,
+trims quadrature on the sensor and then follows it by single codes, and
+watches lock.
+
+Every figure in this datasheet names its run, and says whether it comes from
+the schematic (transistor netlists with junction areas and estimated wire
+loads) or from the phase-domain model. Nothing is drawn yet, so no figure comes
+from an extracted layout. The corners are tt (1.8 V, 27 °C), ss (1.71 V,
+125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 2. Pins
 =======
@@ -72,156 +77,201 @@ f out    400 412  425 437  450 462  475 487  500
 Frequencies are in MHz. A feedback cycle is eight selector cycles, and the
 former rotates in the first k of them, at most once in each.
 
-4. Loop
+4. Control logic
+================
+
+``atilt_ctrl`` is clocked by the reference. Its register block is given below
+(8-bit data, 3-bit address, a write taken on the reference's rising edge with
+cfg_we high). The sequencer, the search, the trim and the lock rules are in the
+block description of atilt_ctrl.
+
+======= ======== ===========================================================
+Address Register Contents
+======= ======== ===========================================================
+0       RATIO    k, 0 to 8 (larger values are taken as 8); a write starts a
+                 new search, and k changes at the next feedback boundary
+1       BAND     band code used while the band override is set
+2       TRIM     trim code used while the trim override is set
+3       CTRL     bit 0 band override, 1 trim override, 2 pause, 3 tracking
+                 off, 4 power down, 7 restart (self-clearing)
+4       STATUS   bit 0 lock, 1 lol (write 1 to clear), 2 cal_fail, 3 trim at
+                 a limit, 7:4 sequencer state
+======= ======== ===========================================================
+
+After reset the sequencer waits 30 reference cycles for the bias, runs a
+four-step binary band search and a fifth count that keeps the nearer of two
+neighbouring bands (each step holds vctl at vmid, waits 8 cycles and counts q2
+over 32), releases the loop, trims in six steps of 8 cycles, and declares lock
+after two 32-cycle windows with exact counts. cal_fail is set when the loop does
+not lock within 8 µs of release, when the trim ends at a code limit with the
+sensor still on one side, and when lock is lost twice at one band within 256
+held windows and then again at the neighbouring band across the target.
+
+5. Loop
 =======
 
-The loop parameters are given below. The pump gain is the charge per cycle
-measured with the real detector, which is 74 % of the static current because
-charge left on the source-switched nodes flows on after each pulse.
+The loop parameters below are measured by the model bench at each corner from
+block runs at that corner (schematic, model bench runs while designing). The
+crossover, margin and lock time are the model's from the sign-off run, the
+worst over every ratio and every local gain that the band search may leave.
 
-===================== ============ ===========================================
-Quantity              Value        Source
-===================== ============ ===========================================
-Icp, static           40.3 µA up,  cp bench, tt, schematic
-                      40.9 µA down
-Icp, effective        30.0 µA      cp bench, charge for a 1 ns lead
-R, C1, C2             33 kΩ,       lpf cell (res_high_po, cap_mim_m3_1),
-                      10.5 pF,     scratch AC run, tt
-                      0.53 pF
-Kvco near 1000 MHz    227 MHz/V    ring bench, tt, 5 ns table (see 6)
-Kvco near 800 MHz     188 MHz/V    ring bench, tt, 5 ns table (see 6)
-fc estimate           1.8 to 1.9   Icp·R·Kvco/(2π·N) with the effective Icp
-                      MHz          and the 0.4 V average gain, by hand, not
-                                   the model
-PFD reset pulse       198 ps       pfd bench, tt
-vmid                  0.858 V      bias bench, tt
-===================== ============ ===========================================
+========================== ============= ============= ============= ==========
+Quantity                   tt            ss            ff            Limit
+========================== ============= ============= ============= ==========
+Icp on detector pulses     33.5 µA       31.4 µA       36.8 µA
+R, C1, C2 (lpf cell)       33.0 kΩ,      38.5 kΩ,      28.3 kΩ,
+                           9.99 pF,      11.21 pF,     8.83 pF,
+                           0.529 pF      0.597 pF      0.465 pF
+local gain, every segment  127 to 305    92 to 222     170 to 401
+                           MHz/V         MHz/V         MHz/V
+ring lag behind vctl       5.7 / 3.2 ns  6.4 / 4.4 ns  5.2 / 2.6 ns
+(0.5 V / 1.2 V)
+crossover, MHz             1.84 to 2.10  1.79 to 1.98  2.07 to 2.20  1.5 to 3
+phase margin, least        53.2°         53.1°         52.6°         50°
+lock from reset, longest   8.12 µs       8.12 µs       8.76 µs       15 µs
+========================== ============= ============= ============= ==========
 
-5. Results
-==========
+The model, its equations and the way the gain cases are chosen are in the
+block description of the model. The ring follows vctl with a lag of a few
+nanoseconds through its V-to-I. The model includes that lag, which costs 3 to
+6° of margin.
 
-The loop locks from preset at both ends of its ratio range. The runs are the
-two lock runs of ``make lock`` (the lock bench through ``signoff sim`` at tt,
-schematic): hold and divider reset are released at 40 ns with vctl at vmid,
-the band is a static code (9 for N = 16, 3 for N = 20, k = 0 and 8, trim 32),
-and the run lasts 3 µs at 20 ps steps.
+6. Results by corner
+====================
 
-=========================================== ======== ======== ===============
-Figure                                      N = 16   N = 20   Limit
-=========================================== ======== ======== ===============
-lock time, fb within ±100 ps from then on 0.83 µs  0.67 µs  10 µs
-first phase error after release             -3.71 ns -3.97 ns 2 ns or more
-static phase error at the end               24 ps    34 ps
-vctl in lock                                0.882 V  0.824 V  0.45 to 1.25 V
-power, four domains, last 1 µs              2.73 mW  3.25 mW  9 mW at N = 20
-=========================================== ======== ======== ===============
+The rows of the specification and of the project's configuration are given
+below, each as the worst figure at the corner over its temperature ends or
+mismatch samples. They come from one whole sign-off run (``make test``) on the
+commit that added the relock rule's first version, so the logic bench has 47
+cases there and 49 now; no circuit or bench changed after it. Figures are from
+the schematic unless marked model. A row marked pending stands in the pending
+list with its reason.
 
-The lock transient of both runs is plotted in the README (section 1). The run is
-noiseless, so the static phase error says nothing of jitter.
+================================================ ============== ============== ============== ================
+Row                                              tt             ss             ff             Limit
+================================================ ============== ============== ============== ================
+lowest band's bottom, -40 and 125 °C             564            429            759            ≤ 800 MHz
+highest band's top, -40 and 125 °C               1337           1126           1617           ≥ 1000 MHz
+least band overlap, -40 and 125 °C, %            8.8            8.1            8.9            ≥ 5
+ratio errors, k = 0 to 8                         0              0              0              0
+ratio errors, ring at band 0, vctl at vdd        0              4              0              0 (pending)
+I/Q spacing after trim, 16 samples, deg          4.42           11.45          3.21           ≤ 3 (pending)
+I/Q spacing before trim, 16 samples, deg         9.9            32.7           9.9            printed
+duty error, 16 samples, %                        1.28           1.63           1.32           ≤ 1.5 (pending)
+crossover, MHz (model)                           1.84 to 2.10   1.79 to 1.98   2.07 to 2.20   1.5 to 3
+phase margin, deg (model)                        53.2           53.1           52.6           ≥ 50
+lock from reset, µs (model)                      8.12           8.12           8.76           ≤ 15
+drift margin, % (model, stretch)                 1.76           0.59           -1.56          ≥ 0
+lock from preset, ratio 18, µs                   0.84           0.56           0.84           ≤ 10
+reference spur, dBc                              -49.2          -47.0          -51.5          ≤ -35
+model against loop, ratio step, %                3.49           3.99           2.95           ≤ 20
+least vctl after drift, V                        0.647          0.478          0.562          ≥ 0.45
+largest vctl after drift, V                      1.044          1.068          1.020          ≤ 1.25
+least settled bias output, µA, -40 and 125 °C    8.28           7.20           9.86           ≥ 6
+largest settled bias output, µA, -40 and 125 °C  10.69          9.26           13.06          ≤ 15
+bias start-up to 90 %, µs, -40 and 125 °C        0.19           0.24           0.14           ≤ 0.6
+largest trim step, ps                            5.81           3.90           6.35           ≤ 3 (pending)
+codes stopping the fastest clock, -40 and 125 °C 5              19             19             0 (pending)
+I and Q high-time difference, ps                 1.96           9.28           0.07           ≤ 3 (pending)
+spacing trimmed at -40 °C, read at 125 °C, deg   12.3           16.8           13.4           ≤ 3 (pending)
+================================================ ============== ============== ============== ================
 
-6. Blocks
+At tt the lock bench gives lock from preset in 0.77 µs at ratio 16 and 0.81 µs
+at ratio 20 (limit 10 µs), and 3.72 mW at ratio 20 (limit 9 mW, stretch 6 mW).
+The logic bench has no failures and no unknown output after reset.
+
+The lock bench runs at tt only, at ratios 16 and 20, as its row asks. The loop
+rows come from the specification's two-run form at every corner (a settling
+run with the transistor bias, detector, pump and filter, a behavioural
+oscillator on the searched band's table and a counting divider, with the logic
+in d_cosim, and 30 reference cycles of the whole transistor top level started
+in lock). A review found that a whole transistor run would fit (R38 and R39 of
+the design review), so those rows stand as open review items.
+
+7. Blocks
 =========
 
 Each block is one xschem leaf cell. The table gives its transistor count and
-its main figures from its own bench at tt.
+its main figures from its own bench (schematic). Each block description holds
+the full tables.
 
 ========= ===== ==============================================================
-Cell      MOS   Figures (bench, tt, schematic)
+Cell      MOS   Figures (bench, corner)
 ========= ===== ==============================================================
-bias      17    i_cp 10.17 µA, i_osc 9.83 µA, vmid 0.858 V, 115 µW (bias)
+bias      30    beta multiplier and Vgs/R core mixed, i_osc 7.20 to 11.89 µA
+                a finger over every corner at -40, 27 and 125 °C, within 1 %
+                0.22 to 0.41 µs after en, every supply ramp to the intended
+                point (bias)
 pfd       60    static NAND detector, reset pulse 198 ps, complement skew
-                2.4 ps, state held with fb stopped for 1 µs (pfd)
-cp        19    up/down mismatch +1.6 / -1.6 / -4.6 % at vctl 0.45 / 0.85 /
-                1.25 V, hold settles 10 pF from vdd in 147 ns (cp)
-lpf       0     R 33 kΩ, C1 10.52 pF, C2 0.53 pF (scratch AC run)
-ring      25    655 to 1455 MHz over bands and the vctl window, least band
-                overlap 10.5 %, local gain 14.7 to 24.7 % per V, 0.71 mW at
-                994 MHz (ring, 5 ns table)
-dtrim     24    clk duty 49.7 % at code 32, 3.15 ps a step, -101 to +102 ps,
-                392 µW at 1 GHz (dtrim)
-div2      25    divides to 2 GHz, I and Q high times within 1.2 ps at 800 to
-                1300 MHz, 207 to 322 µW (div2)
-psel      26    no sel glitch at any k run, 800 to 1300 MHz (divider)
-former    69    ratio 16 + k/2 with no error for k = 0, 1, 4, 7, 8 at 800 and
-                1000 MHz and k = 0, 1, 7, 8 at 1300 MHz, new line at most
-                178 ps after its phase at 1300 MHz (divider)
-div8      33    counts at 650 MHz selector rate (divider, 1300 MHz cases)
-obuf      8     68 / 69 ps rise / fall at the spine end, 259 ps delay,
-                1.46 mW for four buffers at 500 MHz (obuf)
+                2.4 ps (pfd, tt)
+cp        19    35.3 / 35.2 µA up / down at 0.85 V, mismatch +3.5 / +0.3 /
+                -2.8 % at 0.45 / 0.85 / 1.25 V, 88 % of static on detector
+                pulses, hold settles 10 pF in 149 ns from vdd (cp, tt)
+lpf       0     R 33.0 kΩ, C1 9.99 pF, C2 0.529 pF (model bench, tt)
+ring      27    16 bands, 429 to 1744 MHz over every corner and temperature
+                end, least overlap 8.1 %, local gain 16.8 to 28.9 % per V,
+                340 µA near 1 GHz (ring, tt)
+dtrim     29    mean step 2.05 ps (tt) and 2.56 ps (ss), largest 4.9 and
+                4.15 ps, range -66 / +63 ps at tt (dtrim)
+div2      28    I and Q high times differ by 1.96 ps (tt), 9.28 ps (ss) and
+                0.07 ps (ff) driven by dtrim (div2)
+psel      26    no sel glitch at any k (divider)
+former    144   hand-over 196 ps at 1300 MHz at ss, -40 °C, clear margin
+                42.6 ps at tt, k latched at the terminal count (divider)
+div8      33    counts the ring's fastest clock at tt and ff (divider)
+obuf      8     output duty 49.4 / 50.9 / 48.9 % at tt / ss / ff, four buffers
+                1.66 mW at 500 MHz at tt (obuf)
 qsense    39    22.9 mV per degree, ripple ±0.017°, 3° step settles to 0.1°
-                in 79 ns, 88 µW (qsense)
+                in 79 ns (qsense, tt, first-cut run)
 ========= ===== ==============================================================
 
-The descriptions of the detector, ring, duty trim, divide-by-2, selector,
-former and divide-by-8 are in their block descriptions. The
-ring's band table there was read 5 ns after start, before the open bank
-capacitors settled, and runs about 10 % fast against the loop.
-
-7. Power and current
+8. Power and current
 ====================
 
-The current of each supply domain in lock is given below, from the same runs
-(mean over the last 1 µs).
+The current of each supply domain in lock is given below, from the lock bench at
+tt (mean over the last 1 µs of each 2.4 µs run, schematic).
 
-======= ============================================= ======== ========
-Domain  Blocks                                        N = 16   N = 20
-======= ============================================= ======== ========
-vdda    bias, pump, filter, quadrature sensor         119 µA   122 µA
-vddo    ring and duty trim                            541 µA   581 µA
-vddd    divide-by-2, selector, former, divide-by-8,   192 µA   276 µA
-        detector
-vddb    four output buffers                           663 µA   829 µA
-======= ============================================= ======== ========
+======= ============================================= ===============
+Domain  Blocks                                        Power
+======= ============================================= ===============
+all     four domains, N = 16                          3.06 mW
+all     four domains, N = 20                          3.72 mW
+======= ============================================= ===============
 
-The current of each block from its own bench at tt is given below. The ring
-and trim figures are near 1 GHz and the buffers' at 500 MHz.
+The block current table of the specification is not made yet and stands in the
+pending list (datasheet_tables).
 
-========= ============== ========================================
-Block     Current        Bench
-========= ============== ========================================
-bias      64 µA          bias
-ring      394 µA         ring, band 6 at 994 MHz (5 ns table)
-dtrim     218 µA         dtrim, 1 GHz
-div2      115 to 179 µA  div2, 800 to 1300 MHz
-obuf      294 µA         obuf, spine buffer at 500 MHz
-obuf      111 µA         obuf, dummy buffer at 500 MHz
-qsense    49 µA          qsense
-========= ============== ========================================
-
-The selector, former, divide-by-8, detector and pump have no current figure of
-their own yet; their share is within the vddd and vdda figures above.
-
-8. Jitter
+9. Jitter
 =========
 
-No jitter estimate has been made yet. The phase-domain model, the ring's
-impulse-sensitivity run and the .noise runs that it needs are not built, so
-the jitter budget by block stands in the pending list. ngspice's devices are
-silent in transient, so no jitter figure can come from the lock runs.
+No jitter estimate has been made yet. The ring's impulse-sensitivity run and
+the .noise runs by source are not built, so the jitter budget by block stands
+in the pending list. ngspice's devices are silent in transient, so no jitter
+figure can come from the loop runs.
 
-9. Area
-=======
+10. Area
+========
 
 Nothing is drawn yet, so no area is reported.
 
-10. Open design rules
-=====================
+11. Design rules
+================
 
-The second review of the architecture set the rules below for parts that are not built
-yet. Each stands in the pending list until its part and its covering run exist.
+The rules below govern the logic and its benches.
 
 - Band search and drift. The ring's drift over -40 to 125 °C at a fixed code
-  plus the search error must fit within half the band's tuning span at every
-  corner. Where it does not, the drift is reduced or the span widened, with
-  Icp·R lowered to keep the crossover.
-- Lock counting. The frequency counter counts the q2 edge that does not toggle
-  fb. That edge is at least 4 ns from the reference's falling edge at every k,
-  so no count window starts or ends on a counted edge.
+  plus the search error must fit within the reach of the chosen band. The drift
+  bench holds the vctl needed at the far temperature end inside 0.45 to 1.25 V
+  for 800, 900 and 1000 MHz at every corner; the model's margin over every
+  ratio is still negative at ss and ff.
+- Lock counting. The logic counts the q2 edge that does not toggle fb, which
+  lies at least 4 ns from the reference's falling edge at every k, so no count
+  window starts or ends on a counted edge (logic bench, reference duty and
+  jitter cases).
 - Quadrature tracking. While locked, the logic moves the trim by single codes
-  from iq_late, so the spacing follows temperature after the first search.
-- Loop gain. The ring bench reports the local gain at five vctl points across
-  the window, and the model judges bandwidth and phase margin at the worst of
-  them.
+  from iq_late after four net decisions one way.
+- Loop gain. The model judges bandwidth and phase margin at the worst local
+  gain of every band that the search may leave.
 - Extracted divider. The divider, selector and former, once drawn, are judged
   in a configuration of kind analog and simulated in the loop as extracted
   netlists.

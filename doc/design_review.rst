@@ -10,10 +10,16 @@ faults they could show. A second review of the architecture, also by reading alo
 R10 to R14. A third review, by a reviewer new to the design, read the first-cut
 cells' departures from the architecture (shared ring tail, floating bank plates,
 the former's token scheme, the bias without CTAT branch or start-up bypass, the
-pump's pulse gain, the duty trim's top codes) and added R15 to R21. The table below gives each failing case, its severity, the fix taken
-into the design, and the test or run that covers it. "To come" marks a covering
-bench that is not built yet; each such bench stands in the pending list that CI
-prints.
+pump's pulse gain, the duty trim's top codes) and added R15 to R21. A review
+of the first transistor loop ran its benches at ss and ff and at both
+temperature ends, fed the ring from the bias cell, ran the loop at ss and ff at
+ratio 18 and the quadrature chain with 16 mismatch samples, and added R22 to
+R34. A review of the changes made since, by a reviewer new to the design,
+worked cases through the new bias, ring, former, logic and loop bench with two
+scratch runs and added R35 to R40. The table below gives each failing case, its severity, the fix taken into
+the design, and the test or run that covers it, with the run's state in
+parentheses. "To come" marks a covering run that is not built yet, and every
+row or item not met stands in the pending list that CI prints.
 
 1. Findings
 ===========
@@ -46,7 +52,7 @@ The findings are listed in the order of the review.
      - Count q2 (1.6 %), add a fifth count that keeps the nearer band, and run a
        new search on every ratio write and on loss of lock.
      - Model start-up run at every ratio and corner (lock_time), logic-bench
-       cases for a target between bands, a ratio write and loss of lock (to come).
+       cases for a target between bands, a ratio write and loss of lock (logic bench, met).
    * - R3
      - A 5-bit sign-only trim stops a whole 6 ps step from the null, and a
        one-pole averager either ripples or settles too slowly: 3.9° against 3°.
@@ -54,7 +60,7 @@ The findings are listed in the order of the review.
      - 6-bit trim in 3 ps steps and a two-section averager settling to 0.1°
        within 8 reference cycles.
      - Quadrature bench, iq_error over 16 mismatch samples, with the untrimmed
-       figure printed (to come).
+       figure printed (quadrature bench; pending).
    * - R4
      - The unfiltered 10 µA i_osc mirror modulates the ring directly and alone
        gives 20 to 26 ps rms from 10 kHz to 25 MHz.
@@ -68,14 +74,14 @@ The findings are listed in the order of the review.
      - serious
      - Four equal input inverters in the selector.
      - Quadrature bench with the selector, former and counter running at k = 8
-       (to come). The selector cell has the inverters now.
+       (quadrature bench).
    * - R6
      - The XOR nulls the mean of the rising and falling spacings, so unequal I
        and Q high times leave the rising edges up to 5° off.
      - serious
      - Match the I and Q latch outputs and buffers within 3 ps, budget the term,
        and judge the worse of the two edges.
-     - Quadrature bench printing rising and falling spacings (to come).
+     - Quadrature bench printing rising and falling spacings (quadrature bench; pending).
    * - R7
      - One rotation window is T/2 less 50 ps, and acquisition drives the ring to
        1.1 to 1.3 GHz, where the former's chain no longer fits and a miscount
@@ -83,7 +89,7 @@ The findings are listed in the order of the review.
      - moderate
      - Close the former at 1.3 GHz with a token that re-arms on the next sel
        edge, and make the whole chain count right at the ring's fastest setting.
-     - Divider bench, divider_count and divider_overspeed (to come).
+     - Divider bench, divider_count and divider_overspeed (divider bench; overspeed pending at ss).
    * - R8
      - cal_fail at the end codes was judged on counts that say nothing of
        whether the window reaches the target.
@@ -91,7 +97,7 @@ The findings are listed in the order of the review.
      - cal_fail when the loop does not lock within 8 µs of release, or when the
        trim ends at code 0 or 63 with the comparator still on one side.
      - Logic-bench cases with the target in band 0, in band 15 and outside every
-       band (to come).
+       band (logic bench, met).
    * - R9
      - The bench budget summed to 229 CPU-minutes with fault reruns, and a loop
        run at 200 steps a cycle would take 22 to 45 minutes.
@@ -108,7 +114,7 @@ The findings are listed in the order of the review.
      - End-to-end drift plus search error must fit within the half-span, by less
        drift or more span (with Icp·R lowered to keep fc), and a binding project
        row for drift margin at every corner.
-     - Project row for drift margin from the model at every corner (to come).
+     - Project row for drift margin from the model at every corner (model drift_margin, stretch; drift bench rows met).
    * - R11
      - In lock at k = 0 or 8, q2 rises at 0 and 10 ns and the reference falls at
        10 ns, so each count window starts and ends on a counted edge, and the
@@ -116,7 +122,7 @@ The findings are listed in the order of the review.
      - serious
      - Count the q2 edge that does not toggle fb, which is at least 4 ns from
        the reference's falling edge at every k.
-     - Logic bench with reference duty error and jitter (to come).
+     - Logic bench with reference duty error and jitter (logic bench, met).
    * - R12
      - Quadrature is trimmed once, and warming from -40 to 125 °C in lock moves
        the switched-load delay against the error it cancels by more than the
@@ -124,7 +130,7 @@ The findings are listed in the order of the review.
      - moderate
      - While locked, the logic moves the trim by single codes from iq_late.
      - Quadrature case trimmed at one temperature end and measured at the
-       other (to come).
+       other (quad_drift row; pending).
    * - R13
      - The ring bench measured gain only at the window ends, so the model could
        pass on the average slope while the local slope near vctl = 0.45 V gives
@@ -134,7 +140,7 @@ The findings are listed in the order of the review.
        model reports the worst bandwidth and phase margin over them, and the
        ring gets a slope limit.
      - Ring bench (local gain printed now), model rows bandwidth and
-       phase_margin over the local gains (to come).
+       phase_margin over the local gains (model bench, met).
    * - R14
      - No run puts the extracted divider, selector and former in the loop, and
        the models configuration has no layout row, so every row can pass with
@@ -154,7 +160,7 @@ The findings are listed in the order of the review.
      - More tail headroom: a wider tail at lower overdrive, less degeneration,
        or lower ring current.
      - Ring bench at 1.71 V at tt and ss, printing the tail's margin and the
-       local gain from 1.05 to 1.25 V (to come).
+       local gain from 1.05 to 1.25 V (ring bench, met).
    * - R16
      - The i_osc low-pass filters only the bias mirror gate. The output pfet and
        the ring's input diode carry the current unfiltered and give 9 to 13 ps
@@ -172,7 +178,7 @@ The findings are listed in the order of the review.
      - A defined level on every open lower plate, such as a weak switch to
        vmid.
      - Ring bench stepping the band code mid-run at -40, 27 and 125 °C
-       (to come). The lock deck's band codes come from a 300 ns check meanwhile.
+       (ring bench; no band memory found).
    * - R18
      - i_osc settles with 2.7 µs after a supply ramp, so the band search runs
        10 to 15 % slow, picks a band 2 to 4 codes too fast, and lock from reset
@@ -181,7 +187,7 @@ The findings are listed in the order of the review.
      - A start-up bypass on the i_osc filter, held by the sequencer for about
        1.5 µs.
      - Bias bench from a supply ramp at ss and ff, and the model's lock_time
-       from a supply ramp (to come).
+       from a supply ramp (bias bench and model lock_time, met).
    * - R19
      - With no CTAT branch the ring drifts +13 to 24 % and -12 to 20 % over
        temperature, so a loop calibrated at 27 °C loses lock after 22 to 45 K.
@@ -189,7 +195,7 @@ The findings are listed in the order of the review.
      - A CTAT branch with its own feedback device, checked for a second
        low-current operating point.
      - Ring at a fixed code fed by the bias at -40, 27 and 125 °C at every
-       corner, and the drift margin row (to come).
+       corner, and the drift margin row (drift bench rows, met).
    * - R20
      - The pump delivers 79 % of its static current on short pulses. With the
        local gains of the tt table, fc is 1.22 to 1.40 MHz in several bands,
@@ -197,7 +203,7 @@ The findings are listed in the order of the review.
      - moderate
      - Raise the static pump current so that the pulse charge matches 40 µA.
      - cp bench pulse charge, and the model's bandwidth row at every local gain
-       (to come).
+       (model bench, met).
    * - R21
      - The duty trim stops the clock for codes 54 to 63 at 1.45 GHz at tt, which
        scaled to ss is inside the operating range, and the former's 1.3 GHz
@@ -206,7 +212,181 @@ The findings are listed in the order of the review.
      - Close the trim and the former at the ring's measured maximum at ss and
        125 °C, or clamp the trim codes in the logic.
      - dtrim bench at ss over all codes, and divider_overspeed with the ring at
-       band 0 and vctl at vdd at ss (to come).
+       band 0 and vctl at vdd at ss (dtrim_fast and divider_overspeed rows; pending).
+
+   * - R22
+     - The ring bench read eight periods 5 ns after the supply ramp, while the
+       starved rail was still settling (10 % fast at tt, 3 % at ss), stopped at
+       19 ns, and left a vector index in the table for a point with no edges
+       (ss, 125 °C printed fmin 75 MHz).
+     - serious
+     - The ring bench reads after 40 ns, 15 ns after each vctl step, over ten
+       periods of the slowest band, and a point with no edges voids the run. The
+       floating bank plates were rechecked and are not the cause (band 0 reads
+       1299.2 MHz fresh and 1300.2 to 1301.6 MHz after band 15).
+     - Ring bench, rows osc_low_end, osc_high_end and band_overlap at -40 and
+       125 °C at tt, ss and ff (met: 429 to 759 MHz, 1126 to 1744 MHz, overlap
+       8.1 % or more).
+   * - R23
+     - At 1.71 V and 125 °C the shared ring tail had 0.185 V across it against a
+       saturation voltage of 0.233 V at vctl 1.25 V.
+     - serious
+     - Low-threshold pull-downs lift the rail, the V-to-I drives a tail of its
+       own, and the bias is nearly flat over temperature. The fixed tail now has
+       0.41 V against 0.18 V there.
+     - Scratch run at ss, 125 °C, vctl 1.25 V (ring tail note), and the ring
+       bench's local gain at ss (19.2 to 22.4 % per V at 125 °C).
+   * - R24
+     - Settled local gain spanned 12.7 to 29.2 % per V over corners and the
+       window, 2.3 to 1 against the 2 to 1 of the bandwidth window.
+     - serious
+     - A standing current keeps the V-to-I mirrors out of cut-off, and the flat
+       bias removes the temperature share; the spread is 16.8 to 28.9 % per V,
+       1.7 to 1 (1.38 to 1 within a corner and temperature end). The pump was
+       resized so the crossover is centred at the gains left.
+     - Model bench, rows bandwidth (1.79 to 2.21 MHz) and phase_margin (52.5°
+       or more) over every local gain the search may leave, at tt, ss and ff.
+   * - R25
+     - Fed by the bias cell the ring at a fixed code moved +30 % at tt from -40
+       to 125 °C, against a reach of 6 to 8 % each way about vmid.
+     - serious
+     - A Vgs/R core (CTAT) beside the beta multiplier, mixed into i_cp and the
+       ring tail's replica. The fixed-code drift is now 4.0 % at tt, 5.0 % at ss
+       and 5.9 % at ff.
+     - Drift bench, project rows drift_vctl_low and drift_vctl_high at every
+       corner (met: 0.478 to 1.068 V); the model's drift_margin over every ratio
+       is still negative at ss and ff (pending, review_drift_reach).
+   * - R26
+     - clk and clkb loaded div2 unequally (18.8 against 11.8 µm of gate), so the
+       I and Q high times differed by 22.9 ps at tt.
+     - serious
+     - The slave's clock stack mirrors the master's (24 µm pfet and 5 µm nfet on
+       each clock), and the splitter drives 6/3 µm. The difference is 1.96 ps at
+       tt and 0.07 ps at ff, but 9.28 ps at ss.
+     - div2 bench, project row div2_iq_high (pending at ss), and the quadrature
+       bench.
+   * - R27
+     - Output duty reached 52.31 % at ss over 16 samples, set by the buffers'
+       small first stages.
+     - moderate
+     - First stages enlarged to 3.3/1.26 µm. Duty error 1.06 % at tt and 1.27 %
+       at ff, but 1.63 % at ss; the buffers draw 1.66 mW at tt.
+     - Quadrature bench, duty_error over 16 samples (pending at ss).
+   * - R28
+     - The trim step was 3.97 ps mean and 5.37 ps largest at ss.
+     - moderate
+     - Bits 4 and 5 moved to the split node and the weights resized. The mean
+       step is 2.05 to 2.56 ps, but the steps at the bit-4 and bit-5 boundaries
+       reach 4.1 to 7.95 ps after three recorded attempts.
+     - dtrim bench, project row dtrim_step (pending).
+   * - R29
+     - Fed from dtrim with the top level's loads the former's clear margin was
+       -8.5 ps at 1300 MHz and ss, -40 °C, and dtrim stopped the clock at
+       1450 MHz.
+     - serious
+     - Three-high low-threshold set stacks with the enable settled ahead of the
+       window, a precharged request gate and a 4 µm clear pfet: clear margin
+       41.7 ps at 1300 MHz and ss, -40 °C. dtrim at code 32 still passes no
+       clock from the ring at band 0 with vctl at vdd at ss.
+     - Divider bench, rows divider_overspeed and the project's set and clear
+       margin rows (pending at ss), and the dtrim bench's dtrim_fast row.
+   * - R30
+     - The divider bench ran its defaults in sign-off (k = 0 at 1000 MHz) from
+       ideal pulses with light loads, and gated no margin.
+     - moderate
+     - Every k at 800 and 1000 MHz in one run, driven from dtrim with the top
+       level's loads, the overspeed case from the ring, and set and clear
+       margins as rows of 30 ps. k is now latched at the terminal count.
+     - Divider bench at tt, ss and ff (divider_count met), with the
+       break-before-make fault.
+   * - R31
+     - dtrim, div2 and obuf were benched with ideal neighbours.
+     - moderate
+     - Each is driven by its real driver and loaded by its real load.
+     - dtrim, div2 and obuf benches.
+   * - R32
+     - i_osc reached 90 % only 14 µs after the supply ramp, behind its filter,
+       and the filter left the last devices unfiltered.
+     - serious
+     - The filter follows a replica of the ring's fixed tail and carries its
+       gate to the tail, and an internal RC timer closes a bypass for about
+       1.5 µs after en. The tail current is within 1 % 0.22 to 0.41 µs after en.
+     - Bias bench, project row bias_startup at -40 and 125 °C at every corner;
+       no noise run yet (pending, review_iosc_noise).
+   * - R33
+     - A runner of the project's own rebuilt corners and model sections.
+     - moderate
+     - Removed. Every bench has a [[bench]] entry and runs through signoff sim.
+     - The configuration.
+   * - R34
+     - After a 1 µs ramp the beta multiplier settled at a low-current point when
+       cold (tt, -40 °C; ss, 0 and -40 °C).
+     - serious
+     - Each core's start-up senses its own current and holds until a copy of it
+       beats a 2 µA pull-up, so no low-current point holds.
+     - Bias bench from 1 ns, 1 µs and 100 µs ramps and an en step, project rows
+       bias_ramp_low and bias_ramp_high at -40 and 125 °C at every corner.
+
+   * - R35
+     - en low for about 1 µs (a short power-down) leaves the bias's timer
+       capacitor charged, so the bypass does not fire again. i_osc falls 74 mV
+       and the tail current is 18 to 11 % low during the search counts at ss,
+       125 °C, which picks a band about 7 % too fast once the filter recovers.
+     - moderate
+     - Discharge the timer capacitor while en is low, so that every en rise
+       gets the whole bypass.
+     - Bias bench cases with en low for 0.3, 1 and 3 µs after settling (to
+       come; pending, review_bias_short_power_down).
+   * - R36
+     - With the supply up from a zero state and en rising 0.2 µs later, the
+       bias at ss, 125 °C settles at 9.60 µA a finger instead of 8.19 µA, 17 %
+       high, which moves the ring about 10 % and the pump by the same share.
+     - moderate
+     - Trace the second point with a DC sweep from both states and give the
+       CTAT core's floating node a level while en is low, or release the
+       start-up on the intended current.
+     - Bias bench cases from zero with the supply at full and en held low (to
+       come; pending, review_bias_second_point).
+   * - R37
+     - The ring's fixed tail takes its gate from the bias's filter, referred to
+       the bias's ground. A 50 MHz ground difference of about 4 mV between the
+       two cells would reach -35 dBc of reference spur, and the top level's one
+       ideal vss cannot show it.
+     - moderate
+     - Send a current to the ring and place the filter and its replica inside
+       the ring, on the ring's ground.
+     - Transistor loop run with estimated ground wire resistance for each block
+       (to come; pending, review_iosc_ground).
+   * - R38
+     - The loop bench judges lock at every corner in the specification's
+       two-run form, but a whole transistor run from preset to settled lock is
+       about 2 µs, 6 to 12 CPU-minutes, under the 30 minutes that the form
+       requires before it may be used.
+     - serious
+     - Run the whole transistor loop from preset at every corner for about
+       2 µs and judge lock on it.
+     - Loop bench (to come; pending, review_loop_whole_run).
+   * - R39
+     - The model's agreement on the ratio step is taken from the settling run,
+       whose oscillator is built on the same band table as the model and whose
+       divider is a counter, so it tests pump, filter and detector against the
+       model but not the ring or the divider.
+     - serious
+     - Take the ratio step on the whole transistor loop and compare the model
+       with that run.
+     - Loop bench, model_agreement from a transistor step (to come; pending,
+       review_model_agreement_transistor).
+   * - R40
+     - Two genuine losses of lock within 164 µs on a band that reaches the
+       target end in cal_fail, with the sequencer stopped until a restart,
+       because the relock rule cannot tell a disturbed loop from a railed one.
+     - moderate
+     - At the relock limit the logic tries the neighbouring band across the
+       target, taken from the search's own count, before cal_fail; cal_fail
+       only when that band is off the table, does not lock, or loses lock
+       again before 256 held windows.
+     - Logic bench cases relock_after_close_slowdowns and
+       relock_step_out_of_reach (met).
 
 2. Checked without fault
 ========================
@@ -220,3 +400,10 @@ The first reviewers recomputed the loop crossover (2.01 MHz, 57.4° with the sam
 delay), pump compliance, the MIM unit size, pump and filter-resistor noise, the
 reference and odd-k spurs, power by C·V²·f, and the rotation timing at k = 8 and
 1 GHz, and found no fault in them.
+
+The review of the first transistor loop found no fault in the loop at ratio 18
+at ss (lock 1.51 µs, vctl 0.506 V) and ff (0.79 µs, 1.024 V) from bands chosen
+by hand, the skewed corners sf and fs (except the I and Q high-time difference
+at fs, up to 1.5 ps larger), the reference spur seen on vctl in lock, power,
+the sensor's null offset (sigma 0.40°, worst 0.78°) and the divider's counting
+on ideal clocks at ss and ff.

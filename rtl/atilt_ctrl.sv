@@ -262,6 +262,11 @@ module atilt_ctrl #(
     logic [3:0]            lost_band;
     logic [3:0]            band_losses;
     logic [3:0]            losses_next;
+    logic                  lost_fast;
+    logic                  band_stepped;
+    logic [COUNT_BITS-1:0] choice_count;
+    logic                  step_slower;
+    logic [3:0]            step_band;
     logic [HELD_BITS-1:0]  held_windows;
 
     logic search_fast;
@@ -287,6 +292,15 @@ module atilt_ctrl #(
                            ? known_band : band_code;
     assign losses_next   = band_losses != 4'd0 && band != lost_band ? 4'd1 : band_losses + 1'b1;
 
+    // Neighbour across the target
+    // A disturbed loop and a railed one look alike to the count of losses, so
+    // the neighbour on the target's side of the chosen band is tried before
+    // cal_fail. An exact search count leaves the losing window to decide.
+    assign choice_count = search_choice == known_band ? known_count : count;
+    assign step_slower  = choice_count == COUNT_BITS'(SEARCH_TARGET) ? lost_fast
+                          : choice_count > COUNT_BITS'(SEARCH_TARGET);
+    assign step_band    = step_slower ? search_choice + 1'b1 : search_choice - 1'b1;
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state           <= S_BIAS;
@@ -307,6 +321,8 @@ module atilt_ctrl #(
             track_sum       <= '0;
             lost_band       <= BAND_START;
             band_losses     <= '0;
+            lost_fast       <= 1'b0;
+            band_stepped    <= 1'b0;
             held_windows    <= '0;
             cmp_clk         <= 1'b0;
             lock            <= 1'b0;
@@ -325,6 +341,7 @@ module atilt_ctrl #(
                 band_code       <= BAND_START;
                 trim_code       <= TRIM_START;
                 band_losses     <= '0;
+                band_stepped    <= 1'b0;
                 cmp_clk         <= 1'b0;
                 lock            <= 1'b0;
                 cal_fail        <= 1'b0;
@@ -343,6 +360,7 @@ module atilt_ctrl #(
                 cal_fail        <= 1'b0;
                 trim_limit      <= 1'b0;
                 band_losses     <= '0;
+                band_stepped    <= 1'b0;
                 cmp_clk         <= 1'b0;
                 timer           <= '0;
                 window_timer    <= '0;
@@ -411,11 +429,15 @@ module atilt_ctrl #(
                                 count_start   <= q2_now;
                                 if (search_choice != lost_band)
                                     band_losses <= '0;
-                                if (search_choice == lost_band && band_losses == 4'(RELOCK_LIMIT)) begin
+                                if (search_choice != lost_band || band_losses != 4'(RELOCK_LIMIT)) begin
+                                    state <= S_ACQUIRE;
+                                end else if (step_slower ? search_choice == 4'd15 : search_choice == 4'd0) begin
                                     cal_fail <= 1'b1;
                                     state    <= S_FAIL;
                                 end else begin
-                                    state <= S_ACQUIRE;
+                                    band_code    <= step_band;
+                                    band_stepped <= 1'b1;
+                                    state        <= S_ACQUIRE;
                                 end
                             end
                         end
@@ -530,8 +552,10 @@ module atilt_ctrl #(
                         // Lock held long enough forgives earlier losses
                         if (window_end && window_exact && held_windows != HELD_BITS'(RELOCK_CLEAR_WINDOWS)) begin
                             held_windows <= held_windows + 1'b1;
-                            if (held_windows == HELD_BITS'(RELOCK_CLEAR_WINDOWS - 1))
-                                band_losses <= '0;
+                            if (held_windows == HELD_BITS'(RELOCK_CLEAR_WINDOWS - 1)) begin
+                                band_losses  <= '0;
+                                band_stepped <= 1'b0;
+                            end
                         end
 
                         cmp_clk <= !trim_override && !track_off
@@ -563,16 +587,17 @@ module atilt_ctrl #(
                             count_start   <= q2_now;
                             search_step   <= '0;
                             band_result   <= '0;
-                            band_code     <= BAND_START;
                             lost_band     <= band;
+                            lost_fast     <= count > COUNT_BITS'(LOCK_TARGET);
                             band_losses   <= losses_next;
-                            if (band_override && losses_next == 4'(RELOCK_LIMIT)) begin
+                            if (band_stepped || (band_override && losses_next == 4'(RELOCK_LIMIT))) begin
                                 cal_fail <= 1'b1;
                                 state    <= S_FAIL;
                             end else if (band_override) begin
                                 state <= S_ACQUIRE;
                             end else begin
-                                state <= S_SETTLE;
+                                band_code <= BAND_START;
+                                state     <= S_SETTLE;
                             end
                         end
                     end

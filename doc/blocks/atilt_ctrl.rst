@@ -62,13 +62,28 @@ the end of its control range with a frequency error below one count in two
 windows. Such a loop can pass the lock windows, then slips a count every few
 windows, loses lock, and the new search comes back to the same band. Because
 the timeout starts again at each release, the losses of lock at one band are
-counted as well. When RELOCK_LIMIT losses have been seen at one band and the
-next search ends on that band again, cal_fail is asserted and the sequencer
-stops in the fail state with that band applied. With the band override there
-is no search, so cal_fail comes at the RELOCK_LIMIT-th loss. The count is
-cleared when a search chooses another band, when lock has been held for
-RELOCK_CLEAR_WINDOWS windows, and by a RATIO write, a restart, power-down or
-reset, so that occasional disturbances of a healthy loop do not add up.
+counted as well. The count is cleared when a search chooses another band, when
+lock has been held for RELOCK_CLEAR_WINDOWS windows, and by a RATIO write, a
+restart, power-down or reset.
+
+A healthy loop that is disturbed twice within RELOCK_CLEAR_WINDOWS windows
+gives the same count of losses as a railed one. So when RELOCK_LIMIT losses
+have been seen at one band and the next search ends on that band again, the
+neighbour across the target is tried before cal_fail is asserted. That is the
+next slower band (a higher code) when the search count of the chosen band was
+above 64, and the next faster band when it was below. When the count was
+exactly 64, the last losing window decides in the same way. A railed loop
+always has its target on the side of the band's reach where it is railed, so
+at band 0 or 15 there is no such neighbour, and cal_fail is asserted with the
+end band applied. Otherwise the loop is released on the neighbour. If the
+neighbour does not lock within LOCK_TIMEOUT_CYCLES, or loses lock before it
+has been held for RELOCK_CLEAR_WINDOWS windows, cal_fail is asserted and the
+sequencer stops in the fail state with the neighbour applied. The search count
+places the target between the vmid frequencies of the chosen band and that
+neighbour, so a healthy loop locks again on the neighbour, with the margins
+given in section 6. With the band
+override there is no search and no neighbour, so cal_fail comes at the
+RELOCK_LIMIT-th loss.
 
 The sequencer states, as read in STATUS, are listed below.
 
@@ -166,8 +181,10 @@ LOCK_WINDOWS         2       exact windows in a row for lock
 LOCK_TIMEOUT_CYCLES  400     release to lock, else cal_fail
 TRIM_MIN, TRIM_MAX   0, 63   trim clamp
 TRACK_DECISIONS      4       net decisions for one tracking step
-RELOCK_LIMIT         2       losses of lock at one band before cal_fail
-RELOCK_CLEAR_WINDOWS 256     windows of held lock that clear the losses
+RELOCK_LIMIT         2       losses of lock at one band before its neighbour
+                             across the target is tried
+RELOCK_CLEAR_WINDOWS 256     windows of held lock that clear the losses and
+                             accept that neighbour
 ==================== ======= ================================================
 
 From the release of reset, lock takes BIAS_CYCLES, five counts of
@@ -233,6 +250,14 @@ loss_of_lock                     ring slowed in lock until the target lies 5 % a
 relock_after_glitches            ring 10 % slower in lock until lock drops, twice, with
                                  1.1 RELOCK_CLEAR_WINDOWS windows of lock between, new
                                  search and lock on the same band each time, no cal_fail
+relock_after_close_slowdowns     tt, k = 4, lock on band 5, ring 10 % slower for one lock
+                                 window, twice, 100 µs apart, loss of lock and a new
+                                 search each time, lock again on band 5 after the first
+                                 and on band 6 (across the target) after the second, lock
+                                 held 2 µs later, no cal_fail
+relock_step_out_of_reach         the same with band 6 scaled until the target lies 0.3 %
+                                 above its reach, cal_fail within 40 µs of the second
+                                 slowdown, state 8, lock and hold low, band 6 kept
 reference_jitter_k0              30 ps rms edge jitter, lock held for 20 µs
 reference_duty_56_jitter_k4      duty 55.6 % and jitter, lock held for 20 µs
 reference_duty_45_jitter_k8      duty 45 % and jitter, lock held for 20 µs
@@ -245,10 +270,13 @@ band_and_trim_override           codes from the registers, lock, then a RATIO wr
 
 In the first two reference cases the falling edge of the reference lies on
 the q2 edge that is not counted. A counter on the rising edge of q2 failed both
-of them, and the band search with its sign reversed failed 46 of the 47
+of them, and the band search with its sign reversed failed 48 of the 49
 cases. The RTL without the count of losses failed both just-out-of-reach cases
 (eight locks in 80 µs and no cal_fail), and the RTL without the clear after a
-held lock failed relock_after_glitches.
+held lock failed relock_after_glitches. The RTL that asserted cal_fail as soon
+as the search came back to a band with RELOCK_LIMIT losses failed both
+relock cases, with cal_fail at 114.46 µs on band 5 in
+relock_after_close_slowdowns.
 
 The results of ``make logic`` are given below. They come from RTL simulation
 around the plant, whose band tables come from the ring schematic at each
@@ -258,15 +286,19 @@ reset is released at 0.1 µs.
 =============================== =============== =====================================
 Figure                          Value           Condition
 =============================== =============== =====================================
-logic.failures                  0               47 cases, default and clamped builds
-logic.cases                     47
+logic.failures                  0               49 cases, default and clamped builds
+logic.cases                     49
 logic.unknown_outputs           0               5134 samples, reset test
 lock, tt, k = 0 to 8            7.58 to 8.23 µs bands 8 to 4
 lock, ss, k = 0 to 8            7.58 to 8.23 µs bands 4 to 1
 lock, ff, k = 0 to 8            7.58 to 8.23 µs bands 14 to 8
 cal_fail, 0.3 % beyond band 15  24.86 µs        tt, k = 0, locks at 9.50 and 18.95 µs
 cal_fail, 0.3 % beyond band 0   23.58 µs        tt, k = 8, locks at 8.86 and 17.67 µs
-CPU time                        17 to 24 s      whole bench
+lock after two slowdowns        117.99 µs       tt, k = 4, band 6, locks at 8.23 and
+                                                18.31 µs on band 5, slowdowns at 10.23
+                                                and 110.23 µs
+cal_fail, neighbour too slow    119.90 µs       tt, k = 4, lock on band 6 at 117.98 µs
+CPU time                        34 to 39 s      whole bench
 =============================== =============== =====================================
 
 6. Limits
@@ -280,5 +312,19 @@ count is cleared after RELOCK_CLEAR_WINDOWS windows of lock, so a loop that
 slips less than about one count in 256 windows (a frequency error near
 60 ppm) can still lock, lose lock and search again without cal_fail. The two
 just-out-of-reach cases, run once with the target 0.05 % beyond band 15 or
-band 0 (tt), ended in cal_fail at 29.98 and 28.71 µs. The logic has been simulated at RTL only. No gate-level run
-has been made, and the flow for the logic is not part of this bench.
+band 0 (tt), ended in cal_fail at 29.98 and 28.71 µs.
+
+A healthy loop disturbed twice within RELOCK_CLEAR_WINDOWS windows moves to
+the neighbour across the target, and a third loss of lock within
+RELOCK_CLEAR_WINDOWS windows after that ends in cal_fail. When the search
+count of the chosen band lies a whole count or more from 64, that neighbour
+reaches the target with a margin of at least 1.8 % (ss, k = 7) for every band
+the search chooses at k = 0 to 8 on the three tables. When the count reads 64,
+the losing window chooses the side, and on the ss table the neighbour can then
+miss the target, by 0.8 % at k = 6 (band 1 to band 0) and by 0.4 % at k = 4
+(band 2 to band 3). Two disturbances within RELOCK_CLEAR_WINDOWS windows would
+end in cal_fail there. These margins were worked out from the band tables and
+have not been simulated.
+
+The logic has been simulated at RTL only. No gate-level run has been made,
+and the flow for the logic is not part of this bench.

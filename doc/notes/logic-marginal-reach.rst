@@ -37,3 +37,8 @@ search with its sign reversed fails 46 of them.
 A loop that slips less than about one count in 256 windows (near 60 ppm) is
 cleared before its next loss, so it still relocks without cal_fail. That case
 stays open.
+
+The step at RELOCK_LIMIT was changed later so that a healthy loop disturbed
+twice is not stopped. The neighbour across the target is now tried first, and
+cal_fail follows when there is none or when it fails too (note "Logic:
+cal_fail after two disturbances of a healthy loop").

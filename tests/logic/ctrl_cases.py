@@ -31,6 +31,9 @@ OUT_OF_REACH = 0.15
 OUT_OF_REACH_MIN = 0.10
 JUST_OUT_OF_REACH = 0.003
 SLOWED_BEYOND_REACH = 0.05
+SLOWDOWN_SCALE = 0.9
+SLOWDOWN_TIME = LOCK_WINDOW
+SLOWDOWN_SPACING = 100e-6
 
 
 def band_table(corner):
@@ -498,6 +501,94 @@ async def relock_after_glitches(dut):
         problems.append("cal_fail after losses of lock forgiven by a long lock")
     if bench.outputs["lock"] != 1:
         problems.append("lock not held after the second glitch")
+    report(dut, problems)
+
+
+# Two short slowdowns 100 us apart leave too few held windows between them to
+# clear the first loss, so both searches come back to the same band. The
+# second time, its neighbour across the target is tried. At k = 4 on the tt
+# table that is band 6, the slower one, although the losing windows count low.
+async def slowdown(bench, scale, duration):
+    bench.plant.frequency_scale = scale
+    await bench.run(duration)
+    bench.plant.frequency_scale = 1.0
+
+
+async def close_slowdowns(dut, table, problems):
+    """Locks at k = 4 on band 5 and slows the ring twice. Returns the bench,
+    the first band and the time of the second slowdown."""
+    bench = await start(dut, table, 4, until=locked)
+    await bench.run(SETTLE_AFTER_LOCK)
+    band = bench.outputs["band"]
+    if check_locked(bench, 4, problems, expect_bands={5}) is None:
+        return bench, band, None
+    begun = bench.plant.time
+    for number in range(2):
+        await bench.run(begun + number * SLOWDOWN_SPACING - bench.plant.time)
+        disturbed = bench.plant.time
+        if bench.outputs["lock"] != 1:
+            problems.append(f"lock not held before slowdown {number + 1}")
+            return bench, band, None
+        await slowdown(bench, SLOWDOWN_SCALE, SLOWDOWN_TIME)
+        await bench.run(RELOCK_FAIL_LIMIT, until=lambda outputs: outputs["lock"] or outputs["cal_fail"])
+        if not [when for when, level in bench.changes["lock"] if not level and when > disturbed]:
+            problems.append(f"lock not lost by slowdown {number + 1}")
+        if bench.first_rise("hold", disturbed) is None:
+            problems.append(f"no new search after slowdown {number + 1}")
+        if number == 0 and check_locked(bench, 4, problems, since=disturbed, expect_bands={band}) is None:
+            return bench, band, None
+    return bench, band, disturbed
+
+
+def across_target(table, band, k):
+    return band + 1 if table.frequency(band, 0.85) > target_frequency(k) else band - 1
+
+
+def log_locks(dut, bench):
+    dut._log.info("locks at " + ", ".join(f"{when * 1e6:.2f} us on band {bench.value_at('band', when)}"
+                                         for when in bench.rises("lock")))
+
+
+@cocotb.test()
+async def relock_after_close_slowdowns(dut):
+    problems = []
+    table = band_table("tt")
+    bench, band, disturbed = await close_slowdowns(dut, table, problems)
+    if disturbed is not None:
+        check_locked(bench, 4, problems, since=disturbed, expect_bands={across_target(table, band, 4)})
+        await bench.run(SETTLE_AFTER_LOCK)
+        if bench.outputs["lock"] != 1:
+            problems.append("lock not held after the second slowdown")
+    fail_time = bench.first_rise("cal_fail")
+    if fail_time is not None:
+        problems.append(f"cal_fail at {fail_time * 1e6:.2f} us")
+    log_locks(dut, bench)
+    report(dut, problems)
+
+
+# The same with band 6 moved down until the target lies just above its reach.
+# The step leaves the loop railed, so it must end in cal_fail on band 6.
+@cocotb.test()
+async def relock_step_out_of_reach(dut):
+    tt = band_table("tt")
+    target = target_frequency(4)
+    neighbour = across_target(tt, 5, 4)
+    frequencies = dict(tt.frequencies)
+    factor = target / ((1 + JUST_OUT_OF_REACH) * tt.reach(neighbour)[1])
+    frequencies[neighbour] = [value * factor for value in frequencies[neighbour]]
+    problems = []
+    bench, band, disturbed = await close_slowdowns(dut, model.BandTable(frequencies), problems)
+    if disturbed is not None:
+        await bench.run(SETTLE_AFTER_LOCK)
+        fail_time = bench.first_rise("cal_fail", disturbed)
+        if fail_time is None:
+            problems.append("no cal_fail")
+        elif fail_time - disturbed > RELOCK_FAIL_LIMIT:
+            problems.append(f"cal_fail {(fail_time - disturbed) * 1e6:.2f} us after the second slowdown")
+        else:
+            dut._log.info(f"cal_fail {(fail_time - disturbed) * 1e6:.2f} us after the second slowdown")
+        failed_state(bench, neighbour, problems)
+    log_locks(dut, bench)
     report(dut, problems)
 
 

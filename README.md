@@ -19,56 +19,86 @@ to 20 in steps of 0.5.
 
 ## 1. Results
 
-The whole loop is built as first-cut transistor circuits, one xschem cell a
-block, and it locks at the typical corner at both ends of its ratio range. The
-table gives each figure with the run that made it. Every figure here comes from
-the schematic (transistor netlists with junction areas and estimated wire
-loads). None comes from an extracted layout, since nothing is drawn yet, or
-from the phase-domain model, which is not built yet.
+The whole loop is built as transistor circuits, one xschem cell a block, with
+the control logic `atilt_ctrl` in SystemVerilog and a phase-domain model in
+Python. The datasheet gives every row of the specification and of the project's
+configuration at tt, ss and ff with the run that made it (section 6), and each
+block description its full tables. Figures come from the schematic (transistor
+netlists with junction areas and estimated wire loads) unless they are marked
+as the model's. Nothing is drawn yet, so none comes from an extracted layout.
 
-| Figure | N = 16 | N = 20 | Limit | Run |
+The table below gives the main rows at each corner, as the worst figure
+over the corner's temperature ends or mismatch samples, from the sign-off run
+of `make test` on this work (the datasheet, section 6, has every row).
+
+| Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock from preset, every fb edge within ±100 ps to the end | 0.83 µs | 0.67 µs | 10 µs | `make lock`, lock bench, tt |
-| Held in lock at the end of the 3 µs run | 2.17 µs | 2.33 µs | 1 µs or more | same |
-| First phase error after release | -3.71 ns | -3.97 ns | 2 ns or more | same |
-| Static phase error at the end | 24 ps | 34 ps | | same |
-| vctl in lock | 0.882 V | 0.824 V | 0.45 to 1.25 V | same |
-| Power, four supply domains, last 1 µs | 2.73 mW | 3.25 mW | 9 mW at N = 20 (6 mW stretch) | same |
+| Oscillator range over bands, -40 and 125 °C | 564 to 1337 MHz | 429 to 1126 MHz | 759 to 1617 MHz | covers 800 to 1000 MHz |
+| Least band overlap | 8.8 % | 8.1 % | 8.9 % | 5 % |
+| Divider ratio errors, k = 0 to 8 | 0 | 0 | 0 | 0 |
+| Divider errors, ring at its fastest | 0 | 4 (pending) | 0 | 0 |
+| Crossover (model) | 1.84 to 2.10 MHz | 1.79 to 1.98 MHz | 2.07 to 2.20 MHz | 1.5 to 3 MHz |
+| Phase margin (model) | 53.2° | 53.1° | 52.6° | 50° |
+| Lock from reset (model) | 8.12 µs | 8.12 µs | 8.76 µs | 15 µs |
+| Lock from preset, ratio 18, loop bench | 0.84 µs | 0.56 µs | 0.84 µs | 10 µs |
+| Reference spur, loop bench | -49.2 dBc | -47.0 dBc | -51.5 dBc | -35 dBc |
+| Model against loop, ratio step | 3.5 % | 4.0 % | 3.0 % | 20 % |
+| I/Q spacing after trim, 16 samples | 4.42° (pending) | 11.45° (pending) | 3.21° (pending) | 3° |
+| Output duty error, 16 samples | 1.28 % | 1.63 % (pending) | 1.32 % | 1.5 % |
 
-The lock transient below is drawn from the same runs by `tools/lockplot.py`.
+At tt the lock bench locks from preset in 0.77 µs at ratio 16 and 0.81 µs at
+ratio 20, and the part draws 3.72 mW at 500 MHz (limit 9 mW, stretch 6 mW).
+The logic's self-checking bench ran 47 cases with no failure in that run, and
+49 after the relock rule was refined (`make logic`), and its reset test finds
+no unknown output. The loop rows come from the specification's
+two-run form, and a review of the changes holds that a whole transistor run
+would fit (R38 and R39 of the design review, both open). Jitter and the logic's
+OpenROAD flow are not built yet.
+
+The lock transient at tt is drawn from the lock runs by `tools/lockplot.py`,
+and the ratio step of the loop bench by `tools/stepplot.py`.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-The block figures (detector reset pulse, pump current, band table, trim step,
-divider counts, buffer edges, sensor gain) are in the atilt-quad datasheet
-(section 6), each with its bench. Every other row of the specification is
-not built or not met yet and stands in `signoff/pending`, which CI prints, so
-the sign-off verdict is SIGNOFF OPEN.
+![Ratio step 18 to 19, transistors against the model](doc/img/loop_step.png)
 
-The CPU time of each bench at tt, one ngspice thread a run, is given below.
+Every row not met and every part not built stands in `signoff/pending`, which
+CI prints, so the sign-off verdict is SIGNOFF OPEN.
 
-| Bench | CPU time a run | Plan's budget |
-|---|---|---|
-| lock, 3 µs at 20 ps steps, whole transistor loop | 24 min | 15 min |
-| ring, 16 bands at five vctl points | 124 s | 3 min |
-| divider, one k at one frequency | 50 to 71 s | |
-| dtrim, all 64 codes | 33 s | |
-| bias | 16 s | |
-| cp | 66 s | |
-| pfd | 71 s | |
-| obuf | 11 s | |
-| qsense, six cases | 81 s | |
+The time of each bench, one ngspice thread a run, is given below from the
+sign-off run above, with the number of runs CI makes, fault reruns included.
 
-The lock run exceeds the plan's 15 CPU-minutes: the loop has 369
-transistors and ngspice takes about 4 Newton iterations a step, each about 2 ms
-with the KLU solver. CI runs the two lock runs side by side, and its wall time
-was 25 minutes on 8 cores.
+| Bench | What a run does | Runs in CI | Time a run | Total |
+|---|---|---|---|---|
+| quad | ring to spines with the trim search, 16 samples at each corner, and the drift case | 48 + 3 | 149 s | 127 min |
+| lock | whole transistor loop from preset, 2.4 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 13.2 min | 26 min |
+| loop | block measurements, settling run with the logic in d_cosim, 30 reference cycles on transistors | 3 | 7.9 min | 24 min |
+| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 186 s | 19 min |
+| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest | 3 + 3 (fault) | 336 s | 33 min |
+| model | block measurements and the phase-domain model | 3 + 3 (fault) | 190 s | 19 min |
+| drift | ring fed by the bias at both temperature ends | 3 | 170 s | 8.5 min |
+| dtrim | every code from the ring, at the fastest clock | 9 | 49 s | 7.5 min |
+| bias, div2 | currents after supply ramps; I and Q high times | 6, 3 | 7 s | 1.2 min |
+| logic | self-checking bench and reset test | 1 + 1 (fault) | 19 s | 0.6 min |
+| all | | 97 | | about 266 min |
+
+The times are wall times a run with eight runs side by side, which on this
+machine is about the CPU time, and were read from the run folders of the
+sign-off run above (40 minutes of wall time on 8 cores). They are about 1.5 to
+2 times the times of the same runs made one or two at a time while designing.
+The cause of that slowing was not measured. The total is over the 180 CPU-minutes that CI is
+budgeted, mostly in the quadrature bench, and stands in the pending list
+(ci_cpu_budget). `.ci/run` now prints the CPU time of all it ran.
+`obuf`, `qsense`, `cp` and `pfd` have benches but no row, so sign-off does not
+run them.
 
 ## 2. Set-up and use
 
 The project needs these tools, which the machine image provides: `signoff`
-(the project's sign-off command), ngspice 45, xschem, Magic, Netgen, KLayout and
-the sky130A kit under `PDK_ROOT`. Only a `signoff run` whose last line reads
+(the project's sign-off command), ngspice 45 (built with Icarus co-simulation),
+xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sky130A kit under
+`PDK_ROOT`. The logic bench uses cocotb, which `tools/setup.sh` installs from
+PyPI with the other Python packages. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is
 SIGNOFF OPEN.
 
@@ -80,7 +110,12 @@ whole on each configuration in `signoff/`.
     tools/setup.sh && make lock
     tools/setup.sh && make test
 
-`.ci/run` calls `tools/setup.sh` and then `make test`.
+`.ci/run` calls `tools/setup.sh` and then `make test`. Single benches run
+through the sign-off command while designing, for example `make model`,
+`make loop`, `make logic`, `make quad` or
+`signoff sim signoff/atilt_quad.toml ring --corner ss --at temp=-40`.
+`make band-tables` regenerates the logic bench's band tables from the ring
+bench.
 
 ## 3. Layout of the project
 
@@ -90,8 +125,10 @@ The files are placed as follows.
 |---|---|
 | `xschem/` | one leaf cell a schematic, and the project's xschemrc |
 | `spice/atilt_quad.spice` | top level joining the cells, four supply domains, estimated wire loads |
-| `benches/` | ngspice decks, one a bench; `benches/helpers/` holds the behavioural loop used only while designing |
-| `tools/` | netlisting, the lock measurement and plot, set-up, a one-deck simulation runner |
-| `tests/` | tests of the measurement code, with inputs in `tests/cases/` |
+| `rtl/` | the control logic `atilt_ctrl` |
+| `benches/` | ngspice decks, one a bench; `benches/loop/` holds the loop bench's decks and its d_cosim top |
+| `model/` | the phase-domain model, its block decks, the model and loop benches, and the logic bench's plant |
+| `tools/` | netlisting, the lock, loop, divider and quadrature measurements, plots, set-up |
+| `tests/` | tests of the measurement code and the model, the logic bench (`tests/logic/`), planted faults (`tests/faults/`), with inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
