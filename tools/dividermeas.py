@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+from wavefile import MeasureError, read_table  # noqa: F401
+
 COLUMNS = ("v(p0)", "v(p90)", "v(p180)", "v(p270)", "v(s0)", "v(s1)", "v(s2)", "v(s3)",
            "v(sel)", "v(fb)", "v(k0)", "v(k1)", "v(k2)", "v(k3)")
 PHASES = ("v(p0)", "v(p90)", "v(p180)", "v(p270)")
@@ -19,46 +21,11 @@ RUNS = (("low", 1), ("high", 2), ("ring", 4))
 MIN_RING_PERIODS = 4
 
 
-class MeasureError(Exception):
-    pass
-
-
 # -----------------------------------------------------------------------------
 # Waveform file
 # -----------------------------------------------------------------------------
 def read_waveforms(path, names=COLUMNS, optional=()):
-    try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-
-    if not header or header[0].lower() != "time":
-        raise MeasureError(f"{path}: no 'time' header")
-    columns = [name.lower() for name in header]
-    try:
-        picks = [columns.index(name) for name in names]
-    except ValueError:
-        raise MeasureError(f"{path}: header lacks one of {names}") from None
-    extra = [name for name in optional if name in columns]
-    names = list(names) + extra
-    picks = picks + [columns.index(name) for name in extra]
-
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a row is not all numbers or has the wrong width") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 3:
-        raise MeasureError(f"{path}: expected {len(header)} columns and more than two rows")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-    # ngspice repeats a time point at some breakpoints; keep the later row
-    step = np.diff(table[:, 0])
-    if np.any(step < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    table = table[np.append(step > 0, True)]
-    return table[:, 0], {name: table[:, pick] for name, pick in zip(names, picks)}
+    return read_table(path, names, optional)
 
 
 # -----------------------------------------------------------------------------

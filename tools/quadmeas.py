@@ -8,47 +8,17 @@ import sys
 
 import numpy as np
 
+from wavefile import MeasureError, read_table  # noqa: F401
+
 PERIODS = 10
-
-
-class MeasureError(Exception):
-    pass
 
 
 # -----------------------------------------------------------------------------
 # Waveform file
 # -----------------------------------------------------------------------------
 def read_waveforms(path, names=("v(iq_i)", "v(iq_q)")):
-    try:
-        with open(path) as stream:
-            header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-
-    if not header or header[0].lower() != "time":
-        raise MeasureError(f"{path}: no 'time' header")
-    columns = [name.lower() for name in header]
-    try:
-        picks = [columns.index(name) for name in names]
-    except ValueError:
-        raise MeasureError(f"{path}: header {header} lacks one of {names}") from None
-
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a row is not all numbers or has the wrong width") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 3:
-        raise MeasureError(f"{path}: expected {len(header)} columns and more than two rows")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-
-    # ngspice repeats a time point at some breakpoints; keep the later row
-    step = np.diff(table[:, 0])
-    if np.any(step < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    table = table[np.append(step > 0, True)]
-    return table[:, 0], [table[:, pick] for pick in picks]
+    time, columns = read_table(path, names)
+    return time, [columns[name.lower()] for name in names]
 
 
 # -----------------------------------------------------------------------------
