@@ -141,9 +141,10 @@ nanoseconds through its V-to-I. The model includes that lag, which costs 3 to
 
 The rows of the specification and of the project's configuration are given
 below, each as the worst figure at the corner over its temperature ends or
-mismatch samples. They come from one whole sign-off run (``make test``) on the
-commit that added the relock rule's first version, so the logic bench has 47
-cases there and 49 now; no circuit or bench changed after it. Figures are from
+mismatch samples. They come from one whole sign-off run (``make test``) on a
+clean clone. After that run only the logic and its bench changed (the relock
+rule's refinement, 47 cases then and 49 now, rerun with ``make logic`` and the
+loop bench at tt with the same figures), and no circuit or deck. Figures are from
 the schematic unless marked model. A row marked pending stands in the pending
 list with its reason.
 
