@@ -55,7 +55,8 @@ two-run form, and a review of the changes holds that a whole transistor run
 would fit (R38 and R39 of the design review, both open). Jitter and the logic's
 OpenROAD flow are not built yet.
 
-The lock transient at tt is drawn from the lock runs by `tools/lockplot.py`,
+The lock transient at tt is drawn from the lock runs of the sign-off run above
+by `tools/lockplot.py`,
 and the ratio step of the loop bench by `tools/stepplot.py`.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
