@@ -8,6 +8,8 @@ bias bench: output currents, vmid, start-up after en and after supply ramps
 .param vrail = 0.75
 .param tramp = 100u
 .param tsettle = 40u
+.param tdown   = 30u
+.param tafter  = 0.6u
 
 * -----------------------------------------------------------------------------
 * Steady supply, en stepped at 0.2 us through the logic's 1 kOhm
@@ -23,6 +25,42 @@ xrtaila 0 sta 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrla  rla 0 {vrail}
 cw_ioa ioa 0 10f
 cw_vma vmida 0 10f
+
+* -----------------------------------------------------------------------------
+* Short power-downs of 0.3, 1 and 3 us after settling
+* -----------------------------------------------------------------------------
+ven1p  ensrc1p 0 pwl(0 0 0.2u 0 0.201u {vdd} {tdown} {vdd} {tdown + 1n} 0
++ {tdown + 1n + 0.3u} 0 {tdown + 2n + 0.3u} {vdd})
+ren1p  ensrc1p en1p 1k
+xbias1p vdd1p 0 en1p icp1p io1p vmid1p bias
+vdd1p  vdd1p 0 {vdd}
+xdcp1p icp1p icp1p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtail1p rl1p io1p st1p 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtail1p 0 st1p 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrl1p  rl1p 0 {vrail}
+cw_io1p io1p 0 10f
+
+ven2p  ensrc2p 0 pwl(0 0 0.2u 0 0.201u {vdd} {tdown} {vdd} {tdown + 1n} 0
++ {tdown + 1n + 1u} 0 {tdown + 2n + 1u} {vdd})
+ren2p  ensrc2p en2p 1k
+xbias2p vdd2p 0 en2p icp2p io2p vmid2p bias
+vdd2p  vdd2p 0 {vdd}
+xdcp2p icp2p icp2p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtail2p rl2p io2p st2p 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtail2p 0 st2p 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrl2p  rl2p 0 {vrail}
+cw_io2p io2p 0 10f
+
+ven3p  ensrc3p 0 pwl(0 0 0.2u 0 0.201u {vdd} {tdown} {vdd} {tdown + 1n} 0
++ {tdown + 1n + 3u} 0 {tdown + 2n + 3u} {vdd})
+ren3p  ensrc3p en3p 1k
+xbias3p vdd3p 0 en3p icp3p io3p vmid3p bias
+vdd3p  vdd3p 0 {vdd}
+xdcp3p icp3p icp3p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+xtail3p rl3p io3p st3p 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
+xrtail3p 0 st3p 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+vrl3p  rl3p 0 {vrail}
+cw_io3p io3p 0 10f
 
 * -----------------------------------------------------------------------------
 * Disabled
@@ -65,13 +103,18 @@ xrtail3 0 st3 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl3  rl3 0 {vrail}
 
 vpend pend 0 {tramp + tsettle}
+vpread pread 0 {tdown + 2n + tafter}
 
 .control
 op
 let tend = v(pend)
+let trep = v(pread)
 setplot const
 let tstop = op1.tend
 let tread = tstop - 1u
+let trep1 = op1.trep + 0.3u
+let trep2 = op1.trep + 1u
+let trep3 = op1.trep + 3u
 
 * -----------------------------------------------------------------------------
 * en step and supply ramps in one transient
@@ -148,6 +191,30 @@ if icp_final > iout_max_ua
   let iout_max_ua = icp_final
 end
 
+* tail current 0.6 us after each en rise, against the settled copy
+meas tran irep1 find i(vrl1p) at=$&trep1
+meas tran irep2 find i(vrl2p) at=$&trep2
+meas tran irep3 find i(vrl3p) at=$&trep3
+let rep_err = vector(3)
+let rep_err[0] = 100*abs(irep1/iosca - 1)
+let rep_err[1] = 100*abs(irep2/iosca - 1)
+let rep_err[2] = 100*abs(irep3/iosca - 1)
+let rep_low = vector(3)
+let rep_low[0] = 0.3
+let rep_low[1] = 1
+let rep_low[2] = 3
+let repower_error_pct = 0
+let index = 0
+while index < 3
+  let a = rep_low[index]
+  let b = rep_err[index]
+  echo repower low_us $&a error_pct $&b
+  if b > repower_error_pct
+    let repower_error_pct = b
+  end
+  let index = index + 1
+end
+
 echo i_cp_ua = $&icp_final
 echo i_osc_ua = $&iosc_final
 echo vmid_v = $&vmid_v
@@ -158,6 +225,7 @@ echo startup_icp_us = $&startup_icp_us
 echo settle_iosc_us = $&settle_iosc_us
 echo iout_min_ua = $&iout_min_ua
 echo iout_max_ua = $&iout_max_ua
+echo repower_error_pct = $&repower_error_pct
 wrdata bias_startup i(vrla) i(vcpa) v(vmida) v(ioa) v(ena)
 .endc
 .end

@@ -333,10 +333,11 @@ The findings are listed in the order of the review.
        and the tail current is 18 to 11 % low during the search counts at ss,
        125 °C, which picks a band about 7 % too fast once the filter recovers.
      - moderate
-     - Discharge the timer capacitor while en is low, so that every en rise
-       gets the whole bypass.
-     - Bias bench cases with en low for 0.3, 1 and 3 µs after settling (to
-       come; pending, review_bias_short_power_down).
+     - An nfet across the timer capacitor, driven by en's complement, empties
+       it while en is low, so that every en rise gets the whole bypass. The
+       tail current is within 0.08 % of final 0.6 µs after en rises again.
+     - Bias bench cases with en low for 0.3, 1 and 3 µs after settling,
+       project row bias_repower at -40 and 125 °C at every corner (met).
    * - R36
      - With the supply up from a zero state and en rising 0.2 µs later, the
        bias at ss, 125 °C settles at 9.60 µA a finger instead of 8.19 µA, 17 %

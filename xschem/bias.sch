@@ -7,7 +7,7 @@ E {}
 T {bias: beta multiplier and Vgs/R core, filtered ring tail gate, vmid} 0 -720 0 0 0.4 0.4 {}
 T {The PTAT core and the CTAT core are mixed at the outputs, so i_cp and the tail current stay nearly flat over temperature.} 0 -680 0 0 0.25 0.25 {}
 T {Each start-up keeps injecting until a copy of its own core current beats a 2 uA pull-up, so a low-current state cannot hold.} 0 -655 0 0 0.25 0.25 {}
-T {i_osc is the filtered gate of the ring tail. The bypass shorts the filter for about 1.5 us after en rises, until both cores have settled.} 0 -630 0 0 0.25 0.25 {}
+T {i_osc is the filtered gate of the ring tail. The bypass shorts the filter for about 1.5 us after en rises, until both cores have settled. CT is emptied while en is low, so every en rise gets the whole bypass.} 0 -630 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -530 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -500 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -470 0 0 {name=p3 lab=en}
@@ -288,6 +288,32 @@ C {devices/lab_pin.sym} 2320 1360 0 0 {name=l124 lab=n_tm}
 C {devices/lab_pin.sym} 2360 1330 0 1 {name=l125 lab=n_tb}
 C {devices/lab_pin.sym} 2360 1390 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2360 1360 0 1 {name=l127 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1360 0 0 {name=MI1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 1360 0 0 {name=l151 lab=en}
+C {devices/lab_pin.sym} 2620 1330 0 1 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 2620 1390 0 1 {name=l153 lab=n_off}
+C {devices/lab_pin.sym} 2620 1360 0 1 {name=l154 lab=vdd}
+T {en inverter} 2650 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 1360 0 0 {name=MI2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2840 1360 0 0 {name=l155 lab=en}
+C {devices/lab_pin.sym} 2880 1330 0 1 {name=l156 lab=n_off}
+C {devices/lab_pin.sym} 2880 1390 0 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 2880 1360 0 1 {name=l158 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 1360 0 0 {name=MT3 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3100 1360 0 0 {name=l159 lab=n_off}
+C {devices/lab_pin.sym} 3140 1330 0 1 {name=l160 lab=n_tm}
+C {devices/lab_pin.sym} 3140 1390 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 3140 1360 0 1 {name=l162 lab=vss}
+T {Empties CT while en is low, so a short power-down still gets the whole bypass. RT alone takes several us. L = 0.5 um keeps its leakage through RT small at ff, 125 C.} 3170 1400 0 0 0.15 0.15 {}
 T {vmid follower} -220 1530 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1620 0 0 {name=MP5 L=1 W=1.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -31,7 +31,9 @@ ends anywhere but the intended point. en low holds pg and pc at vdd.
 A bypass of two series nfet_01v8_lvt switches shorts RF from en rising until
 an RC timer (RT, 575 um of res_high_po, into CT, 4 pF) trips its inverter about
 1.5 us later, after both cores and the ring have settled, so i_osc settles
-without a pin from the logic.
+without a pin from the logic. While en is low, MT3 empties CT through an
+inverter on en (MI1, MI2), so a power-down of any length is followed by the
+whole bypass.
 
 vmid comes from a 2 uA branch through a replica stack into a push-pull
 follower (MN4, MP7).
@@ -59,20 +61,21 @@ benches/bias.sp loads i_cp with an nfet diode like the pump's input, and
 i_osc with a copy of the ring's fixed tail whose drain is held at the rail
 level (0.75 V). The tail current is given per finger, i_osc_ua = I / 25. One
 copy of the cell has en stepped at 0.2 us through 1 kOhm, one is disabled, and
-three start with en tied to a supply that ramps in 1 ns, 1 us and 100 us. The
-figures after 140 us, from the schematic, are given below.
+three start with en tied to a supply that ramps in 1 ns, 1 us and 100 us.
+Three more settle with en high and are taken low at 30 us for 0.3, 1 and 3 us.
+The figures after 140 us, from the schematic, are given below.
 
 ========== ======== ========= ======= ======= =============== ============== =========== ===========
 Point      i_cp, uA i_osc, uA vmid, V idd, uA startup_iosc_us settle_iosc_us iout_min_ua iout_max_ua
 ========== ======== ========= ======= ======= =============== ============== =========== ===========
-tt, -40 °C 9.37     8.28      0.878   69      0.19            0.29           8.28        9.37
-tt, 27 °C  9.91     8.83      0.858   77      0.19            0.30           8.83        9.91
+tt, -40 °C 9.37     8.28      0.878   69      0.19            0.30           8.28        9.37
+tt, 27 °C  9.91     8.83      0.858   77      0.19            0.31           8.83        9.91
 tt, 125 °C 10.69    9.60      0.851   87      0.18            0.31           9.60        10.69
-ss, -40 °C 8.27     7.20      0.885   58      0.24            0.39           7.20        8.27
+ss, -40 °C 8.27     7.20      0.885   58      0.24            0.40           7.20        8.27
 ss, 27 °C  8.70     7.64      0.867   65      0.26            0.41           7.64        8.70
 ss, 125 °C 9.26     8.19      0.846   74      0.24            0.41           8.19        9.26
-ff, -40 °C 10.99    9.86      0.831   81      0.14            0.22           9.86        10.99
-ff, 27 °C  11.79    10.65     0.829   92      0.14            0.22           10.65       11.79
+ff, -40 °C 10.99    9.86      0.831   81      0.14            0.23           9.86        10.99
+ff, 27 °C  11.79    10.65     0.829   92      0.14            0.23           10.65       11.79
 ff, 125 °C 13.06    11.89     0.859   109     0.13            0.23           11.89       13.06
 ========== ======== ========= ======= ======= =============== ============== =========== ===========
 
@@ -87,6 +90,22 @@ point of the first cell (0.4 to 1.4 uA), and the upper bound is 15 % over the
 highest intended point (13.1 uA at ff, 125 °C). The row bias_startup holds
 startup_iosc_us within the 0.6 us start-up budget of the architecture
 (section 7).
+
+repower_error_pct is the largest tail-current error 0.6 us after en rises
+again from the three short power-downs, against the settled en-step copy. The
+row bias_repower holds it within 1 % at both temperature ends of every corner.
+The figures below come from the bias bench at -40 and 125 °C (schematic).
+
+=========== ====== ====== ====== =================
+Point       0.3 us 1 us   3 us   repower_error_pct
+=========== ====== ====== ====== =================
+tt, -40 °C  0.05 % 0.07 % 0.08 % 0.08
+tt, 125 °C  0.05 % 0.03 % 0.03 % 0.05
+ss, -40 °C  0.01 % 0.01 % 0.01 % 0.01
+ss, 125 °C  0.04 % 0.03 % 0.02 % 0.04
+ff, -40 °C  0.03 % 0.04 % 0.01 % 0.04
+ff, 125 °C  0.01 % 0.04 % 0.03 % 0.04
+=========== ====== ====== ====== =================
 
 4. Limits
 ---------
