@@ -142,44 +142,50 @@ nanoseconds through its V-to-I. The model includes that lag, which costs 3 to
 The rows of the specification and of the project's configuration are given
 below, each as the worst figure at the corner over its temperature ends or
 mismatch samples. They come from one whole sign-off run (``make test``) on a
-clean clone. After that run only the logic and its bench changed (the relock
-rule's refinement, 47 cases then and 49 now, rerun with ``make logic`` and the
-loop bench at tt with the same figures), and no circuit or deck. Figures are from
-the schematic unless marked model. A row marked pending stands in the pending
-list with its reason.
+clean clone of the commit that carries this datasheet. Figures are from the
+schematic unless marked model. A row marked pending stands in the pending list
+with its reason.
 
-================================================ ============== ============== ============== ================
-Row                                              tt             ss             ff             Limit
-================================================ ============== ============== ============== ================
-lowest band's bottom, -40 and 125 °C             564            429            759            ≤ 800 MHz
-highest band's top, -40 and 125 °C               1337           1126           1617           ≥ 1000 MHz
-least band overlap, -40 and 125 °C, %            8.8            8.1            8.9            ≥ 5
-ratio errors, k = 0 to 8                         0              0              0              0
-ratio errors, ring at band 0, vctl at vdd        0              4              0              0 (pending)
-I/Q spacing after trim, 16 samples, deg          4.42           11.45          3.21           ≤ 3 (pending)
-I/Q spacing before trim, 16 samples, deg         9.9            32.7           9.9            printed
-duty error, 16 samples, %                        1.28           1.63           1.32           ≤ 1.5 (pending)
-crossover, MHz (model)                           1.84 to 2.10   1.79 to 1.98   2.07 to 2.20   1.5 to 3
-phase margin, deg (model)                        53.2           53.1           52.6           ≥ 50
-lock from reset, µs (model)                      8.12           8.12           8.76           ≤ 15
-drift margin, % (model, stretch)                 1.76           0.59           -1.56          ≥ 0
-lock from preset, ratio 18, µs                   0.84           0.56           0.84           ≤ 10
-reference spur, dBc                              -49.2          -47.0          -51.5          ≤ -35
-model against loop, ratio step, %                3.49           3.99           2.95           ≤ 20
-least vctl after drift, V                        0.647          0.478          0.562          ≥ 0.45
-largest vctl after drift, V                      1.044          1.068          1.020          ≤ 1.25
-least settled bias output, µA, -40 and 125 °C    8.28           7.20           9.86           ≥ 6
-largest settled bias output, µA, -40 and 125 °C  10.69          9.26           13.06          ≤ 15
-bias start-up to 90 %, µs, -40 and 125 °C        0.19           0.24           0.14           ≤ 0.6
-largest trim step, ps                            5.81           3.90           6.35           ≤ 3 (pending)
-codes stopping the fastest clock, -40 and 125 °C 5              19             19             0 (pending)
-I and Q high-time difference, ps                 1.96           9.28           0.07           ≤ 3 (pending)
-spacing trimmed at -40 °C, read at 125 °C, deg   12.3           16.8           13.4           ≤ 3 (pending)
-================================================ ============== ============== ============== ================
+================================================= ============== ============== ============== ================
+Row                                               tt             ss             ff             Limit
+================================================= ============== ============== ============== ================
+lowest band's bottom, -40 and 125 °C              564            429            759            ≤ 800 MHz
+highest band's top, -40 and 125 °C                1337           1126           1617           ≥ 1000 MHz
+least band overlap, -40 and 125 °C, %             8.8            8.1            8.9            ≥ 5
+ratio errors, k = 0 to 8                          0              0              0              0
+ratio errors, ring at band 0, vctl at vdd         0              4              0              0 (pending)
+I/Q spacing after trim, 16 samples, deg           3.82           14.14          3.91           ≤ 3 (pending)
+I/Q spacing before trim, 16 samples, deg          10.8           34.0           7.9            printed
+duty error, 16 samples, %                         1.62           1.73           1.73           ≤ 1.5 (pending)
+crossover, MHz (model)                            1.84 to 2.10   1.79 to 1.98   2.07 to 2.20   1.5 to 3
+phase margin, deg (model)                         53.2           53.1           52.6           ≥ 50
+lock from reset, µs (model)                       8.12           8.12           8.76           ≤ 15
+drift margin, % (model, stretch)                  1.75           0.59           -1.56          ≥ 0
+lock from preset, ratio 18, µs                    0.84           0.56           0.84           ≤ 10
+reference spur, dBc                               -47.5          -47.0          -51.9          ≤ -35
+model against loop, ratio step, %                 3.56           3.97           2.96           ≤ 20
+least vctl after drift, V                         0.647          0.478          0.562          ≥ 0.45
+largest vctl after drift, V                       1.044          1.068          1.020          ≤ 1.25
+least settled bias output, µA, -40 and 125 °C     8.28           7.20           9.86           ≥ 6
+largest settled bias output, µA, -40 and 125 °C   10.69          9.26           13.06          ≤ 15
+bias start-up to 90 %, µs, -40 and 125 °C         0.19           0.24           0.14           ≤ 0.6
+tail error after a power-down, %, -40 and 125 °C  0.08           0.04           0.04           ≤ 1
+largest trim step, ps                             7.00           4.45           5.75           ≤ 3 (pending)
+codes stopping the fastest clock, -40 and 125 °C  5              18             19             0 (pending)
+I and Q high-time difference, ps                  1.96           9.28           0.07           ≤ 3 (pending)
+spacing trimmed at -40 °C, read at 125 °C, deg    12.4           20.4           13.5           ≤ 3 (pending)
+================================================= ============== ============== ============== ================
 
-At tt the lock bench gives lock from preset in 0.77 µs at ratio 16 and 0.81 µs
+The quadrature figures depend on the mismatch draw. A sign-off run one commit
+earlier, whose only difference was three small devices in the bias cell, drew
+other samples and gave 4.42°, 11.45° and 3.21° after trim and 1.28 %, 1.63 %
+and 1.32 % of duty error at tt, ss and ff, and its largest trim step was 5.81,
+3.90 and 6.35 ps.
+
+At tt the lock bench gives lock from preset in 0.73 µs at ratio 16 and 0.79 µs
 at ratio 20 (limit 10 µs), and 3.72 mW at ratio 20 (limit 9 mW, stretch 6 mW).
-The logic bench has no failures and no unknown output after reset.
+The logic bench runs 49 cases with no failure and finds no unknown output
+after reset.
 
 The lock bench runs at tt only, at ratios 16 and 20, as its row asks. The loop
 rows come from the specification's two-run form at every corner (a settling

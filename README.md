@@ -41,16 +41,16 @@ of `make test` on this work (the datasheet, section 6, has every row).
 | Phase margin (model) | 53.2° | 53.1° | 52.6° | 50° |
 | Lock from reset (model) | 8.12 µs | 8.12 µs | 8.76 µs | 15 µs |
 | Lock from preset, ratio 18, loop bench | 0.84 µs | 0.56 µs | 0.84 µs | 10 µs |
-| Reference spur, loop bench | -49.2 dBc | -47.0 dBc | -51.5 dBc | -35 dBc |
-| Model against loop, ratio step | 3.5 % | 4.0 % | 3.0 % | 20 % |
-| I/Q spacing after trim, 16 samples | 4.42° (pending) | 11.45° (pending) | 3.21° (pending) | 3° |
-| Output duty error, 16 samples | 1.28 % | 1.63 % (pending) | 1.32 % | 1.5 % |
+| Reference spur, loop bench | -47.5 dBc | -47.0 dBc | -51.9 dBc | -35 dBc |
+| Model against loop, ratio step | 3.6 % | 4.0 % | 3.0 % | 20 % |
+| I/Q spacing after trim, 16 samples | 3.82° (pending) | 14.14° (pending) | 3.91° (pending) | 3° |
+| Output duty error, 16 samples | 1.62 % (pending) | 1.73 % (pending) | 1.73 % (pending) | 1.5 % |
 
-At tt the lock bench locks from preset in 0.77 µs at ratio 16 and 0.81 µs at
+At tt the lock bench locks from preset in 0.73 µs at ratio 16 and 0.79 µs at
 ratio 20, and the part draws 3.72 mW at 500 MHz (limit 9 mW, stretch 6 mW).
-The logic's self-checking bench ran 47 cases with no failure in that run, and
-49 after the relock rule was refined (`make logic`), and its reset test finds
-no unknown output. The loop rows come from the specification's
+The logic's self-checking bench runs 49 cases with no failure, and its reset
+test finds no unknown output. The quadrature figures depend on the mismatch
+draw (the datasheet, section 6, gives an earlier draw). The loop rows come from the specification's
 two-run form, and a review of the changes holds that a whole transistor run
 would fit (R38 and R39 of the design review, both open). Jitter and the logic's
 OpenROAD flow are not built yet.
@@ -71,23 +71,24 @@ sign-off run above, with the number of runs CI makes, fault reruns included.
 
 | Bench | What a run does | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| quad | ring to spines with the trim search, 16 samples at each corner, and the drift case | 48 + 3 | 149 s | 127 min |
-| lock | whole transistor loop from preset, 2.4 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 13.2 min | 26 min |
+| quad | ring to spines with the trim search, 16 samples at each corner, and the drift case | 48 + 3 | 102 s | 87 min |
+| lock | whole transistor loop from preset, 2.4 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 12.7 min | 25 min |
 | loop | block measurements, settling run with the logic in d_cosim, 30 reference cycles on transistors | 3 | 7.9 min | 24 min |
-| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 186 s | 19 min |
-| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest | 3 + 3 (fault) | 336 s | 33 min |
-| model | block measurements and the phase-domain model | 3 + 3 (fault) | 190 s | 19 min |
-| drift | ring fed by the bias at both temperature ends | 3 | 170 s | 8.5 min |
-| dtrim | every code from the ring, at the fastest clock | 9 | 49 s | 7.5 min |
-| bias, div2 | currents after supply ramps; I and Q high times | 6, 3 | 7 s | 1.2 min |
-| logic | self-checking bench and reset test | 1 + 1 (fault) | 19 s | 0.6 min |
-| all | | 97 | | about 266 min |
+| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 108 s | 11 min |
+| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest | 3 + 3 (fault) | 175 to 286 s | 23 min |
+| model | block measurements and the phase-domain model | 3 + 3 (fault) | 186 to 322 s | 25 min |
+| drift | ring fed by the bias at both temperature ends | 3 | 162 s | 8 min |
+| dtrim | every code from the ring, at the fastest clock | 9 | 48 s | 7 min |
+| bias, div2 | currents after supply ramps and power-downs; I and Q high times | 6, 3 | 14 s, 8 s | 1.8 min |
+| logic | self-checking bench and reset test | 1 + 1 (fault) | 23 s | 0.8 min |
+| all | | 97 | | about 213 min |
 
 The times are wall times a run with eight runs side by side, which on this
 machine is about the CPU time, and were read from the run folders of the
-sign-off run above (40 minutes of wall time on 8 cores). They are about 1.5 to
-2 times the times of the same runs made one or two at a time while designing.
-The cause of that slowing was not measured. The total is over the 180 CPU-minutes that CI is
+sign-off run above (31 minutes of wall time on 8 cores). The fault reruns of
+the divider and model benches took longer a run than their first runs. A run
+one commit earlier, with the same benches, took 266 minutes in all, 127 of
+them in the quadrature bench, so the figures vary by a third with the load. The total is over the 180 CPU-minutes that CI is
 budgeted, mostly in the quadrature bench, and stands in the pending list
 (ci_cpu_budget). `.ci/run` now prints the CPU time of all it ran.
 `obuf`, `qsense`, `cp` and `pfd` have benches but no row, so sign-off does not
