@@ -154,14 +154,20 @@ def filter_impedance(r, c1, c2, omega):
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
 
 
+def load_table(path, label, what, columns, rows):
+    """A wrdata table of at least the given columns and rows."""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{label}: cannot read {what}: {error}") from None
+    if data.ndim != 2 or data.shape[1] < columns or len(data) < rows:
+        raise BenchError(f"{label}: {what} too short or garbled")
+    return data
+
+
 def measure_filter(workdir):
     folder, _ = run(workdir, "lpf", deck_file(DECKS / "lpf.sp"))
-    try:
-        data = np.loadtxt(folder / "lpf_z")
-    except (OSError, ValueError) as error:
-        raise BenchError(f"lpf: cannot read the impedance table: {error}") from None
-    if data.ndim != 2 or data.shape[1] < 4 or len(data) < 20:
-        raise BenchError("lpf: impedance table too short or garbled")
+    data = load_table(folder / "lpf_z", "lpf", "the impedance table", 4, 20)
     omega = 2 * math.pi * data[:, 0]
     z = data[:, 1] + 1j * data[:, 3]
 
@@ -196,12 +202,7 @@ def settle_time(time, value, start, tolerance=BIAS_SETTLE):
 
 def measure_bias(workdir):
     folder, _ = run(workdir, "bias", deck_file(DECKS / "bias.sp"))
-    try:
-        data = np.loadtxt(folder / "bias_start")
-    except (OSError, ValueError) as error:
-        raise BenchError(f"bias: cannot read the start-up run: {error}") from None
-    if data.ndim != 2 or data.shape[1] < 4 or len(data) < 100:
-        raise BenchError("bias: start-up run too short or garbled")
+    data = load_table(folder / "bias_start", "bias", "the start-up run", 4, 100)
     time, tail, vmid = data[:, 0], -data[:, 1], data[:, 3]
     return {"vmid_v": float(vmid[-1]), "i_tail_a": float(tail[-1]),
             "bias_startup_s": settle_time(time, tail, BIAS_ENABLE_S)}
@@ -339,12 +340,7 @@ destroy all
 
 
 def rising_edges(path, vdd):
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"drift: cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
-        raise BenchError(f"drift: {path} is garbled")
+    data = load_table(path, "drift", path, 2, 100)
     time, volts = data[:, 0], data[:, 1]
     half = vdd / 2
     above = volts > half
