@@ -10,7 +10,8 @@ div2 bench: divide-by-2 driven by the duty trim, with its top-level loads
 .param tper  = {1u/fosc}
 .param edge  = 60p
 .param tcode = 32
-.param tmeas = 20n
+.param tmeas = 10n
+.param tmax  = 5p
 .csparam tper  = {tper}
 .csparam tmeas = {tmeas}
 .csparam supply = {vdd}
@@ -79,7 +80,9 @@ csq2 iq_q  0    100f
 
 .save v(clk) v(clkb) v(p0) v(p90) v(p180) v(p270) vddd#branch
 .options klu
-.tran 20p {tmeas + 12*tper} 0 20p
+* The time step is held to 5 ps because a coarser one scatters the high times
+* by about a picosecond.
+.tran {tmax} {tmeas + 12*tper} 0 {tmax}
 
 * -----------------------------------------------------------------------------
 * High times over four output periods, delays from the clock edges

@@ -1,15 +1,17 @@
 dtrim bench: duty trim driven by the ring, loaded by the divide-by-2
 * =============================================================================
-* dtrim.sp             trim step, range, splitter skew and fastest clock
+* dtrim.sp             trim step, range, centre, splitter skew and power
 * =============================================================================
 
 * -----------------------------------------------------------------------------
 * Case
 * -----------------------------------------------------------------------------
 * bstart is a band near 1000 MHz at 0.85 V in the ring bench at each corner.
-.param bstart = {vdd < 1.75 ? 4 : vdd > 1.85 ? 8 : 5}
+.param bstart = {vdd < 1.75 ? 1 : vdd > 1.85 ? 8 : 3}
+.param tmax   = 5p
 .csparam bstart = {bstart}
 .csparam supply = {vdd}
+.csparam tmax   = {tmax}
 
 * -----------------------------------------------------------------------------
 * Supplies and control lines
@@ -76,21 +78,20 @@ co1 o1 0 20f
 co2 o2 0 20f
 co3 o3 0 20f
 
-.save v(osc) v(clk) v(clkb) v(vddo) vddo#branch
+.save v(osc) v(clk) v(clkb) vddo#branch
 .options klu
 
 .control
 let mid = supply/2
 let settle = 30n
-let dwell = 4n
-let fast_settle = 12n
-let fast_dwell = 3n
-let tfast = settle + 64*dwell
-let tend = tfast + fast_settle + 64*fast_dwell
+let dwell = 2.4n
+let tend = settle + 64*dwell + 1.5n
 
 * -----------------------------------------------------------------------------
-* One run: every code near 1 GHz, then every code at the fastest clock
+* Every code near 1 GHz in one run
 * -----------------------------------------------------------------------------
+* The time step is held to 5 ps because a coarser one scatters each measured
+* high time by up to a picosecond at ff, which swamps a 1.5 ps step.
 let rest = bstart
 let b = 0
 while b < 4
@@ -100,28 +101,16 @@ while b < 4
   let b = b + 1
 end
 let code = 0
-while code < 128
+while code < 64
   let t = settle + code*dwell
-  if code ge 64
-    let t = tfast + fast_settle + (code - 64)*fast_dwell
-  end
   stop when time = $&t
   let code = code + 1
 end
-stop when time = $&tfast
-tran 20p $&tend 0 20p
+tran $&tmax $&tend 0 $&tmax
 
 let code = 0
-while code < 128
-  if code = 64
-    alter vb0 dc = 0
-    alter vb1 dc = 0
-    alter vb2 dc = 0
-    alter vb3 dc = 0
-    alter vvctl dc = $&supply
-    resume
-  end
-  let rest = code - 64*(code ge 64)
+while code < 64
+  let rest = code
   let b = 0
   while b < 6
     let level = (rest - 2*floor(rest/2))*supply
@@ -134,33 +123,43 @@ while code < 128
 end
 
 * -----------------------------------------------------------------------------
-* High time added by the trim, last whole cycle of each code
+* Period and power at code 0
 * -----------------------------------------------------------------------------
+let tw = settle - 4n
+meas tran posc trig v(osc) val=$&mid td=$&tw rise=1 targ v(osc) val=$&mid td=$&tw rise=2
+let tp0 = settle - 4*posc
+meas tran ivdd avg i(vddo) from=$&tp0 to=$&settle
+let p_ring_trim_uw = -ivdd*supply*1e6
+
+* -----------------------------------------------------------------------------
+* High time added by the trim, one clk pulse of each code
+* -----------------------------------------------------------------------------
+* Each code is read on the clk pulse launched by the first osc pulse that
+* starts 0.25 ns after the code is set, less the high time of that osc pulse.
+* The path from osc to clk takes 0.43 to 0.8 ns over the corners, so the first
+* clk rise more than 0.3 ns after the osc rise belongs to it. The dwell leaves
+* 0.35 ns after the osc fall, so that the next code cannot reach the slow edge
+* of the pulse being read.
 let added = vector(64)
 let code = 0
 while code < 64
-  let t = settle + code*dwell + dwell - 3.2n
-  meas tran cr when v(clk)=$&mid rise=1 td=$&t
-  meas tran cf when v(clk)=$&mid fall=1 td=$&cr
+  let t = settle + code*dwell + 0.25n
   meas tran orr when v(osc)=$&mid rise=1 td=$&t
   meas tran of when v(osc)=$&mid fall=1 td=$&orr
-  meas tran cr2 when v(clk)=$&mid rise=1 td=$&cf
-  meas tran cf2 when v(clk)=$&mid fall=1 td=$&cr2
-  meas tran or2 when v(osc)=$&mid rise=1 td=$&of
-  meas tran of2 when v(osc)=$&mid fall=1 td=$&or2
-  let added[code] = (cf - cr - (of - orr) + cf2 - cr2 - (of2 - or2))/2*1e12
+  let tl = orr + 0.3n
+  meas tran cr when v(clk)=$&mid rise=1 td=$&tl
+  meas tran cf when v(clk)=$&mid fall=1 td=$&cr
+  let added[code] = (cf - cr - (of - orr))*1e12
   let a = added[code]
   echo "code $&code added_ps $&a"
   if code = 32
-    meas tran bf when v(clkb)=$&mid fall=1 td=$&t
+    meas tran bf when v(clkb)=$&mid fall=1 td=$&tl
     meas tran br when v(clkb)=$&mid rise=1 td=$&bf
-    meas tran cy when v(osc)=$&mid rise=2 td=$&t
-    meas tran ivdd avg i(vddo) from=$&orr to=$&cy
     let skew_rise_ps = (cr - bf)*1e12
     let skew_fall_ps = (cf - br)*1e12
-    let duty_mid_pct = 100*(cf - cr)/(cy - orr)
-    let osc_duty_pct = 100*(of - orr)/(cy - orr)
-    let fosc_mhz = 1e-6/(cy - orr)
+    let duty_mid_pct = 100*(cf - cr)/posc
+    let osc_duty_pct = 100*(of - orr)/posc
+    let fosc_mhz = 1e-6/posc
   end
   let code = code + 1
 end
@@ -174,43 +173,22 @@ while code < 63
   let step_max_ps = step_max_ps - (step_max_ps - step)*(step gt step_max_ps)
   let code = code + 1
 end
-let trim_step_ps     = (added[63] - added[0])/63
-let trim_range_lo_ps = added[0] - added[32]
-let trim_range_hi_ps = added[63] - added[32]
-
-* -----------------------------------------------------------------------------
-* Fastest clock: clk must rise twice within 2.5 periods at every code
-* -----------------------------------------------------------------------------
-let tf = tfast + fast_settle - 3n
-meas tran fcy trig v(osc) val=$&mid td=$&tf rise=1 targ v(osc) val=$&mid td=$&tf rise=3
-let fperiod = fcy/2
-let fast_mhz = 1e-6/fperiod
-let fast_fail_codes = 0
-let code = 0
-while code < 64
-  let t = tfast + fast_settle + code*fast_dwell + 0.3n
-  let t2 = t + 2.5*fperiod
-  let fr2 = 1
-  meas tran fr2 when v(clk)=$&mid rise=2 td=$&t
-  let fast_fail_codes = fast_fail_codes + (fr2 gt t2)
-  let ok = fr2 le t2
-  echo "fast code $&code toggles $&ok"
-  let code = code + 1
-end
-let p_trim_uw = -ivdd*supply*1e6
+let trim_step_ps   = (added[63] - added[0])/63
+let range_below_ps = added[32] - added[0]
+let range_above_ps = added[63] - added[32]
+let range_min_ps   = range_below_ps - (range_below_ps - range_above_ps)*(range_above_ps lt range_below_ps)
 
 echo "fosc_mhz = $&fosc_mhz"
 echo "osc_duty_pct = $&osc_duty_pct"
 echo "duty_mid_pct = $&duty_mid_pct"
 echo "trim_step_ps = $&trim_step_ps"
-echo "trim_range_lo_ps = $&trim_range_lo_ps"
-echo "trim_range_hi_ps = $&trim_range_hi_ps"
+echo "range_below_ps = $&range_below_ps"
+echo "range_above_ps = $&range_above_ps"
+echo "range_min_ps = $&range_min_ps"
 echo "step_min_ps = $&step_min_ps"
 echo "step_max_ps = $&step_max_ps"
 echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
-echo "fast_mhz = $&fast_mhz"
-echo "fast_fail_codes = $&fast_fail_codes"
-echo "p_ring_trim_uw = $&p_trim_uw"
+echo "p_ring_trim_uw = $&p_ring_trim_uw"
 .endc
 .end

@@ -99,6 +99,11 @@ clt  iq_late 0 5f
 * of hold that lockmeas asks for.
 .param tstop = 2.4u
 .csparam tstop = {tstop}
+
+* ring1 starts low, so the operating point is not sought at the ring's
+* metastable point, where it failed at ff, -40 C with the duty servo
+.ic v(xdut.xring.ring1)=0
+
 .options klu
 .meas tran ia avg i(vdda) from={tstop - 1u} to={tstop}
 .meas tran io avg i(vddo) from={tstop - 1u} to={tstop}

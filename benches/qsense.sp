@@ -4,7 +4,7 @@ qsense quadrature sensor at 500 MHz
 * ============================================================================
 
 .param period=2n edge=50p deg={period/360}
-.param dq=0 dstep=0 tstep=1
+.param dq=0 dstep=0 tstep=1 tclk=150n
 
 * supplies
 vsense vdda 0 {vdd}
@@ -19,8 +19,9 @@ vqa   qa 0 pulse(0 {vdd} {period/4+dq*deg}    {edge} {edge} {period/2-edge} {per
 vqb   qb 0 pulse(0 {vdd} {period/4+dstep*deg} {edge} {edge} {period/2-edge} {period})
 bq    qsrc 0 v = time < tstep ? v(qa) : v(qb)
 
-* comparator clock, 50 MHz, rising edges at 10 ns + k*20 ns
-vclk  clksrc 0 pulse(0 {vdd} 10n {edge} {edge} {10n-edge} 20n)
+* comparator clock as the logic gives it, one 20 ns pulse every 8 reference
+* cycles, rising at tclk
+vclk  clksrc 0 pulse(0 {vdd} {tclk} {edge} {edge} {20n-edge} 160n)
 
 * 200 ohm feeds and a light load on the output
 ri    isrc   i   200
@@ -30,8 +31,8 @@ xs    vdda vss i q clk late qsense
 cl    late 0 5f
 
 * averagers start near their settled levels to shorten the run
-.ic v(xs.xor_avg1)={0.815+0.0108*dq}  v(xs.xor_avg)={0.815+0.0108*dq}
-.ic v(xs.xnor_avg1)={0.815-0.0108*dq} v(xs.xnor_avg)={0.815-0.0108*dq}
+.ic v(xs.xor_avg1)={0.815+0.0108*dq}  v(xs.xor_avg2)={0.815+0.0108*dq}  v(xs.xor_avg)={0.815+0.0108*dq}
+.ic v(xs.xnor_avg1)={0.815-0.0108*dq} v(xs.xnor_avg2)={0.815-0.0108*dq} v(xs.xnor_avg)={0.815-0.0108*dq}
 
 .tran 10p 153n
 .options maxstep=20p
@@ -49,12 +50,12 @@ let late  = vector(5)
 let ripple_mv = 0
 let p_qsense_uw = 0
 let settle_ns = 0
-let err_160_deg = 0
+let err_decision_deg = 0
 
 * static cases, decision on the clk edge at 150 ns
 * The averages are read over the last 2 ns before the edge, as the comparator
 * sees them. While clk is high the pair's gate charge pulls the difference in
-* by several percent, and it recovers while clk is low.
+* by several percent, so nothing is read then.
 let n = 0
 while n < 5
   let d = cases[n]
@@ -71,7 +72,7 @@ while n < 5
     let dwave = v(xs.xor_avg) - v(xs.xnor_avg)
     meas tran rmax max dwave from=147.5n to=149.5n
     meas tran rmin min dwave from=147.5n to=149.5n
-    meas tran isense avg i(vsense) from=113n to=153n
+    meas tran isense avg i(vsense) from=110n to=150n
     let const.ripple_mv = (rmax - rmin)*1e3
     let const.p_qsense_uw = -isense*v(vdda)[0]*1e6
   end
@@ -94,35 +95,34 @@ let late_p1 = late[3]
 let late_p3 = late[4]
 let band = 0.1*gain_mv_per_deg
 
-* 3 degree step at 90.1 ns, sampled every 2 ns while clk is low
+* 3 degree step at 90.1 ns, as the code moves when clk falls, sampled every
+* 2 ns until the next decision at 230 ns
 let tst = 90.1e-9
-let stop = tst + 200e-9
+let stop = 231e-9
 alterparam dq = 0
 alterparam dstep = 3
 alterparam tstep = $&tst
+alterparam tclk = 70n
 reset
 tran 10p $&stop
 let k = 0
-while k < 100
+while k < 70
   let ts = tst + 0.9e-9 + k*2e-9
-  let phase = (ts - 10e-9) - 20e-9*floor((ts - 10e-9)/20e-9)
-  if phase gt 11.5e-9
-    meas tran sa find v(xs.xor_avg)  at=$&ts
-    meas tran sb find v(xs.xnor_avg) at=$&ts
-    let err = abs((sa - sb)*1e3 - const.vdiff_p3)
-    if err gt const.band
-      let const.settle_ns = (ts - tst)*1e9
-    end
+  meas tran sa find v(xs.xor_avg)  at=$&ts
+  meas tran sb find v(xs.xnor_avg) at=$&ts
+  let err = abs((sa - sb)*1e3 - const.vdiff_p3)
+  if err gt const.band
+    let const.settle_ns = (ts - tst)*1e9
   end
   let k = k + 1
 end
-meas tran sa find v(xs.xor_avg)  at=249.5n
-meas tran sb find v(xs.xnor_avg) at=249.5n
-let const.err_160_deg = abs((sa - sb)*1e3 - const.vdiff_p3)/const.gain_mv_per_deg
+meas tran sa find v(xs.xor_avg)  at=229.5n
+meas tran sb find v(xs.xnor_avg) at=229.5n
+let const.err_decision_deg = abs((sa - sb)*1e3 - const.vdiff_p3)/const.gain_mv_per_deg
 
 setplot const
 print vdiff_m3 vdiff_m1 vdiff_0 vdiff_p1 vdiff_p3 gain_mv_per_deg offset_deg ripple_mv ripple_deg
 print late_m3 late_m1 late_0 late_p1 late_p3
-print settle_ns err_160_deg p_qsense_uw
+print settle_ns err_decision_deg p_qsense_uw
 .endc
 .end

@@ -18,6 +18,21 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's own trim search
 .csparam tdrift = {tdrift}
 .csparam supply = {vdd}
 
+* Decisions wait until the averagers have settled to within settled degrees
+* on their slow time constant tau, read from the qsense bench with a tenth
+* added. The drift case takes the slow values, because its tracking runs at
+* 125 C. codestep is the trim's largest step at 500 MHz.
+.param tau      = {vdd < 1.75 || tdrift < 999 ? 18n : 12n}
+.param codestep = 0.6
+.param settled  = 0.1
+.param tfirst   = {vdd < 1.75 || tdrift < 999 ? 135n : 100n}
+.param hold     = 5n
+.csparam tau      = {tau}
+.csparam codestep = {codestep}
+.csparam settled  = {settled}
+.csparam tfirst   = {tfirst}
+.csparam hold     = {hold}
+
 .func bit(n, i) {floor(n / pwr(2, i)) - 2 * floor(n / pwr(2, i + 1))}
 
 * -----------------------------------------------------------------------------
@@ -31,11 +46,14 @@ vddb vddb 0 {vdd}
 * -----------------------------------------------------------------------------
 * Control lines through the logic's output resistance
 * -----------------------------------------------------------------------------
+* cmp_clk gets one pulse a decision, as from the logic, and each later pulse
+* is placed by the run. The pulse is high for hold, a quarter of the logic's
+* reference period, and the code moves as it falls.
 ven  ensrc  0 {vdd}
 ren  ensrc  en 1k
 vrst rstsrc 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
 rrst rstsrc div_rst 1k
-vcmp cmpsrc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+vcmp cmpsrc 0 pwl(0 0 {tfirst} 0 {tfirst + 200p} {vdd} {tfirst + hold} {vdd} {tfirst + hold + 200p} 0)
 rcmp cmpsrc cmp_clk 1k
 
 vb0 b0s 0 {vdd * bit(bstart, 0)}
@@ -134,8 +152,13 @@ cw_d270 dummy270 0 20f
 
 * Averagers start at their level for 90 degrees, so the first decision sees
 * the untrimmed error grow from zero and never crosses it.
-.ic v(xqsense.xor_avg1)={0.453*vdd}  v(xqsense.xor_avg)={0.453*vdd}
-.ic v(xqsense.xnor_avg1)={0.453*vdd} v(xqsense.xnor_avg)={0.453*vdd}
+.ic v(xqsense.xor_avg1)={0.453*vdd}  v(xqsense.xor_avg2)={0.453*vdd}  v(xqsense.xor_avg)={0.453*vdd}
+.ic v(xqsense.xnor_avg1)={0.453*vdd} v(xqsense.xnor_avg2)={0.453*vdd} v(xqsense.xnor_avg)={0.453*vdd}
+
+* ring1 starts low, so the transient does not start from the ring's
+* metastable point, where the operating point hung at ff, -40 C with the
+* duty servo and some mismatch samples.
+.ic v(xring.ring1)=0
 
 .save v(osc) v(iq_i) v(iq_q) v(iq_late)
 .options klu
@@ -149,40 +172,42 @@ set wr_vecnames
 * -----------------------------------------------------------------------------
 * div_rst is held until the ring has run for some cycles, because a
 * divide-by-2 released before its clock starts can stay in a state that does
-* not divide. The first decision waits until the false step of that interval
-* (XOR high while p0 is low and p90 high) has decayed. Each later wait is sized to the step before it
-* and is shorter than the logic's 8 reference cycles, so no decision here is
-* better settled than on the part.
+* not divide. While it is held the XOR is high, so tfirst also waits until
+* that false step and the untrimmed error have settled to within settled.
+* Every later decision waits until the step that the code made before it has
+* settled to within settled degrees, on the averagers' slow pole tau.
+let mid     = supply/2
+let window  = 23n
+let tracks  = 40
+
 let fixes = vector(3)
 let fixes[0] = 30n
 let fixes[1] = 38n
 let fixes[2] = 46n
-let search = vector(6)
-let search[0] = 108n
-let search[1] = 168n
-let search[2] = 208n
-let search[3] = 248n
-let search[4] = 268n
-let search[5] = 288n
-let track = vector(12)
-let track[0] = 68n
-let track[1] = 88n
-let track[2] = 108n
-let track[3] = 128n
-let track[4] = 148n
-let track[5] = 168n
-let track[6] = 188n
-let track[7] = 208n
-let track[8] = 228n
-let track[9] = 248n
-let track[10] = 268n
-let track[11] = 288n
-let window = 23n
 
-let mid = supply/2
-let band = bstart
-let vset = vstart
-let code = 32
+let search = vector(6)
+let search[0] = tfirst
+let tnow = tfirst
+let move = 32
+let n = 1
+while n < 6
+  let move = move/2
+  let tnow = tnow + hold + tau*ln(move*codestep/settled)
+  let search[n] = tnow
+  let n = n + 1
+end
+
+let gap = hold + tau*ln(codestep/settled)
+let track = vector(tracks)
+let n = 0
+while n < tracks
+  let track[n] = tfirst + n*gap
+  let n = n + 1
+end
+
+let band   = bstart
+let vset   = vstart
+let code   = 32
 let weight = 32
 let passes = 1
 if tdrift < 999
@@ -198,11 +223,17 @@ while pass < passes
     let decide = search
   else
     destroy all
+    delete all
     option temp = $&tdrift
     let decide = track
+    let tpulse = tfirst
+    let edge1 = tpulse + 200p
+    let edge2 = tpulse + hold
+    let edge3 = tpulse + hold + 200p
+    alter @vcmp[pwl] = [ 0 0 $&tpulse 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
   end
   let steps = length(decide)
-  let tend = decide[steps - 1] + window
+  let tend = decide[steps - 1] + hold + window
   let n = 0
   while n < 3
     let t = fixes[n]
@@ -211,7 +242,7 @@ while pass < passes
   end
   let n = 0
   while n < steps
-    let t = decide[n]
+    let t = decide[n] + hold
     stop when time = $&t
     let n = n + 1
   end
@@ -246,7 +277,9 @@ while pass < passes
     let n = n + 1
   end
 
-  * binary search MSB first, or single-code tracking
+  * binary search MSB first, or single codes until the sensor turns
+  let first = -1
+  let turned = 0
   let n = 0
   while n < steps
     let last = length(time) - 1
@@ -259,9 +292,16 @@ while pass < passes
       let weight = weight/2
       let code = code + floor(weight)
     else
-      let code = code + 1 - 2*late
-      let code = code*(code ge 0)
-      let code = code - (code - 63)*(code gt 63)
+      if first < 0
+        let first = late
+      end
+      if turned = 0
+        let pinned = ((code eq 0) & (late eq 1)) | ((code eq 63) & (late eq 0))
+        let code = code + 1 - 2*late
+        let code = code*(code ge 0)
+        let code = code - (code - 63)*(code gt 63)
+        let turned = (late ne first) | pinned
+      end
     end
     let rest = code
     let b = 0
@@ -281,7 +321,33 @@ while pass < passes
     let vset = vset - (vset - 0.45)*(vset lt 0.45)
     alter vvctl dc = $&vset
     echo "pass $&pass decision $&n late $&late code $&code f_mhz $&fnow vctl $&vset"
-    resume
+
+    * next comparator pulse, or the measuring window once tracking has turned
+    * or is pinned at an end code
+    if turned
+      let tend = decide[n] + hold + window
+      let now = decide[n] + hold
+      let k = n + 1
+      while now < tend
+        resume
+        let now = time[length(time) - 1]
+        if k ge steps
+          let now = tend
+        end
+        let k = k + 1
+      end
+      let tend = time[length(time) - 1]
+      let n = steps
+    else
+      if n < steps - 1
+        let tpulse = decide[n + 1]
+        let edge1 = tpulse + 200p
+        let edge2 = tpulse + hold
+        let edge3 = tpulse + hold + 200p
+        alter @vcmp[pwl] = [ 0 0 $&tpulse 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
+      end
+      resume
+    end
     let n = n + 1
   end
 

@@ -2,11 +2,12 @@ ring bench: band table and oscillator gain, ring fed by the bias cell
 * =============================================================================
 * ring.sp              band table and oscillator gain from the bias cell
 * =============================================================================
-.param tstep  = 14p
+.param tstep  = 16p
 .param tfirst = 40n
 .param twin   = 23n
 .param tset   = 15n
 .param thold  = {twin + tset}
+.param top    = 0
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -26,16 +27,19 @@ vpstep pstep 0 {tstep}
 vpfirst pfirst 0 {tfirst}
 vpwin  pwin  0 {twin}
 vpset  pset  0 {tset}
+vptop  ptop  0 {top}
 
 * -----------------------------------------------------------------------------
 * vctl in five steps from the filter side, band code from static sources
 * -----------------------------------------------------------------------------
 vvctl vctlsrc 0 pwl(0 0.45
-+ {tfirst + twin} 0.45 {tfirst + twin + 200p} 0.65
-+ {tfirst + twin + thold} 0.65 {tfirst + twin + thold + 200p} 0.85
-+ {tfirst + twin + 2*thold} 0.85 {tfirst + twin + 2*thold + 200p} 1.05
-+ {tfirst + twin + 3*thold} 1.05 {tfirst + twin + 3*thold + 200p} 1.25)
-rvctl vctlsrc vctl 1k
++ {tfirst + twin} 0.45 {tfirst + twin + 1n} 0.65
++ {tfirst + twin + thold} 0.65 {tfirst + twin + thold + 1n} 0.85
++ {tfirst + twin + 2*thold} 0.85 {tfirst + twin + 2*thold + 1n} 1.05
++ {tfirst + twin + 3*thold} 1.05 {tfirst + twin + 3*thold + 1n} 1.25)
+* vtop lifts vctl to vdd in the fastest-clock run only
+vtop  vtopsrc vctlsrc 0
+rvctl vtopsrc vctl 1k
 vb0   b0 0 0
 vb1   b1 0 0
 vb2   b2 0 0
@@ -59,18 +63,23 @@ let ostep  = v(pstep)
 let ofirst = v(pfirst)
 let owin   = v(pwin)
 let oset   = v(pset)
+let otop   = v(ptop)
 setplot const
 let vsup   = op1.supply
 let tstep  = op1.ostep
 let tfirst = op1.ofirst
 let twin   = op1.owin
 let tset   = op1.oset
+let top    = op1.otop
 let freq   = vector(80)
 let iring  = vector(16)
 let oduty  = vector(16)
+let f_top_mhz = 0
+let osc_duty_top_pct = 0
 let t0     = tfirst
 let tw     = twin + tset
 let tband  = tstep
+let vhalf  = vsup/2
 
 * -----------------------------------------------------------------------------
 * One transient a band, vctl stepped inside it
@@ -101,9 +110,12 @@ while band < 16
   let tmid = t0 + 2*tw
   let tend = tmid + twin
   meas tran iavg avg i(vddo) from=$&tmid to=$&tend
-  meas tran osc_rise when v(osc)=0.9 rise=2 td=$&tmid
-  meas tran osc_fall when v(osc)=0.9 fall=1 td=osc_rise
+* The duty is read over the last periods of the 0.85 V window, so that the
+* output's duty servo has settled from the step.
   let period = 1e-6/freq[5*band + 2]
+  let tlate = tend - 3*period
+  meas tran osc_rise when v(osc)=$&vhalf rise=1 td=$&tlate
+  meas tran osc_fall when v(osc)=$&vhalf fall=1 td=osc_rise
   let iring[band] = -1e6*iavg
   let oduty[band] = 100*(osc_fall - osc_rise)/period
   let f0 = freq[5*band]
@@ -113,15 +125,41 @@ while band < 16
   let f4 = freq[5*band + 4]
   echo band $&band f_mhz $&f0 $&f1 $&f2 $&f3 $&f4
 
-* The next band is slower, so its step is a fortieth of this band's fastest
+* The next band is slower, so its step is a 36th of this band's fastest
 * period and its window ten of this band's slowest periods, with 12 % spare.
-  let tband = 1e-6/(40*1.05*f4)
+  let tband = 1e-6/(36*1.05*f4)
   if tband > 2*tstep
     let tband = 2*tstep
   end
   let twin = 1e-6*10/(0.88*f0)
   destroy all
   let band = band + 1
+end
+
+* -----------------------------------------------------------------------------
+* Fastest clock, band 0 with vctl at vdd
+* -----------------------------------------------------------------------------
+* Run with --at top=1 only, to keep the sign-off runs short.
+if top > 0.5
+  let twin = 23e-9
+  alterparam twin = $&twin
+  reset
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
+  alter vb3 dc = 0
+  let vraise = vsup - 0.45
+  alter vtop dc = $&vraise
+  let tstop = tfirst + 12e-9
+  let ttop = tstep
+  tran $&ttop $&tstop 0 $&ttop
+  meas tran tcycle trig v(osc) val=0.9 td=$&tfirst rise=1 targ v(osc) val=0.9 td=$&tfirst rise=9
+  let tlate = tstop - 3*tcycle/8
+  meas tran top_rise when v(osc)=$&vhalf rise=1 td=$&tlate
+  meas tran top_fall when v(osc)=$&vhalf fall=1 td=top_rise
+  let f_top_mhz = 8/tcycle/1e6
+  let osc_duty_top_pct = 100*(top_fall - top_rise)*8/tcycle
+  destroy all
 end
 
 * -----------------------------------------------------------------------------
@@ -197,6 +235,18 @@ let kvco_800_mhz_per_v = (freq[5*band_800 + 3] - freq[5*band_800 + 1])/0.4
 let kvco_1000_mhz_per_v = (freq[5*band_1000 + 3] - freq[5*band_1000 + 1])/0.4
 let i_ring_ua = iring[band_1000]
 let osc_duty_pct = oduty[band_1000]
+let osc_duty_800_pct = oduty[band_800]
+
+* Widest duty error at 0.85 V
+let osc_duty_error_pct = 0
+let band = 0
+while band < 16
+  let error = abs(oduty[band] - 50)
+  if error > osc_duty_error_pct
+    let osc_duty_error_pct = error
+  end
+  let band = band + 1
+end
 
 echo fmin_mhz = $&fmin_mhz
 echo fmax_mhz = $&fmax_mhz
@@ -212,5 +262,11 @@ echo f_1000_mhz = $&f_1000_mhz
 echo kvco_1000_mhz_per_v = $&kvco_1000_mhz_per_v
 echo i_ring_ua = $&i_ring_ua
 echo osc_duty_pct = $&osc_duty_pct
+echo osc_duty_800_pct = $&osc_duty_800_pct
+echo osc_duty_error_pct = $&osc_duty_error_pct
+if top > 0.5
+  echo f_top_mhz = $&f_top_mhz
+  echo osc_duty_top_pct = $&osc_duty_top_pct
+end
 .endc
 .end

@@ -176,11 +176,22 @@ I and Q high-time difference, ps                  1.96           9.28           
 spacing trimmed at -40 °C, read at 125 °C, deg    12.4           20.4           13.5           ≤ 3 (pending)
 ================================================= ============== ============== ============== ================
 
-The quadrature figures depend on the mismatch draw. A sign-off run one commit
-earlier, whose only difference was three small devices in the bias cell, drew
-other samples and gave 4.42°, 11.45° and 3.21° after trim and 1.28 %, 1.63 %
-and 1.32 % of duty error at tt, ss and ff, and its largest trim step was 5.81,
-3.90 and 6.35 ps.
+The quadrature rows above predate the ring's duty servo, the new duty trim,
+the faster sensor averager and the resized buffer. The quad bench was then run
+alone with 16 samples at each corner (``signoff sim``, schematic) and gave the
+figures below. At tt the duty trim was one inverter size short of its final
+cell. At ff samples 7 and 13 hung at the operating point, which the bench now
+avoids with an initial condition on the ring, and samples 14 to 16 and the
+drift case were not run.
+
+================================================= ============== ============== ============== ================
+Row                                               tt             ss             ff             Limit
+================================================= ============== ============== ============== ================
+I/Q spacing after trim, deg                       4.26 (3 miss)  4.08 (4 miss)  2.74 (11 runs) ≤ 3
+I/Q spacing before trim, deg                      4.67           5.60           4.12           printed
+duty error, %                                     0.99           1.74 (1 miss)  0.91 (11 runs) ≤ 1.5
+spacing trimmed at -40 °C, read at 125 °C, deg    1.21           1.82           not run        ≤ 3
+================================================= ============== ============== ============== ================
 
 At tt the lock bench gives lock from preset in 0.73 µs at ratio 16 and 0.79 µs
 at ratio 20 (limit 10 µs), and 3.72 mW at ratio 20 (limit 9 mW, stretch 6 mW).
@@ -226,10 +237,10 @@ psel      26    no sel glitch at any k (divider)
 former    144   hand-over 196 ps at 1300 MHz at ss, -40 °C, clear margin
                 42.6 ps at tt, k latched at the terminal count (divider)
 div8      33    counts the ring's fastest clock at tt and ff (divider)
-obuf      8     output duty 49.4 / 50.9 / 48.9 % at tt / ss / ff, four buffers
-                1.66 mW at 500 MHz at tt (obuf)
-qsense    39    22.9 mV per degree, ripple ±0.017°, 3° step settles to 0.1°
-                in 79 ns (qsense, tt, first-cut run)
+obuf      8     output duty 49.8 / 50.4 / 49.3 % at tt / ss / ff, four buffers
+                1.48 mW at 500 MHz at tt (obuf)
+qsense    39    21.6 mV per degree, ripple ±0.028°, 3° step settles to 0.1°
+                in 37 ns, offset sigma 0.28° over 16 samples (qsense, tt)
 ========= ===== ==============================================================
 
 8. Power and current

@@ -343,40 +343,52 @@ The findings are listed in the order of the review.
        bias at ss, 125 °C settles at 9.60 µA a finger instead of 8.19 µA, 17 %
        high, which moves the ring about 10 % and the pump by the same share.
      - moderate
-     - Trace the second point with a DC sweep from both states and give the
-       CTAT core's floating node a level while en is low, or release the
-       start-up on the intended current.
-     - Bias bench cases from zero with the supply at full and en held low (to
-       come; pending, review_bias_second_point).
+     - None in the cell. DC sweeps of temperature and supply in both
+       directions, and starts from five states at tt, ss and ff at -40, 27 and
+       125 °C, all end at the one intended point. The review's run was made
+       without the kit's compatibility mode, and the same deck under the
+       project's set-up settles at 8.19 µA.
+     - Bias bench copies started from zero with en held low for 0.2 and
+       1 µs, project row bias_zero_start at -40 and 125 °C at every corner
+       (met).
    * - R37
      - The ring's fixed tail takes its gate from the bias's filter, referred to
        the bias's ground. A 50 MHz ground difference of about 4 mV between the
        two cells would reach -35 dBc of reference spur, and the top level's one
        ideal vss cannot show it.
      - moderate
-     - Send a current to the ring and place the filter and its replica inside
-       the ring, on the ring's ground.
-     - Transistor loop run with estimated ground wire resistance for each block
-       (to come; pending, review_iosc_ground).
+     - The filter capacitor CF is placed in the ring beside the fixed tail, on
+       the ring's own ground. RF, the replica and the start-up bypass stay in
+       the bias, because the bypass needs en, which the ring does not have.
+       With 4 mV at 50 MHz between the grounds, the sidebands at clk_i fall
+       from about -29 to about -64 dBc in a trace deck at tt.
+     - Bias bench copy with its ground driven against the ring's, project row
+       bias_ground at -40 and 125 °C at every corner (met), and the loop bench
+       with an estimated ground strap for each block (spur row).
    * - R38
      - The loop bench judges lock at every corner in the specification's
        two-run form, but a whole transistor run from preset to settled lock is
        about 2 µs, 6 to 12 CPU-minutes, under the 30 minutes that the form
        requires before it may be used.
      - serious
-     - Run the whole transistor loop from preset at every corner for about
-       2 µs and judge lock on it.
-     - Loop bench (to come; pending, review_loop_whole_run).
+     - The loop bench makes one whole transistor run a corner, with the
+       logic in d_cosim: preset band, trim and ratio by register writes, fb
+       0.5 to 1.1 ns late, lock by the rule of the lock bench, then the ratio
+       write. The first whole-run form was slow because ngspice cuts trtol
+       to 1 when XSPICE devices are present, and the deck now sets xtrtol 7.
+     - Loop bench at tt, ss and ff, rows lock_corners, reference_spur and
+       model_agreement (18 to 20 CPU-minutes a corner).
    * - R39
      - The model's agreement on the ratio step is taken from the settling run,
        whose oscillator is built on the same band table as the model and whose
        divider is a counter, so it tests pump, filter and detector against the
        model but not the ring or the divider.
      - serious
-     - Take the ratio step on the whole transistor loop and compare the model
-       with that run.
-     - Loop bench, model_agreement from a transistor step (to come; pending,
-       review_model_agreement_transistor).
+     - The ratio write from 18 to 19 is made in the whole transistor run once
+       lock is held, and the model's step response is compared with that
+       run's phase error and vctl.
+     - Loop bench, row model_agreement from the transistor step (2.35 % at tt
+       and 3.71 % at ss in the loop bench runs of this change).
    * - R40
      - Two genuine losses of lock within 164 µs on a band that reaches the
        target end in cal_fail, with the sequencer stopped until a restart,

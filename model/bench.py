@@ -22,7 +22,7 @@ RATIOS = tuple(16 + k / 2 for k in range(9))
 # -----------------------------------------------------------------------------
 # Cases for bandwidth and margin
 # -----------------------------------------------------------------------------
-def gain_cases(params, count_cycles):
+def gain_cases(params, counts):
     """Every (ratio, band, segment) that the loop can sit on at this corner:
     each band that a search at -40 C, at the corner or at 125 C can choose,
     at the vctl where the corner's table gives the target."""
@@ -32,7 +32,7 @@ def gain_cases(params, count_cycles):
     for ratio in RATIOS:
         bands = set()
         for freqs in tables:
-            bands.update(startup.candidate_bands(freqs, ratio, count_cycles))
+            bands.update(startup.candidate_bands(freqs, ratio, counts))
         for band in sorted(bands):
             tuning = startup.tuning_for(params, band)
             v_lock = tuning.vctl_for(ratio * loop.F_REF)
@@ -46,7 +46,7 @@ def gain_cases(params, count_cycles):
 # -----------------------------------------------------------------------------
 # Drift margin
 # -----------------------------------------------------------------------------
-def drift_cases(params, count_cycles):
+def drift_cases(params, counts):
     """Reach left at one temperature end on each band that a search at the
     other end can choose, as a percentage of the target."""
     cases = []
@@ -55,7 +55,7 @@ def drift_cases(params, count_cycles):
         hot = params["drift"][run_temp]["table_hz"]
         for ratio in RATIOS:
             target = ratio * loop.F_REF
-            for band in startup.candidate_bands(cal[:, 1], ratio, count_cycles):
+            for band in startup.candidate_bands(cal[:, 1], ratio, counts):
                 margin = 100 * min(target - hot[band, 0], hot[band, 2] - target) / target
                 cases.append((ratio, cal_temp, run_temp, band, margin))
     return cases
@@ -104,7 +104,7 @@ def main(argv):
         print(f"sweep_vs_ring_pct = {100 * np.max(np.abs(sweep / deck - 1)):.3f}")
 
     # bandwidth and margin
-    cases = gain_cases(params, rtl["COUNT_CYCLES"])
+    cases = gain_cases(params, rtl)
     if not cases:
         print("model bench: no band reaches any target inside the vctl window", file=sys.stderr)
         return 1
@@ -122,7 +122,7 @@ def main(argv):
     print(f"pm_deg = {pms.min():.3f}")
 
     # drift margin
-    drift = drift_cases(params, rtl["COUNT_CYCLES"])
+    drift = drift_cases(params, rtl)
     with open(workdir / "model_drift.txt", "w") as table:
         table.write("ratio cal_temp run_temp band margin_pct\n")
         for ratio, cal_temp, run_temp, band, margin in drift:

@@ -21,9 +21,8 @@ import loopmeas  # noqa: E402
 import startup  # noqa: E402
 
 BENCHES = ROOT / "benches" / "loop"
-SETTLE_DECK = BENCHES / "settle.sp"
-TRANSISTOR_DECK = BENCHES / "transistor.sp"
-DIGITAL = [BENCHES / "digital.sv", BENCHES / "divider.sv"]
+DECK = BENCHES / "transistor.sp"
+HOST = BENCHES / "digital.sv"
 RTL = ROOT / "rtl" / "atilt_ctrl.sv"
 
 RATIO_FROM = 18
@@ -31,25 +30,23 @@ RATIO_TO = 19
 TRIM_CODE = 32
 
 T_REF = loop.T_REF
-T_FIRST_EDGE = 6e-9
-RESET_CYCLES = 3
-T_WRITE = 3.4e-6
 T_RESPONSE = 1.5e-6
-T_TAIL = 3 * T_REF
-SPUR_PERIODS = 8
+SPUR_PERIODS = 16
 
-# Transistor run from lock, with fb about 0.6 ns late at the first edge. The
-# divider's first fb edge comes about 1.8 ns after div_rst falls at tt, so
-# the error seen at other corners differs and is printed. Count and
-# correction are judged on the first ten cycles, and the spur on the last
-# eight of thirty, once the start has settled.
+# The logic releases the divider at about 40 ns, and the first fb edge comes
+# 1.4 to 1.8 ns after div_rst falls at tt, depending on the ring's phase at
+# release, so fb starts 0.5 to 1.1 ns late there. The error is printed.
 T_RELEASE = 40e-9
 FB_LATENCY = 1.8e-9
-PHASE_OFFSET = 0.6e-9
-JUDGED_CYCLES = 10
-TRANSISTOR_CYCLES = 30
+PHASE_OFFSET = 1.0e-9
+LOGIC_DELAY = 200e-12
 
-DECK_WIDTHS = {"cfg_addr": 3, "cfg_wdata": 8, "cfg_rdata": 8}
+# The host writes the ratio once lock has held for HOLD_S and ends the run
+# RESPONSE_S later. A loop that never holds lock is written at WRITE_MAX_S.
+HOLD_S = 1.02e-6
+WRITE_MAX_S = 2.5e-6
+RESPONSE_S = T_RESPONSE + 6 * T_REF
+HOST_TOLERANCE_S = 80e-12
 
 
 class LoopError(Exception):
@@ -57,18 +54,13 @@ class LoopError(Exception):
 
 
 # -----------------------------------------------------------------------------
-# Register map, read from the logic
+# Register map, read from the logic and checked against the host
 # -----------------------------------------------------------------------------
 def register_map(path=RTL):
     try:
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise LoopError(f"cannot read {path}: {error}") from None
-
-    for port, width in DECK_WIDTHS.items():
-        found = re.search(rf"logic\s*\[(\d+):0\]\s*{port}\b", text)
-        if not found or int(found[1]) + 1 != width:
-            raise LoopError(f"{path}: {port} is not {width} bits wide, as the loop deck expects")
 
     addresses = {}
     for name in ("RATIO", "BAND", "TRIM", "CTRL"):
@@ -86,158 +78,143 @@ def register_map(path=RTL):
     return addresses, overrides
 
 
-def register_writes(addresses, overrides, band):
-    """(time, address, data) of each write, set up on a reference falling edge
-    so the logic takes it on the next rising edge."""
-    falling = T_FIRST_EDGE + T_REF / 2
-    start = falling + (RESET_CYCLES + 1) * T_REF
-    writes = [
-        ("RATIO", 2 * (RATIO_FROM - 16)),
-        ("BAND", band),
-        ("TRIM", TRIM_CODE),
-        ("CTRL", overrides),
-    ]
-    timed = [(start + i * T_REF, addresses[name], data) for i, (name, data) in enumerate(writes)]
-    step = falling + math.ceil((T_WRITE - falling) / T_REF) * T_REF
-    timed.append((step, addresses["RATIO"], 2 * (RATIO_TO - 16)))
-    return timed
-
-
-def host_sources(vdd, writes, reset_end, ramp=100e-12):
-    """rst_n and register-port sources for the deck, one PWL a line."""
-    bits = [("cfg_we", lambda address, data: 1)]
-    bits += [(f"cfg_addr{b}", lambda address, data, b=b: (address >> b) & 1)
-             for b in range(DECK_WIDTHS["cfg_addr"])]
-    bits += [(f"cfg_wdata{b}", lambda address, data, b=b: (data >> b) & 1)
-             for b in range(DECK_WIDTHS["cfg_wdata"])]
-
-    slots = sorted((round(time * 1e12), address, data) for time, address, data in writes)
-    period = round(T_REF * 1e12)
-    for (first, _, _), (second, _, _) in zip(slots, slots[1:]):
-        if second - first < period:
-            raise LoopError("two register writes share a reference period")
-
-    lines = [f"vrst_n rst_n 0 pwl(0 {vdd} 1e-11 {vdd} {10e-12 + ramp:.6e} 0 "
-             f"{reset_end:.6e} 0 {reset_end + ramp:.6e} {vdd})"]
-    for node, bit in bits:
-        points, level = [(0.0, 0)], 0
-        bounds = sorted({t for start, _, _ in slots for t in (start, start + period)})
-        for bound in bounds:
-            new = 0
-            for start, address, data in slots:
-                if start <= bound < start + period:
-                    new = bit(address, data)
-            if new != level:
-                points += [(bound * 1e-12, level), (bound * 1e-12 + ramp, new)]
-                level = new
-        text = " ".join(f"{time:.6e} {vdd * value:g}" for time, value in points)
-        lines.append(f"v{node} {node} 0 pwl({text})")
-    return "\n".join(lines) + "\n"
+def check_host(addresses, overrides, path=HOST):
+    """The host's own copy of the addresses and override bits must match the
+    logic's, or its preset writes would land elsewhere."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error}") from None
+    for name, address in addresses.items():
+        found = re.findall(rf"localparam\s+logic\s*\[2:0\]\s*ADDR_{name}\s*=\s*3'd(\d+)\s*;", text)
+        if found != [str(address)]:
+            raise LoopError(f"{path}: ADDR_{name} is not {address}, as in the logic")
+    found = re.findall(r"localparam\s+logic\s*\[7:0\]\s*OVERRIDES\s*=\s*8'b([01_]+)\s*;", text)
+    if len(found) != 1 or int(found[0].replace("_", ""), 2) != overrides:
+        raise LoopError(f"{path}: OVERRIDES does not set the logic's override bits {overrides:#04x}")
 
 
 # -----------------------------------------------------------------------------
-# Decks
+# Blocks at the bench's corner
 # -----------------------------------------------------------------------------
-def run_ngspice(workdir, deck, name, parameters, extra=None):
-    """Writes the deck with the corner's models and cells, its parameters and
-    any extra files into workdir, and runs it."""
+def measure_blocks(workdir):
+    """What the model's ratio step and the band search take from the blocks,
+    as blocks.measure gives it, without the drift runs."""
+    workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    text = "".join(f".param {key} = {value:.9g}\n" for key, value in parameters.items())
-    (workdir / "loop_params.spice").write_text(text)
-    for file_name, content in (extra or {}).items():
-        (workdir / file_name).write_text(content)
-    (workdir / ".spiceinit").write_text(blocks.SPICE_INIT)
-
-    lines = deck.read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    (workdir / f"{name}.sp").write_text(blocks.compose(lines[0], body + "\n"))
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (workdir / f"{name}.log").read_text()
-    if result.returncode != 0 or any(blocks.ERROR_LINE.match(line) for line in text.splitlines()):
-        raise LoopError(f"ngspice failed on {deck.name} (see {workdir / (name + '.log')})")
-    return workdir / f"{name}.txt"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise blocks.BenchError("SIGNOFF_VDD must be set")
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd_v": vdd}
+    params.update(blocks.measure_filter(workdir))
+    params.update(blocks.measure_bias(workdir))
+    params.update(blocks.measure_pump(workdir))
+    params.update(blocks.measure_lag(workdir, vdd))
+    table = blocks.measure_ring(workdir)
+    params["band_table_hz"] = table
+    params["kvco_hz_per_v"] = blocks.local_gains(table)
+    params["vctl_points_v"] = np.array(blocks.VCTL_POINTS)
+    return params
 
 
-def run_settle(workdir, vdd, table_hz, writes):
+# -----------------------------------------------------------------------------
+# Whole transistor run
+# -----------------------------------------------------------------------------
+def host_parameters(band):
+    ns = 1e9
+    return {
+        "BAND": band,
+        "TRIM": TRIM_CODE,
+        "K_FROM": 2 * (RATIO_FROM - 16),
+        "K_TO": 2 * (RATIO_TO - 16),
+        "RELEASE_NS": f"{T_RELEASE * ns:.4f}",
+        "REF_NS": f"{T_REF * ns:.4f}",
+        "TOLERANCE_NS": f"{HOST_TOLERANCE_S * ns:.4f}",
+        "HOLD_NS": f"{HOLD_S * ns:.4f}",
+        "WRITE_MAX_NS": f"{WRITE_MAX_S * ns:.4f}",
+        "RESPONSE_NS": f"{RESPONSE_S * ns:.4f}",
+    }
+
+
+def compile_host(workdir, band):
     workdir.mkdir(parents=True, exist_ok=True)
     vvp = workdir / "digital.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(path) for path in DIGITAL + [RTL]],
-                            capture_output=True, text=True)
+    overrides = [f"-Ploop_digital.{key}={value}" for key, value in host_parameters(band).items()]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "loop_digital", *overrides, "-o", str(vvp),
+                             str(HOST), str(RTL)], capture_output=True, text=True)
     if result.returncode != 0:
-        raise LoopError(f"iverilog failed on the logic and divider:\n{result.stderr}")
-
-    low = blocks.VCTL_POINTS[0]
-    high = blocks.VCTL_POINTS[-1]
-    slope_low = (table_hz[1] - table_hz[0]) / (blocks.VCTL_POINTS[1] - low)
-    slope_high = (table_hz[-1] - table_hz[-2]) / (high - blocks.VCTL_POINTS[-2])
-    parameters = {f"f_{i}": freq for i, freq in enumerate(table_hz)}
-    parameters.update({
-        "f_lo": table_hz[0] - slope_low * low,
-        "f_hi": table_hz[-1] + slope_high * (vdd - high),
-        "tref": T_FIRST_EDGE,
-        "logic_delay": 200e-12,
-        "tstop": writes[-1][0] + T_RESPONSE + T_TAIL + 2 * T_REF,
-    })
-    host = host_sources(vdd, writes, T_FIRST_EDGE + RESET_CYCLES * T_REF)
-    return run_ngspice(workdir, SETTLE_DECK, "settle", parameters, {"loop_host.spice": host})
+        raise LoopError(f"iverilog failed on the logic and host:\n{result.stderr}")
 
 
-def run_transistor(workdir, band, vlock):
+def run_transistor(workdir, band, vpreset):
+    """Writes the deck with the corner's models and cells and its parameters
+    into workdir, and runs it."""
+    compile_host(workdir, band)
     parameters = {
         "bcode": band,
         "tcode": TRIM_CODE,
         "kcode": 2 * (RATIO_FROM - 16),
-        "vlock": vlock,
-        "trel": T_RELEASE,
-        "tref": T_RELEASE + FB_LATENCY - PHASE_OFFSET - 100e-12,
+        "vlock": vpreset,
+        "tref": T_RELEASE + LOGIC_DELAY + FB_LATENCY - PHASE_OFFSET,
+        "logic_delay": LOGIC_DELAY,
+        "tstop": WRITE_MAX_S + RESPONSE_S + 2 * T_REF,
     }
-    parameters["tstop"] = parameters["tref"] + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    return run_ngspice(workdir, TRANSISTOR_DECK, "transistor", parameters)
+    text = "".join(f".param {key} = {value:.9g}\n" for key, value in parameters.items())
+    (workdir / "loop_params.spice").write_text(text)
+    (workdir / ".spiceinit").write_text(blocks.SPICE_INIT)
+
+    lines = DECK.read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    (workdir / "transistor.sp").write_text(blocks.compose(lines[0], body + "\n"))
+    with open(workdir / "transistor.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "transistor.sp"], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (workdir / "transistor.log").read_text()
+    if result.returncode != 0 or any(blocks.ERROR_LINE.match(line) for line in text.splitlines()):
+        raise LoopError(f"ngspice failed on {DECK.name} (see {workdir / 'transistor.log'})")
+    return workdir / "transistor.txt"
 
 
-def read_settle(path, vdd):
-    names = ("v(ref)", "v(fb)", "v(vctl)", "v(hold)", "v(lock)")
+def read_run(path, vdd):
+    names = ("v(ref)", "v(fb)", "v(xdut.vctl)", "v(clk_i)", "v(xdut.osc)", "v(div_rst)", "v(written)",
+             "v(xdut.vss_ring)", "v(xdut.vss_bias)")
     time, waves = loopmeas.read_waveforms(path, names)
     level = vdd / 2
+    written = loopmeas.rising_edges(time, waves[6], level)
+    if len(written) != 1:
+        raise LoopError(f"the host wrote the ratio {len(written)} times, once expected")
     return {
         "time": time,
         "ref": loopmeas.rising_edges(time, waves[0], level),
         "fb": loopmeas.rising_edges(time, waves[1], level),
         "vctl": waves[2],
-        "hold": waves[3],
-        "lock": waves[4],
+        "clock": waves[3],
+        "osc": loopmeas.rising_edges(time, waves[4], level),
+        "release": loopmeas.falling_edge(time, waves[5], level),
+        "write": float(written[0]),
+        "ground": waves[7] - waves[8],
     }
 
 
-def transistor_figures(path, vdd, vlock):
-    """Count, correction and spur of the run on transistors alone."""
-    names = ("v(ref)", "v(fb)", "v(xdut.vctl)", "v(clk_i)", "v(xdut.osc)")
-    time, (ref, fb, vctl, clock, osc) = loopmeas.read_waveforms(path, names)
-    level = vdd / 2
-    reference = loopmeas.rising_edges(time, ref, level)
-    feedback = loopmeas.rising_edges(time, fb, level)
-    feedback = feedback[feedback > reference[0] - T_REF / 2]
-    if len(feedback) < TRANSISTOR_CYCLES:
-        raise LoopError(f"the transistor run has {len(feedback)} fb edges, {TRANSISTOR_CYCLES} expected")
-    judged = feedback[:JUDGED_CYCLES + 1]
-    counts = loopmeas.cycle_counts(loopmeas.rising_edges(time, osc, level), judged)
-    errors = loopmeas.phase_errors(reference, judged)
-    end = reference[-1]
-    spur, carrier = loopmeas.spur_dbc(time, clock, end - SPUR_PERIODS * T_REF, SPUR_PERIODS)
-    if carrier != SPUR_PERIODS * RATIO_FROM // 2:
-        raise LoopError(f"clk_i is not in lock in the spur window (carrier at bin {carrier})")
-    return {
-        "count_errors": int(np.sum(counts != RATIO_FROM)),
-        "first_error_ns": errors[0] * 1e9,
-        "last_error_ns": errors[-1] * 1e9,
-        "vctl_move_mv": (float(np.interp(judged[-1], time, vctl)) - vlock) * 1e3,
-        "spur_error_ns": float(np.max(np.abs(loopmeas.phase_errors(reference, feedback[-SPUR_PERIODS:])))) * 1e9,
-        "correction": loopmeas.correction_sign(errors),
-        "spur_dbc": spur,
-        "carrier_mhz": carrier / (SPUR_PERIODS * T_REF) * 1e-6,
-    }
+def count_errors(run, t_k, start):
+    """Feedback periods from start on without exactly RATIO_FROM oscillator
+    rising edges before the step and RATIO_TO from it on."""
+    feedback = run["fb"][run["fb"] >= start]
+    counts = loopmeas.cycle_counts(run["osc"], feedback)
+    expected = np.where(feedback[:-1] < t_k - T_REF / 4, RATIO_FROM, RATIO_TO)
+    return int(np.sum(counts != expected))
+
+
+def spur_window(run, locked_at):
+    """Start of the last SPUR_PERIODS reference periods before the write,
+    which must lie inside the held lock."""
+    before = run["ref"][run["ref"] < run["write"]]
+    if len(before) < SPUR_PERIODS + 1:
+        raise LoopError("too few reference edges before the ratio write for the spur window")
+    start = before[-1] - SPUR_PERIODS * T_REF
+    if locked_at is not None and start < locked_at:
+        raise LoopError("the spur window starts before lock")
+    return start
 
 
 # -----------------------------------------------------------------------------
@@ -310,77 +287,73 @@ def main():
         print("loop bench: SIGNOFF_VDD is not set", file=sys.stderr)
         return 1
 
-    # blocks, band and the settling run with the logic
+    # blocks, band and preset
     try:
         rtl = startup.read_rtl(RTL)
         addresses, overrides = register_map()
-        params = blocks.measure(workdir / "blocks")
+        check_host(addresses, overrides)
+        params = measure_blocks(workdir / "blocks")
         band = startup.search_band(params, RATIO_FROM, rtl)
         tuning = startup.tuning_for(params, band)
         v_from = tuning.vctl_for(RATIO_FROM * loop.F_REF)
         v_to = tuning.vctl_for(RATIO_TO * loop.F_REF)
         kvco = (RATIO_TO - RATIO_FROM) * loop.F_REF / (v_to - v_from)
-
-        writes = register_writes(addresses, overrides, band)
-        settle = read_settle(run_settle(workdir / "settle", vdd, params["band_table_hz"][band], writes), vdd)
-    except (blocks.BenchError, startup.SequencerError, LoopError, loopmeas.MeasureError) as error:
+    except (blocks.BenchError, startup.SequencerError, LoopError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
-
-    t_write = writes[-1][0]
     print(f"band = {band}")
     print(f"kvco_mhz_per_v = {kvco * 1e-6:.2f}")
     print(f"vctl_model_18_v = {v_from:.4f}")
     print(f"vctl_model_19_v = {v_to:.4f}")
 
-    # lock from preset up to the ratio write, then the step against the model
+    # whole run: preset, lock, ratio write and response
     try:
-        before = settle["time"] < t_write
-        release = loopmeas.falling_edge(settle["time"][before], settle["hold"][before], vdd / 2)
-        first = settle["fb"][settle["fb"] > release]
-        locked = loopmeas.lock_from_release(settle["ref"], settle["fb"], release, t_write)
-        logic_lock = float(np.interp(t_write, settle["time"], settle["lock"]) > vdd / 2)
+        run = read_run(run_transistor(workdir / "transistor", band, v_from), vdd)
+        release, write = run["release"], run["write"]
+        first = run["fb"][run["fb"] > release]
+        locked = loopmeas.lock_from_release(run["ref"], run["fb"], release, write)
+        locked_at = None if locked is None else release + locked
 
-        measured = measured_step(settle, t_write, T_REF / RATIO_FROM)
+        start = spur_window(run, locked_at)
+        spur, carrier = loopmeas.spur_dbc(run["time"], run["clock"], start, SPUR_PERIODS)
+        if carrier != SPUR_PERIODS * RATIO_FROM // 2:
+            raise LoopError(f"clk_i is not in lock in the spur window (carrier at bin {carrier})")
+        ground_tone, ground_swing = loopmeas.reference_tone(run["time"], run["ground"], start, SPUR_PERIODS)
+
+        measured = measured_step(run, write, T_REF / RATIO_FROM)
         model_error, model_vctl = model_step(params, tuning, kvco, measured)
         error_pct, vctl_pct = compare(measured, model_error, model_vctl)
         write_comparison(workdir / "step_comparison.txt", measured, model_error, model_vctl)
+        miscounts = count_errors(run, measured["t_k"], first[min(2, len(first) - 1)])
     except (loopmeas.MeasureError, LoopError, ValueError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
 
     print(f"release_us = {release * 1e6:.4f}")
-    print(f"phase_error0_ns = {loopmeas.phase_errors(settle['ref'], first[:1])[0] * 1e9:.4f}")
-    print(f"logic_lock = {logic_lock:g}")
+    print(f"phase_error0_ns = {loopmeas.phase_errors(run['ref'], first[:1])[0] * 1e9:.4f}")
+    print(f"write_us = {write * 1e6:.4f}")
+    print(f"end_us = {run['time'][-1] * 1e6:.4f}")
     print(f"vctl_18_v = {measured['vctl_before_v']:.4f}")
+    print(f"count_errors = {miscounts}")
+    print(f"ground_ref_mv = {ground_tone * 1e3:.4f}")
+    print(f"ground_pp_mv = {ground_swing * 1e3:.3f}")
     print(f"step_peak_ps = {np.max(np.abs(measured['error'])) * 1e12:.2f}")
     print(f"model_step_peak_ps = {np.max(np.abs(model_error)) * 1e12:.2f}")
     print(f"phase_error_diff_pct = {error_pct:.3f}")
     print(f"vctl_diff_pct = {vctl_pct:.3f}")
 
-    # ten reference cycles on transistors alone, from the settled vctl
-    try:
-        path = run_transistor(workdir / "transistor", band, measured["vctl_before_v"])
-        alone = transistor_figures(path, vdd, measured["vctl_before_v"])
-    except (LoopError, loopmeas.MeasureError) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        return 1
-    for name in ("count_errors", "first_error_ns", "last_error_ns", "vctl_move_mv", "correction",
-                 "carrier_mhz", "spur_error_ns"):
-        print(f"transistor_{name} = {alone[name]:.6g}")
-
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.1f}")
 
-    # lock stands only when the transistors count right and correct the right way
+    # lock stands only on a divider that counts right
     if locked is None:
-        print("loop bench: the settling run did not hold lock for 1 us before the ratio write", file=sys.stderr)
-    elif alone["count_errors"] or alone["correction"] != 1:
-        print("loop bench: the transistor run miscounts or corrects the wrong way", file=sys.stderr)
+        print("loop bench: the loop did not hold lock for 1 us before the ratio write", file=sys.stderr)
+    elif miscounts:
+        print("loop bench: the divider miscounted during the run", file=sys.stderr)
     else:
         print(f"lock_us = {locked * 1e6:.4f}")
-    print(f"spur_dbc = {alone['spur_dbc']:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
     print(f"model_error_pct = {max(error_pct, vctl_pct):.3f}")
     return 0
 

@@ -11,9 +11,10 @@ from loop import F_REF, T_REF, Loop, Tuning
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "atilt_ctrl.sv"
-SEQUENCER_COUNTS = ("BIAS_CYCLES", "SETTLE_CYCLES", "COUNT_CYCLES", "TRIM_STEPS",
-                    "TRIM_WAIT_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "LOCK_TIMEOUT_CYCLES")
-SEARCH_STEPS = 5
+SEQUENCER_COUNTS = ("BIAS_CYCLES", "SETTLE_CYCLES", "COUNT_CYCLES", "CHOICE_COUNT_CYCLES",
+                    "TRIM_STEPS", "TRIM_WAIT_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "LOCK_TIMEOUT_CYCLES")
+BINARY_STEPS = 3
+CHOICE_STEPS = 2
 BAND_START = 8
 RELEASE_PHASES = (0.25, 0.75)
 
@@ -58,35 +59,38 @@ def q2_count(f_osc, ratio, cycles):
     return math.floor(2 * f_osc / ratio * cycles * T_REF + 1e-9)
 
 
-def search(freqs, ratio, count_cycles):
-    """The RTL's band search: four binary steps from band 8, then a fifth
-    count on the neighbour across the target, keeping the nearer. Returns the
-    chosen band and the band it was compared with."""
-    target = 2 * count_cycles
+def search(freqs, ratio, counts):
+    """The RTL's band search: three binary steps from band 8 on short counts,
+    then the fourth band and the neighbour across the target on long counts,
+    keeping the nearer. Returns the chosen band, the band it was compared with
+    and their count difference."""
+    short = counts["COUNT_CYCLES"]
+    long = counts["CHOICE_COUNT_CYCLES"]
     code = BAND_START
     result = 0
-    for step in range(3):
-        fast = q2_count(freqs[code], ratio, count_cycles) > target
+    for step in range(BINARY_STEPS):
+        fast = q2_count(freqs[code], ratio, short) > 2 * short
         result = code if fast else result
         code = result | (8 >> (step + 1))
+    target = 2 * long
     known = code
-    known_count = q2_count(freqs[code], ratio, count_cycles)
+    known_count = q2_count(freqs[code], ratio, long)
     if known_count > target:
         code = min(code + 1, 15)
     else:
         code = result
-    count = q2_count(freqs[code], ratio, count_cycles)
+    count = q2_count(freqs[code], ratio, long)
     chosen = known if abs(count - target) >= abs(known_count - target) else code
     other = code if chosen == known else known
     return chosen, other, abs(count - known_count)
 
 
-def candidate_bands(freqs, ratio, count_cycles):
+def candidate_bands(freqs, ratio, counts):
     """The searched band, and its rival when their distances from the target
     differ by at most one count, since the count's phase can flip them."""
-    chosen, other, _ = search(freqs, ratio, count_cycles)
-    target = 2 * count_cycles
-    distance = [abs(q2_count(freqs[band], ratio, count_cycles) - target) for band in (chosen, other)]
+    chosen, other, _ = search(freqs, ratio, counts)
+    long = counts["CHOICE_COUNT_CYCLES"]
+    distance = [abs(q2_count(freqs[band], ratio, long) - 2 * long) for band in (chosen, other)]
     bands = {chosen}
     if abs(distance[0] - distance[1]) <= 1:
         bands.add(other)
@@ -95,7 +99,7 @@ def candidate_bands(freqs, ratio, count_cycles):
 
 def search_band(params, ratio, rtl=None):
     counts = read_rtl() if rtl is None else rtl
-    return search(vmid_freqs(params), ratio, counts["COUNT_CYCLES"])[0]
+    return search(vmid_freqs(params), ratio, counts)[0]
 
 
 # -----------------------------------------------------------------------------
@@ -160,8 +164,9 @@ def lock_time(params, ratio, rtl):
     # The sequencer's wait is fixed, so a slower bias is charged as extra wait;
     # the bench prints the bias start-up next to the lock time for that reason.
     start = max(bias_wait, math.ceil(params["bias_startup_s"] / T_REF) * T_REF)
-    search_time = SEARCH_STEPS * (counts["SETTLE_CYCLES"] + counts["COUNT_CYCLES"]) * T_REF
-    band = search(vmid_freqs(params), ratio, counts["COUNT_CYCLES"])[0]
+    search_time = (BINARY_STEPS * (counts["SETTLE_CYCLES"] + counts["COUNT_CYCLES"])
+                   + CHOICE_STEPS * (counts["SETTLE_CYCLES"] + counts["CHOICE_COUNT_CYCLES"])) * T_REF
+    band = search(vmid_freqs(params), ratio, counts)[0]
     tuning = tuning_for(params, band)
     worst = 0
     for phase in RELEASE_PHASES:

@@ -7,6 +7,7 @@ module atilt_ctrl #(
     parameter int BIAS_CYCLES          = 30,
     parameter int SETTLE_CYCLES        = 8,
     parameter int COUNT_CYCLES         = 32,
+    parameter int CHOICE_COUNT_CYCLES  = 64,
     parameter int TRIM_STEPS           = 6,
     parameter int TRIM_WAIT_CYCLES     = 8,
     parameter int LOCK_WINDOW_CYCLES   = 32,
@@ -45,6 +46,7 @@ module atilt_ctrl #(
     localparam int COUNT_BITS    = 10;
     localparam int TIMER_BITS    = 10;
     localparam int SEARCH_TARGET = 2 * COUNT_CYCLES;
+    localparam int CHOICE_TARGET = 2 * CHOICE_COUNT_CYCLES;
     localparam int LOCK_TARGET   = 2 * LOCK_WINDOW_CYCLES;
     localparam int FB_STILL      = 16;
     localparam int HELD_BITS     = $clog2(RELOCK_CLEAR_WINDOWS + 1);
@@ -270,6 +272,8 @@ module atilt_ctrl #(
     logic [HELD_BITS-1:0]  held_windows;
 
     logic search_fast;
+    logic choice_step;
+    logic count_end;
     logic window_end;
     logic window_exact;
     logic decide;
@@ -277,7 +281,11 @@ module atilt_ctrl #(
     logic restart;
 
     assign count        = q2_now - count_start;
-    assign search_fast  = count > COUNT_BITS'(SEARCH_TARGET);
+    // Two bands a count apart can swap on the count's phase, so the last two
+    // counts, which choose between neighbours, run twice as long.
+    assign choice_step  = search_step >= 3'd3;
+    assign count_end    = timer == TIMER_BITS'((choice_step ? CHOICE_COUNT_CYCLES : COUNT_CYCLES) - 1);
+    assign search_fast  = count > COUNT_BITS'(choice_step ? CHOICE_TARGET : SEARCH_TARGET);
     assign window_end   = window_timer == TIMER_BITS'(LOCK_WINDOW_CYCLES - 1);
     assign window_exact = count == COUNT_BITS'(LOCK_TARGET);
     assign decide       = timer == TIMER_BITS'(TRIM_WAIT_CYCLES - 1);
@@ -288,7 +296,7 @@ module atilt_ctrl #(
     // Losses of lock at one band
     // A loop that cannot quite reach its target slips a count only every few
     // windows, so it locks, loses lock and comes back to the same band.
-    assign search_choice = distance(count, SEARCH_TARGET) >= distance(known_count, SEARCH_TARGET)
+    assign search_choice = distance(count, CHOICE_TARGET) >= distance(known_count, CHOICE_TARGET)
                            ? known_band : band_code;
     assign losses_next   = band_losses != 4'd0 && band != lost_band ? 4'd1 : band_losses + 1'b1;
 
@@ -297,8 +305,8 @@ module atilt_ctrl #(
     // the neighbour on the target's side of the chosen band is tried before
     // cal_fail. An exact search count leaves the losing window to decide.
     assign choice_count = search_choice == known_band ? known_count : count;
-    assign step_slower  = choice_count == COUNT_BITS'(SEARCH_TARGET) ? lost_fast
-                          : choice_count > COUNT_BITS'(SEARCH_TARGET);
+    assign step_slower  = choice_count == COUNT_BITS'(CHOICE_TARGET) ? lost_fast
+                          : choice_count > COUNT_BITS'(CHOICE_TARGET);
     assign step_band    = step_slower ? search_choice + 1'b1 : search_choice - 1'b1;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -407,7 +415,7 @@ module atilt_ctrl #(
                     end
 
                     S_COUNT: begin
-                        if (timer == TIMER_BITS'(COUNT_CYCLES - 1)) begin
+                        if (count_end) begin
                             timer       <= '0;
                             search_step <= search_step + 1'b1;
                             state       <= S_SETTLE;

@@ -1,8 +1,8 @@
 * =============================================================================
 * atilt_quad.spice     top level of the quadrature clock generator
 * =============================================================================
-* Leaf cells come from their xschem netlists. Plain capacitors here are the
-* estimated wire loads between cells, not devices.
+* Leaf cells come from their xschem netlists. Plain capacitors and resistors
+* here are the estimated wire loads and ground straps, not devices.
 
 .subckt atilt_quad vdda vddo vddd vddb vss ref en div_rst hold
 + b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 k0 k1 k2 k3 cmp_clk iq_i iq_q
@@ -11,38 +11,57 @@
 * -----------------------------------------------------------------------------
 * Bias, detector, pump and filter
 * -----------------------------------------------------------------------------
-xbias   vdda vss en i_cp i_osc vmid                          bias
-xpfd    vddd vss ref fb up upb dn dnb                        pfd
-xcp     vdda vss up upb dn dnb i_cp hold vmid vctl           cp
-xlpf    vctl vss                                             lpf
+xbias   vdda vss_bias en i_cp i_osc vmid                     bias
+xpfd    vddd vss_pfd ref fb up upb dn dnb                    pfd
+xcp     vdda vss_cp up upb dn dnb i_cp hold vmid vctl        cp
+xlpf    vctl vss_cp                                          lpf
 
 * -----------------------------------------------------------------------------
 * Oscillator and duty trim
 * -----------------------------------------------------------------------------
-xring   vddo vss vctl i_osc b0 b1 b2 b3 osc                  ring
-xdtrim  vddo vss osc t0 t1 t2 t3 t4 t5 clk clkb              dtrim
+xring   vddo vss_ring vctl i_osc b0 b1 b2 b3 osc             ring
+xdtrim  vddo vss_dtrim osc t0 t1 t2 t3 t4 t5 clk clkb        dtrim
 
 * -----------------------------------------------------------------------------
 * Four phases, selector, former and counter
 * -----------------------------------------------------------------------------
-xdiv2   vddd vss clk clkb div_rst p0 p90 p180 p270           div2
-xpsel   vddd vss p0 p90 p180 p270 s0 s1 s2 s3 sel            psel
-xformer vddd vss sel q1 q2 fb k0 k1 k2 k3 div_rst
+xdiv2   vddd vss_div2 clk clkb div_rst p0 p90 p180 p270      div2
+xpsel   vddd vss_div p0 p90 p180 p270 s0 s1 s2 s3 sel        psel
+xformer vddd vss_div sel q1 q2 fb k0 k1 k2 k3 div_rst
 +       p0 p90 p180 p270 s0 s1 s2 s3                         former
-xdiv8   vddd vss sel div_rst q1 q2 fb                        div8
+xdiv8   vddd vss_div sel div_rst q1 q2 fb                    div8
 
 * -----------------------------------------------------------------------------
 * Output buffers, dummies on p180 and p270 for equal phase loads
 * -----------------------------------------------------------------------------
-xbuf_i  vddb vss p0   clk_i                                  obuf
-xbuf_q  vddb vss p90  clk_q                                  obuf
-xbuf_d2 vddb vss p180 dummy180                               obuf
-xbuf_d3 vddb vss p270 dummy270                               obuf
+xbuf_i  vddb vss_buf p0   clk_i                              obuf
+xbuf_q  vddb vss_buf p90  clk_q                              obuf
+xbuf_d2 vddb vss_buf p180 dummy180                           obuf
+xbuf_d3 vddb vss_buf p270 dummy270                           obuf
 
 * -----------------------------------------------------------------------------
 * Quadrature sensor at the spine ends
 * -----------------------------------------------------------------------------
-xqsense vdda vss iq_i iq_q cmp_clk iq_late                   qsense
+xqsense vdda vss_qsense iq_i iq_q cmp_clk iq_late            qsense
+
+* -----------------------------------------------------------------------------
+* Ground straps
+* -----------------------------------------------------------------------------
+* Each block's ground reaches its group's node through its own met1 strap
+* (0.125 ohm a square), sized to the block's current, and each group's node
+* reaches the vss pin through 0.5 ohm. The detector's and dividers' currents
+* therefore lift the ring's ground against the bias's, as a shared trunk does.
+rg_bias   vss_bias   vss_analog 5
+rg_cp     vss_cp     vss_analog 2
+rg_qsense vss_qsense vss_analog 2
+rg_pfd    vss_pfd    vss_core   2
+rg_ring   vss_ring   vss_core   1
+rg_dtrim  vss_dtrim  vss_core   1
+rg_div2   vss_div2   vss_core   1
+rg_div    vss_div    vss_core   1
+rg_buf    vss_buf    vss_core   0.5
+rg_analog vss_analog vss        0.5
+rg_core   vss_core   vss        0.5
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads

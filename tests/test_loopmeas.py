@@ -67,6 +67,37 @@ def test_spur_window_outside_the_run_fails():
 
 
 # -----------------------------------------------------------------------------
+# Ground difference at the reference
+# -----------------------------------------------------------------------------
+def ground_bounce(reference_mv, carrier_mv, periods=16):
+    time = np.arange(0, periods / FREF + STEP, STEP)
+    wave = (reference_mv * np.sin(2 * np.pi * FREF * time + 0.3)
+            + carrier_mv * np.sin(2 * np.pi * CARRIER * time)) * 1e-3
+    return time, wave
+
+
+def test_reference_tone_of_a_known_bounce():
+    time, wave = ground_bounce(2.0, 5.0)
+    tone, swing = loopmeas.reference_tone(time, wave, 0.0, 16)
+    assert tone * 1e3 == pytest.approx(2.0, rel=0.01)
+    assert swing * 1e3 == pytest.approx(14.0, rel=0.05)
+
+
+def test_twice_the_bounce_is_twice_the_tone():
+    time, wave = ground_bounce(1.0, 0.0)
+    low, _ = loopmeas.reference_tone(time, wave, 0.0, 16)
+    time, wave = ground_bounce(2.0, 0.0)
+    high, _ = loopmeas.reference_tone(time, wave, 0.0, 16)
+    assert high / low == pytest.approx(2.0, rel=0.01)
+
+
+def test_tone_window_outside_the_run_fails():
+    time, wave = ground_bounce(1.0, 0.0, periods=4)
+    with pytest.raises(loopmeas.MeasureError):
+        loopmeas.reference_tone(time, wave, 0.0, 16)
+
+
+# -----------------------------------------------------------------------------
 # Lock from release, inside the window before the ratio write
 # -----------------------------------------------------------------------------
 def edges_with_error(errors, first=1e-6):
@@ -159,42 +190,10 @@ def test_flat_measured_trajectory_fails():
 
 
 # -----------------------------------------------------------------------------
-# Register writes of the loop bench
+# Register map of the logic and the loop bench's host
 # -----------------------------------------------------------------------------
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import loopbench  # noqa: E402
-
-
-def pwl_level(line, time):
-    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
-    return float(np.interp(time, values[0::2], values[1::2]))
-
-
-def test_write_sets_address_and_data_for_one_period():
-    writes = [(100e-9, 3, 0b10100101)]
-    lines = {line.split()[1]: line for line in loopbench.host_sources(VDD, writes, 50e-9).splitlines()}
-    sample = 100e-9 + 10e-9
-    assert pwl_level(lines["cfg_we"], sample) == VDD
-    assert [pwl_level(lines[f"cfg_addr{b}"], sample) for b in range(3)] == [VDD, VDD, 0]
-    assert [pwl_level(lines[f"cfg_wdata{b}"], sample) for b in range(8)] == \
-        [VDD, 0, VDD, 0, 0, VDD, 0, VDD]
-    assert pwl_level(lines["cfg_we"], sample + 20e-9) == 0
-    assert pwl_level(lines["rst_n"], 40e-9) == 0 and pwl_level(lines["rst_n"], 60e-9) == VDD
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_back_to_back_writes_keep_each_value(order):
-    writes = [(100e-9, 0, 4), (120e-9, 1, 9)][::order]
-    lines = {line.split()[1]: line for line in loopbench.host_sources(VDD, writes, 50e-9).splitlines()}
-    assert pwl_level(lines["cfg_wdata2"], 110e-9) == VDD
-    assert pwl_level(lines["cfg_wdata0"], 130e-9) == VDD
-    assert pwl_level(lines["cfg_wdata2"], 130e-9) == 0
-    assert pwl_level(lines["cfg_we"], 120e-9 + 1e-9) == VDD
-
-
-def test_writes_in_one_period_fail():
-    with pytest.raises(loopbench.LoopError):
-        loopbench.host_sources(VDD, [(100e-9, 0, 4), (110e-9, 1, 9)], 50e-9)
 
 
 def test_register_map_of_the_logic():
@@ -211,16 +210,75 @@ def test_register_map_without_an_address_fails(tmp_path):
         loopbench.register_map(path)
 
 
-def test_ratio_write_lands_after_lock_window():
+def test_host_matches_the_logic():
     addresses, overrides = loopbench.register_map()
-    writes = loopbench.register_writes(addresses, overrides, 5)
-    assert writes[-1][1] == addresses["RATIO"] and writes[-1][2] == 6
-    assert writes[0][2] == 4
-    assert writes[-1][0] >= loopbench.T_WRITE
+    loopbench.check_host(addresses, overrides)
+
+
+@pytest.mark.parametrize("old, new", [("ADDR_BAND  = 3'd1", "ADDR_BAND  = 3'd2"),
+                                      ("8'b0000_0011", "8'b0000_0001")])
+def test_host_out_of_step_with_the_logic_fails(tmp_path, old, new):
+    text = pathlib.Path(loopbench.HOST).read_text()
+    assert old in text
+    path = tmp_path / "digital.sv"
+    path.write_text(text.replace(old, new))
+    addresses, overrides = loopbench.register_map()
+    with pytest.raises(loopbench.LoopError):
+        loopbench.check_host(addresses, overrides, path)
 
 
 # -----------------------------------------------------------------------------
-# Count and correction of the transistor run
+# Counts and spur window of the whole run
+# -----------------------------------------------------------------------------
+def divided_run(before, after, period=1 / 900e6, write=3e-6):
+    """Oscillator and fb edges of a divider that counts 'before' cycles a
+    feedback period up to the step and 'after' cycles from it on."""
+    lengths = np.concatenate((np.full(40, before), np.full(20, after)))
+    feedback = 1e-6 + np.concatenate(([0], np.cumsum(lengths))) * period
+    oscillator = 1e-6 - 0.3 * period + np.arange(-2, int(np.sum(lengths)) + 3) * period
+    return {"fb": feedback, "osc": oscillator, "write": write}, feedback[40]
+
+
+def test_counts_follow_the_step():
+    run, t_k = divided_run(18, 19)
+    assert loopbench.count_errors(run, t_k, run["fb"][0]) == 0
+
+
+@pytest.mark.parametrize("before, after, wrong", [(18, 18, 20), (19, 19, 40), (19, 18, 60)])
+def test_wrong_counts_are_each_counted(before, after, wrong):
+    run, t_k = divided_run(before, after)
+    assert loopbench.count_errors(run, t_k, run["fb"][0]) == wrong
+
+
+def test_counts_without_oscillator_edges_fail():
+    run, t_k = divided_run(18, 19)
+    run["osc"] = run["osc"][:50]
+    with pytest.raises(loopmeas.MeasureError):
+        loopbench.count_errors(run, t_k, run["fb"][0])
+
+
+def test_spur_window_ends_at_the_last_edge_before_the_write():
+    reference = 1e-6 + np.arange(100) / FREF
+    run = {"ref": reference, "write": reference[60] + 10e-9}
+    start = loopbench.spur_window(run, reference[10])
+    assert start == pytest.approx(reference[60] - loopbench.SPUR_PERIODS / FREF)
+
+
+def test_spur_window_before_lock_fails():
+    reference = 1e-6 + np.arange(100) / FREF
+    run = {"ref": reference, "write": reference[60] + 10e-9}
+    with pytest.raises(loopbench.LoopError):
+        loopbench.spur_window(run, reference[50])
+
+
+def test_spur_window_without_enough_edges_fails():
+    reference = 1e-6 + np.arange(10) / FREF
+    with pytest.raises(loopbench.LoopError):
+        loopbench.spur_window({"ref": reference, "write": reference[-1] + 10e-9}, None)
+
+
+# -----------------------------------------------------------------------------
+# Oscillator counts over feedback periods
 # -----------------------------------------------------------------------------
 def test_counts_follow_the_ratio():
     period = 1 / 900e6
@@ -235,30 +293,3 @@ def test_counts_need_the_whole_span():
     period = 1 / 900e6
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.cycle_counts(np.arange(50) * period, np.arange(5) * 18 * period)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_right_correction_either_way(sign):
-    errors = sign * 1e-9 * np.exp(-np.arange(10) / 3)
-    assert loopmeas.correction_sign(errors) == 1
-
-
-def test_frequency_error_pulled_in_through_zero():
-    # fb late but the oscillator fast: the error crosses zero and levels off
-    errors = np.array([236, 165, 88, 21, -29, -62, -88, -106, -117, -123, -124]) * 1e-12
-    assert loopmeas.correction_sign(errors) == 1
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_wrong_correction_either_way(sign):
-    growing = sign * 1e-10 * np.exp(np.arange(10) / 3)
-    assert loopmeas.correction_sign(growing) == -1
-    drifting = sign * 1e-10 * (1 + np.arange(10))
-    assert loopmeas.correction_sign(drifting) == -1
-
-
-def test_no_error_to_correct_fails():
-    with pytest.raises(loopmeas.MeasureError):
-        loopmeas.correction_sign(np.zeros(10))
-    with pytest.raises(loopmeas.MeasureError):
-        loopmeas.correction_sign(np.array([1e-9, 0.5e-9]))

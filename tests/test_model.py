@@ -173,6 +173,9 @@ def test_bias_without_start_fails():
 # -----------------------------------------------------------------------------
 # Band search
 # -----------------------------------------------------------------------------
+COUNTS = {"COUNT_CYCLES": 32, "CHOICE_COUNT_CYCLES": 64}
+
+
 def falling_bands(top_hz=1300e6, step=0.96):
     return np.array([top_hz * step**band for band in range(16)])
 
@@ -180,14 +183,14 @@ def falling_bands(top_hz=1300e6, step=0.96):
 @pytest.mark.parametrize("ratio", [16, 17.5, 18, 20])
 def test_search_ends_on_nearest_band(ratio):
     freqs = falling_bands()
-    chosen, _, _ = startup.search(freqs, ratio, 32)
-    counts = [abs(startup.q2_count(f, ratio, 32) - 64) for f in freqs]
+    chosen, _, _ = startup.search(freqs, ratio, COUNTS)
+    counts = [abs(startup.q2_count(f, ratio, 64) - 128) for f in freqs]
     assert counts[chosen] == min(counts)
 
 
 def test_search_tie_keeps_band_of_fourth_step():
     freqs = falling_bands()
-    chosen, other, _ = startup.search(freqs, 18, 32)
+    chosen, other, _ = startup.search(freqs, 18, COUNTS)
     assert chosen != other
     assert abs(chosen - other) == 1
 
@@ -202,14 +205,14 @@ def drift_params(cold_scale, hot_scale):
 
 
 def test_drift_margin_worst_in_both_orders():
-    warm = min(case[-1] for case in bench.drift_cases(drift_params(1.0, 1.03), 32))
-    cold = min(case[-1] for case in bench.drift_cases(drift_params(1.03, 1.0), 32))
+    warm = min(case[-1] for case in bench.drift_cases(drift_params(1.0, 1.03), COUNTS))
+    cold = min(case[-1] for case in bench.drift_cases(drift_params(1.03, 1.0), COUNTS))
     assert warm == pytest.approx(cold, abs=1e-9)
-    assert warm < min(case[-1] for case in bench.drift_cases(drift_params(1.0, 1.0), 32))
+    assert warm < min(case[-1] for case in bench.drift_cases(drift_params(1.0, 1.0), COUNTS))
 
 
 def test_drift_beyond_reach_is_negative():
-    worst = min(case[-1] for case in bench.drift_cases(drift_params(1.0, 1.12), 32))
+    worst = min(case[-1] for case in bench.drift_cases(drift_params(1.0, 1.12), COUNTS))
     assert worst < 0
 
 

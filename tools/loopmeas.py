@@ -39,7 +39,7 @@ def lock_from_release(reference, feedback, release, end):
 
 
 # -----------------------------------------------------------------------------
-# Count and correction on transistors
+# Oscillator counts
 # -----------------------------------------------------------------------------
 def cycle_counts(oscillator, feedback):
     """Oscillator rising edges in each feedback period (fb[i], fb[i + 1]]."""
@@ -49,19 +49,6 @@ def cycle_counts(oscillator, feedback):
         raise MeasureError("the oscillator edges do not span the feedback edges")
     after = np.searchsorted(oscillator, feedback, side="right")
     return np.diff(after)
-
-
-def correction_sign(errors):
-    """1 when the loop corrects: the phase error ends smaller than it starts,
-    and so does its change from one edge to the next (the frequency error).
-    A loop of the wrong sign drives both up. -1 otherwise."""
-    if len(errors) < 4:
-        raise MeasureError("too few phase errors to judge a correction")
-    if errors[0] == 0 and errors[1] == errors[0]:
-        raise MeasureError("no phase or frequency error to correct")
-    shrinks = abs(errors[-1]) < abs(errors[0])
-    settles = abs(errors[-1] - errors[-2]) < abs(errors[1] - errors[0])
-    return 1 if shrinks and settles else -1
 
 
 # -----------------------------------------------------------------------------
@@ -92,6 +79,21 @@ def spur_dbc(time, value, start, periods, reference_hz=50e6, step=10e-12):
     if worst <= 0:
         return -math.inf, carrier
     return 20 * math.log10(worst / spectrum[carrier]), carrier
+
+
+def reference_tone(time, value, start, periods, reference_hz=50e6, step=10e-12):
+    """Peak amplitude of value's component at the reference frequency, and its
+    peak-to-peak swing, over a whole number of reference periods."""
+    if periods < 1:
+        raise MeasureError("the window needs at least one reference period")
+    stop = start + periods / reference_hz
+    if start < time[0] or stop > time[-1] + step / 2:
+        raise MeasureError("the window runs outside the waveform")
+    count = int(round((stop - start) / step))
+    grid = start + np.arange(count) * step
+    samples = np.interp(grid, time, value)
+    tone = 2 * abs(np.sum(samples * np.exp(-2j * np.pi * reference_hz * (grid - start)))) / count
+    return float(tone), float(np.ptp(samples))
 
 
 # -----------------------------------------------------------------------------

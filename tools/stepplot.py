@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# stepplot.py          ratio-step trajectories, model against settling run
+# stepplot.py          ratio-step trajectories, model against transistors
 # =============================================================================
 import pathlib
 import sys
@@ -36,7 +36,7 @@ def main(folder, output):
     for path in runs:
         corner = path.parent.name
         error, vctl = read_comparison(path)
-        line, = top.plot(error[:, 0], error[:, 1], linewidth=0.9, label=f"{corner} settling run")
+        line, = top.plot(error[:, 0], error[:, 1], linewidth=0.9, label=f"{corner} transistors")
         top.plot(error[:, 0], error[:, 2], "--", color=line.get_color(), linewidth=0.9, label=f"{corner} model")
         bottom.plot(vctl[:, 0], vctl[:, 1], linewidth=0.9, color=line.get_color())
         bottom.plot(vctl[:, 0], vctl[:, 2], "--", color=line.get_color(), linewidth=0.9)

@@ -7,7 +7,7 @@ E {}
 T {bias: beta multiplier and Vgs/R core, filtered ring tail gate, vmid} 0 -720 0 0 0.4 0.4 {}
 T {The PTAT core and the CTAT core are mixed at the outputs, so i_cp and the tail current stay nearly flat over temperature.} 0 -680 0 0 0.25 0.25 {}
 T {Each start-up keeps injecting until a copy of its own core current beats a 2 uA pull-up, so a low-current state cannot hold.} 0 -655 0 0 0.25 0.25 {}
-T {i_osc is the filtered gate of the ring tail. The bypass shorts the filter for about 1.5 us after en rises, until both cores have settled. CT is emptied while en is low, so every en rise gets the whole bypass.} 0 -630 0 0 0.25 0.25 {}
+T {i_osc is the ring tail gate through RF. Its capacitor CF sits in the ring, so a ground difference between the cells does not reach the tail. The bypass shorts RF for about 1.5 us after en rises, until both cores have settled. CT is emptied while en is low, so every en rise gets the whole bypass.} 0 -630 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -530 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -500 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -470 0 0 {name=p3 lab=en}
@@ -241,10 +241,7 @@ C {sky130_fd_pr/res_high_po.sym} 520 1360 0 0 {name=RF3 W=0.35 L=1110 model=res_
 C {devices/lab_pin.sym} 520 1330 0 1 {name=l102 lab=n_rf2}
 C {devices/lab_pin.sym} 520 1390 0 1 {name=l103 lab=i_osc}
 C {devices/lab_pin.sym} 500 1360 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1360 0 0 {name=CF W=24.5 L=24.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 1330 0 1 {name=l105 lab=i_osc}
-C {devices/lab_pin.sym} 780 1390 0 1 {name=l106 lab=vss}
-T {CF 1.2 pF plus the tail gate, corner near 30 kHz} 830 1400 0 0 0.15 0.15 {}
+T {CF, 1.2 pF, is in the ring on its own vss; corner near 30 kHz with the tail gate} 760 1360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1360 0 0 {name=MB1 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -347,7 +344,7 @@ C {devices/lab_pin.sym} 780 1590 0 1 {name=l140 lab=n_b}
 C {devices/lab_pin.sym} 780 1650 0 1 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 760 1620 0 0 {name=l142 lab=vss}
 T {RM sets vmid near 0.85 V} 830 1660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1620 0 0 {name=MN4 L=0.5 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1620 0 0 {name=MN4 L=0.5 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -355,8 +352,8 @@ C {devices/lab_pin.sym} 1020 1620 0 0 {name=l143 lab=n_a}
 C {devices/lab_pin.sym} 1060 1590 0 1 {name=l144 lab=vdd}
 C {devices/lab_pin.sym} 1060 1650 0 1 {name=l145 lab=vmid}
 C {devices/lab_pin.sym} 1060 1620 0 1 {name=l146 lab=vss}
-T {sources the preset} 1090 1660 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1620 0 0 {name=MP7 L=0.5 W=30 nf=3 mult=1
+T {sources the preset, twelve times MN3} 1090 1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1620 0 0 {name=MP7 L=0.5 W=72 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -364,4 +361,4 @@ C {devices/lab_pin.sym} 1280 1620 0 0 {name=l147 lab=n_b}
 C {devices/lab_pin.sym} 1320 1590 0 1 {name=l148 lab=vmid}
 C {devices/lab_pin.sym} 1320 1650 0 1 {name=l149 lab=vss}
 C {devices/lab_pin.sym} 1320 1620 0 1 {name=l150 lab=vmid}
-T {sinks the preset, own well} 1350 1660 0 0 0.15 0.15 {}
+T {sinks the preset, twelve times MP6, own well} 1350 1660 0 0 0.15 0.15 {}

@@ -9,17 +9,17 @@ T {stage 1} -20 -340 0 0 0.25 0.25 {}
 T {3.3 um for delay matching} 70 -210 0 0 0.2 0.2 {}
 T {p/n near 2.6} 70 -70 0 0 0.2 0.2 {}
 T {stage 2} 300 -340 0 0 0.25 0.25 {}
-T {taper near 1.9} 390 -210 0 0 0.2 0.2 {}
-T {strong p} 390 -70 0 0 0.2 0.2 {}
+T {small pfet, n2 rises late, trims the high time} 390 -210 0 0 0.2 0.2 {}
+T {strong nfet for the stage 3 gates} 390 -70 0 0 0.2 0.2 {}
 T {stage 3} 620 -340 0 0 0.25 0.25 {}
-T {taper near 2.3} 710 -210 0 0 0.2 0.2 {}
-T {strong n} 710 -70 0 0 0.2 0.2 {}
+T {L = 0.3 um for matching} 710 -210 0 0 0.2 0.2 {}
+T {p/n near 2.8, drive of a 3.3/1.2 stage} 710 -70 0 0 0.2 0.2 {}
 T {stage 4, 200 fF of spine} 940 -340 0 0 0.25 0.25 {}
-T {rise near 61 ps at tt} 1030 -210 0 0 0.2 0.2 {}
-T {fall near 62 ps at tt} 1030 -70 0 0 0.2 0.2 {}
+T {rise near 77 ps at tt} 1030 -210 0 0 0.2 0.2 {}
+T {fall near 83 ps at tt} 1030 -70 0 0 0.2 0.2 {}
 T {four stages, so out has the polarity of in} 0 100 0 0 0.2 0.2 {}
 T {p/n near 3.4 at the output for equal edges through the spine} 0 130 0 0 0.2 0.2 {}
-T {Stages 2 and 3 lengthen the high time by about 11 ps at tt, which cancels the short high time of the divide-by-2 phases.} 0 160 0 0 0.2 0.2 {}
+T {Stage 3 has four times the area of a minimum-length stage of the same drive, to cut its threshold mismatch. Stage 2 is n-heavy, so the high time the buffer adds falls from ff to ss (5 to -12 ps), against the divide-by-2 phases, whose high time rises by 32 ps.} 0 160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -270 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -210 0 0 {name=p3 lab=in}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=M3 L=0.15 W=6.3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 0 {name=M3 L=0.15 W=3.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 300 -200 0 0 {name=l9 lab=n1}
 C {devices/lab_pin.sym} 340 -170 0 1 {name=l10 lab=n2}
 C {devices/lab_pin.sym} 340 -230 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 340 -200 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -60 0 0 {name=M4 L=0.15 W=2.2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 320 -60 0 0 {name=M4 L=0.15 W=5.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 300 -60 0 0 {name=l13 lab=n1}
 C {devices/lab_pin.sym} 340 -90 0 1 {name=l14 lab=n2}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=M5 L=0.15 W=14 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=M5 L=0.3 W=6.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 620 -200 0 0 {name=l17 lab=n2}
 C {devices/lab_pin.sym} 660 -170 0 1 {name=l18 lab=n3}
 C {devices/lab_pin.sym} 660 -230 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -60 0 0 {name=M6 L=0.15 W=5.4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 640 -60 0 0 {name=M6 L=0.3 W=2.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -13,11 +13,13 @@ T {XNOR, the dual of the XOR} 680 -140 0 0 0.25 0.25 {}
 T {p 1.0, n 0.5, a few kOhm against R1} 770 -70 0 0 0.2 0.2 {}
 T {every input sees one n and one p in each gate} 0 330 0 0 0.2 0.2 {}
 T {stack order set per edge so that the gate delays cancel in the difference} 0 360 0 0 0.2 0.2 {}
-T {averagers, 10 ns a section drawn, about 14 with the gate and pair loads} 1500 -440 0 0 0.25 0.25 {}
-T {24 kOhm, several times the gate} 1570 -350 0 0 0.2 0.2 {}
-T {400 fF} 1770 -290 0 0 0.2 0.2 {}
-T {100 kOhm, light load on C1} 1970 -350 0 0 0.2 0.2 {}
-T {100 fF, plus the pair gates} 2170 -290 0 0 0.2 0.2 {}
+T {averagers, three RC sections, slow pole near 11 ns} 1500 -440 0 0 0.25 0.25 {}
+T {29 kOhm, several times the gate} 1570 -350 0 0 0.2 0.2 {}
+T {100 fF} 1770 -290 0 0 0.2 0.2 {}
+T {29 kOhm} 1970 -350 0 0 0.2 0.2 {}
+T {60 fF} 2170 -290 0 0 0.2 0.2 {}
+T {45 kOhm} 2270 -350 0 0 0.2 0.2 {}
+T {40 fF, holds the input against the pair's kick} 2420 -290 0 0 0.2 0.2 {}
 T {StrongARM, out_late falls when xor_avg is above xnor_avg} 2480 -440 0 0 0.25 0.25 {}
 T {tail, fast enough at 50 MHz} 2720 290 0 0 0.2 0.2 {}
 T {pair 4 um2 for low offset} 2570 170 0 0 0.2 0.2 {}
@@ -192,34 +194,48 @@ C {devices/lab_pin.sym} 980 260 0 0 {name=l77 lab=ib}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l78 lab=xnor_pd2}
 C {devices/lab_pin.sym} 1020 290 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -340 0 0 {name=R1 W=0.69 L=51.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -340 0 0 {name=R1 W=0.69 L=61.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -370 0 1 {name=l81 lab=xor}
 C {devices/lab_pin.sym} 1500 -310 0 1 {name=l82 lab=xor_avg1}
 C {devices/lab_pin.sym} 1480 -340 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -280 0 0 {name=C1 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -280 0 0 {name=C1 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -310 0 1 {name=l84 lab=xor_avg1}
 C {devices/lab_pin.sym} 1700 -250 0 1 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1900 -340 0 0 {name=R2 W=0.35 L=101.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 -340 0 0 {name=R2 W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 -370 0 1 {name=l86 lab=xor_avg1}
-C {devices/lab_pin.sym} 1900 -310 0 1 {name=l87 lab=xor_avg}
+C {devices/lab_pin.sym} 1900 -310 0 1 {name=l87 lab=xor_avg2}
 C {devices/lab_pin.sym} 1880 -340 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -280 0 0 {name=C2 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -310 0 1 {name=l89 lab=xor_avg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -280 0 0 {name=C2 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -310 0 1 {name=l89 lab=xor_avg2}
 C {devices/lab_pin.sym} 2100 -250 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 80 0 0 {name=R3 W=0.69 L=51.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 80 0 0 {name=R3 W=0.69 L=61.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 50 0 1 {name=l91 lab=xnor}
 C {devices/lab_pin.sym} 1500 110 0 1 {name=l92 lab=xnor_avg1}
 C {devices/lab_pin.sym} 1480 80 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 140 0 0 {name=C3 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 140 0 0 {name=C3 model=cap_mim_m3_1 W=7.0 L=7.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 110 0 1 {name=l94 lab=xnor_avg1}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l95 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1900 80 0 0 {name=R4 W=0.35 L=101.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 80 0 0 {name=R4 W=0.35 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 50 0 1 {name=l96 lab=xnor_avg1}
-C {devices/lab_pin.sym} 1900 110 0 1 {name=l97 lab=xnor_avg}
+C {devices/lab_pin.sym} 1900 110 0 1 {name=l97 lab=xnor_avg2}
 C {devices/lab_pin.sym} 1880 80 0 0 {name=l98 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 140 0 0 {name=C4 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 110 0 1 {name=l99 lab=xnor_avg}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 140 0 0 {name=C4 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 110 0 1 {name=l99 lab=xnor_avg2}
 C {devices/lab_pin.sym} 2100 170 0 1 {name=l100 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2250 -340 0 0 {name=R5 W=0.35 L=45.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2250 -370 0 1 {name=l177 lab=xor_avg2}
+C {devices/lab_pin.sym} 2250 -310 0 1 {name=l178 lab=xor_avg}
+C {devices/lab_pin.sym} 2230 -340 0 0 {name=l179 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -280 0 0 {name=C5 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -310 0 1 {name=l180 lab=xor_avg}
+C {devices/lab_pin.sym} 2400 -250 0 1 {name=l181 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2250 80 0 0 {name=R6 W=0.35 L=45.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2250 50 0 1 {name=l182 lab=xnor_avg2}
+C {devices/lab_pin.sym} 2250 110 0 1 {name=l183 lab=xnor_avg}
+C {devices/lab_pin.sym} 2230 80 0 0 {name=l184 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 140 0 0 {name=C6 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 110 0 1 {name=l185 lab=xnor_avg}
+C {devices/lab_pin.sym} 2400 170 0 1 {name=l186 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2650 300 0 0 {name=M21 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

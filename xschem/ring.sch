@@ -113,6 +113,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=CR W=10 L=10 MF=1 model=cap
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l50 lab=rail}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l51 lab=vss}
 T {holds the starved rail} 1090 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 320 0 0 {name=CF W=24.5 L=24.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 290 0 1 {name=l300 lab=i_osc}
+C {devices/lab_pin.sym} 1300 350 0 1 {name=l301 lab=vss}
+T {i_osc filter capacitor, on the ring's own ground} 1350 360 0 0 0.15 0.15 {}
 T {stage 1} -220 490 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 580 0 0 {name=MP10 L=0.35 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -318,17 +322,117 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1360 0 0 {name=MPB L=0.35 W=4.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 1360 0 0 {name=l154 lab=ring1}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l155 lab=vdd}
-C {devices/lab_pin.sym} 20 1390 0 1 {name=l156 lab=osc}
-C {devices/lab_pin.sym} 20 1360 0 1 {name=l157 lab=vdd}
-T {lvt, sized for 46 to 54 % duty at the corners} 50 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1360 0 0 {name=MNB L=0.5 W=0.6 nf=1 mult=1
+C {devices/lab_pin.sym} -20 1360 0 0 {name=l201 lab=ring1}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l202 lab=vdd}
+C {devices/lab_pin.sym} 20 1390 0 1 {name=l203 lab=n1}
+C {devices/lab_pin.sym} 20 1360 0 1 {name=l204 lab=vdd}
+T {lvt, its input low sits at the rail} 50 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1360 0 0 {name=MNB L=0.5 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 240 1360 0 0 {name=l158 lab=ring1}
-C {devices/lab_pin.sym} 280 1330 0 1 {name=l159 lab=osc}
-C {devices/lab_pin.sym} 280 1390 0 1 {name=l160 lab=vss}
-C {devices/lab_pin.sym} 280 1360 0 1 {name=l161 lab=vss}
-T {weak, its input low sits at the rail} 310 1400 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 240 1360 0 0 {name=l205 lab=ring1}
+C {devices/lab_pin.sym} 280 1330 0 1 {name=l206 lab=n1}
+C {devices/lab_pin.sym} 280 1390 0 1 {name=l207 lab=nst}
+C {devices/lab_pin.sym} 280 1360 0 1 {name=l208 lab=vss}
+T {weak, starved by MNS} 310 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1360 0 0 {name=MNS L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1360 0 0 {name=l209 lab=vdcc}
+C {devices/lab_pin.sym} 540 1330 0 1 {name=l210 lab=nst}
+C {devices/lab_pin.sym} 540 1390 0 1 {name=l211 lab=vss}
+C {devices/lab_pin.sym} 540 1360 0 1 {name=l212 lab=vss}
+T {vdcc sets the trip point on the slow fall} 570 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1360 0 0 {name=MPO L=0.15 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 760 1360 0 0 {name=l213 lab=n1}
+C {devices/lab_pin.sym} 800 1330 0 1 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 800 1390 0 1 {name=l215 lab=osc}
+C {devices/lab_pin.sym} 800 1360 0 1 {name=l216 lab=vdd}
+T {drives dtrim} 830 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1360 0 0 {name=MNO L=0.15 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1360 0 0 {name=l217 lab=n1}
+C {devices/lab_pin.sym} 1060 1330 0 1 {name=l218 lab=osc}
+C {devices/lab_pin.sym} 1060 1390 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 1060 1360 0 1 {name=l220 lab=vss}
+T {Duty servo} -220 1500 0 0 0.25 0.25 {}
+T {The servo holds the mean of osc at half of vdd, so the osc duty is 50 % whatever the ring's edge ratio.} -220 1545 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1620 0 0 {name=RAV W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1590 0 1 {name=l221 lab=osc}
+C {devices/lab_pin.sym} 0 1650 0 1 {name=l222 lab=avg}
+C {devices/lab_pin.sym} -20 1620 0 0 {name=l223 lab=vss}
+T {about 100 kOhm} 50 1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1620 0 0 {name=CAV W=3.2 L=3.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 1590 0 1 {name=l224 lab=avg}
+C {devices/lab_pin.sym} 260 1650 0 1 {name=l225 lab=vss}
+T {2 ns average, ripple kept inside the pair range} 310 1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1620 0 0 {name=RD1 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1590 0 1 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 520 1650 0 1 {name=l227 lab=vref}
+C {devices/lab_pin.sym} 500 1620 0 0 {name=l228 lab=vss}
+T {matched pair, vref at vdd/2} 570 1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 780 1620 0 0 {name=RD2 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 780 1590 0 1 {name=l229 lab=vref}
+C {devices/lab_pin.sym} 780 1650 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 760 1620 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1620 0 0 {name=CREF W=3.2 L=3.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 1590 0 1 {name=l232 lab=vref}
+C {devices/lab_pin.sym} 1040 1650 0 1 {name=l233 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1880 0 0 {name=MT L=1 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 1880 0 0 {name=l234 lab=i_osc}
+C {devices/lab_pin.sym} 20 1850 0 1 {name=l235 lab=tail}
+C {devices/lab_pin.sym} 20 1910 0 1 {name=l236 lab=src_ot}
+C {devices/lab_pin.sym} 20 1880 0 1 {name=l237 lab=vss}
+T {half a fixed-tail finger} 50 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1880 0 0 {name=RT W=0.35 L=16.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 1850 0 1 {name=l238 lab=src_ot}
+C {devices/lab_pin.sym} 260 1910 0 1 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 240 1880 0 0 {name=l240 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1880 0 0 {name=MI1 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 1880 0 0 {name=l241 lab=vref}
+C {devices/lab_pin.sym} 540 1850 0 1 {name=l242 lab=om}
+C {devices/lab_pin.sym} 540 1910 0 1 {name=l243 lab=tail}
+C {devices/lab_pin.sym} 540 1880 0 1 {name=l244 lab=vss}
+T {lvt pair for headroom at 1.71 V} 570 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1880 0 0 {name=MI2 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 760 1880 0 0 {name=l245 lab=avg}
+C {devices/lab_pin.sym} 800 1850 0 1 {name=l246 lab=vdcc}
+C {devices/lab_pin.sym} 800 1910 0 1 {name=l247 lab=tail}
+C {devices/lab_pin.sym} 800 1880 0 1 {name=l248 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1880 0 0 {name=MM1 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1880 0 0 {name=l249 lab=om}
+C {devices/lab_pin.sym} 1060 1850 0 1 {name=l250 lab=vdd}
+C {devices/lab_pin.sym} 1060 1910 0 1 {name=l251 lab=om}
+C {devices/lab_pin.sym} 1060 1880 0 1 {name=l252 lab=vdd}
+T {long, for loop gain} 1090 1920 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1880 0 0 {name=MM2 L=1 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1880 0 0 {name=l253 lab=om}
+C {devices/lab_pin.sym} 1320 1850 0 1 {name=l254 lab=vdd}
+C {devices/lab_pin.sym} 1320 1910 0 1 {name=l255 lab=vdcc}
+C {devices/lab_pin.sym} 1320 1880 0 1 {name=l256 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1880 0 0 {name=CC W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 1850 0 1 {name=l257 lab=vdcc}
+C {devices/lab_pin.sym} 1560 1910 0 1 {name=l258 lab=vdd}
+T {dominant pole, about 200 fF, to vdd so that osc runs at once after a supply ramp} 1610 1920 0 0 0.15 0.15 {}

@@ -1,10 +1,10 @@
-loop transistor run: whole transistor loop started in lock, thirty reference cycles
+loop transistor run: whole transistor loop with the logic, preset lock and ratio step 18 to 19
 * =============================================================================
-* transistor.sp        transistor loop started in lock, no logic
+* transistor.sp        whole transistor loop with the logic in d_cosim
 * =============================================================================
 * The command that runs this deck adds the corner's models and cells, and
-* writes loop_params.spice (codes, lock voltage, reference phase) into the run
-* folder.
+* writes loop_params.spice (codes, preset voltage, reference phase, stop time)
+* into the run folder beside the compiled logic.
 .include loop_params.spice
 .include $ROOT/spice/atilt_quad.spice
 
@@ -19,53 +19,73 @@ vddd vddd 0 {vdd}
 vddb vddb 0 {vdd}
 
 * -----------------------------------------------------------------------------
-* Reference: 50 MHz, 200 ps edges, 50 ohm source, first edge near the first fb
+* Reference: 50 MHz, 200 ps edges, 50 ohm source, first edge after release
 * -----------------------------------------------------------------------------
 vref refsrc 0 pulse(0 {vdd} {tref} 200p 200p 9.8n 20n)
 rref refsrc ref 50
 
 * -----------------------------------------------------------------------------
-* Control lines: bias on, pump free, dividers held until trel
+* Bias enable and pump hold
 * -----------------------------------------------------------------------------
-* The filter starts at the lock voltage from .ic, so hold stays low and the
-* idle detector leaves vctl alone until the first edges.
+* The logic drives en high and hold low from the end of its bias wait on, and
+* that wait runs before the reference starts. Both pins are tied here, so the
+* bias and the pump keep their operating point and vctl its preset.
 ven  ensrc 0 {vdd}
 ren  ensrc en 1k
-vrst rstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0)
-rrst rstsrc div_rst 1k
 vhld hldsrc 0 0
 rhld hldsrc hold 1k
-vcmp cmpsrc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-rcmp cmpsrc cmp_clk 1k
 
-vb0 b0s 0 {vdd * bit(bcode, 0)}
-vb1 b1s 0 {vdd * bit(bcode, 1)}
-vb2 b2s 0 {vdd * bit(bcode, 2)}
-vb3 b3s 0 {vdd * bit(bcode, 3)}
-rb0 b0s b0 1k
-rb1 b1s b1 1k
-rb2 b2s b2 1k
-rb3 b3s b3 1k
-vt0 t0s 0 {vdd * bit(tcode, 0)}
-vt1 t1s 0 {vdd * bit(tcode, 1)}
-vt2 t2s 0 {vdd * bit(tcode, 2)}
-vt3 t3s 0 {vdd * bit(tcode, 3)}
-vt4 t4s 0 {vdd * bit(tcode, 4)}
-vt5 t5s 0 {vdd * bit(tcode, 5)}
-rt0 t0s t0 1k
-rt1 t1s t1 1k
-rt2 t2s t2 1k
-rt3 t3s t3 1k
-rt4 t4s t4 1k
-rt5 t5s t5 1k
-vk0 k0s 0 {vdd * bit(kcode, 0)}
-vk1 k1s 0 {vdd * bit(kcode, 1)}
-vk2 k2s 0 {vdd * bit(kcode, 2)}
-vk3 k3s 0 {vdd * bit(kcode, 3)}
-rk0 k0s k0 1k
-rk1 k1s k1 1k
-rk2 k2s k2 1k
-rk3 k3s k3 1k
+* -----------------------------------------------------------------------------
+* Control logic in Icarus
+* -----------------------------------------------------------------------------
+ain [ref fb q2 iq_late] [ref_d fb_d q2_d iq_late_d] in_bridge
+
+adigital [ref_d fb_d q2_d iq_late_d]
++ [div_rst_d band_d3 band_d2 band_d1 band_d0 trim_d5 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
++ k_d3 k_d2 k_d1 k_d0 cmp_clk_d lock_d written_d done_d] null digital_model
+.model digital_model d_cosim simulation="ivlng" sim_args=["digital.vvp"] delay={logic_delay}
+
+* Outputs that reach the top level leave through a 1 kohm driver
+aout [div_rst_d band_d3 band_d2 band_d1 band_d0 trim_d5 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
++ k_d3 k_d2 k_d1 k_d0 cmp_clk_d]
++ [rst_src b3s b2s b1s b0s t5s t4s t3s t2s t1s t0s k3s k2s k1s k0s cmp_src] out_bridge
+rrst rst_src div_rst 1k
+rb0  b0s b0 1k
+rb1  b1s b1 1k
+rb2  b2s b2 1k
+rb3  b3s b3 1k
+rt0  t0s t0 1k
+rt1  t1s t1 1k
+rt2  t2s t2 1k
+rt3  t3s t3 1k
+rt4  t4s t4 1k
+rt5  t5s t5 1k
+rk0  k0s k0 1k
+rk1  k1s k1 1k
+rk2  k2s k2 1k
+rk3  k3s k3 1k
+rcmp cmp_src cmp_clk 1k
+
+* Flags for the measurement only
+aflags [lock_d written_d done_d] [lock written done] out_bridge
+clock    lock    0 1f
+cwritten written 0 1f
+cdone    done    0 1f
+
+.model in_bridge  adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+.model out_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* Icarus outputs read low in the operating point, so the pins start at the
+* preset codes and in divider reset, and vctl at its preset.
+.ic v(div_rst)={vdd} v(xdut.vctl)={vlock}
++ v(b0)={vdd * bit(bcode, 0)} v(b1)={vdd * bit(bcode, 1)} v(b2)={vdd * bit(bcode, 2)} v(b3)={vdd * bit(bcode, 3)}
++ v(t0)={vdd * bit(tcode, 0)} v(t1)={vdd * bit(tcode, 1)} v(t2)={vdd * bit(tcode, 2)}
++ v(t3)={vdd * bit(tcode, 3)} v(t4)={vdd * bit(tcode, 4)} v(t5)={vdd * bit(tcode, 5)}
++ v(k0)={vdd * bit(kcode, 0)} v(k1)={vdd * bit(kcode, 1)} v(k2)={vdd * bit(kcode, 2)} v(k3)={vdd * bit(kcode, 3)}
+
+* ring1 starts low, so the operating point is not sought at the ring's
+* metastable point, where it failed at ff, -40 C with the duty servo
+.ic v(xdut.xring.ring1)=0
 
 * -----------------------------------------------------------------------------
 * Device under test
@@ -73,8 +93,6 @@ rk3 k3s k3 1k
 xdut vdda vddo vddd vddb 0 ref en div_rst hold
 +    b0 b1 b2 b3 t0 t1 t2 t3 t4 t5 k0 k1 k2 k3 cmp_clk iq_i iq_q
 +    clk_i clk_q fb q2 iq_late atilt_quad
-
-.ic v(xdut.vctl)={vlock}
 
 * -----------------------------------------------------------------------------
 * Loads: 200 fF spines in two sections, the logic's inputs
@@ -94,13 +112,22 @@ clt  iq_late 0 5f
 * -----------------------------------------------------------------------------
 * Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
 * -----------------------------------------------------------------------------
+* The logic raises done once the response window after the ratio write has
+* passed, and the run stops there. tstop only bounds a run that never does.
+* ngspice cuts trtol from 7 to 1 in any circuit with XSPICE devices, which
+* shortens the steps at every ring edge. xtrtol keeps the default that the
+* lock bench runs with. At the stop ngspice prints the last message of its
+* step control (it can be the iteration limit of a step that was cut and
+* retried earlier) and keeps every point up to the stop.
 .csparam tstop = {tstop}
 .options klu
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
+stop when v(done) > 0.5
 tran 20p $&tstop 0 20p
-wrdata transistor.txt v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc)
+wrdata transistor.txt v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc) v(div_rst) v(written) v(done) v(xdut.vss_ring) v(xdut.vss_bias)
 quit
 .endc
 .end

@@ -10,14 +10,17 @@ search, the quadrature trim, lock detection and the register block.
 
 Reset enables the bias and asserts div_rst and hold with band 8 and trim 32.
 After BIAS_CYCLES the divider is released and the band search starts. Each of
-its five steps holds vctl at vmid, waits SETTLE_CYCLES and counts q2 over
-COUNT_CYCLES. The target is two counts a reference cycle (64) at every ratio,
+its five steps holds vctl at vmid, waits SETTLE_CYCLES and counts q2, over
+COUNT_CYCLES in the first three steps and over CHOICE_COUNT_CYCLES in the last
+two. The target is two counts a reference cycle (64 and 128) at every ratio,
 because q2 runs at twice the feedback rate. Band 0 is the fastest, so a count
 above the target keeps the bit under trial and moves the search towards slower
 codes. Four binary steps leave a code whose neighbour lies across the target.
 The fifth step counts whichever of the two has not been counted yet, and the
 band whose count is nearer the target is kept. A tie keeps the band of the
-fourth step.
+fourth step. The last two counts are twice as long because each count may read
+one high or low with the q2 phase, so two neighbours whose distances from the
+target differ by a little more than a count of 64 could swap on a short count.
 
 The loop is then released. Lock windows of LOCK_WINDOW_CYCLES run back to back
 from release, and the first window with an exact count (64) ends acquisition.
@@ -173,7 +176,9 @@ Parameter            Default Use
 ==================== ======= ================================================
 BIAS_CYCLES          30      bias wait after reset
 SETTLE_CYCLES        8       hold settling before each search count
-COUNT_CYCLES         32      search count window, target 2·COUNT_CYCLES
+COUNT_CYCLES         32      first three search counts, target 2·COUNT_CYCLES
+CHOICE_COUNT_CYCLES  64      last two search counts, target
+                             2·CHOICE_COUNT_CYCLES
 TRIM_STEPS           6       trim decisions from bit 5 down
 TRIM_WAIT_CYCLES     8       length of a trim step and of a tracking decision
 LOCK_WINDOW_CYCLES   32      lock window, exact count 2·LOCK_WINDOW_CYCLES
@@ -187,10 +192,11 @@ RELOCK_CLEAR_WINDOWS 256     windows of held lock that clear the losses and
                              accept that neighbour
 ==================== ======= ================================================
 
-From the release of reset, lock takes BIAS_CYCLES, five counts of
-SETTLE_CYCLES plus COUNT_CYCLES, the acquisition rounded up to whole windows,
-TRIM_STEPS times TRIM_WAIT_CYCLES and LOCK_WINDOWS windows. At the defaults
-that is 374 cycles (7.48 µs) with one window of acquisition.
+From the release of reset, lock takes BIAS_CYCLES, three counts of
+SETTLE_CYCLES plus COUNT_CYCLES, two of SETTLE_CYCLES plus
+CHOICE_COUNT_CYCLES, the acquisition rounded up to whole windows, TRIM_STEPS
+times TRIM_WAIT_CYCLES and LOCK_WINDOWS windows. At the defaults that is 438
+cycles (8.76 µs) with one window of acquisition.
 
 5. Logic bench
 --------------

@@ -58,23 +58,39 @@ falls on the next clk falling edge and p0 rises on the clk rising edge after tha
 benches/div2.sp drives the duty trim at code 32 from a 1 GHz source with 60 ps edges
 through 200 ohm, and the trim drives the divide-by-2. The phases carry the selector, the
 former and the counter at k = 8, four output buffers with the I and Q spines, and the wire
-loads of the top level. High times are averaged over four output periods after 20 ns, at
-half the supply. The figures are from the schematic, nominal, at each corner's own
-temperature. Power is the vddd domain, which also feeds the selector, former and counter.
+loads of the top level. High times are averaged over four output periods after 10 ns, at
+half the supply, with a 5 ps time step. The figures below are from the schematic, nominal,
+at each corner's own temperature. Power is the vddd domain, which also feeds the selector,
+former and counter.
 
 ===============================  ======  ======  ======
 Figure                           tt      ss      ff
 ===============================  ======  ======  ======
-p0 rise delay from clk (ps)      93.5    101.2   77.5
-p0 fall delay from clk (ps)      74.7    104.1   52.8
-p0 high time (ps)                980.2   1002.9  974.6
-p90 high time (ps)               978.3   1012.2  974.6
-I minus Q high time (ps)         1.96    -9.28   -0.07
-p0 duty (%)                      49.01   50.15   48.73
-p90 duty (%)                     48.91   50.61   48.73
-vddd power (uW)                  567     503     628
+p0 rise delay from clk (ps)      85.1    92.7    70.2
+p0 fall delay from clk (ps)      73.0    100.4   52.9
+p0 high time (ps)                987.3   1007.9  981.9
+p90 high time (ps)               986.8   1008.9  979.8
+I minus Q high time (ps)         0.55    -1.01   2.12
+p0 duty (%)                      49.37   50.40   49.10
+p90 duty (%)                     49.34   50.45   48.99
+clk rise minus clkb fall (ps)    3.39    -1.44   6.63
+clk fall minus clkb rise (ps)    -1.80   0.42    -3.30
+vddd power (uW)                  559     498     617
 ===============================  ======  ======  ======
 
-A run takes about 5 s of CPU time. The project's row div2_iq_high holds the I and Q
-high-time difference within 3 ps at every corner, and ss misses it by 6 ps. The difference
-follows the crossing skew of clk and clkb from the duty trim, which moves with the corner.
+The I and Q high times differ by no more than 2.12 ps, within the 3 ps of the project's
+row div2_iq_high. Their difference follows the sum of the two crossing skews of clk and
+clkb, which the latch in the duty trim's splitter holds within about 3 ps over the corners.
+A run takes 11 to 19 s of CPU time.
+
+The phase duty follows temperature more than process, as the same bench at the other
+temperature ends shows (schematic).
+
+======  =======  ============  ============  ===================
+Corner  Temp, C  p0 duty (%)   p90 duty (%)  I minus Q high (ps)
+======  =======  ============  ============  ===================
+tt      -40      48.76         48.73         0.58
+tt      125      50.28         50.24         0.74
+ss      -40      48.45         48.49         -0.71
+ff      125      50.49         50.35         2.83
+======  =======  ============  ============  ===================

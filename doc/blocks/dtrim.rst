@@ -4,36 +4,49 @@ Dtrim: duty trim and clock splitter
 1. Design
 ---------
 
-The trim lengthens the high time of clk by delaying the edge that follows the
-falling edge of osc. That edge passes three nodes on its way to the splitter,
-and the six code bits load two of them:
+The trim sets the high time of clk by moving gate load between two slow nodes.
+``late`` rises through a fixed pull-up (3.6 um) after each rising edge of osc,
+and ``early`` rises through a second pull-up (2.95 um) after each falling edge.
+Both fall through a strong pull-down (6 um). Each node carries a bank of six
+binary-weighted lvt nfets whose drain and source sit on the node and whose gate
+is driven from the code, so that the channel adds load only while its gate is
+high:
 
-- ``trim`` rises slowly through a weak pull-up (1.68 um) and falls through a
-  strong pull-down (3 um). Bits 0 to 3 load it with pfet gates (0.42 to
-  3.36 um, L 0.21 um) whose source and drain are tied to t0 to t3, so a load
-  whose line is high has an inverted channel during the rise.
-- ``skew`` is driven by an inverter with a low threshold (strong nfet). An
-  assist pfet from ``skew`` finishes the rise of ``trim`` once ``skew`` falls,
-  so that ``trim`` cannot stall near 1 V at the top codes.
-- ``split`` rises through a weak pull-up (1.2 um) and falls through a strong
-  pull-down (3 um). Bits 4 and 5 load it with pfet gates (3.85 and 7.55 um,
-  L 0.32 um).
+- the bank on ``late`` is loaded where a code bit is low (63 - code units),
+- the bank on ``early`` is loaded where a code bit is high (code units).
 
-Spreading the range over two nodes keeps each slow edge short enough for the
-ring's fastest clock. Each code step delays the falling edge of clk by about
-2 ps at tt. Code 32 is centred by a fixed delay on the other edge, which two
-lag inverters between ``skew`` and ``split`` carry (a slow fall, then a slow
-rise), because one node slow enough to carry the whole offset failed at
-1.45 GHz.
+A code step therefore moves one unit from one edge to the other, and each node
+carries at most 63 units, half of what one node would need for the same range.
+The centre of the range therefore tracks the two stages at every corner,
+without a fixed offset delay. The pull-up of ``early`` is the weaker one
+because the receivers, buffers and splitter delay the edge that follows the rise
+of osc by about 30 ps more than the other edge at tt.
 
-The splitter drives clk through an always-on pass gate and a 6/3 um inverter,
-and clkb through a 2.12/0.89 um inverter and a 6/3 um inverter. Both drivers
-see the same load, 29 um of divide-by-2 gate and 8 fF of wire. A cross-coupled
-pair (1.0/0.5 um) aligns the crossings. The first clkb inverter sets the
-balance between the two paths, and so the difference between the I and Q high
-times.
+Every load gate has its own inverter (g0 to g5 for ``late``, h0 to h5 for
+``early``), scaled with its bit. The moving node couples charge into the gates
+it loads, and with the code lines driven straight through the logic's output
+resistance the larger bits recovered more slowly and weighed a few percent more
+or less than their binary share, depending on the corner. With an inverter per
+gate every gate recovers at the same rate, which keeps the bits binary at every
+corner. The loads are lvt so
+that their channels stay on through the part of the rise that sets the delay,
+also at ss and -40 C.
 
-The cell holds 29 transistors.
+The input stage and its copy in front of ``early`` have a low trip point. The
+ring's duty servo holds osc at half the supply at the operating point, and an
+input stage that trips there left the whole chain in its high-gain region, so
+the operating point did not converge at ff and -40 C.
+
+Small receivers (0.84/0.84 um) follow each slow node, so that the receiver load
+on ``late`` and ``early`` stays small. The splitter drives clk through an
+inverter and clkb through an always-on pass gate, with a latch (2/1 um) across
+the two paths in front of the 6/3 um drivers. The latch holds the crossings of
+clk and clkb together across corners, and the inverter in the clk path (3.6/1.8
+um) sets the difference between the I and Q high times at the divide-by-2.
+Both drivers see the same load, 29 um of divide-by-2 gate and 8 fF of wire.
+
+The cell holds 64 transistors, 36 of them in the two banks and their gate
+inverters.
 
 2. Ports
 --------
@@ -47,68 +60,74 @@ vdd    supply    1.8 V (vddo domain)
 vss    supply    ground
 osc    input     ring output
 t0-t5  input     trim code, 32 is the centre, t5 is the MSB
-clk    output    clock to div2, high time grows with the code
+clk    output    clock to div2, in phase with osc, high time grows with the code
 clkb   output    complement of clk
 ====== ========= ==================================================
 
 3. Results
 ----------
 
-benches/dtrim.sp drives the trim from the ring, fed by the bias cell, at a
-band near 1 GHz with vctl 0.85 V through 1 kOhm and the loop filter cell. clk
-and clkb drive the divide-by-2 with its selector and four buffer inputs. One
-transient steps all 64 codes, 4 ns each, and reads the high time that the
-trim adds to that of osc, averaged over two cycles, so the ring's own drift
-drops out. It then sets band 0 with vctl at the supply and checks that clk
-rises twice within 2.5 periods at every code. The figures below are from the
-schematic, nominal, at each corner's own temperature.
+benches/dtrim.sp drives the trim from the ring, fed by the bias cell, at a band
+near 1 GHz with vctl 0.85 V through 1 kOhm and the loop filter cell. clk and
+clkb drive the divide-by-2 with its selector and four buffer inputs, and the
+code lines are driven through 1 kOhm. One transient at a 5 ps time step steps
+all 64 codes, 2.4 ns each, and reads the high time that the trim adds to that of
+the osc pulse which launched the clk pulse. The steps and the ranges below and
+above code 32 in the table come from that bench on the schematic, nominal, at
+both temperature ends of every corner and at 27 C for tt.
 
-======================================  ======  ======
-Figure                                  tt      ss
-======================================  ======  ======
-ring frequency (MHz)                    918.9   790.5
-ring duty at osc (%)                    49.42   55.48
-clk duty at code 32 (%)                 50.93   57.27
-mean step, codes 0 to 63 (ps)           2.05    2.56
-largest step (ps)                       4.90    4.15
-smallest step (ps)                      -2.98   0.23
-range below code 32 (ps)                -66.0   -79.0
-range above code 32 (ps)                62.9    82.4
-clk rise minus clkb fall, code 32 (ps)  -1.9    -5.0
-clk fall minus clkb rise, code 32 (ps)  -3.4    1.3
-ring and trim power (uW)                1172    991
-======================================  ======  ======
+======  =======  ============  ============  ============  ============  ===============
+Corner  Temp, C  Step min, ps  Step max, ps  Below 32, ps  Above 32, ps  Code 32 duty, %
+======  =======  ============  ============  ============  ============  ===============
+tt      -40      1.68          2.20          63.3          61.5          49.41
+tt      27       1.60          2.15          59.1          56.4          49.69
+tt      125      1.50          1.80          53.0          51.3          49.78
+ss      -40      2.40          2.80          83.1          80.5          49.40
+ss      125      1.80          2.30          64.6          62.7          49.74
+ff      -40      1.40          1.97          51.6          49.5          49.48
+ff      125      1.30          1.52          45.5          44.0          50.21
+======  =======  ============  ============  ============  ============  ===============
 
-The dtrim bench was not run at ff with the final lag devices. With lag devices
-of 0.48/0.3 um and the earlier ring cell, ff (-40 C, 1026 MHz) gave a mean step
-of 1.74 ps, a largest of 6.7 ps and a range of -56.4 to +53.6 ps.
+The osc duty in the same runs was 49.49 to 49.83 %, so code 32 sits within
+4.2 ps of osc's own high time at every point. The curve is monotonic at every
+point. The ring and trim drew 1.49 mW (ss, -40 C) to 2.34 mW (ff, 125 C) from
+vddo at code 0.
 
-The fastest clock and the codes at which clk stops are given below, from the
-same bench at both temperature ends of every corner (band 0, vctl at the
-corner's supply).
+benches/dtrim_speed.sp sets band 0 with vctl at the supply and steps all 64
+codes, 2 ns each, at a 20 ps time step. clk must rise twice within 2.5 periods
+of osc at every code. The table below gives the fastest clock and the result
+from that bench (schematic).
 
-======  =======  ==========  ==========================================
+======  =======  ==========  ==========================
 Corner  Temp, C  Clock, MHz  Codes at which clk stops
-======  =======  ==========  ==========================================
-tt      -40      1477        none
-tt      27       1444        none
-tt      125      1378        60 to 63
-ss      -40      1207        19 codes, mostly those with t3 low
-ss      125      1138        48 and 57 to 63
-ff      -40      1876        26 codes (lag 0.48/0.3 um, earlier ring)
-ff      125      1714        60 to 63 (lag 0.48/0.3 um, earlier ring)
-======  =======  ==========  ==========================================
+======  =======  ==========  ==========================
+tt      -40      1487        none
+tt      125      1384        none
+ss      -40      1229        none
+ss      125      1146        none
+ff      -40      1856        none
+ff      125      1693        none
+======  =======  ==========  ==========================
 
-A run covers one temperature and takes 35 to 45 s of CPU time.
+The divider bench, whose ring run starts from a supply ramp and drives the
+chain through the trim at band 0 with vctl at the supply, counted right at
+1304 MHz at ss, 1679 MHz at tt and 2168 MHz at ff (schematic, each corner's own
+temperature).
+
+A dtrim run takes 48 to 57 s of CPU time and a dtrim_speed run 15 to 23 s.
+The project's configuration runs the step, monotonic and range rows at -40 C,
+where the step is largest at every corner, and the speed row at both
+temperature ends.
 
 4. Limits
 ---------
 
-The largest step exceeds the 3 ps of the architecture at every corner, because
-the split node's bits track the corner differently from the trim node's bits,
-and the range is short of the planned +-90 ps. The clk duty at code 32 moves
-from 47.3 % (tt, -40 C) to 57.3 % (ss, 125 C), mostly with the ring's own
-duty, which uses most of that range before any mismatch. At the ring's
-fastest setting clk stops at some codes at ss, ff and the hot end of tt, so no
-code range can be clamped that passes everywhere. These stand as open items,
-with the three attempts on the step in the design notes.
+The range at ff and 125 C is 45.5 ps below and 44.0 ps above code 32, against
+about 45 ps each way needed for mismatch and the remaining duty. The step at ss
+and -40 C is 1.8 times that at ff and 125 C, so more range at ff would take the
+step at ss and -40 C past the architecture's 3 ps. The step rows are nominal.
+In two mismatch samples of the dtrim bench at ss, -40 C the largest step was
+2.9 and 3.1 ps, both at the transition from code 31 to 32, so the step has no
+margin left for mismatch at that point. A dtrim run takes longer than
+the 45 s set aside for it in the CI budget, because the time step must stay at
+5 ps.

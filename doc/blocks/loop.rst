@@ -1,100 +1,125 @@
-Loop: closed loop with the control logic, against the model
-===========================================================
+Loop: whole transistor loop with the control logic, against the model
+=====================================================================
 
 1. Design
 ---------
 
-The loop bench closes the loop at each corner, with the control logic acting through d_cosim, and
-compares its response to a ratio step with the phase-domain model. It is the command
-``python3 model/loopbench.py``. A whole run of the top level on transistors with the logic for
-the 5 us that lock and the step need took more than 30 CPU-minutes at tt (see the note on the
-whole-run time), so the bench uses the specification's two-run form. One run at a corner does the
-following in order:
+The loop bench closes the whole loop on transistors at each corner, with the control logic acting
+through d_cosim, and compares its response to a ratio step with the phase-domain model. It is the
+command ``python3 model/loopbench.py``, and one run at a corner does the following in order:
 
 1. It measures the blocks at the bench's corner as the model bench does (``model/blocks.py``:
-   filter, bias, pump on real detector pulses, the ring deck's band table and its drift runs).
+   filter, bias, pump on real detector pulses, the ring's lag behind vctl and the ring deck's band
+   table). The drift runs at the temperature ends are left out, because nothing here uses them.
 2. It picks the band for ratio 18 by the logic's own search on that table at vmid
-   (``startup.search_band``) and reads the register map from ``rtl/atilt_ctrl.sv``.
-3. The settling run (``benches/loop/settle.sp``) keeps the bias, detector, pump and filter cells as
-   transistors. The oscillator is a d_osc whose frequency follows vctl through the searched band's
-   five points from the ring deck at the corner, extended linearly to 0 V and vdd. The divider is
-   a counter of oscillator half periods, 32 + k of them a feedback cycle, which takes k where fb
-   rises as the divide-by-8 takes it at its terminal count. The divider and ``atilt_ctrl`` run in
-   one Icarus simulation (``benches/loop/digital.sv``), because libvvp runs one simulation a
-   process. This run gives lock from preset and the step response.
-4. The transistor run (``benches/loop/transistor.sp``) is thirty reference cycles of the top level
-   ``atilt_quad`` with every analog block as transistors and no logic. vctl starts by .ic at the
-   settled voltage of the first run, band, trim 32 and k = 4 come from 1 kOhm sources, and the
-   dividers are released at 40 ns so that fb is about 0.6 ns late at the first reference edge at
-   tt. Its first ten cycles give the count and the sign of the correction, and its last eight the
-   reference spur.
-5. It runs the model's ratio step on the same band's measured tuning curve and compares the two.
+   (``startup.search_band``), and takes the preset vctl where that band's tuning curve gives
+   900 MHz.
+3. The whole run (``benches/loop/transistor.sp``) simulates the top level ``atilt_quad`` with every
+   analog block as transistors, with junction areas, estimated wire loads and each block's ground
+   strap (section 3). ``atilt_ctrl`` runs
+   in Icarus under a register host (``benches/loop/digital.sv``) that writes the preset codes,
+   watches for lock and writes the ratio step. The run locks from the preset, holds lock, takes the
+   step from 18 to 19 and ends when the response window has passed.
+4. It runs the model's ratio step on the same band's measured tuning curve and compares the two.
 
-In the settling run every output of the logic that reaches a cell (en, hold) leaves through a
-dac_bridge with 100 ps edges and 1 kOhm, and fb reaches the detector the same way. The logic reads
-ref and iq_late through adc_bridges at half supply. The register writes come from PWL sources,
-each set up on a reference falling edge and taken on the next rising edge.
+The register addresses and override bits of the host are checked against the logic's before the
+run. Every output of the logic that reaches the top level (div_rst, band, trim, k, cmp_clk) leaves
+through a dac_bridge with 100 ps edges and 1 kOhm. The logic reads ref, fb, q2 and iq_late through
+adc_bridges at half supply.
 
-2. Settling run sequence
-------------------------
+2. Run sequence
+---------------
 
-The settling run follows the sequence below. The reference has 200 ps edges through 50 Ohm, and
-its first rising edge is at 6 ns.
+The run follows the sequence below. Times are those of the tt run; the release and the ratio
+write are measured in every run and printed.
 
 ================ ============================================================================
 Time             Event
 ================ ============================================================================
-0                operating point with en and hold high (set by .ic), so the bias starts on
-10 ps            rst_n falls, so the logic's reset levels follow within 0.3 ns
-66 ns            rst_n rises
-96 to 156 ns     writes of RATIO (k = 4), BAND (searched band), TRIM (32), CTRL (band and
-                 trim overrides)
-0.65 us          the logic ends its bias wait of 30 reference cycles and drops div_rst and
-                 hold on one edge, which releases the loop from vctl = vmid
-3.416 us         write of RATIO (k = 6), after which k changes at the next feedback boundary
-5.0 us           end of the 1.5 us step-response window, and of the run
+0                operating point with vctl at the preset (by .ic), the codes at their preset
+                 and the dividers in reset
+0 to 0.3 ns      reset of the logic and writes of RATIO (k = 4), BAND (searched band), TRIM
+                 (32) and CTRL (band and trim overrides), on a 20 GHz bench clock
+38 to 40 ns      the logic's bias wait of 30 cycles on the same clock
+40.25 ns         div_rst falls (release)
+41 ns            first reference edge, with 200 ps edges through 50 Ohm, and fb 0.5 to 1.1 ns
+                 late, depending on the ring's phase at release
+lock + 1.02 us   write of RATIO (k = 6) on the next reference falling edge, after every fb edge
+                 has stayed within 80 ps of its reference edge for 1.02 us
+write + 60 ns    k changes at the next feedback-cycle boundary, as on the chip
+write + 1.62 us  end of the run
 ================ ============================================================================
 
-The logic's Icarus outputs read low in the operating point, because d_cosim starts the digital
-simulation only with the transient. The .ic gives the operating point that the logic's reset
-would give, so the bias is at its own operating point from the start. Cold start from a supply
-ramp is the model's case, not this bench's.
+The analog part starts from its operating point with the bias settled, so the logic's reset,
+preset writes and bias wait run on the bench clock before the reference reaches the detector. In
+the first nanosecond the codes pass through zero and the logic's reset values, while the dividers
+are held in reset and the ring settles for 39 ns before release. The logic drives en high and hold
+low from the end of its bias wait on, so the deck ties both pins, and the pump and bias keep their
+operating point and vctl its preset. The vmid preset through hold is covered by the lock bench.
 
-3. Figures
+The host uses 80 ps where the measurement uses 100 ps, because the input bridges place an edge to
+within a time step. A loop that never holds lock is written at 2.5 us, so the run still ends, and
+lock is then not printed. The run stops on the host's done flag through ngspice's ``stop when``.
+With XSPICE devices in a circuit ngspice cuts its truncation tolerance trtol from 7 to 1, which
+shortens the steps at every ring edge, so the deck sets ``xtrtol`` back to the default that the
+lock bench runs with (see the note on the whole-run time).
+
+3. Ground straps
+----------------
+
+The top level joins each block's ground to its group's node through its own strap, and each
+group's node to the vss pin through 0.5 Ohm, so that the detector's and dividers' currents lift the
+ring's ground against the bias's as a shared trunk does (R37 of the design review). The straps are
+met1 at 0.125 Ohm a square, sized to each block's current, as the table below gives.
+
+============================== ============ ========= ================================
+Block                          Group node   Strap     Basis
+============================== ============ ========= ================================
+bias                           analog       5 Ohm     2 um by 80 um, 0.1 mA
+cp with lpf                    analog       2 Ohm     4 um by 64 um
+qsense                         analog       2 Ohm     as the pump
+pfd                            core         2 Ohm     4 um by 64 um
+ring                           core         1 Ohm     8 um by 64 um, about 1 mA
+dtrim                          core         1 Ohm     as the ring
+div2                           core         1 Ohm
+psel, former and div8          core         1 Ohm     one node
+obuf, all four                 core         0.5 Ohm   largest current
+============================== ============ ========= ================================
+
+4. Figures
 ----------
 
-The bench prints the figures below. The last three are rows of the specification, and each
-names the run that makes it.
+The bench prints the figures below. The last three are rows of the specification.
 
 ======================== ===================================================================
 Figure                   Definition
 ======================== ===================================================================
 band                     band searched for ratio 18 at the corner
-release_us               fall of hold through half supply (settling run)
+vctl_model_18_v          preset vctl, where the band's tuning curve gives 900 MHz
+release_us               fall of div_rst through half supply
 phase_error0_ns          first fb edge after release less its nearest reference edge
-logic_lock               1 when the logic's lock output is high at the ratio write
+write_us                 rise of the host's write flag (the ratio write's set-up)
+end_us                   last time point of the run
 vctl_18_v                vctl averaged over five reference periods before the step
-step_peak_ps             largest phase error of the step response (settling run)
+count_errors             feedback periods from the third after release on without exactly 18
+                         oscillator rising edges before the step and 19 from it on
+ground_ref_mv            amplitude at 50 MHz of the ring's ground less the bias's ground, over
+                         the spur window
+ground_pp_mv             peak-to-peak of the same difference over the spur window
+step_peak_ps             largest phase error of the step response
 model_step_peak_ps       the same from the model
 phase_error_diff_pct     phase-error part of the model error
 vctl_diff_pct            vctl part of the model error
-transistor_count_errors  feedback periods among the first ten of the transistor run without
-                         exactly 18 rising edges of the oscillator
-transistor_correction    1 when the phase error over those ten periods ends smaller than it
-                         starts and so does its change from edge to edge (the frequency error)
-transistor_spur_error_ns largest phase error in the spur window
-lock_us                  settling run: the fb edge from which every edge up to the ratio write is
-                         within 100 ps of its reference edge, held 1 us or more, less
-                         release_us (the rule of ``tools/lockmeas.py`` on that window). It is
-                         printed only when the transistor run has no count error and a
-                         correction of the right sign.
-spur_dbc                 transistor run: worse of the two reference sidebands of clk_i relative
-                         to the carrier, from a Hann-windowed spectrum of its last 8 reference
-                         periods, so the carrier and both sidebands fall on bins. The run fails
-                         when the carrier is not on 450 MHz, because the loop is then not in
-                         lock.
-model_error_pct          settling run against the model: larger of the two trajectory errors
-                         defined below
+lock_us                  the fb edge from which every edge up to the ratio write is within
+                         100 ps of its reference edge, held 1 us or more, less release_us (the
+                         rule of ``tools/lockmeas.py`` on that window). It is printed only when
+                         count_errors is 0.
+spur_dbc                 worse of the two reference sidebands of clk_i relative to the
+                         carrier, from a Hann-windowed spectrum of the last 16 reference
+                         periods before the ratio write, so the carrier and both sidebands fall
+                         on bins. The window must lie inside the held lock, and the run fails
+                         when the carrier is not on 450 MHz.
+model_error_pct          larger of the two trajectory errors defined below
 ======================== ===================================================================
 
 The model error compares two trajectories of the response to the ratio step from 18 to 19, both
@@ -112,54 +137,53 @@ the window, as a percentage of the largest absolute value of the transistor traj
 of the two is ``model_error_pct``. The run folder keeps both trajectories side by side in
 ``step_comparison.txt``.
 
-4. Results
+5. Results
 ----------
 
 The results at each corner are given in the table below. Every figure comes from the schematic
-(transistor netlists with junction areas and estimated wire loads), in the run of the loop bench
-that its row names. The cells were still being changed by their own benches, so a rerun can move
-these figures.
+(transistor netlists with junction areas, estimated wire loads and ground straps), in the loop
+bench's run at the corner's own supply and temperature (tt 1.8 V and 27 °C, ss 1.71 V and 125 °C,
+ff 1.89 V and -40 °C). The CPU time is that of the whole bench, one ngspice thread, on a shared
+machine, and it varied by half with the load.
 
 ========================================= ========= ========= ========= ==================
 Figure                                    tt        ss        ff        Run
 ========================================= ========= ========= ========= ==================
-band                                      5         2         11        search at vmid
-release_us                                0.646     0.646     0.646     settling
-phase_error0_ns                           1.42      1.58      1.43      settling
-logic_lock                                1         1         1         settling
-vctl_18_v                                 0.771     0.906     0.880     settling
-lock_us (limit 10)                        0.840     0.560     0.840     settling
-step_peak_ps                              3517      3985      3255      settling
-model_step_peak_ps                        3568      4019      3325      model
-phase_error_diff_pct                      2.34      3.02      2.45      settling, model
-vctl_diff_pct                             3.49      3.99      2.95      settling, model
-model_error_pct (limit 20)                3.49      3.99      2.95      settling, model
-transistor_count_errors                   0         0         0         transistor
-transistor_first_error_ns                 0.498     1.406     0.286     transistor
-transistor_correction                     1         1         1         transistor
-transistor_spur_error_ns                  0.075     0.313     0.029     transistor
-spur_dbc (limit -35)                      -49.9     -47.1     -51.4     transistor
-CPU time of the bench, s                  493       458       505
+band                                      5         2         none      search at vmid
+vctl_model_18_v                           0.792     0.936     none      model
+release_us                                0.040     0.040     none      transistors
+phase_error0_ns                           1.08      0.47      none      transistors
+lock_us (limit 10)                        0.521     0.661     none      transistors
+write_us                                  1.651     1.831     none      transistors
+end_us                                    3.271     3.451     none      transistors
+vctl_18_v                                 0.794     0.919     none      transistors
+count_errors                              0         0         none      transistors
+spur_dbc (limit -35)                      -51.8     -50.3     none      transistors
+ground_ref_mv                             0.020     0.020     none      transistors
+ground_pp_mv                              2.46      2.11      none      transistors
+step_peak_ps                              3686      4220      none      transistors
+model_step_peak_ps                        3601      4067      none      model
+phase_error_diff_pct                      2.29      3.71      none      transistors, model
+vctl_diff_pct                             2.35      2.48      none      transistors, model
+model_error_pct (limit 20)                2.35      3.71      none      transistors, model
+CPU time of the bench, minutes            17.8      19.9      none
 ========================================= ========= ========= ========= ==================
 
-At ss the phase error in the spur window still reaches 0.31 ns, because the transistor run starts
-with fb 1.4 ns late and takes longer to settle than at tt. The spur there includes that tail.
+At ff the run with the final duty trim and ring stalled at its operating point and gave no
+figure (see the note on it). With the earlier duty trim and ring the ff run locked in 0.441 us,
+with a spur of -52.7 dBc, a model error of 3.32 % and 20.7 CPU-minutes, and that earlier cell set
+gave 0.761 us, -51.9 dBc, 3.49 % and 18.6 CPU-minutes at ss (both without the ground straps).
 
-The step trajectories of the three corners are drawn below by ``tools/stepplot.py`` from the same
-runs (``step_comparison.txt``). Solid lines are the settling run, dashed lines the model.
+The step trajectories of the corners are drawn below by ``tools/stepplot.py`` from the same
+runs (``step_comparison.txt``). Solid lines are the transistor runs, dashed lines the model.
 
 .. image:: ../img/loop_step.png
 
-5. Limits
+6. Limits
 ---------
-
-The step response and lock come from the settling run, whose oscillator and divider are
-behavioural. The ring's own lag behind vctl and the divider's edge timing enter only the ten-cycle
-transistor run. The transistor run starts at the vctl where the ring deck's table gives 900 MHz,
-so any difference between that table and the ring in the loop shows as a frequency error that the
-run corrects. The spur is read after 22 cycles, and any part of that correction still under way
-can only raise it.
 
 The bench presets band and trim through the override bits, so the band search and the quadrature
 trim of the logic do not run here. They are covered by the logic bench and the model's start-up
-run.
+run. The ground straps of the top level are estimates from strap sizes and block currents, not
+from a drawn ground, and the supplies are ideal. The divider, selector and former are not drawn
+yet, so no figure comes from an extracted layout.

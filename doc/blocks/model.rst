@@ -34,9 +34,10 @@ event. The model uses a linear tuning curve for a given Kvco, or the measured pi
 of a band. It has no noise.
 
 The start-up follows the sequencer in the RTL. Its counts are read from ``rtl/atilt_ctrl.sv``
-(BIAS_CYCLES, SETTLE_CYCLES, COUNT_CYCLES, TRIM_STEPS, TRIM_WAIT_CYCLES, LOCK_WINDOW_CYCLES,
+(BIAS_CYCLES, SETTLE_CYCLES, COUNT_CYCLES, CHOICE_COUNT_CYCLES, TRIM_STEPS, TRIM_WAIT_CYCLES, LOCK_WINDOW_CYCLES,
 LOCK_WINDOWS, LOCK_TIMEOUT_CYCLES), and a missing file or parameter fails the bench. The sequence
-is the bias wait, five search steps of SETTLE_CYCLES plus COUNT_CYCLES, acquisition until one
+is the bias wait, five search steps of SETTLE_CYCLES plus COUNT_CYCLES (the last two on
+CHOICE_COUNT_CYCLES), acquisition until one
 exact window, the trim, and lock detection until LOCK_WINDOWS exact windows in a row. The search
 is the RTL's: four binary steps from band 8 on the q2 count at vmid, then a count of the neighbour
 across the target, keeping the band of the fourth step on a tie. A window is exact when q2 gives

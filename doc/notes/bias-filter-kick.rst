@@ -26,3 +26,11 @@ within 1 % of final 0.22 to 0.41 us after en at tt, ss and ff at -40 and
 sees the ring-start step. The ring bench, which starts that way, reads the same
 point at 976.1 MHz, 0.8 % high. That error is common to both temperature ends
 of the drift bench.
+
+A ring supply that comes up after en gives the same kick without a bypass to
+take it out. In a scratch deck at ff, -40 °C (band 0, vctl at vdd, schematic)
+with the bias already on and vddo ramped in 0.5 ns, i_osc stood at 0.938 V
+200 ns later, against 0.843 V with the ring started from its operating point,
+and the ring ran 2159 MHz against 1867 MHz. The bypass closes only after en
+rises, so en must rise after vddo is up. That rule, or a bypass trigger from
+the ring's supply, stays open.

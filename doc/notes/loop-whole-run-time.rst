@@ -6,11 +6,29 @@ d_cosim for 5.0 us: the logic's bias wait of 30 reference cycles, lock from vmid
 the ratio write at 3.4 us, and 1.5 us of step response, at 20 ps steps. At tt it had used 30.5
 CPU-minutes when it was stopped, short of the end of the run, against 20 CPU-minutes a corner for
 the whole bench. A 1.1 us run of the same deck had taken 3.3 CPU-minutes, so the later part of the
-run went slower than the lock bench's 3 CPU-minutes a microsecond, which was not traced further.
+run went slower than the lock bench's 3 CPU-minutes a microsecond. The bench then took the
+specification's two-run form, which R38 and R39 of the design review rejected: a run from a
+preset close to lock fits under 30 minutes, and the settling run's behavioural oscillator and
+counter leave the ring and the divider out of the model comparison.
 
-The bench now uses the specification's two-run form at every corner. The settling run keeps the
-bias, detector, pump and filter as transistors and the logic in d_cosim, with the oscillator a
-d_osc on the searched band's table from the ring deck at the corner and the divider a counter in
-the same Icarus run. The second run is thirty reference cycles of the whole top level on
-transistors alone, started at the settled vctl with fb late, whose first ten cycles give the
-count and the sign of the correction and whose last eight give the reference spur.
+Cause. With any XSPICE device in the circuit (d_cosim and its bridges) ngspice lowers its
+truncation tolerance trtol from 7 to 1, and its log says so ("Reducing trtol to 1 for xspice 'A'
+devices"). That tightens the time-step control at every edge of the ring, the divide-by-2 and
+the buffers, once all of them run. The lock bench has no XSPICE device and keeps 7. The first whole run
+of the present bench at tt, with trtol at 1, had not reached its end at about 3.1 us after 18
+CPU-minutes and was stopped by the bench's time-out. The same run with ``set xtrtol=7`` ended at
+3.13 us after 16.0 CPU-minutes of ngspice, 5.1 CPU-minutes a microsecond, which is the lock bench's
+rate (24.8 CPU-minutes for its two 2.4 us runs at tt). The earlier form's fast first microsecond is
+the bias wait, in which the divider chain is held in reset.
+
+Fix. The bench makes one whole transistor run a corner with ``xtrtol`` at 7. It starts from vctl
+preset where the searched band's tuning curve gives 900 MHz, with fb 0.5 to 1.3 ns late, runs the
+logic's reset, preset writes and bias wait on a bench clock before the reference starts, writes
+the ratio as soon as the lock rule has held for 1.02 us, and stops 1.62 us later. The lock rule
+and the 1.5 us response window set most of the run, which is 3.1 to 3.5 us long. With the final
+cells and the ground straps the bench took 17.8 CPU-minutes at tt, 2.7 of them for the block
+measurements (loop bench, tt, 27 °C). With the earlier cells it took 18.6 at ss and 20.7 at ff, and
+one tt run on a more heavily loaded machine took 28.7. That is under the 30 minutes of the
+specification's condition, though the load can bring it close, and over the 13 CPU-minutes
+planned for the bench in CI. That part stays open. At ff the final cells stall the run at its
+operating point (see the note on it).

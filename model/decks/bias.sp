@@ -11,9 +11,11 @@ cvc  vctl 0 10p
 cvm  vmid 0 10f
 
 * i_osc is the ring's tail gate, so it drives a copy of the tail (nfet lvt
-* 75/1, 25 fingers, over its res_high_po) with the rail held at 0.75 V
+* 75/1, 25 fingers, over its res_high_po) with the rail held at 0.75 V, and
+* the ring's own i_osc filter capacitor
 xtail rail iosc stail 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
 xrtail 0 stail 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
+xcf   iosc 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 vrail rail 0 0.75
 cwio  iosc 0 10f
 

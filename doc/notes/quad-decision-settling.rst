@@ -1,0 +1,44 @@
+quad bench: trim decisions taken before the averagers had settled
+=================================================================
+
+The quad bench took its six search decisions 57, 37, 37, 17 and 17 ns after
+each code step and clocked the comparator every 20 ns. The logic waits 7
+reference cycles (140 ns) and clocks the comparator once a decision. With the
+averager's slow pole near 22 ns and a step of up to 0.6 deg a code, the
+residual of the step before each decision was 0.3 to 0.9 deg, against the
+0.1 deg of settling that the architecture allows at a decision. A wrong
+decision moves the trimmed code by up to that residual. A schedule that
+settled every decision on that averager would have run about 550 ns, twice the
+CPU time.
+
+The averager was made faster (see qsense-averager-speed). The bench now
+computes every wait from the step that the code has just made, as
+tau*ln(step/0.1 deg), with tau taken from the qsense bench and a tenth added
+(12 ns at tt and ff, 18 ns at ss). The comparator gets one 5 ns pulse a
+decision and the code moves as the pulse falls, as in the logic. Tracking in
+the drift case moves one code a decision, each settled the same way, and ends
+once the comparator turns or the code is pinned at 0 or 63.
+
+On the committed ring, trim and divider cells at tt, nominal, the old bench
+with the old sensor and the new bench with the new sensor both ended at code
+24, with 1.67 and 1.67 deg of spacing error after trim, 3.70 and 3.73 deg
+before it, and 0.71 and 0.62 % of duty error. The run simulates 334 ns at tt
+(old 311 ns) and about 465 ns at ss, and took 70.5 s of CPU time at tt against
+69.9 s before, with the machine loaded by other runs.
+
+The CPU time a run did not come down to the 45 s that was aimed at. ngspice
+spends about 0.21 s a simulated ns on this netlist (2261 equations, 4.7
+Newton iterations a time point at 20 ps steps), and neither vntol nor abstol
+changes the iteration count. A 30 ps step moved the rising spacing by 0.28 deg
+and the duty by 0.2 %, and 40 ps by 0.76 deg and 0.5 %, against 0.13 deg and
+0.02 % between 10 and 20 ps, so the step stays at 20 ps (50 an oscillator
+cycle). With the 64-transistor duty trim, the quad bench with 16 samples and
+the drift case took 1460 s of CPU time at tt and 1623 s at ss for 17 runs,
+86 and 95 s a run, with the machine loaded by other runs. This stays open.
+
+With the ring's duty servo, osc sits at half the supply at the DC operating
+point. At ff, -40 C, mismatch sample 7 failed gmin and source stepping and
+the transient operating point then ran until the bench's 15 minute limit. The
+bench now sets ring1 low as an initial condition. With it the operating point
+of ff samples 1 to 8 converged, sample 7 through source stepping, and a whole
+run at tt, nominal, ended at code 31 with 0.99 deg after trim.

@@ -1,0 +1,35 @@
+quad: attempts at the spacing and duty rows
+===========================================
+
+Three designs were run in the quad bench with 16 mismatch samples, from the
+schematic, at each corner's own temperature. The spacing row (iq_error) is
+3 deg and the duty row (duty_error) is 1.5 %, both the specification's.
+
+The table below gives the worst sample of each run.
+
+=====================================================  ===========  ===========  ===========
+Attempt                                                tt           ss           ff
+=====================================================  ===========  ===========  ===========
+1. equal clk and clkb loads, larger first stages,      3.82 deg     14.14 deg    3.91 deg
+   trim search on the sensor                           1.62 to 1.73 % over the three corners
+2. ring duty servo, new duty trim, faster sensor,      4.26 deg     4.08 deg     2.74 deg
+   small third buffer stage (3.3/1.2 um)               0.99 %       1.74 %       0.91 %
+3. third stage 6.6/2.4 um at L = 0.3 um, second        3.17 deg     3.81 deg     not run
+   stage 3.6/5.0 um (p/n)                              0.81 %       0.88 %
+=====================================================  ===========  ===========  ===========
+
+In the third attempt one sample of 16 missed 3 deg at tt, and one of 14 at ss.
+At ss, samples 2 and 13 gave no figure, because the trimmed record held fewer
+than 12 rising edges of I (build/quad3/ss), so the ss row is not met either.
+The runs took 22.7 and 26.7 minutes of CPU time for 17 runs at tt and ss.
+
+In benches/obuf.sp the third attempt lowered the I minus Q high time sigma at
+tt from 7.7 to 5.3 ps over 16 samples, and the buffer's added high time from
+18.3 to 9.8 ps at tt, 6.4 to -11.5 ps at ss and 15.6 to 4.7 ps at ff. The
+spine-end duty is 49.36 %, 49.50 % and 48.74 %. Four buffers draw 1.61 mW at
+tt against 1.48 mW before. A first stage at L = 0.25 um cut the sigma to
+4.4 ps but added 24 ps of high time and was not kept.
+
+The third design stays. The best figures are 3.17 deg at tt and 3.81 deg at ss
+for the spacing row, which stays open, and 0.81 % at tt and 0.88 % at ss for
+the duty row, which is met at tt and not measured in two ss samples.
