@@ -22,7 +22,7 @@ xbiasa vdda 0 ena icpa ioa vmida bias
 vcpa  icpa dcpa 0
 xdcpa dcpa dcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtaila rla ioa sta 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcfa ioa 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcfa ioa 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtaila 0 sta 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrla  rla 0 {vrail}
 cw_ioa ioa 0 10f
@@ -38,7 +38,7 @@ xbias1p vdd1p 0 en1p icp1p io1p vmid1p bias
 vdd1p  vdd1p 0 {vdd}
 xdcp1p icp1p icp1p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail1p rl1p io1p st1p 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf1p io1p 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf1p io1p 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail1p 0 st1p 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl1p  rl1p 0 {vrail}
 cw_io1p io1p 0 10f
@@ -50,7 +50,7 @@ xbias2p vdd2p 0 en2p icp2p io2p vmid2p bias
 vdd2p  vdd2p 0 {vdd}
 xdcp2p icp2p icp2p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail2p rl2p io2p st2p 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf2p io2p 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf2p io2p 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail2p 0 st2p 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl2p  rl2p 0 {vrail}
 cw_io2p io2p 0 10f
@@ -62,7 +62,7 @@ xbias3p vdd3p 0 en3p icp3p io3p vmid3p bias
 vdd3p  vdd3p 0 {vdd}
 xdcp3p icp3p icp3p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail3p rl3p io3p st3p 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf3p io3p 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf3p io3p 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail3p 0 st3p 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl3p  rl3p 0 {vrail}
 cw_io3p io3p 0 10f
@@ -79,7 +79,7 @@ xbias1z vdd1z 0 en1z icp1z io1z vmid1z bias
 vcp1z  icp1z dcp1z 0
 xdcp1z dcp1z dcp1z 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail1z rl1z io1z st1z 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf1z io1z 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf1z io1z 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail1z 0 st1z 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl1z  rl1z 0 {vrail}
 cw_io1z io1z 0 10f
@@ -98,7 +98,7 @@ xbias2z vdd2z 0 en2z icp2z io2z vmid2z bias
 vcp2z  icp2z dcp2z 0
 xdcp2z dcp2z dcp2z 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail2z rl2z io2z st2z 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf2z io2z 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf2z io2z 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail2z 0 st2z 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl2z  rl2z 0 {vrail}
 cw_io2z io2z 0 10f
@@ -122,7 +122,7 @@ reng  vddg eng 1k
 xbiasg vddg gndg eng icpg iog vmidg bias
 xdcpg icpg icpg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtailg rlg iog stg 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcfg iog 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcfg iog 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtailg 0 stg 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrlg  rlg 0 {vrail}
 cw_iog iog 0 10f
@@ -135,7 +135,7 @@ vddc  vddc 0 {vdd}
 xbiasc vddc 0 0 icpc ioc vmidc bias
 xdcpc icpc icpc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtailc rlc ioc stc 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcfc ioc 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcfc ioc 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtailc 0 stc 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrlc  rlc 0 {vrail}
 
@@ -148,7 +148,7 @@ xbias1 vdd1 0 en1 icp1 io1 vmid1 bias
 vcp1  icp1 dcp1 0
 xdcp1 dcp1 dcp1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail1 rl1 io1 st1 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf1 io1 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf1 io1 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail1 0 st1 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl1  rl1 0 {vrail}
 
@@ -158,7 +158,7 @@ xbias2 vdd2 0 en2 icp2 io2 vmid2 bias
 vcp2  icp2 dcp2 0
 xdcp2 dcp2 dcp2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail2 rl2 io2 st2 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf2 io2 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf2 io2 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail2 0 st2 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl2  rl2 0 {vrail}
 
@@ -168,7 +168,7 @@ xbias3 vdd3 0 en3 icp3 io3 vmid3 bias
 vcp3  icp3 dcp3 0
 xdcp3 dcp3 dcp3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 xtail3 rl3 io3 st3 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=75 nf=25
-xcf3 io3 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 m=1
+xcf3 io3 0 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1
 xrtail3 0 st3 0 sky130_fd_pr__res_high_po W=2.0 L=3.87
 vrl3  rl3 0 {vrail}
 

@@ -54,6 +54,17 @@ def cycle_counts(oscillator, feedback):
 # -----------------------------------------------------------------------------
 # Reference spur
 # -----------------------------------------------------------------------------
+def reference_window(time, value, start, periods, reference_hz, step):
+    """value resampled on a uniform grid over a whole number of reference
+    periods from start."""
+    stop = start + periods / reference_hz
+    if start < time[0] or stop > time[-1] + step / 2:
+        raise MeasureError("the window runs outside the waveform")
+    count = int(round((stop - start) / step))
+    grid = start + np.arange(count) * step
+    return grid, np.interp(grid, time, value)
+
+
 def spur_dbc(time, value, start, periods, reference_hz=50e6, step=10e-12):
     """Worse of the two reference sidebands of the strongest tone, in dBc.
 
@@ -62,12 +73,8 @@ def spur_dbc(time, value, start, periods, reference_hz=50e6, step=10e-12):
     Hann window keeps the carrier's skirt off the sidebands."""
     if periods < 4:
         raise MeasureError("the spur window needs at least four reference periods")
-    stop = start + periods / reference_hz
-    if start < time[0] or stop > time[-1] + step / 2:
-        raise MeasureError("the spur window runs outside the waveform")
-    count = int(round((stop - start) / step))
-    grid = start + np.arange(count) * step
-    samples = np.interp(grid, time, value)
+    _, samples = reference_window(time, value, start, periods, reference_hz, step)
+    count = len(samples)
     samples = samples - samples.mean()
     spectrum = np.abs(np.fft.rfft(samples * np.hanning(count)))
     carrier = int(np.argmax(spectrum[periods:])) + periods
@@ -86,12 +93,8 @@ def reference_tone(time, value, start, periods, reference_hz=50e6, step=10e-12):
     peak-to-peak swing, over a whole number of reference periods."""
     if periods < 1:
         raise MeasureError("the window needs at least one reference period")
-    stop = start + periods / reference_hz
-    if start < time[0] or stop > time[-1] + step / 2:
-        raise MeasureError("the window runs outside the waveform")
-    count = int(round((stop - start) / step))
-    grid = start + np.arange(count) * step
-    samples = np.interp(grid, time, value)
+    grid, samples = reference_window(time, value, start, periods, reference_hz, step)
+    count = len(samples)
     tone = 2 * abs(np.sum(samples * np.exp(-2j * np.pi * reference_hz * (grid - start)))) / count
     return float(tone), float(np.ptp(samples))
 
