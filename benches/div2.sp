@@ -1,17 +1,28 @@
 div2 bench: divide-by-2 driven by the duty trim, with its top-level loads
 * =============================================================================
-* div2.sp              phase edges, I and Q high times and power
+* div2.sp              phase edges, high times, power, start from reset
 * =============================================================================
 
 * -----------------------------------------------------------------------------
 * Case
 * -----------------------------------------------------------------------------
-.param fosc  = 1000
+* start = 1 runs a clock just above the ring's fastest start at each corner
+* (fstart, chosen by vdd) and releases the reset eight times, each an eighth
+* of a period later against clk.
+.param start  = 0
+.param fstart = {vdd < 1.75 ? 1400 : vdd > 1.85 ? 2300 : 1800}
+.param fosc  = {start > 0.5 ? fstart : 1000}
 .param tper  = {1u/fosc}
 .param edge  = 60p
 .param tcode = 32
 .param tmeas = 10n
 .param tmax  = 5p
+.param trel  = 3.1n
+.param tcyc  = {8.125*tper}
+.param tend  = {start > 0.5 ? trel + 8*tper + 7*tcyc : tmeas + 12*tper}
+.csparam start = {start}
+.csparam trel  = {trel}
+.csparam tcyc  = {tcyc}
 .csparam tper  = {tper}
 .csparam tmeas = {tmeas}
 .csparam supply = {vdd}
@@ -34,7 +45,8 @@ vt3 t3 0 {vdd * bit(tcode, 3)}
 vt4 t4 0 {vdd * bit(tcode, 4)}
 vt5 t5 0 {vdd * bit(tcode, 5)}
 vrst rsts 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
-rrst rsts div_rst 1k
+vrep rsta rsts pulse(0 {vdd*start} {trel + 6*tper} 100p 100p {2*tper - 100p} {tcyc})
+rrst rsta div_rst 1k
 xdtrim vddo 0 osc t0 t1 t2 t3 t4 t5 clk clkb dtrim
 
 * -----------------------------------------------------------------------------
@@ -82,7 +94,7 @@ csq2 iq_q  0    100f
 .options klu
 * The time step is held to 5 ps because a coarser one scatters the high times
 * by about a picosecond.
-.tran {tmax} {tmeas + 12*tper} 0 {tmax}
+.tran {tmax} {tend} 0 {tmax}
 
 * -----------------------------------------------------------------------------
 * High times over four output periods, delays from the clock edges
@@ -90,6 +102,38 @@ csq2 iq_q  0    100f
 .control
 run
 let mid = supply/2
+
+* Start from reset
+* Each release is followed by two output periods in which p0 and p90 must each
+* swing past 10 and 90 % of the supply.
+if start gt 0.5
+let lo = 0.1*supply
+let hi = 0.9*supply
+let fails = 0
+let k = 0
+while k lt 8
+  let ta = trel + 8*tper + (k - 1)*tcyc
+  if k eq 0
+    let ta = trel
+  end
+  let n = 0
+  while n lt 2
+    let tb = ta + (2 + 2*n)*tper
+    let tc = tb + 2*tper
+    meas tran p0min min v(p0) from=$&tb to=$&tc
+    meas tran p0max max v(p0) from=$&tb to=$&tc
+    meas tran p90min min v(p90) from=$&tb to=$&tc
+    meas tran p90max max v(p90) from=$&tb to=$&tc
+    let bad = (p0min gt lo) or (p0max lt hi) or (p90min gt lo) or (p90max lt hi)
+    let fails = fails + bad
+    let n = n + 1
+  end
+  let k = k + 1
+end
+echo "start_fail_periods = $&fails"
+else
+
+* High times and delays
 let t0 = tmeas
 let h0 = 0
 let h1 = 0
@@ -150,5 +194,6 @@ echo "duty_p90_pct = $&duty_p90_pct"
 echo "clk_skew_rise_ps = $&clk_skew_rise_ps"
 echo "clk_skew_fall_ps = $&clk_skew_fall_ps"
 echo "power_uw = $&power_uw"
+end
 .endc
 .end

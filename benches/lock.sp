@@ -101,8 +101,13 @@ clt  iq_late 0 5f
 .csparam tstop = {tstop}
 
 * ring1 starts low, so the operating point is not sought at the ring's
-* metastable point, where it failed at ff, -40 C with the duty servo
-.ic v(xdut.xring.ring1)=0
+* metastable point, where it failed at ff, -40 C with the duty servo. The
+* bias's timer starts empty, as at en's rise, so its bypass is closed when the
+* held ring starts: the fixed tail's gate charge moves as the rail leaves
+* ground, and the bypass takes that step out in about 0.2 us. On the chip the
+* ring starts inside the bypass in the same way. With the timer full, the
+* filter held i_osc about 0.1 V high, decaying with a 6 us time constant.
+.ic v(xdut.xring.ring1)=0 v(xdut.xbias.n_tm)=0
 
 .options klu
 .meas tran ia avg i(vdda) from={tstop - 1u} to={tstop}

@@ -157,8 +157,11 @@ cw_d270 dummy270 0 20f
 
 * ring1 starts low, so the transient does not start from the ring's
 * metastable point, where the operating point hung at ff, -40 C with the
-* duty servo and some mismatch samples.
-.ic v(xring.ring1)=0
+* duty servo and some mismatch samples. The bias's timer starts empty, as at
+* en's rise, so its bypass is closed when the held ring starts and takes out
+* the step of the fixed tail's gate charge. With the timer full, i_osc stood
+* about 0.1 V high and the ring ran about 15 % fast for the whole run.
+.ic v(xring.ring1)=0 v(xbias.n_tm)=0
 
 .save v(osc) v(iq_i) v(iq_q) v(iq_late)
 .options klu

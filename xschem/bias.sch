@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1060 1330 0 1 {name=l108 lab=nr}
 C {devices/lab_pin.sym} 1060 1390 0 1 {name=l109 lab=n_byp}
 C {devices/lab_pin.sym} 1060 1360 0 1 {name=l110 lab=vss}
 T {bypass, lvt to stay on at ss and -40 C} 1090 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1360 0 0 {name=MB2 L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1360 0 0 {name=MB2 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1280 1360 0 0 {name=l111 lab=n_tb}
 C {devices/lab_pin.sym} 1320 1330 0 1 {name=l112 lab=n_byp}
 C {devices/lab_pin.sym} 1320 1390 0 1 {name=l113 lab=i_osc}
 C {devices/lab_pin.sym} 1320 1360 0 1 {name=l114 lab=vss}
-T {closed from en rising until the timer runs out} 1350 1400 0 0 0.15 0.15 {}
+T {closed from en rising until the timer runs out; narrow, because its turn-off charge lands on i_osc} 1350 1400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 1360 0 0 {name=RT W=0.35 L=575 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 1330 0 1 {name=l115 lab=en}
 C {devices/lab_pin.sym} 1560 1390 0 1 {name=l116 lab=n_tm}

@@ -84,8 +84,13 @@ cdone    done    0 1f
 + v(k0)={vdd * bit(kcode, 0)} v(k1)={vdd * bit(kcode, 1)} v(k2)={vdd * bit(kcode, 2)} v(k3)={vdd * bit(kcode, 3)}
 
 * ring1 starts low, so the operating point is not sought at the ring's
-* metastable point, where it failed at ff, -40 C with the duty servo
-.ic v(xdut.xring.ring1)=0
+* metastable point, where it failed at ff, -40 C with the duty servo. The
+* bias's timer starts empty, as at en's rise, so its bypass is closed when the
+* held ring starts: the fixed tail's gate charge moves as the rail leaves
+* ground, and the bypass takes that step out in about 0.2 us. On the chip the
+* ring starts inside the bypass in the same way. With the timer full, the
+* filter held i_osc about 0.1 V high, decaying with a 6 us time constant.
+.ic v(xdut.xring.ring1)=0 v(xdut.xbias.n_tm)=0
 
 * -----------------------------------------------------------------------------
 * Device under test

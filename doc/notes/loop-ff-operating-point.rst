@@ -13,4 +13,9 @@ Cause. Not traced. The new duty trim was reported to fail its own operating poin
 an earlier version, with the ring's duty servo holding osc at half supply there, and the top level
 adds the whole loop around it.
 
-Fix. Open. The loop rows at ff have no figure from the final cells.
+Fix. The deck holds ring1 low by .ic, so the operating point is sought with the ring stopped
+rather than at its metastable point, and the run starts at ff. The held ring then started with
+i_osc about 0.1 V high until the bias's timer was also started empty (see the note on the ring-start
+lift in the whole-loop decks). With both, and the narrower bypass switch, the loop bench at ff locked
+from preset in 0.66 us, with a reference spur of -52.43 dBc and a model error of 2.1 % (loop bench,
+ff, schematic).
