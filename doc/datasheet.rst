@@ -60,6 +60,15 @@ q2             output    divide-by-4 of the selector output, to the logic
 iq_late        output    high when Q lags I by more than 90°
 ============== ========= ====================================================
 
+All four supplies must be within their range before en rises. The bias closes
+a bypass across the ring's tail filter for about 1.5 µs after en rises, and the
+ring starts inside it. A ring supply that comes up later moves the tail's gate
+by about 0.1 V with no bypass to take it out, and the ring then runs up to 16 %
+fast for several microseconds (2159 against 1867 MHz at ff, -40 °C, band 0 with
+vctl at vdd, in a scratch deck of the schematic). The timer empties while en is
+low (bias bench cases of 0.3, 1 and 3 µs), so every later rise gets the whole
+bypass.
+
 3. Frequency plan
 =================
 

@@ -16,7 +16,9 @@ temperature ends, fed the ring from the bias cell, ran the loop at ss and ff at
 ratio 18 and the quadrature chain with 16 mismatch samples, and added R22 to
 R34. A review of the changes made since, by a reviewer new to the design,
 worked cases through the new bias, ring, former, logic and loop bench with two
-scratch runs and added R35 to R40. The table below gives each failing case, its severity, the fix taken into
+scratch runs and added R35 to R40. R41 and R42 are failures found afterwards in
+the benches' own runs (a divide-by-2 that did not start, and a loop that did not
+lock at tt). The table below gives each failing case, its severity, the fix taken into
 the design, and the test or run that covers it, with the run's state in
 parentheses. "To come" marks a covering run that is not built yet, and every
 row or item not met stands in the pending list that CI prints.
@@ -400,6 +402,32 @@ The findings are listed in the order of the review.
        again before 256 held windows.
      - Logic bench cases relock_after_close_slowdowns and
        relock_step_out_of_reach (met).
+   * - R41
+     - The divide-by-2's master opened on rst while its reset pfet on p90 and
+       its pull-down still sat on rstb, one inverter later. With the clock low
+       in that gap both master outputs ended high, and the two latches then
+       copied an equal pair back and forth without dividing (div2 bench copy
+       at ss, 2200 MHz, and a quad bench copy at ss near 1155 MHz).
+     - moderate
+     - None yet. A chain of three reset inverters fixed the order but
+       shortened the first feedback period after reset at ff by 1.07
+       oscillator periods in the divider bench's ring case, so it was taken
+       out (pending, div2_cold_start).
+     - div2 bench start case, project row div2_start at tt, ss and ff (eight
+       releases at 1800, 1400 and 2300 MHz, met); the failing clocks at ss
+       are not in a row yet.
+   * - R42
+     - The whole-loop and quadrature decks held the ring stopped in the
+       operating point with the bias's bypass already open, so the ring's
+       start moved the fixed tail's gate about 0.1 V and the ring ran 15 to
+       25 % fast for microseconds. The bypass switch's own turn-off then
+       moved i_osc by 1.7 mV and the loop's phase by about 225 ps.
+     - serious
+     - The decks start the bias's timer empty, as at en's rise, so the
+       ring starts inside the bypass as on the chip. The bypass switch is
+       0.5 um instead of 4 um.
+     - Lock bench at tt, loop bench at tt, ss and ff, quad bench, bias bench
+       rows at every corner.
 
 2. Checked without fault
 ========================

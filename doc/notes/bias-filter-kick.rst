@@ -32,5 +32,5 @@ take it out. In a scratch deck at ff, -40 °C (band 0, vctl at vdd, schematic)
 with the bias already on and vddo ramped in 0.5 ns, i_osc stood at 0.938 V
 200 ns later, against 0.843 V with the ring started from its operating point,
 and the ring ran 2159 MHz against 1867 MHz. The bypass closes only after en
-rises, so en must rise after vddo is up. That rule, or a bypass trigger from
-the ring's supply, stays open.
+rises, so en must rise after vddo is up. The datasheet's pin section states
+that rule for every supply.
