@@ -409,13 +409,15 @@ The findings are listed in the order of the review.
        copied an equal pair back and forth without dividing (div2 bench copy
        at ss, 2200 MHz, and a quad bench copy at ss near 1155 MHz).
      - moderate
-     - None yet. A chain of three reset inverters fixed the order but
-       shortened the first feedback period after reset at ff by 1.07
-       oscillator periods in the divider bench's ring case, so it was taken
-       out (pending, div2_cold_start).
+     - The reset runs through three inverters, and each reset device lets go
+       before the half of the master that writes against it opens. At ss one
+       release of eight still fails at 2200 MHz, above the ring's fastest
+       clock there. At ff the first feedback period after reset in the
+       divider bench's ring case is 1.07 oscillator periods short (pending,
+       divider_overspeed).
      - div2 bench start case, project row div2_start at tt, ss and ff (eight
-       releases at 1800, 1400 and 2300 MHz, met); the failing clocks at ss
-       are not in a row yet.
+       releases at 1800, 1400 and 2300 MHz, met), quad bench drift case at
+       ss (met).
    * - R42
      - The whole-loop and quadrature decks held the ring stopped in the
        operating point with the bias's bypass already open, so the ring's

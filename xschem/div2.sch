@@ -16,16 +16,17 @@ C {devices/opin.sym} -300 -210 0 0 {name=p8 lab=p180}
 C {devices/opin.sym} -300 -180 0 0 {name=p9 lab=p270}
 T {clocked inverters drive both nodes of each latch at once, so a phase and its complement switch together} 0 1220 0 0 0.25 0.25 {}
 T {rst freezes the master with p90 high, and the running slave then holds p0 low} 0 1260 0 0 0.25 0.25 {}
+T {On release MR4 and MR1 let go before the master opens. A master that opened while a reset device still held one node would write p90 and p270 alike, and the two latches then copy that equal pair back and forth without dividing.} 0 1300 0 0 0.25 0.25 {}
 T {master, p90 follows p0 while clk is low} -20 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MM1 L=0.15 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -260 0 0 {name=l1 lab=rst}
+C {devices/lab_pin.sym} -20 -260 0 0 {name=l1 lab=rstd}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=mtop}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l4 lab=vdd}
-T {reset freezes the master} 110 -270 0 0 0.2 0.2 {}
+T {on rstd, so the pull-up opens only after MR4 has let go of p90} 110 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -140 0 0 {name=MM2 L=0.15 W=24 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,11 +49,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MM4 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l13 lab=rstb}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l13 lab=rstdb}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l14 lab=mfoot}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=vss}
-T {reset freezes the master} 110 90 0 0 0.2 0.2 {}
+T {on rstdb, so the pull-down opens only after MR1 has let go of p270} 110 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MM5 L=0.15 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -221,7 +222,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 840 -260 0 0 {name=MR1 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -260 0 0 {name=l89 lab=rst}
+C {devices/lab_pin.sym} 820 -260 0 0 {name=l89 lab=rstd}
 C {devices/lab_pin.sym} 860 -290 0 1 {name=l90 lab=p270}
 C {devices/lab_pin.sym} 860 -230 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 860 -260 0 1 {name=l92 lab=vss}
@@ -272,3 +273,39 @@ C {devices/lab_pin.sym} 860 130 0 1 {name=l110 lab=p90}
 C {devices/lab_pin.sym} 860 70 0 1 {name=l111 lab=vdd}
 C {devices/lab_pin.sym} 860 100 0 1 {name=l112 lab=vdd}
 T {Drives p90 high in reset. The keeper alone lost p90 to charge sharing with the frozen master's stack at ss.} 950 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MR5 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l113 lab=rstb}
+C {devices/lab_pin.sym} 860 250 0 1 {name=l114 lab=rstd}
+C {devices/lab_pin.sym} 860 190 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 860 220 0 1 {name=l116 lab=vdd}
+T {second reset inverter, drives the 24 um MM1} 950 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 340 0 0 {name=MR6 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 340 0 0 {name=l117 lab=rstb}
+C {devices/lab_pin.sym} 860 310 0 1 {name=l118 lab=rstd}
+C {devices/lab_pin.sym} 860 370 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 860 340 0 1 {name=l120 lab=vss}
+T {second reset inverter, drives the 24 um MM1} 950 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 460 0 0 {name=MR7 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 460 0 0 {name=l121 lab=rstd}
+C {devices/lab_pin.sym} 860 490 0 1 {name=l122 lab=rstdb}
+C {devices/lab_pin.sym} 860 430 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 860 460 0 1 {name=l124 lab=vdd}
+T {third reset inverter, drives MM4} 950 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 580 0 0 {name=MR8 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 580 0 0 {name=l125 lab=rstd}
+C {devices/lab_pin.sym} 860 550 0 1 {name=l126 lab=rstdb}
+C {devices/lab_pin.sym} 860 610 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 860 580 0 1 {name=l128 lab=vss}
+T {third reset inverter, drives MM4} 950 570 0 0 0.2 0.2 {}

@@ -22,9 +22,9 @@ equal delays and clk and clkb each see 24 um of pfet gate and 5 um of nfet gate.
 nfets are 1.5 um, because a narrower one loses too much of its contest with the keeper at ss
 and 125 C and the phase's fall then moves with the corner.
 
-The cell has 28 transistors: 12 in each latch (including the master's two reset devices and
-the slave's two always-on devices), a reset nfet on p270, a reset pfet on p90 and a
-two-transistor reset inverter.
+The cell has 32 transistors: 12 in each latch (including the master's two reset devices and
+the slave's two always-on devices), a reset nfet on p270, a reset pfet on p90 and a chain
+of three reset inverters.
 
 2. Ports
 --------
@@ -52,6 +52,13 @@ two inputs are equal drives both outputs alike and can stay there. The reset sta
 0, p90 = 1, p180 = 1, p270 = 0, and the former's reset relies on it. After rst falls, p90
 falls on the next clk falling edge and p0 rises on the clk rising edge after that.
 
+rst runs through three inverters (rstb, rstd, rstdb). The reset pfet on p90 is driven by
+rstb and the reset nfet on p270 by rstd, while the master's series pfet is driven by rstd
+and its series nfet by rstdb. Each reset device therefore lets go before the half of the
+master that writes against it opens. A master that opened while a reset device still held
+one of its nodes would leave p90 and p270 equal, and the two latches would then pass that
+equal pair back and forth without dividing.
+
 4. Results
 ----------
 
@@ -60,7 +67,7 @@ through 200 ohm, and the trim drives the divide-by-2. The phases carry the selec
 former and the counter at k = 8, four output buffers with the I and Q spines, and the wire
 loads of the top level. High times are averaged over four output periods after 10 ns, at
 half the supply, with a 5 ps time step. The figures below are from the schematic, nominal,
-at each corner's own temperature. Power is the vddd domain, which also feeds the selector,
+at each corner's own temperature (div2 bench at tt, ss and ff, no samples). Power is the vddd domain, which also feeds the selector,
 former and counter.
 
 ===============================  ======  ======  ======
@@ -68,13 +75,13 @@ Figure                           tt      ss      ff
 ===============================  ======  ======  ======
 p0 rise delay from clk (ps)      85.1    92.7    70.2
 p0 fall delay from clk (ps)      73.0    100.4   52.9
-p0 high time (ps)                987.3   1007.9  981.9
-p90 high time (ps)               986.8   1008.9  979.8
-I minus Q high time (ps)         0.55    -1.01   2.12
+p0 high time (ps)                987.4   1007.9  982.0
+p90 high time (ps)               986.8   1009.0  979.9
+I minus Q high time (ps)         0.53    -1.07   2.12
 p0 duty (%)                      49.37   50.40   49.10
 p90 duty (%)                     49.34   50.45   48.99
 clk rise minus clkb fall (ps)    3.39    -1.44   6.63
-clk fall minus clkb rise (ps)    -1.80   0.42    -3.30
+clk fall minus clkb rise (ps)    -1.80   0.41    -3.30
 vddd power (uW)                  559     498     617
 ===============================  ======  ======  ======
 
@@ -87,10 +94,9 @@ The bench's start case (start = 1, row div2_start) runs the clock at 1800, 1400 
 2300 MHz at tt, ss and ff, above the ring's fastest start at each corner, and releases the
 reset eight times, each an eighth of a clock period later. Every release must be followed
 by two output periods in which p0 and p90 swing past 10 and 90 % of the supply. The count
-of periods that do not is 0 at tt, ss and ff (div2 bench start case, schematic, nominal),
-and the three runs take about 65 s of CPU time together. At ss the same case counts 2 with
-the clock at 2000 and at 2200 MHz, from a race in the reset's release that stays open (see
-the notes).
+of periods that do not is 0 at tt, ss and ff (schematic, nominal), and the three runs
+take about 65 s of CPU time together. At ss the same case with the clock at 2200 MHz still fails after one
+release of eight.
 
 The phase duty follows temperature more than process, as the same bench at the other
 temperature ends shows (schematic).
