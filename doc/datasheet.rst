@@ -120,9 +120,9 @@ held windows and then again at the neighbouring band across the target.
 =======
 
 The loop parameters below are measured by the model bench at each corner from
-block runs at that corner (schematic, model bench runs while designing). The
-crossover, margin and lock time are the model's from the sign-off run, the
-worst over every ratio and every local gain that the band search may leave.
+block runs at that corner (schematic), in the sign-off run of section 6. The
+crossover, margin and lock time are the model's, the worst over every ratio and
+every local gain that the band search may leave.
 
 ========================== ============= ============= ============= ==========
 Quantity                   tt            ss            ff            Limit
@@ -131,13 +131,13 @@ Icp on detector pulses     33.5 µA       31.4 µA       36.8 µA
 R, C1, C2 (lpf cell)       33.0 kΩ,      38.5 kΩ,      28.3 kΩ,
                            9.99 pF,      11.21 pF,     8.83 pF,
                            0.529 pF      0.597 pF      0.465 pF
-local gain, every segment  127 to 305    92 to 222     170 to 401
+local gain, every segment  123 to 296    90 to 215     168 to 385
                            MHz/V         MHz/V         MHz/V
-ring lag behind vctl       5.7 / 3.2 ns  6.4 / 4.4 ns  5.2 / 2.6 ns
+ring lag behind vctl       5.8 / 3.3 ns  6.1 / 4.6 ns  5.1 / 2.5 ns
 (0.5 V / 1.2 V)
-crossover, MHz             1.84 to 2.10  1.79 to 1.98  2.07 to 2.20  1.5 to 3
-phase margin, least        53.2°         53.1°         52.6°         50°
-lock from reset, longest   8.12 µs       8.12 µs       8.76 µs       15 µs
+crossover, MHz             1.79 to 2.10  1.77 to 1.95  2.05 to 2.18  1.5 to 3
+phase margin, least        53.2°         53.3°         52.8°         50°
+lock from reset, longest   9.40 µs       9.40 µs       10.04 µs      15 µs
 ========================== ============= ============= ============= ==========
 
 The model, its equations and the way the gain cases are chosen are in the
@@ -158,62 +158,46 @@ with its reason.
 ================================================= ============== ============== ============== ================
 Row                                               tt             ss             ff             Limit
 ================================================= ============== ============== ============== ================
-lowest band's bottom, -40 and 125 °C              564            429            759            ≤ 800 MHz
-highest band's top, -40 and 125 °C                1337           1126           1617           ≥ 1000 MHz
-least band overlap, -40 and 125 °C, %             8.8            8.1            8.9            ≥ 5
+lowest band's bottom, -40 and 125 °C              562            428            757            ≤ 800 MHz
+highest band's top, -40 and 125 °C                1328           1117           1607           ≥ 1000 MHz
+least band overlap, -40 and 125 °C, %             8.7            8.2            8.7            ≥ 5
+ring duty error, -40 and 125 °C, %                0.71           0.88           0.40           printed
 ratio errors, k = 0 to 8                          0              0              0              0
-ratio errors, ring at band 0, vctl at vdd         0              4              0              0 (pending)
-I/Q spacing after trim, 16 samples, deg           3.82           14.14          3.91           ≤ 3 (pending)
-I/Q spacing before trim, 16 samples, deg          10.8           34.0           7.9            printed
-duty error, 16 samples, %                         1.62           1.73           1.73           ≤ 1.5 (pending)
-crossover, MHz (model)                            1.84 to 2.10   1.79 to 1.98   2.07 to 2.20   1.5 to 3
-phase margin, deg (model)                         53.2           53.1           52.6           ≥ 50
-lock from reset, µs (model)                       8.12           8.12           8.76           ≤ 15
-drift margin, % (model, stretch)                  1.75           0.59           -1.56          ≥ 0
-lock from preset, ratio 18, µs                    0.84           0.56           0.84           ≤ 10
-reference spur, dBc                               -47.5          -47.0          -51.9          ≤ -35
-model against loop, ratio step, %                 3.56           3.97           2.96           ≤ 20
-least vctl after drift, V                         0.647          0.478          0.562          ≥ 0.45
-largest vctl after drift, V                       1.044          1.068          1.020          ≤ 1.25
+ratio errors, ring at band 0, vctl at vdd         0              0              1              0 (pending)
+least set margin, ps                              101.9          136.5          76.8           ≥ 30
+least clear margin, ps                            144.6          162.5          91.2           ≥ 30
+I/Q spacing after trim, 16 samples, deg           3.34           4.35           3.15           ≤ 3 (pending)
+I/Q spacing before trim, 16 samples, deg          4.00           6.43           3.78           printed
+duty error, 16 samples, %                         0.83           0.96           1.37           ≤ 1.5
+spacing trimmed at -40 °C, read at 125 °C, deg    0.79           2.01           1.31           ≤ 3
+crossover, least, MHz (model)                     1.79           1.77           2.05           1.5 to 3
+phase margin, deg (model)                         53.2           53.3           52.8           ≥ 50
+lock from reset, µs (model)                       9.40           9.40           10.04          ≤ 15
+drift margin, % (model, stretch)                  2.16           1.54           -0.93          ≥ 0
+lock from preset, ratio 18, µs                    0.86           1.32           0.66           ≤ 10
+reference spur, dBc                               -50.84         -50.91         -52.43         ≤ -35
+model against loop, ratio step, %                 2.79           2.80           2.14           ≤ 20
+least vctl after drift, V                         0.664          0.523          0.576          ≥ 0.45
+largest vctl after drift, V                       0.974          1.101          1.030          ≤ 1.25
 least settled bias output, µA, -40 and 125 °C     8.28           7.20           9.86           ≥ 6
 largest settled bias output, µA, -40 and 125 °C   10.69          9.26           13.06          ≤ 15
-bias start-up to 90 %, µs, -40 and 125 °C         0.19           0.24           0.14           ≤ 0.6
-tail error after a power-down, %, -40 and 125 °C  0.08           0.04           0.04           ≤ 1
-largest trim step, ps                             7.00           4.45           5.75           ≤ 3 (pending)
-codes stopping the fastest clock, -40 and 125 °C  5              18             19             0 (pending)
-I and Q high-time difference, ps                  1.96           9.28           0.07           ≤ 3 (pending)
-spacing trimmed at -40 °C, read at 125 °C, deg    12.4           20.4           13.5           ≤ 3 (pending)
+bias start-up, µs, -40 and 125 °C                 0.20           0.30           0.15           ≤ 0.6
+tail error after a power-down, %, -40 and 125 °C  0.08           0.25           0.09           ≤ 1
+largest trim step, ps, -40 and 125 °C             2.16           2.70           1.75           ≤ 3
+codes stopping the fastest clock, -40 and 125 °C  0              0              0              0
+I and Q high-time difference, ps                  0.53           1.07           2.12           ≤ 3
 ================================================= ============== ============== ============== ================
 
-The quadrature rows above predate the ring's duty servo, the new duty trim,
-the faster sensor averager and the resized buffer. The quad bench was then run
-alone with 16 samples at each corner (``signoff sim``, schematic) and gave the
-figures below. At tt the duty trim was one inverter size short of its final
-cell. At ff samples 7 and 13 hung at the operating point, which the bench now
-avoids with an initial condition on the ring, and samples 14 to 16 and the
-drift case were not run.
-
-================================================= ============== ============== ============== ================
-Row                                               tt             ss             ff             Limit
-================================================= ============== ============== ============== ================
-I/Q spacing after trim, deg                       4.26 (3 miss)  4.08 (4 miss)  2.74 (11 runs) ≤ 3
-I/Q spacing before trim, deg                      4.67           5.60           4.12           printed
-duty error, %                                     0.99           1.74 (1 miss)  0.91 (11 runs) ≤ 1.5
-spacing trimmed at -40 °C, read at 125 °C, deg    1.21           1.82           not run        ≤ 3
-================================================= ============== ============== ============== ================
-
-At tt the lock bench gives lock from preset in 0.73 µs at ratio 16 and 0.79 µs
-at ratio 20 (limit 10 µs), and 3.72 mW at ratio 20 (limit 9 mW, stretch 6 mW).
+At tt the lock bench gives lock from preset in 1.09 µs at ratio 16 and 1.11 µs
+at ratio 20 (limit 10 µs), and 4.25 mW at ratio 20 (limit 9 mW, stretch 6 mW).
 The logic bench runs 49 cases with no failure and finds no unknown output
-after reset.
-
-The lock bench runs at tt only, at ratios 16 and 20, as its row asks. The loop
-rows come from the specification's two-run form at every corner (a settling
-run with the transistor bias, detector, pump and filter, a behavioural
-oscillator on the searched band's table and a counting divider, with the logic
-in d_cosim, and 30 reference cycles of the whole transistor top level started
-in lock). A review found that a whole transistor run would fit (R38 and R39 of
-the design review), so those rows stand as open review items.
+after reset. The lock bench runs at tt only, at ratios 16 and 20, as its row
+asks. The loop rows come from one whole transistor run a corner (loop bench),
+with the logic in d_cosim, from preset codes to lock and through a ratio write
+from 18 to 19. The model's error on that step is the largest
+difference between the model and the run over a 1.5 µs window, in phase error
+or in vctl, as a share of the run's own largest value (block description of
+the loop, section 4).
 
 7. Blocks
 =========
@@ -261,8 +245,8 @@ tt (mean over the last 1 µs of each 2.4 µs run, schematic).
 ======= ============================================= ===============
 Domain  Blocks                                        Power
 ======= ============================================= ===============
-all     four domains, N = 16                          3.06 mW
-all     four domains, N = 20                          3.72 mW
+all     four domains, N = 16                          3.50 mW
+all     four domains, N = 20                          4.25 mW
 ======= ============================================= ===============
 
 The block current table of the specification is not made yet and stands in the
@@ -290,7 +274,7 @@ The rules below govern the logic and its benches.
   plus the search error must fit within the reach of the chosen band. The drift
   bench holds the vctl needed at the far temperature end inside 0.45 to 1.25 V
   for 800, 900 and 1000 MHz at every corner; the model's margin over every
-  ratio is still negative at ss and ff.
+  ratio is still negative at ff (-0.93 %).
 - Lock counting. The logic counts the q2 edge that does not toggle fb, which
   lies at least 4 ns from the reference's falling edge at every k, so no count
   window starts or ends on a counted edge (logic bench, reference duty and

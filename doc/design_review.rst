@@ -379,7 +379,7 @@ The findings are listed in the order of the review.
        write. The first whole-run form was slow because ngspice cuts trtol
        to 1 when XSPICE devices are present, and the deck now sets xtrtol 7.
      - Loop bench at tt, ss and ff, rows lock_corners, reference_spur and
-       model_agreement (18 to 20 CPU-minutes a corner).
+       model_agreement (20 to 22 CPU-minutes a corner, met at tt, ss and ff).
    * - R39
      - The model's agreement on the ratio step is taken from the settling run,
        whose oscillator is built on the same band table as the model and whose
@@ -389,8 +389,8 @@ The findings are listed in the order of the review.
      - The ratio write from 18 to 19 is made in the whole transistor run once
        lock is held, and the model's step response is compared with that
        run's phase error and vctl.
-     - Loop bench, row model_agreement from the transistor step (2.35 % at tt
-       and 3.71 % at ss in the loop bench runs of this change).
+     - Loop bench, row model_agreement from the transistor step (2.79, 2.80
+       and 2.14 % at tt, ss and ff in the whole sign-off run, met).
    * - R40
      - Two genuine losses of lock within 164 µs on a band that reaches the
        target end in cal_fail, with the sequencer stopped until a restart,

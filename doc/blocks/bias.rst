@@ -40,6 +40,12 @@ without a pin from the logic. While en is low, MT3 empties CT through an
 inverter on en (MI1, MI2), so a power-down of any length is followed by the
 whole bypass.
 
+The switch on the i_osc side (MB2) is 0.5 um wide, because its turn-off charge
+lands on i_osc when the bypass opens. At 4 um it left i_osc 1.3 to 1.7 mV low,
+which moved the loop's phase by about 225 ps at tt. Scratch decks at tt
+(schematic) gave 0.12 mV at 0.42 um and 0.30 mV at 1 um; 0.5 um was not run
+alone.
+
 vmid comes from a 2 uA branch through a replica stack (MN3, MP6, RM) into a
 push-pull follower whose devices (MN4, MP7) are twelve times the replica, so
 that the pump's hold switch presets 10 pF from vdd to within 10 mV of vmid in

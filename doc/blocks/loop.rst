@@ -143,36 +143,34 @@ of the two is ``model_error_pct``. The run folder keeps both trajectories side b
 The results at each corner are given in the table below. Every figure comes from the schematic
 (transistor netlists with junction areas, estimated wire loads and ground straps), in the loop
 bench's run at the corner's own supply and temperature (tt 1.8 V and 27 °C, ss 1.71 V and 125 °C,
-ff 1.89 V and -40 °C). The CPU time is that of the whole bench, one ngspice thread, on a shared
-machine, and it varied by half with the load.
+ff 1.89 V and -40 °C), in the whole sign-off run of this design. The CPU time is that of the
+whole bench, one ngspice thread, with eight runs side by side.
 
 ========================================= ========= ========= ========= ==================
 Figure                                    tt        ss        ff        Run
 ========================================= ========= ========= ========= ==================
-band                                      5         2         none      search at vmid
-vctl_model_18_v                           0.792     0.936     none      model
-release_us                                0.040     0.040     none      transistors
-phase_error0_ns                           1.08      0.47      none      transistors
-lock_us (limit 10)                        0.521     0.661     none      transistors
-write_us                                  1.651     1.831     none      transistors
-end_us                                    3.271     3.451     none      transistors
-vctl_18_v                                 0.794     0.919     none      transistors
-count_errors                              0         0         none      transistors
-spur_dbc (limit -35)                      -51.8     -50.3     none      transistors
-ground_ref_mv                             0.020     0.020     none      transistors
-ground_pp_mv                              2.46      2.11      none      transistors
-step_peak_ps                              3686      4220      none      transistors
-model_step_peak_ps                        3601      4067      none      model
-phase_error_diff_pct                      2.29      3.71      none      transistors, model
-vctl_diff_pct                             2.35      2.48      none      transistors, model
-model_error_pct (limit 20)                2.35      3.71      none      transistors, model
-CPU time of the bench, minutes            17.8      19.9      none
+band                                      5         2         11        search at vmid
+vctl_model_18_v                           0.792     0.935     0.889     model
+release_us                                0.040     0.040     0.040     transistors
+phase_error0_ns                           0.99      0.69      0.81      transistors
+lock_us (limit 10)                        0.861     1.321     0.661     transistors
+write_us                                  1.991     2.511     1.791     transistors
+end_us                                    3.611     4.131     3.411     transistors
+vctl_18_v                                 0.820     0.943     0.936     transistors
+count_errors                              0         0         0         transistors
+spur_dbc (limit -35)                      -50.8     -50.9     -52.4     transistors
+ground_ref_mv                             0.020     0.020     0.020     transistors
+ground_pp_mv                              2.37      2.18      3.02      transistors
+step_peak_ps                              3650      4181      3375      transistors
+model_step_peak_ps                        3602      4068      3346      model
+phase_error_diff_pct                      1.36      2.73      0.94      transistors, model
+vctl_diff_pct                             2.79      2.80      2.14      transistors, model
+model_error_pct (limit 20)                2.79      2.80      2.14      transistors, model
+CPU time of the bench, minutes            20.0      20.2      22.2
 ========================================= ========= ========= ========= ==================
 
-At ff the run with the final duty trim and ring stalled at its operating point and gave no
-figure (see the note on it). With the earlier duty trim and ring the ff run locked in 0.441 us,
-with a spur of -52.7 dBc, a model error of 3.32 % and 20.7 CPU-minutes, and that earlier cell set
-gave 0.761 us, -51.9 dBc, 3.49 % and 18.6 CPU-minutes at ss (both without the ground straps).
+The runs start the bias's timer empty, so the ring starts inside the bias's bypass, as on the
+chip (see the note on the ring-start lift in the whole-loop decks).
 
 The step trajectories of the corners are drawn below by ``tools/stepplot.py`` from the same
 runs (``step_comparison.txt``). Solid lines are the transistor runs, dashed lines the model.

@@ -33,3 +33,11 @@ tt against 1.48 mW before. A first stage at L = 0.25 um cut the sigma to
 The third design stays. The best figures are 3.17 deg at tt and 3.81 deg at ss
 for the spacing row, which stays open, and 0.81 % at tt and 0.88 % at ss for
 the duty row, which is met at tt and not measured in two ss samples.
+
+A whole sign-off run after the quad bench's ring was started inside the bias's
+bypass (see the note on the ring-start lift in the whole-loop decks), with the
+divide-by-2's ordered reset release, measured every sample at every corner.
+The spacing row reads 3.34 deg at tt, 4.35 deg at ss and 3.15 deg at ff (1, 2
+and 1 of 16 samples over 3 deg, sample 6 the worst at each corner), and the
+duty row 0.83 %, 0.96 % and 1.37 %, which meets it. The spacing row stays open
+with those best figures.

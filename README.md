@@ -28,32 +28,32 @@ netlists with junction areas and estimated wire loads) unless they are marked
 as the model's. Nothing is drawn yet, so none comes from an extracted layout.
 
 The table below gives the main rows at each corner, as the worst figure
-over the corner's temperature ends or mismatch samples, from the sign-off run
-of `make test` on this work (the datasheet, section 6, has every row).
+over the corner's temperature ends or mismatch samples, from one whole sign-off
+run (`make test`) of this design on a clean clone (the datasheet, section 6,
+has every row).
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Oscillator range over bands, -40 and 125 °C | 564 to 1337 MHz | 429 to 1126 MHz | 759 to 1617 MHz | covers 800 to 1000 MHz |
-| Least band overlap | 8.8 % | 8.1 % | 8.9 % | 5 % |
+| Oscillator range over bands, -40 and 125 °C | 562 to 1328 MHz | 428 to 1117 MHz | 757 to 1607 MHz | covers 800 to 1000 MHz |
+| Least band overlap | 8.7 % | 8.2 % | 8.7 % | 5 % |
 | Divider ratio errors, k = 0 to 8 | 0 | 0 | 0 | 0 |
-| Divider errors, ring at its fastest | 0 | 4 (pending) | 0 | 0 |
-| Crossover (model) | 1.84 to 2.10 MHz | 1.79 to 1.98 MHz | 2.07 to 2.20 MHz | 1.5 to 3 MHz |
-| Phase margin (model) | 53.2° | 53.1° | 52.6° | 50° |
-| Lock from reset (model) | 8.12 µs | 8.12 µs | 8.76 µs | 15 µs |
-| Lock from preset, ratio 18, loop bench | 0.84 µs | 0.56 µs | 0.84 µs | 10 µs |
-| Reference spur, loop bench | -47.5 dBc | -47.0 dBc | -51.9 dBc | -35 dBc |
-| Model against loop, ratio step | 3.6 % | 4.0 % | 3.0 % | 20 % |
-| I/Q spacing after trim, 16 samples | 3.82° (pending) | 14.14° (pending) | 3.91° (pending) | 3° |
-| Output duty error, 16 samples | 1.62 % (pending) | 1.73 % (pending) | 1.73 % (pending) | 1.5 % |
+| Divider errors, ring at its fastest | 0 | 0 | 1 (pending) | 0 |
+| Crossover (model) | 1.79 to 2.10 MHz | 1.77 to 1.95 MHz | 2.05 to 2.18 MHz | 1.5 to 3 MHz |
+| Phase margin (model) | 53.2° | 53.3° | 52.8° | 50° |
+| Lock from reset (model) | 9.40 µs | 9.40 µs | 10.04 µs | 15 µs |
+| Lock from preset, ratio 18, loop bench | 0.86 µs | 1.32 µs | 0.66 µs | 10 µs |
+| Reference spur, loop bench | -50.84 dBc | -50.91 dBc | -52.43 dBc | -35 dBc |
+| Model against loop, ratio step | 2.79 % | 2.80 % | 2.14 % | 20 % |
+| I/Q spacing after trim, 16 samples | 3.34° (pending) | 4.35° (pending) | 3.15° (pending) | 3° |
+| Output duty error, 16 samples | 0.83 % | 0.96 % | 1.37 % | 1.5 % |
 
-At tt the lock bench locks from preset in 0.73 µs at ratio 16 and 0.79 µs at
-ratio 20, and the part draws 3.72 mW at 500 MHz (limit 9 mW, stretch 6 mW).
-The logic's self-checking bench runs 49 cases with no failure, and its reset
-test finds no unknown output. The quadrature figures depend on the mismatch
-draw (the datasheet, section 6, gives an earlier draw). The loop rows come from the specification's
-two-run form, and a review of the changes holds that a whole transistor run
-would fit (R38 and R39 of the design review, both open). Jitter and the logic's
-OpenROAD flow are not built yet.
+At tt the lock bench locks from preset in 1.09 µs at ratio 16 and 1.11 µs at
+ratio 20, and the part draws 4.25 mW at 500 MHz at ratio 20 (limit 9 mW, stretch
+6 mW). The logic's self-checking bench runs 49 cases with no failure, and its
+reset test finds no unknown output. The loop bench makes one whole transistor
+run a corner, with the logic in Icarus through d_cosim: preset codes, lock,
+then a ratio write from 18 to 19. Jitter and the logic's OpenROAD flow are not
+built yet.
 
 The lock transient at tt is drawn from the lock runs of the sign-off run above
 by `tools/lockplot.py`,
@@ -71,28 +71,25 @@ sign-off run above, with the number of runs CI makes, fault reruns included.
 
 | Bench | What a run does | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| quad | ring to spines with the trim search, 16 samples at each corner, and the drift case | 48 + 3 | 102 s | 87 min |
-| lock | whole transistor loop from preset, 2.4 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 12.7 min | 25 min |
-| loop | block measurements, settling run with the logic in d_cosim, 30 reference cycles on transistors | 3 | 7.9 min | 24 min |
-| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 108 s | 11 min |
-| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest | 3 + 3 (fault) | 175 to 286 s | 23 min |
-| model | block measurements and the phase-domain model | 3 + 3 (fault) | 186 to 322 s | 25 min |
-| drift | ring fed by the bias at both temperature ends | 3 | 162 s | 8 min |
-| dtrim | every code from the ring, at the fastest clock | 9 | 48 s | 7 min |
-| bias, div2 | currents after supply ramps and power-downs; I and Q high times | 6, 3 | 14 s, 8 s | 1.8 min |
-| logic | self-checking bench and reset test | 1 + 1 (fault) | 23 s | 0.8 min |
-| all | | 97 | | about 213 min |
+| quad | ring to spines with the trim search, 16 samples at each corner, and the drift case | 48 + 3 | 69 to 189 s | 77.5 min |
+| loop | block measurements, the model, and the whole transistor loop with the logic in d_cosim | 3 | 20 to 22 min | 62.7 min |
+| lock | whole transistor loop from preset, 2.4 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 12.0 to 12.3 min | 24.3 min |
+| model | block measurements and the phase-domain model | 3 + 3 (fault) | 218 to 286 s | 24.8 min |
+| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 110 to 151 s | 12.8 min |
+| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest | 3 + 3 (fault) | 113 to 174 s | 14.2 min |
+| drift | ring fed by the bias at both temperature ends | 3 | 214 to 239 s | 11.3 min |
+| dtrim, dtrim_speed | every code from the ring; codes at the fastest clock | 6, 6 | 52 to 62 s, 16 to 30 s | 7.7 min |
+| bias, div2 | currents after supply ramps and power-downs; high times and the start case | 6, 6 | 11 to 27 s | 3.2 min |
+| logic | self-checking bench and reset test | 1 + 1 (fault) | 17 to 25 s | 0.7 min |
+| all | | 103 | | about 239 min |
 
-The times are wall times a run with eight runs side by side, which on this
-machine is about the CPU time, and were read from the run folders of the
-sign-off run above (31 minutes of wall time on 8 cores). The fault reruns of
-the divider and model benches took longer a run than their first runs. A run
-one commit earlier, with the same benches, took 266 minutes in all, 127 of
-them in the quadrature bench, so the figures vary by a third with the load. The total is over the 180 CPU-minutes that CI is
-budgeted, mostly in the quadrature bench, and stands in the pending list
-(ci_cpu_budget). `.ci/run` now prints the CPU time of all it ran.
-`obuf`, `qsense`, `cp` and `pfd` have benches but no row, so sign-off does not
-run them.
+A run's time is its wall time with eight runs side by side, which on this
+machine is about its CPU time, read from the run folders of the sign-off run
+above (42 minutes of wall time on 8 cores). The total is over the 180
+CPU-minutes that CI is budgeted, mostly in the quadrature and loop benches,
+and stands in the pending list (ci_cpu_budget). `.ci/run` prints the CPU time
+of all it ran. `obuf`, `qsense`, `cp` and `pfd` have benches but no row, so
+sign-off does not run them.
 
 ## 2. Set-up and use
 
