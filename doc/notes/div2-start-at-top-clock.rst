@@ -34,7 +34,11 @@ The chain has a cost at ff. In the divider bench's ring case (band 0, vctl at
 vdd, 2168 MHz) the first feedback period after reset came out 1.07 oscillator
 periods short, after a first p0 period of 0.736 ns against 0.922 ns, so the
 bench reads one overspeed error, where the earlier cell read 0 (divider bench,
-ff, schematic). The earlier cell was tried again in a whole sign-off run: its
+ff, schematic). Against the earlier cell the chain delays the first p0 rise by
+188 ps, the first sel rise by 278 ps and the first fb edge by 484 ps, and every
+later fb edge falls within 1 ps of the earlier cell's, so only the period that
+starts at the first fb edge is short. The earlier cell was tried again in a
+whole sign-off run: its
 quad bench drift case at ss, which searches at -40 C and restarts at 125 C,
 never divided (fewer than 12 I edges), and its duty trim bench at ff, -40 C did
 not finish its operating point in 5 minutes. The chain stays, and the short
