@@ -44,7 +44,7 @@ vt2 t2 0 {vdd * bit(tcode, 2)}
 vt3 t3 0 {vdd * bit(tcode, 3)}
 vt4 t4 0 {vdd * bit(tcode, 4)}
 vt5 t5 0 {vdd * bit(tcode, 5)}
-vrst rsts 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+vrst rsts 0 pwl(0 {vdd} {trel - 100p} {vdd} {trel} 0)
 vrep rsta rsts pulse(0 {vdd*start} {trel + 6*tper} 100p 100p {2*tper - 100p} {tcyc})
 rrst rsta div_rst 1k
 xdtrim vddo 0 osc t0 t1 t2 t3 t4 t5 clk clkb dtrim
