@@ -7,6 +7,8 @@ divider bench: phase-switching divider from the duty trim, every k, and from the
 * Cases
 * -----------------------------------------------------------------------------
 * cases is a bit mask of the runs: 1 at flow, 2 at fhigh, 4 from the ring.
+* Each k is judged once between the two source runs, odd k at flow and even
+* k at fhigh, so that both clocks see periods with and without rotations.
 * The ring sets its own frequency. fring only places the ratio writes of the
 * ring run, and fstep sets its step at 1/50 of a period, which fits the ring
 * at ss. The ring runs faster at tt and ff, where it gets fewer steps.
@@ -21,12 +23,24 @@ divider bench: phase-switching divider from the duty trim, every k, and from the
 .param trst    = 3n
 .param tr      = 200p
 .param tfirst  = {trst + 2*tper}
-.param tstop   = {tfirst + (ringon > 0.5 ? 86 : 164)*tper}
 .param tstep   = {ringon > 0.5 ? 0.02u/fstep : tper/50}
 
-* Ratio write j lands in the middle of feedback period j - 1, whose length
-* is 16 + (j - 1)/2 oscillator periods.
-.func tk(j) {tfirst + tper*(16*(j - 1) + (j - 1)*(j - 2)/4 + 8 + (j - 1)/4)}
+* k sweep: kstart in the first period, kstep more in each next one, nper
+* periods judged and extra oscillator periods to close the last one
+.param kstart  = 1
+.param kstep   = 2
+.param nper    = 4
+.param extra   = 2
+.param tstop   = {tfirst + tper*(nper*(16 + kstart/2) + kstep*nper*(nper - 1)/4 + extra)}
+
+* Ratio write j lands in the middle of feedback period j - 1. A write past
+* the last period repeats its code.
+.func code(j) {min(kstart + kstep*min(j, nper - 1), 8)}
+.func tk(j) {tfirst + tper*((j - 1)*(16 + kstart/2) + kstep*(j - 1)*(j - 2)/4 + 8 + code(j - 1)/4)}
+.func bit0(c) {c - 2*floor(c/2)}
+.func bit1(c) {floor(c/2) - 2*floor(c/4)}
+.func bit2(c) {floor(c/4) - 2*floor(c/8)}
+.func bit3(c) {floor(c/8) - 2*floor(c/16)}
 
 * run lengths and the mask, read by the control section
 vstep step  0 {tstep}
@@ -78,25 +92,26 @@ rt3   t3    0    1k
 rt4   t4    0    1k
 rt5   t5    vddo 1k
 
-vk0   k0s   0 pwl(0 0
-+ {tk(1)} 0 {tk(1) + tr} {vdd}
-+ {tk(2)} {vdd} {tk(2) + tr} 0
-+ {tk(3)} 0 {tk(3) + tr} {vdd}
-+ {tk(4)} {vdd} {tk(4) + tr} 0
-+ {tk(5)} 0 {tk(5) + tr} {vdd}
-+ {tk(6)} {vdd} {tk(6) + tr} 0
-+ {tk(7)} 0 {tk(7) + tr} {vdd}
-+ {tk(8)} {vdd} {tk(8) + tr} 0)
-vk1   k1s   0 pwl(0 0
-+ {tk(2)} 0 {tk(2) + tr} {vdd}
-+ {tk(4)} {vdd} {tk(4) + tr} 0
-+ {tk(6)} 0 {tk(6) + tr} {vdd}
-+ {tk(8)} {vdd} {tk(8) + tr} 0)
-vk2   k2s   0 pwl(0 0
-+ {tk(4)} 0 {tk(4) + tr} {vdd}
-+ {tk(8)} {vdd} {tk(8) + tr} 0)
-vk3   k3s   0 pwl(0 0
-+ {tk(8)} 0 {tk(8) + tr} {vdd})
+vk0   k0s   0 pwl(0 {vdd*bit0(code(0))}
++ {tk(1)} {vdd*bit0(code(0))} {tk(1) + tr} {vdd*bit0(code(1))}
++ {tk(2)} {vdd*bit0(code(1))} {tk(2) + tr} {vdd*bit0(code(2))}
++ {tk(3)} {vdd*bit0(code(2))} {tk(3) + tr} {vdd*bit0(code(3))}
++ {tk(4)} {vdd*bit0(code(3))} {tk(4) + tr} {vdd*bit0(code(4))})
+vk1   k1s   0 pwl(0 {vdd*bit1(code(0))}
++ {tk(1)} {vdd*bit1(code(0))} {tk(1) + tr} {vdd*bit1(code(1))}
++ {tk(2)} {vdd*bit1(code(1))} {tk(2) + tr} {vdd*bit1(code(2))}
++ {tk(3)} {vdd*bit1(code(2))} {tk(3) + tr} {vdd*bit1(code(3))}
++ {tk(4)} {vdd*bit1(code(3))} {tk(4) + tr} {vdd*bit1(code(4))})
+vk2   k2s   0 pwl(0 {vdd*bit2(code(0))}
++ {tk(1)} {vdd*bit2(code(0))} {tk(1) + tr} {vdd*bit2(code(1))}
++ {tk(2)} {vdd*bit2(code(1))} {tk(2) + tr} {vdd*bit2(code(2))}
++ {tk(3)} {vdd*bit2(code(2))} {tk(3) + tr} {vdd*bit2(code(3))}
++ {tk(4)} {vdd*bit2(code(3))} {tk(4) + tr} {vdd*bit2(code(4))})
+vk3   k3s   0 pwl(0 {vdd*bit3(code(0))}
++ {tk(1)} {vdd*bit3(code(0))} {tk(1) + tr} {vdd*bit3(code(1))}
++ {tk(2)} {vdd*bit3(code(1))} {tk(2) + tr} {vdd*bit3(code(2))}
++ {tk(3)} {vdd*bit3(code(2))} {tk(3) + tr} {vdd*bit3(code(3))}
++ {tk(4)} {vdd*bit3(code(3))} {tk(4) + tr} {vdd*bit3(code(4))})
 * k bus from the logic, source and wire
 rk0   k0s   k0 1k
 rk1   k1s   k1 1k
@@ -152,6 +167,7 @@ cw_d270  dummy270 0  20f
 * -----------------------------------------------------------------------------
 * Runs
 * -----------------------------------------------------------------------------
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -168,6 +184,8 @@ end
 
 if floor(runs/2) - 2*floor(runs/4) > 0.5
   alterparam fosc = {fhigh}
+  alterparam kstart = 0
+  alterparam nper = 5
   reset
   let step = @vstep[dc]
   let stop = @vstop[dc]
@@ -176,12 +194,18 @@ if floor(runs/2) - 2*floor(runs/4) > 0.5
   destroy all
 end
 
-* The ring starts from a supply ramp while the chain is held in reset for
-* 15 ns, and the ring run covers k = 0 to 4.
+* The ring starts from a supply ramp and runs at its settled amplitude
+* within 2 ns, so the chain is held in reset for 6 ns. The ring run judges
+* k = 1 to 4, a rotation in every period, and its extra periods let the
+* slowest ring (about 1300 MHz at ss, 125 C) close the fourth one.
 if floor(runs/4) > 0.5
   alterparam fosc = {fring}
   alterparam ringon = 1
-  alterparam trst = 15n
+  alterparam trst = 6n
+  alterparam kstart = 1
+  alterparam kstep = 1
+  alterparam nper = 4
+  alterparam extra = 7
   reset
   let step = @vstep[dc]
   let stop = @vstop[dc]

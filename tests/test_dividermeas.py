@@ -51,7 +51,10 @@ def divider(rotations, delays, codes, first=10e-9, lead=300e-12, skew=0.0):
         cycle = count % 8
         period = len(fb_edges) - 1
         count += 1
-        if period < len(rotations) and 1 <= cycle <= rotations[period]:
+        # k = 8 also rotates in the cycle that raised fb
+        due = period < len(rotations) and (1 <= cycle <= rotations[period]
+                                           or cycle == 0 and rotations[period] == 8)
+        if due:
             new = (line + 1) % 4
             edge = clock + TOSC / 2 + (skew if new % 2 else -skew)
             delay, overlap = next(pending)
@@ -110,7 +113,7 @@ def steady(tmp_path, delays, rotations=None, skew=0.0):
 def test_margins_of_a_known_handover(tmp_path):
     # set 150 ps after the phase, old line 60 ps later: clear margin 500 - 210 ps
     path = steady(tmp_path, [(150e-12, 60e-12)] * 5)
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["errors"] == 0
     assert run["periods"] == 5
     assert run["handovers"] == 5
@@ -134,15 +137,15 @@ def test_oscillator_read_without_a_chain(tmp_path):
         stream.write("time " + " ".join(names) + "\n")
         for row in zip(time, *(waves[name] for name in names)):
             stream.write(" ".join(f"{value:.7e}" for value in row) + "\n")
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["osc_mhz"] == pytest.approx(1250, rel=1e-3)
-    assert run["errors"] == dividermeas.MIN_RING_PERIODS
+    assert run["errors"] == dividermeas.MIN_PERIODS
 
 
 def test_extra_rotation_is_an_error(tmp_path):
     # the third period rotates twice at k = 1, so it is 17 periods long
     path = steady(tmp_path, [(150e-12, 60e-12)] * 6, rotations=[1, 1, 2, 1, 1])
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["errors"] == 1
     assert run["worst_period"] == pytest.approx(0.5, abs=0.01)
 
@@ -150,7 +153,7 @@ def test_extra_rotation_is_an_error(tmp_path):
 def test_uneven_phases_are_not_a_wrong_count(tmp_path):
     # p90 and p270 late by 0.3 T: periods alternate 16.8 and 16.2, counts right
     path = steady(tmp_path, [(100e-12, 30e-12)] * 5, skew=0.3 * TOSC)
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["errors"] == 0
     assert run["worst_period"] == pytest.approx(0.3, abs=0.01)
     assert run["clear_margin_ps"] == pytest.approx(200 - 130, abs=1)
@@ -159,7 +162,7 @@ def test_uneven_phases_are_not_a_wrong_count(tmp_path):
 def test_select_line_before_its_phase_is_an_error(tmp_path):
     path = steady(tmp_path, [(150e-12, 60e-12), (-40e-12, 60e-12), (150e-12, 60e-12),
                              (150e-12, 60e-12), (150e-12, 60e-12)])
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["errors"] == 1
     assert run["set_margin_ps"] == pytest.approx(-40, abs=1)
 
@@ -167,7 +170,7 @@ def test_select_line_before_its_phase_is_an_error(tmp_path):
 def test_old_line_past_its_phase_is_an_error(tmp_path):
     path = steady(tmp_path, [(150e-12, 60e-12), (150e-12, 60e-12), (400e-12, 160e-12),
                              (150e-12, 60e-12), (150e-12, 60e-12)])
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["errors"] == 1
     assert run["clear_margin_ps"] == pytest.approx(-60, abs=1)
 
@@ -175,7 +178,7 @@ def test_old_line_past_its_phase_is_an_error(tmp_path):
 def test_break_before_make_is_an_error(tmp_path):
     path = steady(tmp_path, [(150e-12, 60e-12), (150e-12, -50e-12), (150e-12, 60e-12),
                              (150e-12, 60e-12), (150e-12, 60e-12)])
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["errors"] == 1
     assert run["overlap_ps"] == pytest.approx(-50, abs=1)
 
@@ -183,7 +186,7 @@ def test_break_before_make_is_an_error(tmp_path):
 def test_old_line_cleared_a_cycle_early_is_an_error(tmp_path):
     path = steady(tmp_path, [(150e-12, 60e-12), (150e-12, -1.5 * TOSC), (150e-12, 60e-12),
                              (150e-12, 60e-12), (150e-12, 60e-12)])
-    run = dividermeas.measure_run(path, VDD, every_k=False)
+    run = dividermeas.measure_run(path, VDD)
     assert run["errors"] == 1
     assert run["overlap_ps"] == pytest.approx(-1500, abs=1)
 
@@ -195,7 +198,7 @@ def test_old_line_cleared_a_cycle_early_is_an_error(tmp_path):
 def test_least_margins_in_either_order(tmp_path, order):
     pair = [(150e-12, 60e-12), (230e-12, 90e-12)]
     delays = [pair[order[0]], pair[order[1]], pair[order[0]], pair[order[1]]]
-    run = dividermeas.measure_run(steady(tmp_path, delays), VDD, every_k=False)
+    run = dividermeas.measure_run(steady(tmp_path, delays), VDD)
     assert run["set_margin_ps"] == pytest.approx(150, abs=1)
     assert run["clear_margin_ps"] == pytest.approx(500 - 230 - 90, abs=1)
     assert run["overlap_ps"] == pytest.approx(60, abs=1)
@@ -209,7 +212,7 @@ def test_least_margin_over_runs_in_either_order(tmp_path, swap):
         folder = tmp_path / name
         folder.mkdir()
         (tmp_path / f"run_{name}.txt").write_bytes(steady(folder, [delay] * 5).read_bytes())
-    runs = {name: dividermeas.measure_run(tmp_path / f"run_{name}.txt", VDD, every_k=False)
+    runs = {name: dividermeas.measure_run(tmp_path / f"run_{name}.txt", VDD)
             for name in ("low", "high", "ring")}
     least = min(run["clear_margin_ps"] for run in runs.values())
     assert least == pytest.approx(500 - 230 - 90, abs=1)
@@ -218,20 +221,60 @@ def test_least_margin_over_runs_in_either_order(tmp_path, swap):
 # -----------------------------------------------------------------------------
 # Coverage, missing and garbled inputs
 # -----------------------------------------------------------------------------
-def test_every_k_missing_from_a_source_run_is_an_error(tmp_path):
+def sweep(folder, name, codes):
+    """A source run whose periods take codes in turn, each rotating k times."""
+    folder.mkdir(exist_ok=True)
+    delays = [(150e-12, 60e-12)] * sum(codes)
+    time, waves = divider(list(codes), delays, list(codes))
+    return write(folder / f"run_{name}.txt", time, waves)
+
+
+def test_k_shared_between_the_source_runs(tmp_path):
+    sweep(tmp_path, "low", [1, 3, 5, 7])
+    sweep(tmp_path, "high", [0, 2, 4, 6, 8])
+    figures = dividermeas.measure(tmp_path, VDD, mask=3)
+    assert figures["unjudged_k"] == 0
+    assert figures["ratio_errors"] == 0
+    assert figures["low_periods"] == 4
+    assert figures["high_periods"] == 5
+    assert figures["set_margin_ps"] == pytest.approx(150, abs=1)
+
+
+@pytest.mark.parametrize("short", ["low", "high"])
+def test_k_missing_from_either_source_run_is_an_error(tmp_path, short):
+    # one run repeats a code in its last period, so its last k is never judged
+    codes = {"low": [1, 3, 5, 7], "high": [0, 2, 4, 6, 8]}
+    codes[short][-1] = codes[short][-2]
+    for name in ("low", "high"):
+        sweep(tmp_path, name, codes[name])
+    figures = dividermeas.measure(tmp_path, VDD, mask=3)
+    assert figures["unjudged_k"] == 1
+    assert figures["ratio_errors"] == 1
+
+
+def test_run_short_of_periods_is_an_error(tmp_path):
+    sweep(tmp_path, "low", [1, 3, 5])
+    sweep(tmp_path, "high", [0, 2, 4, 6, 8, 7])
+    figures = dividermeas.measure(tmp_path, VDD, mask=3)
+    assert figures["unjudged_k"] == 0
+    assert figures["low_missing"] == 1
+    assert figures["ratio_errors"] == 1
+
+
+def test_every_k_in_one_run_alone(tmp_path):
     # five periods, all at k = 1: k = 0 and 2 to 8 were never judged
-    path = steady(tmp_path, [(150e-12, 60e-12)] * 5)
-    run = dividermeas.measure_run(path, VDD, every_k=True)
-    assert run["missing"] == 8
-    assert run["errors"] == 8
+    steady(tmp_path, [(150e-12, 60e-12)] * 5).rename(tmp_path / "run_high.txt")
+    figures = dividermeas.measure(tmp_path, VDD, mask=2)
+    assert figures["unjudged_k"] == 8
+    assert figures["ratio_errors"] == 8
 
 
 def test_stopped_chain_counts_errors_and_has_no_margin(tmp_path):
     time = np.arange(0, 40e-9, STEP)
     waves = {name: np.zeros_like(time) for name in dividermeas.COLUMNS}
     waves["v(p0)"] = phase(time, 0)
-    run = dividermeas.measure_run(write(tmp_path / "run_ring.txt", time, waves), VDD, every_k=False)
-    assert run["errors"] == dividermeas.MIN_RING_PERIODS
+    run = dividermeas.measure_run(write(tmp_path / "run_ring.txt", time, waves), VDD)
+    assert run["errors"] == dividermeas.MIN_PERIODS
     assert run["clear_margin_ps"] is None
 
 
@@ -245,15 +288,15 @@ def test_file_cut_mid_line_fails(tmp_path):
     text = path.read_text()
     path.write_text(text[: len(text) // 3])
     with pytest.raises(dividermeas.MeasureError, match="wrong width"):
-        dividermeas.measure_run(path, VDD, every_k=False)
+        dividermeas.measure_run(path, VDD)
 
 
 def test_run_cut_short_counts_errors(tmp_path):
     path = steady(tmp_path, [(150e-12, 60e-12)] * 5)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[: len(lines) // 3]) + "\n")
-    run = dividermeas.measure_run(path, VDD, every_k=False)
-    assert run["errors"] >= dividermeas.MIN_RING_PERIODS - 1
+    run = dividermeas.measure_run(path, VDD)
+    assert run["errors"] >= dividermeas.MIN_PERIODS - 1
 
 
 def test_garbled_file_fails():

@@ -18,7 +18,9 @@ COLUMNS = ("v(p0)", "v(p90)", "v(p180)", "v(p270)", "v(s0)", "v(s1)", "v(s2)", "
            "v(sel)", "v(fb)", "v(k0)", "v(k1)", "v(k2)", "v(k3)")
 PHASES = ("v(p0)", "v(p90)", "v(p180)", "v(p270)")
 RUNS = (("low", 1), ("high", 2), ("ring", 4))
-MIN_RING_PERIODS = 4
+SOURCES = ("low", "high")
+EVERY_K = frozenset(range(9))
+MIN_PERIODS = 4
 
 
 # -----------------------------------------------------------------------------
@@ -169,10 +171,10 @@ def oscillator_mhz(time, osc, level):
     return 1e-6 / float(np.median(np.diff(rises))) if len(rises) > 2 else 0.0
 
 
-def measure_run(path, vdd, every_k):
-    """Errors and margins of one run. A k that no period was judged at, and
-    each period short of MIN_RING_PERIODS in the ring run, count as errors,
-    so a chain that stops counting fails. Margins are None without a
+def measure_run(path, vdd):
+    """Errors and margins of one run. Each period short of MIN_PERIODS counts
+    as an error, so a chain that stops counting fails. judged holds each k
+    read alone at a period's opening edge. Margins are None without a
     hand-over."""
     time, waves = read_waveforms(path, optional=("v(osc)",))
     level = vdd / 2
@@ -189,11 +191,8 @@ def measure_run(path, vdd, every_k):
     moves = handovers(time, waves, level, start, tosc) if tosc else []
     short = glitches(time, waves["v(sel)"], level, start, tosc) if tosc else 0
 
-    if every_k:
-        judged = {period["k"] for period in periods if len(period["codes"]) == 1}
-        missing = len(set(range(9)) - judged)
-    else:
-        missing = max(0, MIN_RING_PERIODS - len(periods))
+    judged = {period["k"] for period in periods if len(period["codes"]) == 1}
+    missing = max(0, MIN_PERIODS - len(periods))
     errors = (sum(not period["good"] for period in periods)
               + sum(not move["good"] for move in moves) + short + missing)
 
@@ -202,6 +201,7 @@ def measure_run(path, vdd, every_k):
 
     return {
         "errors": errors,
+        "judged": judged,
         "periods": len(periods),
         "missing": missing,
         "handovers": len(moves),
@@ -219,17 +219,21 @@ def measure_run(path, vdd, every_k):
 # Report
 # -----------------------------------------------------------------------------
 def measure(folder, vdd, mask=7):
+    """The source runs share the k sweep, so every k must be judged in one
+    of them, and each k that none judged counts as a ratio error."""
     runs = {}
     for name, bit in RUNS:
         if mask & bit:
-            runs[name] = measure_run(os.path.join(folder, f"run_{name}.txt"), vdd, name != "ring")
+            runs[name] = measure_run(os.path.join(folder, f"run_{name}.txt"), vdd)
     if not runs:
         raise MeasureError("no run selected")
 
     figures = {}
-    sources = [runs[name] for name in ("low", "high") if name in runs]
+    sources = [runs[name] for name in SOURCES if name in runs]
     if sources:
-        figures["ratio_errors"] = sum(run["errors"] for run in sources)
+        judged = set().union(*(run["judged"] for run in sources))
+        figures["unjudged_k"] = len(EVERY_K - judged)
+        figures["ratio_errors"] = sum(run["errors"] for run in sources) + figures["unjudged_k"]
     if "ring" in runs:
         figures["overspeed_errors"] = runs["ring"]["errors"]
     for key in ("set_margin_ps", "clear_margin_ps"):

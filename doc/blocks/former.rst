@@ -8,8 +8,11 @@ The former holds the selector's four select lines and moves the selection forwar
 phase in each selector cycle that is due to rotate, following the phase-switching principle
 of the Low Power Programmable Frequency Divider for IEEE 802.15.4a Standard (Section II.B).
 As that paper's Section II.D requires of its control impulses, the new line is asserted
-before the old one is released. The cell has 144 transistors in six groups.
+before the old one is released. The cell has 152 transistors in seven groups.
 
+- Phase inputs. Each inner phase m is made by one inverter (4/2 um) from the opposite outer
+  phase p(m+180), so every divide-by-2 phase drives exactly one inverter and sees the same
+  load whatever the set stacks hold. Everything below uses the inner phases.
 - Select lines. Each line s_m is an output inverter (3 um pfet, 2 um low-threshold nfet) on a
   node x_m held by a weak keeper. Line m is cleared by a 4 um pfet on x_m gated by x_(m+1), so
   a line can only fall after its successor's node has fallen.
@@ -51,8 +54,9 @@ p270
 s0, s1, s2, s3     out        select lines to the selector, active high
 =================  =========  ==================================================
 
-Each phase drives the same load in the cell: two low-threshold stack nfets of 2 um and four
-transmission gate devices of 0.42 um.
+Each phase drives one inverter of 4/2 um in the cell, whose gate width (6 um) is close to the
+stack and transmission-gate devices that the phases drove before (5.7 um). That load does not
+depend on the rotation.
 
 3. Normal operation
 -------------------
@@ -96,8 +100,8 @@ latch follows k.
 5. Reset
 --------
 
-The reset assumes the divide-by-2 reset state (p0 low, p90 and p180 high, p270 low). In that
-state only the window of lines 1 to 2 is open, and its token a1 is held low. The window of
+The reset assumes the divide-by-2 reset state (p0 low, p90 and p180 high, p270 low), which the
+phase inverters pass on to the inner phases unchanged. In that state only the window of lines 1 to 2 is open, and its token a1 is held low. The window of
 lines 3 to 0 opens on the first p0 rising edge with a token that may be stale, but it can
 only set line 0, which is already selected. sel stays low in reset, so dec is never
 precharged there, and a weak pfet holds it high instead.
@@ -105,47 +109,57 @@ precharged there, and a weak pfet holds it high instead.
 6. Timing
 ---------
 
-The figures below come from divider.sp, every figure from the schematic. The set margin runs
-from the new phase's rising edge to its select line's rising edge, the overlap from the new
-line's rise to the old line's fall, and the clear margin from the old line's fall to its
-phase's fall, all at half the supply. Each is the worst over every hand-over of the run.
+The set margin runs from the new phase's rising edge at the divide-by-2 output to its select
+line's rising edge, the overlap from the new line's rise to the old line's fall, and the clear
+margin from the old line's fall to its phase's fall, all at half the supply. Each is the worst
+over every hand-over of a run, and the rows divider_set_margin and divider_clear_margin hold
+the least of them to 30 ps. The phase inverters sit in both paths, so the set margin includes
+their delay and the clear margin loses it.
 
-The bench drives the chain from the duty trim at code 32 with the top level's loads, through
-a 200 ohm source with 60 ps edges at 800 and 1000 MHz, and from the ring fed by the bias cell
-at band 0 with vctl at vdd. It sweeps k from 0 to 8 at each source clock and from 0 to 4 from
-the ring, and writes each new k in the middle of a feedback period. The table gives each run
-of the divider bench at the signed corners and at ss, -40 °C.
+The divider bench drives the chain from the duty trim at code 32 with the top level's loads,
+through a 200 ohm source with 60 ps edges at 800 and 1000 MHz, and from the ring fed by the
+bias cell at band 0 with vctl at vdd. The two source runs share the k sweep, one feedback
+period for each odd k at 800 MHz and for each even k at 1000 MHz, and the ring run judges k =
+1 to 4 after a 6 ns reset. Each new k is written in the middle of a feedback period.
+
+The table gives each run of the divider bench at every corner and temperature end (signoff
+sim, one run each, schematic, nominal). Errors count wrong periods, failed hand-overs and sel
+glitches of the run.
 
 ==========  ===========  ======  =======  ===========  =========
 Corner      Clock, MHz   Errors  Set, ps  Overlap, ps  Clear, ps
 ==========  ===========  ======  =======  ===========  =========
-tt, 27 °C   800          0       106      35           442
-tt, 27 °C   1000         0       105      35           316
-tt, 27 °C   1691 (ring)  0       105      33           43
-ss, 125 °C  800          0       140      48           382
-ss, 125 °C  1000         0       138      47           204
-ss, 125 °C  1311 (ring)  4       --       --           --
-ff, -40 °C  800          0       77       26           470
-ff, -40 °C  1000         0       79       26           346
-ff, -40 °C  2186 (ring)  0       77       25           101
-ss, -40 °C  800          0       146      45           311
-ss, -40 °C  1000         9       --       --           --
-ss, -40 °C  1396 (ring)  4       --       --           --
+tt, -40 °C  800          0       95.8     35.4         438.3
+tt, -40 °C  1000         0       96.7     34.7         313.7
+tt, -40 °C  1728 (ring)  0       101.4    34.9         96.2
+tt, 125 °C  800          0       128.9    36.6         440.7
+tt, 125 °C  1000         0       130.0    37.2         318.0
+tt, 125 °C  1590 (ring)  0       139.2    36.3         113.3
+ss, -40 °C  800          0       131.5    44.8         374.0
+ss, -40 °C  1000         0       131.2    44.4         253.9
+ss, -40 °C  1383 (ring)  0       136.7    44.7         115.4
+ss, 125 °C  800          0       166.2    46.7         387.3
+ss, 125 °C  1000         0       169.2    46.5         266.2
+ss, 125 °C  1304 (ring)  0       176.8    46.1         121.5
+ff, -40 °C  800          0       71.9     27.1         476.4
+ff, -40 °C  1000         0       75.3     25.9         355.8
+ff, -40 °C  2168 (ring)  0       79.9     25.2         77.5
+ff, 125 °C  800          0       103.8    28.5         477.4
+ff, 125 °C  1000         0       109.0    26.8         351.4
+ff, 125 °C  1955 (ring)  0       118.5    26.0         96.3
 ==========  ===========  ======  =======  ===========  =========
 
-From the ring at ss at both temperatures the duty trim at code 32 passes no clock to the
-divide-by-2, so the chain never counts. Those runs count four errors each (periods missing)
-and give no margin, and the divider_overspeed row fails there on the duty trim, not on the
-chain. At ss, -40 °C and 1000 MHz the divide-by-2 did not hold p0 low in reset (p0 at 1.71 V
-2 ns into the run) and stopped after seven cycles, so that run counts nine errors. The same
-run at 800 MHz, and an earlier run at 1000 MHz that differed only in the former's reset
-nfets, started cleanly, so the divide-by-2's start is marginal there.
+The least clear margin of every corner is in the ring case, whose clock is the fastest. At
+ff, -40 °C (2168 MHz, T/2 of 231 ps) the duty trim's high time places p90 244 ps after p0, so
+two of the four windows are 217 ps long and the clear margin there is 77.5 ps. At ss, -40 °C
+(1383 MHz) it is 115.4 ps, against the 30 ps of the plan. The least set margin is 71.9 ps (ff, -40 °C,
+800 MHz). The hand-over itself, from the new phase's rise to the old line's fall, takes 175 to
+215 ps at ss, 130 to 170 ps at tt and 100 to 140 ps at ff, longer when hot.
 
-Where the trim does deliver the ring's clock, its duty sets the margin. From the ring at tt
-(1691 MHz) p90 rises 401 ps after p0 against 296 ps, which leaves 185 ps for the windows of
-lines 1 and 3 and a clear margin of 43 ps. With the first-cut duty trim, which still passes a
-1400 MHz source at ss, -40 °C, the clear margin there is 40.3 ps (cases = 1, flow = 1400,
-windows of 221 ps), and at ss, 125 °C an earlier revision of the trim passed the ring's 1326
-MHz with a clear margin of 33.0 ps (windows of 212 ps). The hand-over itself, from the new
-phase's rise to the old line's fall, takes about 180 ps at ss at both temperatures and 142 ps
-at tt.
+The first feedback period after reset depends on where the reset release falls against the
+ring's clock. With the chain released 15 ns after the ring's supply ramp, the divide-by-2's
+reset chain delayed the first fb edge in the ring case at ff, -40 °C (the divide-by-2's own
+description). That first period came out 1.07 oscillator periods short, one ratio error, with
+the former's earlier phase inputs, and 0.50 short but counted right with the phase inverters.
+With the release at 6 ns the same case reads 16.50 oscillator periods at k = 1. The later
+periods were never affected.
