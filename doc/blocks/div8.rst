@@ -32,9 +32,9 @@ q1, q2, fb     out        sel/2, sel/4, sel/8
 3. Performance
 --------------
 
-The divide-by-8 is judged in divider.sp as part of the chain. It counted right in every run that
-gave the chain a clock: at tt, ss and ff and at ss, -40 °C at 800 and 1000 MHz for k from 0 to
-8, and from the ring at band 0 with vctl at vdd at tt, where sel runs at 855 MHz. From the ring
-at ss and ff the duty trim passed no clock (figures in the former's section 6).
+The divide-by-8 is judged in the divider bench as part of the chain. It counted right in
+every run of the bench at tt, ss and ff, each at -40 and 125 °C (schematic, nominal): at 800
+MHz for odd k, at 1000 MHz for even k, and from the ring at band 0 with vctl at vdd for k = 1
+to 4, where sel runs at 652 to 1084 MHz (figures in the former's section 6).
 Its outputs also load the former's count-000 detector, one 1 um pfet and one 0.42 um nfet
 each. The divide-by-8 has not been run alone, so its own top frequency has not been measured.

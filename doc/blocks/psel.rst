@@ -32,10 +32,10 @@ sel                      out        selected phase, same polarity
 3. Performance
 --------------
 
-The selector is judged in divider.sp, fed from the duty trim with the top level's loads (sel
-loaded by 20 fF of wire, the divide-by-8 and the former). A sel pulse shorter than a quarter
-oscillator period counts as an error of the run. None was seen in any run that gave the chain
-a clock: at tt, ss and ff and at ss, -40 °C at 800 and 1000 MHz for k from 0 to 8, and from
-the ring at band 0 with vctl at vdd at tt (1709 MHz). From the ring at ss and ff the duty trim
-passed no clock (figures in the former's section 6). The hand-over timing that keeps sel clean is the former's, and its
-margins are given there.
+The selector is judged in the divider bench, fed from the duty trim with the top level's loads
+(sel loaded by 20 fF of wire, the divide-by-8 and the former). A sel pulse shorter than a
+quarter oscillator period counts as an error of the run. None was seen in any run of the
+bench at tt, ss and ff, each at -40 and 125 °C (schematic, nominal): at 800 MHz for odd k,
+at 1000 MHz for even k, and from the ring at band 0 with vctl at vdd for k = 1 to 4, at 1304
+to 2168 MHz. The hand-over timing that keeps sel clean is the former's, and its margins and
+each run's clock are given in the former's section 6.

@@ -8,10 +8,11 @@ follows the rotation. The review of the calibrated loop (finding R44) measured a
 time at p0 that swung 8.5 ps peak to peak in a five-period pattern at ss and k = 8, against
 0.04 ps at k = 0.
 
-The same effect shows in the divider bench. In its 1000 MHz run at ss, -40 °C (schematic,
-nominal, before the change) the p0 high time less the p90 high time moved by 0.3 ps over the
-periods at k = 1 and by 6.1 to 6.7 ps at k = 4 to 8. These figures were read from the bench's
-waveform files, whose time step is 20 ps, so each is good to about 1 ps.
+The same effect shows in the divider bench, which then swept every k at 1000 MHz. In that run
+at ss, -40 °C (schematic, nominal, before the change) the p0 high time less the p90 high time
+moved by 0.3 ps over the periods at k = 1 and by 6.1 to 6.7 ps at k = 4 to 8. These figures
+were read from the bench's waveform files, whose time step is 20 ps, so they scatter by a few
+ps.
 
 Each inner phase is now made by one inverter (4/2 um) from the opposite outer phase, so
 inner phase m is the complement of p(m+180). Every divide-by-2 phase drives exactly one such
@@ -21,9 +22,10 @@ to a single stage. The divide-by-2's reset state (p0 low, p90 and p180 high, p27
 reaches the inner phases unchanged.
 
 With the change, the same 1000 MHz run at ss, -40 °C moved the high-time difference by 1.5
-to 3.7 ps at every k from 1 to 8 (1.5 ps at k = 8), with no trend in k, which is the
-reading's own scatter. In the divider run at ss, -40 °C the least set margin went from 134.5
-to 131.2 ps (now at 1000 MHz) and the least clear margin from 139.5 to 124.7 ps (in the ring
-case both times). A first cut with 2/1 um inverters lost 20 ps of clear margin at 1000 MHz and once
-left the divide-by-2 in its non-dividing state from the ring at ss, -40 °C (the lighter
-phase load moved its start), so the inverters were sized to the old gate load.
+to 3.7 ps at every k from 1 to 8 (1.5 ps at k = 8), with no trend in k, which is the scatter
+of the reading. In the same bench at ss, -40 °C the least set margin went from 134.5 to 131.2
+ps (now at 1000 MHz) and the least clear margin from 139.5 to 124.7 ps (in the ring case both
+times). A first cut with 2/1 um inverters lost 20 ps of clear margin at 1000 MHz and once left
+the divide-by-2 in its non-dividing state from the ring at ss, -40 °C (the lighter phase load
+moved its start), so the inverters were sized to the old gate load. The quadrature bench,
+which judges the I/Q spacing, was not run with the change.
