@@ -167,6 +167,7 @@ cw_d270  dummy270 0  20f
 * -----------------------------------------------------------------------------
 * Runs
 * -----------------------------------------------------------------------------
+* KLU gives the same time points and figures as the default solver, faster
 .options klu
 .control
 set wr_singlescale
