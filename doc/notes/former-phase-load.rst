@@ -27,5 +27,11 @@ of the reading. In the same bench at ss, -40 °C the least set margin went from 
 ps (now at 1000 MHz) and the least clear margin from 139.5 to 124.7 ps (in the ring case both
 times). A first cut with 2/1 um inverters lost 20 ps of clear margin at 1000 MHz and once left
 the divide-by-2 in its non-dividing state from the ring at ss, -40 °C (the lighter phase load
-moved its start), so the inverters were sized to the old gate load. The quadrature bench,
-which judges the I/Q spacing, was not run with the change.
+moved its start), so the inverters were sized to the old gate load.
+
+In the quadrature bench at ss with the change (signoff sim, mismatch samples 1 and 2,
+schematic), the worst of the ten measured periods exceeds its own mean spacing by 0.21 to
+0.25° on rising and falling edges, against 0.43 to 1.38° in each of the 48 samples of the
+signed run that R44 read. The bench's drift case at ss (trim searched at -40 °C, measured at
+125 °C, nominal) reads 0.68° on rising edges. The other 14 samples and the other corners
+were not run.
