@@ -32,6 +32,7 @@ moved its start), so the inverters were sized to the old gate load.
 In the quadrature bench at ss with the change (signoff sim, mismatch samples 1 and 2,
 schematic), the worst of the ten measured periods exceeds its own mean spacing by 0.21 to
 0.25° on rising and falling edges, against 0.43 to 1.38° in each of the 48 samples of the
-signed run that R44 read. The bench's drift case at ss (trim searched at -40 °C, measured at
-125 °C, nominal) reads 0.68° on rising edges. The other 14 samples and the other corners
-were not run.
+signed run that R44 read. The bench's drift case at ss (nominal, searched at -40 °C) reads
+0.68° on rising edges after the search at 486.6 MHz and 0.34° after tracking at 125 °C, so
+a spread per period above 0.43° is still seen in one of five records. The other 14 samples
+and the other corners were not run.
