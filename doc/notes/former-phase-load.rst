@@ -30,9 +30,10 @@ the divide-by-2 in its non-dividing state from the ring at ss, -40 °C (the ligh
 moved its start), so the inverters were sized to the old gate load.
 
 In the quadrature bench at ss with the change (signoff sim, mismatch samples 1 and 2,
-schematic), the worst of the ten measured periods exceeds its own mean spacing by 0.21 to
-0.25° on rising and falling edges, against 0.43 to 1.38° in each of the 48 samples of the
-signed run that R44 read. The bench's drift case at ss (nominal, searched at -40 °C) reads
-0.68° on rising edges after the search at 486.6 MHz and 0.34° after tracking at 125 °C, so
-a spread per period above 0.43° is still seen in one of five records. The other 14 samples
-and the other corners were not run.
+schematic), the worst of the ten measured periods of each trimmed record exceeds its own mean
+spacing by 0.21 to 0.25° on rising and falling edges, against 0.43 to 1.38° in each of the 48
+samples of the signed run that R44 read. The spread is not gone from every record, though.
+Sample 2 before trim reads 0.85° (rising) and 0.96° (falling), and the nominal drift case
+(searched at -40 °C) reads 0.68° after its search and 0.34° after tracking at 125 °C. Whether
+those records come from the rotation or from a clock that still moves (R43) was not traced.
+The other 14 samples and the other corners were not run.
