@@ -49,19 +49,19 @@ sel                in         selector output, clocks the request
 q1, q2, fb         in         divide-by-8 outputs, read as the count
 k0, k1, k2, k3     in         rotations per feedback cycle, binary, 0 to 8
 rst                in         high selects p0 alone
-p0, p90, p180,     in         divide-by-2 phases (window and token clocks)
+p0, p90, p180,     in         divide-by-2 phases, one inverter each
 p270
 s0, s1, s2, s3     out        select lines to the selector, active high
 =================  =========  ==================================================
 
-Each phase drives one inverter of 4/2 um in the cell, whose gate width (6 um) is close to the
-stack and transmission-gate devices that the phases drove before (5.7 um). That load does not
-depend on the rotation.
+Each phase drives one 4/2 um inverter in the cell (6 um of gate), whatever the state of the
+set stacks and token gates behind it.
 
 3. Normal operation
 -------------------
 
-Let phase m be selected and rise at t = 0. en already holds the request, because it was
+The phases here are the inner ones, one inverter delay behind the divide-by-2 outputs. Let
+phase m be selected and rise at t = 0. en already holds the request, because it was
 settled while sel was low, so the selector's own delay from phase to sel does not eat into
 the window. Phase m+1 rises at T/2, and while both phases are high the stack of line m+1
 conducts if its enable is high. x_(m+1) falls, s_(m+1) rises, and x_(m+1) then clears line
@@ -101,10 +101,11 @@ latch follows k.
 --------
 
 The reset assumes the divide-by-2 reset state (p0 low, p90 and p180 high, p270 low), which the
-phase inverters pass on to the inner phases unchanged. In that state only the window of lines 1 to 2 is open, and its token a1 is held low. The window of
-lines 3 to 0 opens on the first p0 rising edge with a token that may be stale, but it can
-only set line 0, which is already selected. sel stays low in reset, so dec is never
-precharged there, and a weak pfet holds it high instead.
+phase inverters pass on to the inner phases unchanged. In that state only the window of lines
+1 to 2 is open, and its token a1 is held low. The window of lines 3 to 0 opens on the first
+p0 rising edge with a token that may be stale, but it can only set line 0, which is already
+selected. sel stays low in reset, so dec is never precharged there, and a weak pfet holds it
+high instead.
 
 6. Timing
 ---------
