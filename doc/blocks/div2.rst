@@ -1,30 +1,43 @@
-div2: static master-slave divide-by-2
-=====================================
+div2: C2MOS master-slave divide-by-2
+====================================
 
 1. Design
 ---------
 
 Two latches in a loop divide clk by two and give four phases half an oscillator period
-apart. Each latch is a pair of clocked inverters that share one clock pfet and one clock
-nfet, with a weak cross-coupled keeper (0.42/0.3 um) for static hold. Both nodes of a latch
-are driven at the same instant, one up and one down, so a phase and its complement switch
-together. The phases are taken directly from the latch nodes, which carry equal loads.
+apart. Each latch is a pair of C2MOS clocked inverters with a weak cross-coupled keeper
+(0.42/0.3 um) for static hold. Each clocked inverter has its own clock pfet and clock nfet
+next to its output and its data pfet and data nfet towards the rails. A node that floats
+while a latch is opaque therefore sits behind an off clock device and never shares charge
+with a held phase. Both outputs of a latch are driven at the same instant, one up and one
+down, so a phase and its complement switch together.
 
-- Master, open while clk is low: p90 follows p0 and p270 follows p180.
-- Slave, open while clk is high: p0 follows p270 and p180 follows p90.
+- Master, open while clk is low: p90 follows p180 inverted and p270 follows p0 inverted.
+- Slave, open while clk is high: p0 follows p90 inverted and p180 follows p270 inverted.
 
-p0 therefore rises on a clk rising edge, p90 on the next falling edge, and the p0 to p90
-spacing is clk's high time.
+p0 changes on clk rising edges and p90 on clk falling edges, so the p0 to p90 spacing is
+clk's high time.
 
-The master's clock devices sit in series with its reset devices. The slave carries the same
-stack with an always-on pfet and nfet in place of the reset devices, so both latches have
-equal delays and clk and clkb each see 24 um of pfet gate and 5 um of nfet gate. The data
-nfets are 1.5 um, because a narrower one loses too much of its contest with the keeper at ss
-and 125 C and the phase's fall then moves with the corner.
+The master's data devices reach the rails through a freeze pfet and a freeze nfet that cut
+it off in reset. The slave carries the same devices always on, so both latches have equal
+delays. Each of clk and clkb sees two 10 um clock pfets, two 4 um clock nfets and one
+device pair of the release flop, 29.5 um of gate in all. Every phase drives one data pfet
+and one data nfet of the other latch and carries the drains of one reset pfet and one reset
+nfet, so the four phases are loaded alike. The cell has 58 transistors.
 
-The cell has 32 transistors: 12 in each latch (including the master's two reset devices and
-the slave's two always-on devices), a reset nfet on p270, a reset pfet on p90 and a chain
-of three reset inverters.
+The device sizes and their reasons are listed below.
+
+=====================  ===========  ==========================================================
+Devices                W/L (um)     Reason
+=====================  ===========  ==========================================================
+clock pfet, each       10/0.15      with the clock nfet, the clk load the duty trim drives
+clock nfet, each       4/0.15       with the clock pfet, the clk load the duty trim drives
+data pfet, each        10/0.15      rise at ss through three pfets in series, matching
+data nfet, each        3/0.15       wins against the keeper at ss, matching
+freeze pfet            32/0.15      keeps the three-pfet rise fast at ss
+freeze nfet            8/0.15       beside the data nfets
+keeper, each           0.42/0.3     static hold only
+=====================  ===========  ==========================================================
 
 2. Ports
 --------
@@ -44,68 +57,64 @@ p0, p90, p180, p270      out        phases, each loaded alike
 --------
 
 A divide-by-2 with a running clock has no reset state that both latches agree with, so the
-master is frozen. While rst is high a series pfet cuts the master's pull-up and a series
-nfet on the inverted rst cuts its pull-down, p270 is pulled low and a reset pfet drives p90
-high. The keeper alone lost p90 to charge sharing with the frozen stack at ss. The slave keeps running and writes p0 low and p180 high. Every latch input therefore
-stays complementary in reset, which matters because a latch with shared clock devices whose
-two inputs are equal drives both outputs alike and can stay there. The reset state is p0 =
-0, p90 = 1, p180 = 1, p270 = 0, and the former's reset relies on it. After rst falls, p90
-falls on the next clk falling edge and p0 rises on the clk rising edge after that.
+master is frozen. While rst is high the freeze devices are off, a 1 um pfet holds p90 high
+and a 1 um nfet holds p270 low. The slave keeps running and writes p0 low and p180 high, and
+two more 1 um devices hold them there, so every phase has a single value in the operating
+point. The reset state is p0 = 0, p90 = 1, p180 = 1, p270 = 0, and the former's reset relies
+on it.
 
-rst runs through three inverters (rstb, rstd, rstdb). The reset pfet on p90 is driven by
-rstb and the reset nfet on p270 by rstd, while the master's series pfet is driven by rstd
-and its series nfet by rstdb. Each reset device therefore lets go before the half of the
-master that writes against it opens. A master that opened while a reset device still held
-one of its nodes would leave p90 and p270 equal, and the two latches would then pass that
-equal pair back and forth without dividing.
+The reset is asserted at once but released through a flop on clk rising. Its first latch
+samples the inverted rst while clk is low and its second passes it on while clk is high,
+and each latch has a pfet that sets it as soon as rst rises. The flop's output can
+therefore fall only at the start of a clk-high phase, and two inverters then open the
+freeze devices and release the reset devices within that phase, while the master is
+opaque. The master opens on the next clk falling edge, where p90 falls, and p0 rises on the
+clk rising edge after that. A master that opened part way through a transparent phase
+could leave p90 and p270 equal, and the two latches would then pass that equal pair back
+and forth without dividing.
 
 4. Results
 ----------
 
-benches/div2.sp drives the duty trim at code 32 from a 1 GHz source with 60 ps edges
-through 200 ohm, and the trim drives the divide-by-2. The phases carry the selector, the
-former and the counter at k = 8, four output buffers with the I and Q spines, and the wire
-loads of the top level. High times are averaged over four output periods after 10 ns, at
-half the supply, with a 5 ps time step. The figures below are from the schematic, nominal,
-at each corner's own temperature (div2 bench at tt, ss and ff, no samples). Power is the vddd domain, which also feeds the selector,
-former and counter.
+The div2 bench drives the duty trim at code 32 from a 1 GHz source with 60 ps edges through
+200 ohm, and the trim drives the divide-by-2. The phases carry the selector, the former and
+the counter at k = 8, four output buffers with the I and Q spines (200 fF in two RC
+sections), and the wire loads of the top level. The I and Q high times are read at the
+spine ends in each of the 10 output periods before the last, and the worst difference is
+judged. The figures at the cell are averages over four output periods from 8 ns, at half
+the supply, with a 5 ps time step. The held levels are the extremes of p0 and p90 in the
+later part of each opaque half period. Power is the divide-by-2's own supply. The figures
+below are from the schematic, nominal, at each corner's own temperature (div2 bench at tt,
+ss and ff, no samples).
 
-===============================  ======  ======  ======
-Figure                           tt      ss      ff
-===============================  ======  ======  ======
-p0 rise delay from clk (ps)      85.1    92.7    70.2
-p0 fall delay from clk (ps)      73.0    100.4   52.9
-p0 high time (ps)                987.4   1007.9  982.0
-p90 high time (ps)               986.8   1009.0  979.9
-I minus Q high time (ps)         0.53    -1.07   2.12
-p0 duty (%)                      49.37   50.40   49.10
-p90 duty (%)                     49.34   50.45   48.99
-clk rise minus clkb fall (ps)    3.39    -1.44   6.63
-clk fall minus clkb rise (ps)    -1.80   0.41    -3.30
-vddd power (uW)                  559     498     617
-===============================  ======  ======  ======
+==================================  ======  ======  ======
+Figure                              tt      ss      ff
+==================================  ======  ======  ======
+p0 rise delay from clk (ps)         88.3    107.7   69.4
+p0 fall delay from clk (ps)         76.1    105.5   53.7
+p0 high time (ps)                   988.1   998.4   984.5
+p90 high time (ps)                  987.4   999.6   982.4
+p0 duty (%)                         49.41   49.92   49.22
+I minus Q high time, mean (ps)      0.18    -1.99   1.82
+I minus Q high time, worst (ps)     1.31    3.44    2.49
+highest held-low level (V)          0.009   0.004   0.012
+lowest held-high level (V)          1.85    1.77    1.93
+highest held-high level (V)         1.94    1.84    2.04
+clk rise minus clkb fall (ps)       -4.04   -9.91   0.02
+clk fall minus clkb rise (ps)       5.79    9.34    3.35
+power (uW)                          363     341     390
+==================================  ======  ======  ======
 
-The I and Q high times differ by no more than 2.12 ps, within the 3 ps of the project's
-row div2_iq_high. Their difference follows the sum of the two crossing skews of clk and
-clkb, which the latch in the duty trim's splitter holds within about 3 ps over the corners.
-A run takes 11 to 19 s of CPU time.
+The worst I minus Q high time meets the 3 ps of row div2_iq_high at tt and ff and misses
+it at ss. At ss the ten periods repeat a five-period pattern that the former's phase loads
+cause as the selection moves, on top of a static -1.30 ps that the same run reads at k = 0.
+The held-high peaks above the supply are clock feedthrough as a latch closes.
 
 The bench's start case (start = 1, row div2_start) runs the clock at 1800, 1400 and
 2300 MHz at tt, ss and ff, above the ring's fastest start at each corner, and releases the
 reset eight times, each an eighth of a clock period later. Every release must be followed
 by two output periods in which p0 and p90 swing past 10 and 90 % of the supply. The count
-of periods that do not is 0 at tt, ss and ff (schematic, nominal), and the three runs
-take about 65 s of CPU time together. At ss the same case with the clock at 2200 MHz still fails after one
-release of eight.
+of periods that do not is 0 at tt, ss and ff at -40 and 125 C (schematic, nominal).
 
-The phase duty follows temperature more than process, as the same bench at the other
-temperature ends shows (schematic).
-
-======  =======  ============  ============  ===================
-Corner  Temp, C  p0 duty (%)   p90 duty (%)  I minus Q high (ps)
-======  =======  ============  ============  ===================
-tt      -40      48.76         48.73         0.58
-tt      125      50.28         50.24         0.74
-ss      -40      48.45         48.49         -0.71
-ff      125      50.49         50.35         2.83
-======  =======  ============  ============  ===================
+At ss the bench's three runs (k = 8 at 125 C, start at -40 and 125 C) took 63 s of CPU
+time together, and about 21 s each, while other simulations shared the machine.

@@ -43,3 +43,6 @@ quad bench drift case at ss, which searches at -40 C and restarts at 125 C,
 never divided (fewer than 12 I edges), and its duty trim bench at ff, -40 C did
 not finish its operating point in 5 minutes. The chain stays, and the short
 first period at ff stands in the pending list under divider_overspeed.
+
+The chain was later replaced by a release flop on clk rising, which also
+removes the short first feedback period at ff (see div2-release-race).
