@@ -56,6 +56,15 @@ def test_equal_high_times_read_zero(tmp_path):
     assert figures["iq_high_abs_ps"] == pytest.approx(0, abs=0.05)
     assert figures["iq_periods"] == div2meas.PERIODS
     assert figures["fout_mhz"] == pytest.approx(500, rel=1e-4)
+    assert figures["duty_i_pct"] == pytest.approx(50, abs=0.01)
+
+
+def test_duty_of_each_clock(tmp_path):
+    path = write(tmp_path / "w.txt", i_high=high_times(-40e-12, range(CYCLES)),
+                 q_high=high_times(20e-12, range(CYCLES)))
+    figures = div2meas.measure(path, VDD)
+    assert figures["duty_i_pct"] == pytest.approx(48, abs=0.01)
+    assert figures["duty_q_pct"] == pytest.approx(51, abs=0.01)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -47,12 +47,16 @@ def measure(path, vdd, periods=PERIODS):
             or np.any(fall_q_next >= start + period + (rise_q_next - start))):
         raise MeasureError(f"{path}: an edge of I or Q is missing from a period")
 
-    difference = (fall_i_next - start) - (fall_q_next - rise_q_next)
+    high_i = fall_i_next - start
+    high_q = fall_q_next - rise_q_next
+    difference = high_i - high_q
     return {
         "iq_high_abs_ps": float(np.max(np.abs(difference)) * 1e12),
         "iq_high_mean_ps": float(np.mean(difference) * 1e12),
         "iq_high_spread_ps": float(np.ptp(difference) * 1e12),
         "iq_periods": len(difference),
+        "duty_i_pct": float(100 * np.mean(high_i / period)),
+        "duty_q_pct": float(100 * np.mean(high_q / period)),
         "fout_mhz": float(1e-6 / np.mean(period)),
     }
 

@@ -95,6 +95,8 @@ p0 fall delay from clk (ps)         76.1    105.5   53.7
 p0 high time (ps)                   988.1   998.4   984.5
 p90 high time (ps)                  987.4   999.6   982.4
 p0 duty (%)                         49.41   49.92   49.22
+I duty at the spine end (%)         50.10   49.44   49.62
+Q duty at the spine end (%)         50.09   49.54   49.53
 I minus Q high time, mean (ps)      0.18    -1.99   1.82
 I minus Q high time, worst (ps)     1.31    3.44    2.49
 highest held-low level (V)          0.009   0.004   0.012
@@ -116,5 +118,5 @@ reset eight times, each an eighth of a clock period later. Every release must be
 by two output periods in which p0 and p90 swing past 10 and 90 % of the supply. The count
 of periods that do not is 0 at tt, ss and ff at -40 and 125 C (schematic, nominal).
 
-At ss the bench's three runs (k = 8 at 125 C, start at -40 and 125 C) took 63 s of CPU
-time together, and about 21 s each, while other simulations shared the machine.
+At ss the bench's three runs (k = 8 at 125 C, start at -40 and 125 C) took 68 s of wall
+time together, 18 to 48 s each, while other simulations shared the machine.

@@ -18,13 +18,15 @@ held phase. The same bench now reads 0.004 V for the highest held-low level at
 ss, and 0.009 and 0.012 V at tt and ff. The held-high peak left is clock
 feedthrough from the 10 um clock pfet as the latch closes.
 
-The clock devices keep clk and clkb at the earlier gate load (29.5 um each:
-two clock pfets, two clock nfets and one device of the release flop), so the
-duty trim drives the load it was sized for. The rise of each phase passes three
+The clock devices keep clk and clkb near the earlier gate load (29.5 um each
+against 29 um: two clock pfets, two clock nfets, and a 1 um pfet and a 0.5 um
+nfet of the release flop), so the duty trim drives the load it was sized
+for. The rise of each phase passes three
 pfets in series (freeze or always-on, data, clock), and at ss and 125 C it was
 the slow edge, so the freeze and always-on pfets were widened to 32 um and the
-data pfets to 10 um. Narrower sets left the I duty at the spine ends at 48.2 to
-48.9 % at ss, against 49.1 % with these sizes.
+data pfets to 10 um. With 8 um data pfets and 20 or 24 um freeze pfets the I
+duty at the spine ends was 49.3 and 48.6 % at ss, against 49.4 % with these
+sizes (div2 bench, ss, 125 C, with the first release circuit).
 
 The held levels and every figure above are from the div2 bench (held_low_max_v,
 held_high_min_v, held_high_max_v), schematic, nominal, at each corner's own
