@@ -6,8 +6,9 @@ operating point. gmin stepping and source stepping both failed, and the
 transient operating point had not finished when the 5 minute time-out ended the
 run. The same bench converged at tt and -40 C, at ss and -40 C and at ff and
 125 C, and the earlier cell converged at ff and -40 C by source stepping. The
-release flop, its keepers, the dummy drains and the width of the freeze pfet
-were each taken out in turn without a change.
+run still failed with the release flop replaced by a chain of inverters, with
+the flop's keepers removed, and with the dummy drains removed and the freeze
+pfet narrowed to 24 um.
 
 In reset only p90 and p270 were held by reset devices. p0 and p180 were set by
 the slave alone, through clock devices that are half on at the operating point
