@@ -33,4 +33,4 @@ With the flop, div2_start reads 0 at tt, ss and ff at -40 and 125 C and at each
 corner's own temperature (div2 bench, start = 1, schematic, nominal). In the
 divider bench the first feedback period of the ring case at ff and -40 C
 (2168 MHz) is 15.97 oscillator periods at k = 0, and divider_overspeed reads 0
-at ff, -40 and 125 C.
+at tt, ss and ff at -40 and 125 C (divider bench, schematic, nominal).
