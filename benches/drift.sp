@@ -4,11 +4,15 @@ drift bench: vctl needed at one temperature end, band chosen at the other
 * =============================================================================
 * The deck sets its own temperatures with option temp, so the corner's own
 * temperature is not used.
-.param tstep  = 15p
+* tstep is a 36th of band 0's period at vmid, and fguess lies below band 0's
+* frequency at vmid, at each corner's two temperature ends. The corner is
+* known from vdd.
+.param tstep  = {vdd < 1.75 ? 22p : vdd > 1.85 ? 15p : 18p}
+.param fguess = {vdd < 1.75 ? 900meg : vdd > 1.85 ? 1350meg : 1100meg}
 .param tfirst = 40n
-.param twin   = 22n
+.param tband  = 3n
 .param tset   = 15n
-.param thold  = {twin + tset}
+.param nper   = 8
 .param tcold  = -40
 .param thot   = 125
 
@@ -26,27 +30,24 @@ cw_iosc iosc 0 10f
 cw_vmid vmid 0 10f
 
 * timing and temperatures handed to the control section
-vpstep pstep 0 {tstep}
+vpstep  pstep  0 {tstep}
+vpguess pguess 0 {fguess/1e9}
 vpfirst pfirst 0 {tfirst}
-vpwin  pwin  0 {twin}
-vpset  pset  0 {tset}
-vpcold pcold 0 {tcold}
-vphot  phot  0 {thot}
+vpband  pband  0 {tband}
+vpset   pset   0 {tset}
+vpnper  pnper  0 {nper}
+vpcold  pcold  0 {tcold}
+vphot   phot   0 {thot}
 
 * -----------------------------------------------------------------------------
-* vctl: a static level for the search, plus four 0.2 V steps for the lock side
+* vctl and band code, written by the control section for each run
 * -----------------------------------------------------------------------------
-vlevel vctlsrc vstep 0.45
-vvstep vstep 0 pwl(0 0
-+ {tfirst + twin} 0 {tfirst + twin + 200p} 0.2
-+ {tfirst + twin + thold} 0.2 {tfirst + twin + thold + 200p} 0.4
-+ {tfirst + twin + 2*thold} 0.4 {tfirst + twin + 2*thold + 200p} 0.6
-+ {tfirst + twin + 3*thold} 0.6 {tfirst + twin + 3*thold + 200p} 0.8)
+vvctl vctlsrc 0 pwl(0 0.45 1 0.45)
 rvctl vctlsrc vctl 1k
-vb0   b0 0 0
-vb1   b1 0 0
-vb2   b2 0 0
-vb3   b3 0 0
+vb0   b0 0 pwl(0 0 1 0)
+vb1   b1 0 pwl(0 0 1 0)
+vb2   b2 0 pwl(0 0 1 0)
+vb3   b3 0 pwl(0 0 1 0)
 
 * -----------------------------------------------------------------------------
 * Oscillator with its dtrim load at code 32
@@ -64,28 +65,42 @@ op
 let supply = v(vdda)
 let ostep  = v(pstep)
 let ofirst = v(pfirst)
-let owin   = v(pwin)
+let oband  = v(pband)
 let oset   = v(pset)
+let onper  = v(pnper)
+let oguess = v(pguess)
 let ocold  = v(pcold)
 let ohot   = v(phot)
 setplot const
 let vsup   = op1.supply
 let tstep  = op1.ostep
 let tfirst = op1.ofirst
-let twin   = op1.owin
+let tband  = op1.oband
 let tset   = op1.oset
+let nper   = op1.onper
+let fguess = 1e9*op1.oguess
 let temps  = vector(2)
 let temps[0] = op1.ocold
 let temps[1] = op1.ohot
 let targets = vector(3)*100 + 800
 let fsearch = vector(16)
 let chosen  = vector(3)
+let flock   = vector(15)
 let fpoint  = vector(5)
 let vpoint  = vector(5)*0.2 + 0.45
 let vctl_min_v = 10
 let vctl_max_v = -10
 let drift_max_pct = 0
-let tw = twin + tset
+let rise_end = nper + 1
+let wband  = vector(16)
+let wvctl  = vector(16)
+let wread  = vector(16)
+let wend   = vector(16)
+let pvctl  = vector(64)
+let pb0    = vector(64)
+let pb1    = vector(64)
+let pb2    = vector(64)
+let pb3    = vector(64)
 
 let direction = 0
 while direction < 2
@@ -93,33 +108,99 @@ while direction < 2
   let tlock = temps[1 - direction]
 
 * -----------------------------------------------------------------------------
-* Search side: every band at vmid
+* Search side: every band at vmid, stepped in one transient
 * -----------------------------------------------------------------------------
+* Each window holds nper + 1.5 periods of an estimate that puts band 0 at
+* fguess and each later band 9 % slower.
   option temp = $&tsearch
   op
   let vm = v(vmid)
   set vmset = "$&vm"
   destroy all
   let vbase = $vmset
-  alter vlevel dc = $vmset
-  let tstop = tfirst + twin
+  let nwin = 16
+  let tgrid = tstep
+  let tnow = 0
+  let k = 0
+  while k < nwin
+    let wband[k] = k
+    let wvctl[k] = vbase
+    let wread[k] = tnow + tband
+    if k = 0
+      let wread[k] = tfirst
+    end
+    let wend[k] = wread[k] + (nper + 1.5)*(1 + 0.09*k)/fguess
+    let tnow = wend[k]
+    let k = k + 1
+  end
+
+* vctl and band code as piecewise-linear sources, 1 ns vctl ramps and 100 ps
+* band edges at each window end
+  let j = 0
+  while j < 2*nwin
+    let k = floor((j + 1)/2)
+    let m = 0
+    let tp = 0
+    if j > 0
+      let m = k
+      let tp = wend[k - 1] + 1e-9
+      if k = nwin
+        let m = nwin - 1
+        let tp = 1
+      else
+        if wvctl[k] = wvctl[k - 1]
+          let tp = wend[k - 1] + 1e-10
+        end
+        if j - 2*floor(j/2) > 0.5
+          let m = k - 1
+          let tp = wend[k - 1]
+        end
+      end
+    end
+    let bandm = wband[m]
+    let pvctl[2*j] = tp
+    let pvctl[2*j + 1] = wvctl[m]
+    let pb0[2*j] = tp
+    let pb0[2*j + 1] = vsup*(bandm - 2*floor(bandm/2))
+    let pb1[2*j] = tp
+    let pb1[2*j + 1] = vsup*(floor(bandm/2) - 2*floor(bandm/4))
+    let pb2[2*j] = tp
+    let pb2[2*j + 1] = vsup*(floor(bandm/4) - 2*floor(bandm/8))
+    let pb3[2*j] = tp
+    let pb3[2*j + 1] = vsup*floor(bandm/8)
+    let j = j + 1
+  end
+  while j < 32
+    let pvctl[2*j] = 1 + j
+    let pvctl[2*j + 1] = pvctl[2*j - 1]
+    let pb0[2*j] = 1 + j
+    let pb0[2*j + 1] = pb0[2*j - 1]
+    let pb1[2*j] = 1 + j
+    let pb1[2*j + 1] = pb1[2*j - 1]
+    let pb2[2*j] = 1 + j
+    let pb2[2*j + 1] = pb2[2*j - 1]
+    let pb3[2*j] = 1 + j
+    let pb3[2*j + 1] = pb3[2*j - 1]
+    let j = j + 1
+  end
+  alter @vvctl[pwl] = pvctl
+  alter @vb0[pwl] = pb0
+  alter @vb1[pwl] = pb1
+  alter @vb2[pwl] = pb2
+  alter @vb3[pwl] = pb3
+  let tstop = wend[nwin - 1]
+  tran $&tgrid $&tstop 0 $&tgrid
+
   let band = 0
   while band < 16
-    let bit0 = band - 2*floor(band/2)
-    let bit1 = floor(band/2) - 2*floor(band/4)
-    let bit2 = floor(band/4) - 2*floor(band/8)
-    let bit3 = floor(band/8)
-    alter vb0 dc = $&bit0 * $&vsup
-    alter vb1 dc = $&bit1 * $&vsup
-    alter vb2 dc = $&bit2 * $&vsup
-    alter vb3 dc = $&bit3 * $&vsup
-    tran $&tstep $&tstop 0 $&tstep
+    let tread = wread[band]
     let tcycle = 0
-    meas tran tcycle trig v(osc) val=0.9 td=$&tfirst rise=1 targ v(osc) val=0.9 td=$&tfirst rise=9
-    let fsearch[band] = 8/tcycle/1e6
-    destroy all
+    meas tran tcycle trig v(osc) val=0.9 td=$&tread rise=1 targ v(osc) val=0.9 td=$&tread rise=$&rise_end
+    let fsearch[band] = nper/tcycle/1e6
     let band = band + 1
   end
+  destroy all
+
   let target = 0
   while target < 3
     let best = 0
@@ -135,32 +216,141 @@ while direction < 2
   end
 
 * -----------------------------------------------------------------------------
-* Lock side: the chosen band over the window, vctl for the target
+* Lock side: the chosen bands over the window, in one transient
 * -----------------------------------------------------------------------------
+* vctl takes its five points in turn and the three bands are stepped at each,
+* in alternate directions, so a band switch waits only tband and a vctl step
+* tset. Each window holds nper + 1.5 periods of the band's search frequency
+* less 20 %, which covers 0.45 V and the temperature drift, raised by 20 % a
+* volt above 0.45 V. The time step is a 36th of the fastest band's search
+* frequency plus 30 %.
   option temp = $&tlock
-  alter vlevel dc = 0.45
-  let tstop = tfirst + 5*twin + 4*tset
+  let nwin = 15
+  let ffast = fsearch[chosen[0]]
+  let target = 1
+  while target < 3
+    if fsearch[chosen[target]] > ffast
+      let ffast = fsearch[chosen[target]]
+    end
+    let target = target + 1
+  end
+  let tgrid = 1/(36*1.05*1.3e6*ffast)
+  if tgrid > 2*tstep
+    let tgrid = 2*tstep
+  end
+  let tnow = 0
+  let k = 0
+  let point = 0
+  while point < 5
+    let index = 0
+    while index < 3
+      let target = index
+      if point - 2*floor(point/2) > 0.5
+        let target = 2 - index
+      end
+      let band = chosen[target]
+      let wband[k] = band
+      let wvctl[k] = vpoint[point]
+      let wread[k] = tnow + tband
+      if index = 0
+        let wread[k] = tnow + tset
+      end
+      if k = 0
+        let wread[k] = tfirst
+      end
+      let wend[k] = wread[k] + (nper + 1.5)*1.25e-6/(fsearch[band]*(1 + 0.2*(vpoint[point] - 0.45)))
+      let tnow = wend[k]
+      let k = k + 1
+      let index = index + 1
+    end
+    let point = point + 1
+  end
+
+* vctl and band code as piecewise-linear sources, 1 ns vctl ramps and 100 ps
+* band edges at each window end
+  let j = 0
+  while j < 2*nwin
+    let k = floor((j + 1)/2)
+    let m = 0
+    let tp = 0
+    if j > 0
+      let m = k
+      let tp = wend[k - 1] + 1e-9
+      if k = nwin
+        let m = nwin - 1
+        let tp = 1
+      else
+        if wvctl[k] = wvctl[k - 1]
+          let tp = wend[k - 1] + 1e-10
+        end
+        if j - 2*floor(j/2) > 0.5
+          let m = k - 1
+          let tp = wend[k - 1]
+        end
+      end
+    end
+    let bandm = wband[m]
+    let pvctl[2*j] = tp
+    let pvctl[2*j + 1] = wvctl[m]
+    let pb0[2*j] = tp
+    let pb0[2*j + 1] = vsup*(bandm - 2*floor(bandm/2))
+    let pb1[2*j] = tp
+    let pb1[2*j + 1] = vsup*(floor(bandm/2) - 2*floor(bandm/4))
+    let pb2[2*j] = tp
+    let pb2[2*j + 1] = vsup*(floor(bandm/4) - 2*floor(bandm/8))
+    let pb3[2*j] = tp
+    let pb3[2*j + 1] = vsup*floor(bandm/8)
+    let j = j + 1
+  end
+  while j < 32
+    let pvctl[2*j] = 1 + j
+    let pvctl[2*j + 1] = pvctl[2*j - 1]
+    let pb0[2*j] = 1 + j
+    let pb0[2*j + 1] = pb0[2*j - 1]
+    let pb1[2*j] = 1 + j
+    let pb1[2*j + 1] = pb1[2*j - 1]
+    let pb2[2*j] = 1 + j
+    let pb2[2*j + 1] = pb2[2*j - 1]
+    let pb3[2*j] = 1 + j
+    let pb3[2*j + 1] = pb3[2*j - 1]
+    let j = j + 1
+  end
+  alter @vvctl[pwl] = pvctl
+  alter @vb0[pwl] = pb0
+  alter @vb1[pwl] = pb1
+  alter @vb2[pwl] = pb2
+  alter @vb3[pwl] = pb3
+  let tstop = wend[nwin - 1]
+  tran $&tgrid $&tstop 0 $&tgrid
+
+  let k = 0
+  let point = 0
+  while point < 5
+    let index = 0
+    while index < 3
+      let target = index
+      if point - 2*floor(point/2) > 0.5
+        let target = 2 - index
+      end
+      let tread = wread[k]
+      let tcycle = 0
+      meas tran tcycle trig v(osc) val=0.9 td=$&tread rise=1 targ v(osc) val=0.9 td=$&tread rise=$&rise_end
+      let flock[5*target + point] = nper/tcycle/1e6
+      let k = k + 1
+      let index = index + 1
+    end
+    let point = point + 1
+  end
+  destroy all
+
   let target = 0
   while target < 3
     let band = chosen[target]
-    let bit0 = band - 2*floor(band/2)
-    let bit1 = floor(band/2) - 2*floor(band/4)
-    let bit2 = floor(band/4) - 2*floor(band/8)
-    let bit3 = floor(band/8)
-    alter vb0 dc = $&bit0 * $&vsup
-    alter vb1 dc = $&bit1 * $&vsup
-    alter vb2 dc = $&bit2 * $&vsup
-    alter vb3 dc = $&bit3 * $&vsup
-    tran $&tstep $&tstop 0 $&tstep
     let point = 0
     while point < 5
-      let tstart = tfirst + point*tw
-      let tcycle = 0
-    meas tran tcycle trig v(osc) val=0.9 td=$&tstart rise=1 targ v(osc) val=0.9 td=$&tstart rise=9
-      let fpoint[point] = 8/tcycle/1e6
+      let fpoint[point] = flock[5*target + point]
       let point = point + 1
     end
-    destroy all
 
 *   vctl where the chosen band meets the target, extrapolated past the ends
     let ftarget = targets[target]

@@ -2,11 +2,17 @@ ring bench: band table and oscillator gain, ring fed by the bias cell
 * =============================================================================
 * ring.sp              band table and oscillator gain from the bias cell
 * =============================================================================
-.param tstep  = 16p
+* tstep is a 36th of band 0's fastest period, and fguess lies below band 0's
+* slowest frequency, at each corner's two temperature ends. The corner is
+* known from vdd.
+.param tstep  = {vdd < 1.75 ? 22p : vdd > 1.85 ? 15p : 18p}
+.param fguess = {vdd < 1.75 ? 850meg : vdd > 1.85 ? 1250meg : 1000meg}
 .param tfirst = 40n
-.param twin   = 23n
+.param tband  = 3n
 .param tset   = 15n
-.param thold  = {twin + tset}
+.param tduty  = 35n
+.param nper   = 8
+.param group  = 4
 .param top    = 0
 
 * -----------------------------------------------------------------------------
@@ -23,27 +29,28 @@ cw_iosc iosc 0 10f
 cw_vmid vmid 0 10f
 
 * timing parameters handed to the control section
-vpstep pstep 0 {tstep}
+vpstep  pstep  0 {tstep}
+vpguess pguess 0 {fguess/1e9}
 vpfirst pfirst 0 {tfirst}
-vpwin  pwin  0 {twin}
-vpset  pset  0 {tset}
-vptop  ptop  0 {top}
+vpband  pband  0 {tband}
+vpset   pset   0 {tset}
+vpduty  pduty  0 {tduty}
+vpnper  pnper  0 {nper}
+vpgroup pgroup 0 {group}
+vptop   ptop   0 {top}
 
 * -----------------------------------------------------------------------------
-* vctl in five steps from the filter side, band code from static sources
+* vctl from the filter side, band code from static sources
 * -----------------------------------------------------------------------------
-vvctl vctlsrc 0 pwl(0 0.45
-+ {tfirst + twin} 0.45 {tfirst + twin + 1n} 0.65
-+ {tfirst + twin + thold} 0.65 {tfirst + twin + thold + 1n} 0.85
-+ {tfirst + twin + 2*thold} 0.85 {tfirst + twin + 2*thold + 1n} 1.05
-+ {tfirst + twin + 3*thold} 1.05 {tfirst + twin + 3*thold + 1n} 1.25)
+* The control section writes the vctl and band schedules of each run.
+vvctl vctlsrc 0 pwl(0 0.45 1 0.45)
 * vtop lifts vctl to vdd in the fastest-clock run only
 vtop  vtopsrc vctlsrc 0
 rvctl vtopsrc vctl 1k
-vb0   b0 0 0
-vb1   b1 0 0
-vb2   b2 0 0
-vb3   b3 0 0
+vb0   b0 0 pwl(0 0 1 0)
+vb1   b1 0 pwl(0 0 1 0)
+vb2   b2 0 pwl(0 0 1 0)
+vb3   b3 0 pwl(0 0 1 0)
 
 * -----------------------------------------------------------------------------
 * Oscillator with its dtrim load at code 32
@@ -61,79 +68,193 @@ op
 let supply = v(vdda)
 let ostep  = v(pstep)
 let ofirst = v(pfirst)
-let owin   = v(pwin)
+let oband  = v(pband)
 let oset   = v(pset)
+let osettle = v(pduty)
+let onper  = v(pnper)
+let ogroup = v(pgroup)
 let otop   = v(ptop)
+let oguess = v(pguess)
 setplot const
 let vsup   = op1.supply
 let tstep  = op1.ostep
 let tfirst = op1.ofirst
-let twin   = op1.owin
+let tband  = op1.oband
 let tset   = op1.oset
+let tduty  = op1.osettle
+let nper   = op1.onper
+let group  = op1.ogroup
 let top    = op1.otop
 let freq   = vector(80)
 let iring  = vector(16)
 let oduty  = vector(16)
+let vpoint = vector(5)*0.2 + 0.45
 let f_top_mhz = 0
 let osc_duty_top_pct = 0
-let t0     = tfirst
-let tw     = twin + tset
-let tband  = tstep
 let vhalf  = vsup/2
+let tgrid  = tstep
+let pguess = 1e-9/op1.oguess
+let rise_end = nper + 1
 
 * -----------------------------------------------------------------------------
-* One transient a band, vctl stepped inside it
+* One transient a group of bands, band and vctl stepped inside it
 * -----------------------------------------------------------------------------
-let band = 0
-while band < 16
-  alterparam twin = $&twin
-  reset
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4) - 2*floor(band/8)
-  let bit3 = floor(band/8)
-  alter vb0 dc = $&bit0 * $&vsup
-  alter vb1 dc = $&bit1 * $&vsup
-  alter vb2 dc = $&bit2 * $&vsup
-  alter vb3 dc = $&bit3 * $&vsup
-  let tw = twin + tset
-  let tstop = t0 + 5*twin + 4*tset
-  tran $&tband $&tstop 0 $&tband
+* Each group starts from the operating point and is read from tfirst on. In
+* it vctl takes its five points in turn and the group's bands are stepped at
+* each, in alternate directions, so a band switch waits only tband and a vctl
+* step tset. Each window holds nper + 1.5 periods of an estimate made from
+* the bands already read, and at 0.85 V it lasts at least tduty, so that the
+* duty servo has settled before the duty is read over its last three periods.
+let nwin   = 5*group
+let wband  = vector(nwin)
+let wpoint = vector(nwin)
+let wread  = vector(nwin)
+let wend   = vector(nwin)
+let npts   = 4*nwin
+let pvctl  = vector(npts)
+let pb0    = vector(npts)
+let pb1    = vector(npts)
+let pb2    = vector(npts)
+let pb3    = vector(npts)
+let pest   = vector(5)
+let pslope = vector(5)
+let first = 0
+while first < 16
+  let last = first + group - 1
+
+* window schedule
+  let k = 0
+  let tnow = 0
   let point = 0
   while point < 5
-    let tstart = t0 + point*tw
-    let tcycle = 0
-    meas tran tcycle trig v(osc) val=0.9 td=$&tstart rise=1 targ v(osc) val=0.9 td=$&tstart rise=9
-    let freq[5*band + point] = 8/tcycle/1e6
+    let index = 0
+    while index < group
+      let down = point - 2*floor(point/2)
+      let band = first + index
+      if down > 0.5
+        let band = last - index
+      end
+      let tread = tnow + tband
+      if index = 0
+        let tread = tnow + tset
+      end
+      if k = 0
+        let tread = tfirst
+      end
+      let pb = pguess*(1 + 0.1*(band - first))
+      if first > 0
+        let pb = 1.08*(pest[point] + (band - first + 1)*pslope[point])
+      end
+      let tend = tread + (nper + 1.5)*pb
+      if point = 2
+        if tend < tread + tduty
+          let tend = tread + tduty
+        end
+      end
+      let wband[k] = band
+      let wpoint[k] = point
+      let wread[k] = tread
+      let wend[k] = tend
+      let tnow = tend
+      let k = k + 1
+      let index = index + 1
+    end
     let point = point + 1
   end
-  let tmid = t0 + 2*tw
-  let tend = tmid + twin
-  meas tran iavg avg i(vddo) from=$&tmid to=$&tend
-* The duty is read over the last periods of the 0.85 V window, so that the
-* output's duty servo has settled from the step.
-  let period = 1e-6/freq[5*band + 2]
-  let tlate = tend - 3*period
-  meas tran osc_rise when v(osc)=$&vhalf rise=1 td=$&tlate
-  meas tran osc_fall when v(osc)=$&vhalf fall=1 td=osc_rise
-  let iring[band] = -1e6*iavg
-  let oduty[band] = 100*(osc_fall - osc_rise)/period
-  let f0 = freq[5*band]
-  let f1 = freq[5*band + 1]
-  let f2 = freq[5*band + 2]
-  let f3 = freq[5*band + 3]
-  let f4 = freq[5*band + 4]
-  echo band $&band f_mhz $&f0 $&f1 $&f2 $&f3 $&f4
 
-* The next band is slower, so its step is a 36th of this band's fastest
-* period and its window ten of this band's slowest periods, with 12 % spare.
-  let tband = 1e-6/(36*1.05*f4)
-  if tband > 2*tstep
-    let tband = 2*tstep
+* vctl and band code as piecewise-linear sources, 1 ns vctl ramps and 100 ps
+* band edges at each window end
+  let j = 0
+  while j < 2*nwin
+    let k = floor((j + 1)/2)
+    let m = 0
+    let tp = 0
+    if j > 0
+      let m = k
+      let tp = wend[k - 1] + 1e-9
+      if k = nwin
+        let m = nwin - 1
+        let tp = 1
+      else
+        if wpoint[k] = wpoint[k - 1]
+          let tp = wend[k - 1] + 1e-10
+        end
+        if j - 2*floor(j/2) > 0.5
+          let m = k - 1
+          let tp = wend[k - 1]
+        end
+      end
+    end
+    let bandm = wband[m]
+    let pvctl[2*j] = tp
+    let pvctl[2*j + 1] = 0.45 + 0.2*wpoint[m]
+    let pb0[2*j] = tp
+    let pb0[2*j + 1] = vsup*(bandm - 2*floor(bandm/2))
+    let pb1[2*j] = tp
+    let pb1[2*j + 1] = vsup*(floor(bandm/2) - 2*floor(bandm/4))
+    let pb2[2*j] = tp
+    let pb2[2*j + 1] = vsup*(floor(bandm/4) - 2*floor(bandm/8))
+    let pb3[2*j] = tp
+    let pb3[2*j + 1] = vsup*floor(bandm/8)
+    let j = j + 1
   end
-  let twin = 1e-6*10/(0.88*f0)
+  alter @vvctl[pwl] = pvctl
+  alter @vb0[pwl] = pb0
+  alter @vb1[pwl] = pb1
+  alter @vb2[pwl] = pb2
+  alter @vb3[pwl] = pb3
+
+  let tstop = wend[nwin - 1]
+  tran $&tgrid $&tstop 0 $&tgrid
+
+* periods, and current and duty at 0.85 V
+  let k = 0
+  while k < nwin
+    let band = wband[k]
+    let point = wpoint[k]
+    let tread = wread[k]
+    let tend = wend[k]
+    let tcycle = 0
+    meas tran tcycle trig v(osc) val=0.9 td=$&tread rise=1 targ v(osc) val=0.9 td=$&tread rise=$&rise_end
+    let freq[5*band + point] = nper/tcycle/1e6
+    if point = 2
+      meas tran iavg avg i(vddo) from=$&tread to=$&tend
+      let period = tcycle/nper
+      let tlate = tend - 3*period
+      meas tran osc_rise when v(osc)=$&vhalf rise=1 td=$&tlate
+      meas tran osc_fall when v(osc)=$&vhalf fall=1 td=osc_rise
+      let iring[band] = -1e6*iavg
+      let oduty[band] = 100*(osc_fall - osc_rise)/period
+    end
+    let k = k + 1
+  end
+  let b = first
+  while b <= last
+    let f0 = freq[5*b]
+    let f1 = freq[5*b + 1]
+    let f2 = freq[5*b + 2]
+    let f3 = freq[5*b + 3]
+    let f4 = freq[5*b + 4]
+    echo band $&b f_mhz $&f0 $&f1 $&f2 $&f3 $&f4
+    let b = b + 1
+  end
+
+* The next group is slower. Its periods are extrapolated from this group's
+* last band and mean step, and its time step is a 36th of this group's
+* slowest band at its fastest point.
+  let point = 0
+  while point < 5
+    let pest[point] = 1e-6/freq[5*last + point]
+    let pslope[point] = (pest[point] - 1e-6/freq[5*first + point])/(group - 1)
+    let point = point + 1
+  end
+  let fnext = freq[5*last + 4]
+  let tgrid = 1e-6/(36*1.05*fnext)
+  if tgrid > 2*tstep
+    let tgrid = 2*tstep
+  end
   destroy all
-  let band = band + 1
+  let first = first + group
 end
 
 * -----------------------------------------------------------------------------
@@ -141,13 +262,11 @@ end
 * -----------------------------------------------------------------------------
 * Run with --at top=1 only, to keep the sign-off runs short.
 if top > 0.5
-  let twin = 23e-9
-  alterparam twin = $&twin
-  reset
-  alter vb0 dc = 0
-  alter vb1 dc = 0
-  alter vb2 dc = 0
-  alter vb3 dc = 0
+  alter @vvctl[pwl] = [ 0 0.45 1 0.45 ]
+  alter @vb0[pwl] = [ 0 0 1 0 ]
+  alter @vb1[pwl] = [ 0 0 1 0 ]
+  alter @vb2[pwl] = [ 0 0 1 0 ]
+  alter @vb3[pwl] = [ 0 0 1 0 ]
   let vraise = vsup - 0.45
   alter vtop dc = $&vraise
   let tstop = tfirst + 12e-9

@@ -96,13 +96,6 @@ def main(argv):
     print(f"kvco_min_mhz_per_v = {gains.min() * 1e-6:.1f}")
     print(f"kvco_max_mhz_per_v = {gains.max() * 1e-6:.1f}")
 
-    # sweep against the ring deck where the corner sits at a temperature end
-    if params["temp_c"] in blocks.TEMP_ENDS:
-        sweep = params["drift"][int(params["temp_c"])]["table_hz"]
-        deck = np.array([[tuning.freq(volts) for volts in (blocks.VCTL_POINTS[0], params["vmid_v"], blocks.VCTL_POINTS[-1])]
-                         for tuning in (startup.tuning_for(params, band) for band in range(blocks.BANDS))])
-        print(f"sweep_vs_ring_pct = {100 * np.max(np.abs(sweep / deck - 1)):.3f}")
-
     # bandwidth and margin
     cases = gain_cases(params, rtl)
     if not cases:

@@ -211,9 +211,10 @@ def measure_bias(workdir):
 # -----------------------------------------------------------------------------
 # Oscillator lag behind vctl
 # -----------------------------------------------------------------------------
-LAG_STEPS_S = (100e-9, 260e-9)
+LAG_STEPS_S = (60e-9, 180e-9)
 LAG_WINDOW_S = 40e-9
 LAG_VCTL_V = (0.50, 1.20)
+LAG_LEVELS_V = (0.45, 1.15)
 
 
 def step_delay(times, freqs, t_step, window=LAG_WINDOW_S):
@@ -247,7 +248,9 @@ def measure_lag(workdir, vdd):
     periods = np.diff(crossings)
     middle = crossings[:-1] + periods / 2
     delays = [step_delay(middle, 1 / periods, step) for step in LAG_STEPS_S]
-    return {"vco_lag_s": max(delays), "vco_lag_vctl_v": np.array(LAG_VCTL_V), "vco_lag_by_vctl_s": np.array(delays)}
+    band8 = [float(np.mean(1 / periods[(middle > step - 20e-9) & (middle < step)])) for step in LAG_STEPS_S]
+    return {"vco_lag_s": max(delays), "vco_lag_vctl_v": np.array(LAG_VCTL_V), "vco_lag_by_vctl_s": np.array(delays),
+            "lag_band8_hz": np.array(band8)}
 
 
 def lag_at(params, vctl):
@@ -266,27 +269,30 @@ def measure_ring(workdir):
 
 
 # -----------------------------------------------------------------------------
-# Ring at both temperature ends
+# Ring swept in one transient a temperature
 # -----------------------------------------------------------------------------
 START_S = 40e-9
 VCTL_SETTLE_S = 20e-9
+VCTL_SETTLE_LAGS = 5
 BAND_READ_S = 4e-9
 BAND_SETTLE_S = 3e-9
 STEP_S = 20e-12
 EDGE_S = 100e-12
+END_POINTS = (0, None, -1)
 
 
-def sweep_plan(vmid, estimate, vctl_wait=VCTL_SETTLE_S):
-    """Every band at 0.45 V, vmid and 1.25 V, bands stepped up and then down.
-    A band switch settles within 3 ns. vctl steps get a wait of their own,
-    ten times the ring's lag behind vctl (lag.sp). Each band is read over at
-    least four periods of the frequency that estimate(band, vctl) expects.
+def sweep_plan(points, estimate, vctl_wait=VCTL_SETTLE_S):
+    """Every band at each vctl of points, bands stepped up and then down. A
+    band switch settles within 3 ns. vctl steps get a wait of their own,
+    five times the ring's lag behind vctl (lag.sp), after which the lag deck's
+    steps are within 0.03 % of their final frequency. Each band is read over
+    at least four periods of the frequency that estimate(band, vctl) expects.
     The supplies are steady from the operating point, as in the ring deck,
     because a ring supply ramp against a steady bias displaces the filtered
     tail gate for microseconds."""
     plan = []
     t = START_S
-    for index, volts in enumerate((VCTL_POINTS[0], vmid, VCTL_POINTS[-1])):
+    for index, volts in enumerate(points):
         if index:
             t += vctl_wait
         bands = range(BANDS) if index % 2 == 0 else range(BANDS - 1, -1, -1)
@@ -297,17 +303,18 @@ def sweep_plan(vmid, estimate, vctl_wait=VCTL_SETTLE_S):
     return plan, t
 
 
-def sweep_deck(plan, stop, vdd, vctl_wait):
-    def pwl(values):
-        points = [f"0 {values[0]:.4g}"]
+def sweep_deck(plans, vdd, vctl_wait):
+    """One transient for each (temperature, plan, stop) of plans, the band
+    code and vctl rewritten before each."""
+    def pwl(plan, values):
+        points = [f"0 {values[0]:.6g}"]
         for index in range(1, len(values)):
             if values[index] != values[index - 1]:
                 start = plan[index][2] - (vctl_wait if plan[index][1] != plan[index - 1][1] else 0)
-                points.append(f"{start:.5e} {values[index - 1]:.4g} {start + EDGE_S:.5e} {values[index]:.4g}")
-        return "pwl(" + " ".join(points) + ")"
+                points.append(f"{start:.5e} {values[index - 1]:.6g} {start + EDGE_S:.5e} {values[index]:.6g}")
+        points.append(f"1 {values[-1]:.6g}")
+        return " ".join(points)
 
-    bits = [[vdd * ((band >> bit) & 1) for band, _, _, _ in plan] for bit in range(4)]
-    vctl = [volts for _, volts, _, _ in plan]
     body = f"""vddo  vddo  0 {{vdd}}
 vdda  vdda  0 {{vdd}}
 vddt  vddt  0 {{vdd}}
@@ -320,23 +327,31 @@ vthigh thigh 0 {{vdd}}
 cwire osc  0 5f
 cclk  clk  0 20f
 cclkb clkb 0 20f
-vctl  vctl 0 {pwl(vctl)}
-vb0   b0 0 {pwl(bits[0])}
-vb1   b1 0 {pwl(bits[1])}
-vb2   b2 0 {pwl(bits[2])}
-vb3   b3 0 {pwl(bits[3])}
+vctl  vctl 0 pwl(0 0.45 1 0.45)
+vb0   b0 0 pwl(0 0 1 0)
+vb1   b1 0 pwl(0 0 1 0)
+vb2   b2 0 pwl(0 0 1 0)
+vb3   b3 0 pwl(0 0 1 0)
 
 .control
 """
-    for temp in TEMP_ENDS:
-        tag = f"t{temp}".replace("-", "m")
-        body += f"""option temp={temp}
-tran {STEP_S:.3g} {stop:.5e} 0 {STEP_S:.3g}
+    for temp, plan, stop in plans:
+        tag = temp_tag(temp)
+        bits = [[vdd * ((band >> bit) & 1) for band, _, _, _ in plan] for bit in range(4)]
+        body += f"option temp={temp}\n"
+        body += f"alter @vctl[pwl] = [ {pwl(plan, [volts for _, volts, _, _ in plan])} ]\n"
+        for bit in range(4):
+            body += f"alter @vb{bit}[pwl] = [ {pwl(plan, bits[bit])} ]\n"
+        body += f"""tran {STEP_S:.3g} {stop:.5e} 0 {STEP_S:.3g}
 wrdata osc_{tag} v(osc)
 destroy all
 """
     body += ".endc\n.end\n"
-    return compose("ring at both temperature ends, band and vctl stepped", body)
+    return compose("ring at the corner and the temperature ends, band and vctl stepped", body)
+
+
+def temp_tag(temp):
+    return f"t{temp:g}".replace("-", "m")
 
 
 def rising_edges(path, vdd):
@@ -356,26 +371,65 @@ def window_frequency(crossings, start, stop):
     return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def measure_drift(workdir, vmid, vdd, table, lag_s=0.0):
-    """Every band at 0.45 V, vmid and 1.25 V at both temperature ends, from
-    the ring fed by the bias cell. The corner's band table sets how long each
-    band is read."""
-    def estimate(band, volts):
-        return max(float(np.interp(volts, VCTL_POINTS, table[band])), 1e8)
+def sweep_table(crossings, plan, points):
+    """Frequency of every band at each vctl of points, from one run."""
+    table = np.zeros((BANDS, len(points)))
+    for band, volts, start, stop in plan:
+        table[band, points.index(volts)] = window_frequency(crossings, start + BAND_SETTLE_S, stop)
+    return table
 
-    vctl_wait = max(VCTL_SETTLE_S, 10 * lag_s)
-    plan, stop = sweep_plan(vmid, estimate, vctl_wait)
-    folder, _ = run(workdir, "drift", sweep_deck(plan, stop, vdd, vctl_wait))
+
+def end_columns(table, vmid):
+    """0.45 V, vmid and 1.25 V columns from a table at VCTL_POINTS."""
+    middle = [float(np.interp(vmid, VCTL_POINTS, row)) for row in table]
+    return np.column_stack([table[:, 0], middle, table[:, -1]])
+
+
+def measure_sweep(workdir, temp, vmid, vdd, lag_s, guide):
+    """The band table at the bench's temperature, and every band at 0.45 V,
+    vmid and 1.25 V at both temperature ends, from the ring fed by the bias
+    cell. A temperature end that is the bench's own is read once, at the five
+    vctl points, and its vmid column interpolated. guide(band, vctl) is a
+    frequency estimate at or below the ring's, which sets the first run's
+    windows, and the later runs' windows come from the first run's table less
+    10 % for the temperature change."""
+    vctl_wait = max(VCTL_SETTLE_S, VCTL_SETTLE_LAGS * lag_s)
+    corner_plan, corner_stop = sweep_plan(list(VCTL_POINTS), guide, vctl_wait)
+    folder, _ = run(workdir, "sweep", sweep_deck([(temp, corner_plan, corner_stop)], vdd, vctl_wait))
+    crossings = rising_edges(folder / f"osc_{temp_tag(temp)}", vdd)
+    table = sweep_table(crossings, corner_plan, list(VCTL_POINTS))
+    if np.any(table <= 0):
+        raise BenchError("sweep: a band stopped or was read without two edges")
+
+
+    def estimate(band, volts):
+        return 0.9 * max(float(np.interp(volts, VCTL_POINTS, table[band])), 1e8)
+
     drift = {}
-    for temp in TEMP_ENDS:
-        tag = f"t{temp}".replace("-", "m")
-        crossings = rising_edges(folder / f"osc_{tag}", vdd)
-        table = np.zeros((BANDS, 3))
-        for band, volts, start, stop_segment in plan:
-            column = 0 if volts == VCTL_POINTS[0] else (2 if volts == VCTL_POINTS[-1] else 1)
-            table[band, column] = window_frequency(crossings, start + BAND_SETTLE_S, stop_segment)
-        drift[temp] = {"table_hz": table}
-    return drift
+    ends = [end for end in TEMP_ENDS if end != temp]
+    if ends:
+        points = [VCTL_POINTS[0], vmid, VCTL_POINTS[-1]]
+        plan, stop = sweep_plan(points, estimate, vctl_wait)
+        folder, _ = run(workdir, "drift", sweep_deck([(end, plan, stop) for end in ends], vdd, vctl_wait))
+        for end in ends:
+            drift[end] = {"table_hz": sweep_table(rising_edges(folder / f"osc_{temp_tag(end)}", vdd), plan, points)}
+    for end in TEMP_ENDS:
+        if end == temp:
+            drift[end] = {"table_hz": end_columns(table, vmid)}
+    return table, drift
+
+
+def lag_guide(params):
+    """A frequency at or below the ring's for every band and vctl at the
+    bench's corner, from band 8 in the lag deck: band b's period taken as
+    (1 + b/13) times band 0's, and 15 % spare."""
+    low, high = params["lag_band8_hz"]
+    v_low, v_high = LAG_LEVELS_V
+
+    def guide(band, volts):
+        f8 = low + (high - low) * (volts - v_low) / (v_high - v_low)
+        return 0.85 * f8 * (1 + 8 / 13) / (1 + band / 13)
+    return guide
 
 
 # -----------------------------------------------------------------------------
@@ -394,11 +448,11 @@ def measure(workdir):
     params.update(measure_bias(workdir))
     params.update(measure_pump(workdir))
     params.update(measure_lag(workdir, vdd))
-    table = measure_ring(workdir)
+    table, drift = measure_sweep(workdir, temp, params["vmid_v"], vdd, params["vco_lag_s"], lag_guide(params))
     params["band_table_hz"] = table
     params["kvco_hz_per_v"] = local_gains(table)
     params["vctl_points_v"] = np.array(VCTL_POINTS)
-    params["drift"] = measure_drift(workdir, params["vmid_v"], vdd, table, params["vco_lag_s"])
+    params["drift"] = drift
     return params
 
 

@@ -171,6 +171,57 @@ def test_bias_without_start_fails():
 
 
 # -----------------------------------------------------------------------------
+# Band and vctl sweep
+# -----------------------------------------------------------------------------
+def sweep_of(freqs, points):
+    """Crossings of a ring that runs freqs[band][point] in each window of the
+    sweep plan, with the plan that made them."""
+    plan, stop = blocks.sweep_plan(points, lambda band, volts: 0.9 * freqs[band][points.index(volts)])
+    edges = []
+    for band, volts, start, end in plan:
+        period = 1 / freqs[band][points.index(volts)]
+        edges.extend(np.arange(start + 0.3e-9, end, period))
+    return np.array(edges), plan
+
+
+def test_sweep_reads_each_window_in_both_directions():
+    points = list(blocks.VCTL_POINTS)
+    freqs = np.array([[1000e6 / (1 + band / 13) * (1 + 0.2 * point) for point in range(5)] for band in range(16)])
+    crossings, plan = sweep_of(freqs, points)
+    table = blocks.sweep_table(crossings, plan, points)
+    assert table == pytest.approx(freqs, rel=1e-6)
+    assert table[15, 0] < table[0, 0] and table[0, 4] > table[0, 0]
+
+
+def test_sweep_window_without_edges_reads_zero():
+    points = [0.45, 0.85, 1.25]
+    freqs = np.full((16, 3), 800e6)
+    crossings, plan = sweep_of(freqs, points)
+    band, volts, start, end = plan[20]
+    kept = crossings[(crossings < start) | (crossings > end)]
+    table = blocks.sweep_table(kept, plan, points)
+    assert table[band, points.index(volts)] == 0
+    assert np.count_nonzero(table) == 47
+
+
+def test_end_columns_interpolate_vmid():
+    table = np.array([[600e6, 640e6, 700e6, 740e6, 800e6]] * 16)
+    ends = blocks.end_columns(table, 0.80)
+    assert ends[0] == pytest.approx([600e6, 685e6, 800e6])
+    assert blocks.end_columns(table, 0.90)[3, 1] == pytest.approx(710e6)
+
+
+def test_lag_guide_stays_below_ring_and_slows_with_band():
+    params = {"lag_band8_hz": np.array([600e6, 700e6])}
+    guide = blocks.lag_guide(params)
+    f8 = 600e6 + 100e6 * 0.4 / 0.7
+    assert guide(8, 0.85) == pytest.approx(0.85 * f8)
+    assert guide(0, 0.45) == pytest.approx(0.85 * 600e6 * (1 + 8 / 13))
+    assert guide(15, 0.45) < guide(8, 0.45) < guide(0, 0.45)
+    assert guide(8, 1.15) > guide(8, 0.45)
+
+
+# -----------------------------------------------------------------------------
 # Band search
 # -----------------------------------------------------------------------------
 COUNTS = {"COUNT_CYCLES": 32, "CHOICE_COUNT_CYCLES": 64}

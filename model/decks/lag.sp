@@ -18,12 +18,13 @@ cwire osc  0 5f
 cclk  clk  0 20f
 cclkb clkb 0 20f
 
-* vctl steps by 0.1 V at the window bottom (100 ns) and top (260 ns), with a
-* large move between them (180 ns)
-vctl  vctl 0 pwl(0 0.45 100n 0.45 100.1n 0.55 180n 0.55 180.1n 1.15 260n 1.15 260.1n 1.25)
+* vctl steps by 0.1 V at the window bottom (60 ns) and top (180 ns), with a
+* large move between them (100 ns). The first step comes 40 ns after start,
+* when the ring has settled, plus the 20 ns that the drift fit reads.
+vctl  vctl 0 pwl(0 0.45 60n 0.45 60.1n 0.55 100n 0.55 100.1n 1.15 180n 1.15 180.1n 1.25)
 
 .control
-tran 20p 340n 0 20p
+tran 20p 220n 0 20p
 wrdata lag_osc v(osc)
 .endc
 .end
