@@ -74,21 +74,23 @@ code lines are driven through 1 kOhm. One transient at a 5 ps time step steps
 all 64 codes, 2.4 ns each, and reads the high time that the trim adds to that of
 the osc pulse which launched the clk pulse. The steps and the ranges below and
 above code 32 in the table come from that bench on the schematic, nominal, at
-both temperature ends of every corner and at 27 C for tt.
+both temperature ends of every corner and at 27 C for tt (dtrim bench,
+`signoff sim signoff/atilt_quad.toml dtrim --corner C`, and `--at temp=27` at
+tt).
 
 ======  =======  ============  ============  ============  ============  ===============
 Corner  Temp, C  Step min, ps  Step max, ps  Below 32, ps  Above 32, ps  Code 32 duty, %
 ======  =======  ============  ============  ============  ============  ===============
-tt      -40      1.68          2.20          63.3          61.5          49.41
-tt      27       1.60          2.15          59.1          56.4          49.69
-tt      125      1.50          1.80          53.0          51.3          49.78
-ss      -40      2.40          2.80          83.1          80.5          49.40
-ss      125      1.80          2.30          64.6          62.7          49.74
-ff      -40      1.40          1.97          51.6          49.5          49.48
-ff      125      1.30          1.52          45.5          44.0          50.21
+tt      -40      1.61          2.16          63.3          61.5          49.42
+tt      27       1.60          2.16          59.1          56.3          49.69
+tt      125      1.50          1.80          53.0          51.2          49.79
+ss      -40      2.5           2.7           83.0          80.5          49.40
+ss      125      1.8           2.2           64.6          62.7          49.74
+ff      -40      1.28          1.75          51.4          49.5          49.43
+ff      125      1.3           1.6           45.5          43.9          50.21
 ======  =======  ============  ============  ============  ============  ===============
 
-The osc duty in the same runs was 49.49 to 49.83 %, so code 32 sits within
+The osc duty in the same runs was 49.50 to 49.84 %, so code 32 sits within
 4.2 ps of osc's own high time at every point. The curve is monotonic at every
 point. The ring and trim drew 1.49 mW (ss, -40 C) to 2.34 mW (ff, 125 C) from
 vddo at code 0.
@@ -114,20 +116,23 @@ chain through the trim at band 0 with vctl at the supply, counted right at
 1304 MHz at ss, 1679 MHz at tt and 2168 MHz at ff (schematic, each corner's own
 temperature).
 
-A dtrim run takes 48 to 57 s of CPU time and a dtrim_speed run 15 to 23 s.
-The project's configuration runs the step, monotonic and range rows at -40 C,
-where the step is largest at every corner, and the speed row at both
-temperature ends.
+The project's configuration runs the step, monotonic, range and speed rows at
+both temperature ends of every corner. A dtrim run took 56 to 63 s of wall time
+and a dtrim_speed run 16 to 18 s at ss, with other simulations on the machine.
+A dtrim run is held to about 185 ns of simulated time at a 5 ps time step: a
+30 ns start of the ring, then 64 codes of 2.4 ns each, the shortest dwell that
+keeps the next code away from the pulse being read (see the note on the read
+window).
 
 4. Limits
 ---------
 
-The range at ff and 125 C is 45.5 ps below and 44.0 ps above code 32, against
+The range at ff and 125 C is 45.5 ps below and 43.9 ps above code 32, against
 about 45 ps each way needed for mismatch and the remaining duty. The step at ss
-and -40 C is 1.8 times that at ff and 125 C, so more range at ff would take the
+and -40 C is 1.7 times that at ff and 125 C, so more range at ff would take the
 step at ss and -40 C past the architecture's 3 ps. The step rows are nominal.
-In two mismatch samples of the dtrim bench at ss, -40 C the largest step was
-2.9 and 3.1 ps, both at the transition from code 31 to 32, so the step has no
-margin left for mismatch at that point. A dtrim run takes longer than
-the 45 s set aside for it in the CI budget, because the time step must stay at
-5 ps.
+In two mismatch samples of the dtrim bench at ss, -40 C (`--samples 2`,
+schematic) the largest step was 3.0 and 3.1 ps, both at the transition from
+code 31 to 32, so the step has no margin left for mismatch at that point. A
+dtrim run takes longer than the 35 s set aside for it in the CI budget,
+because the time step must stay at 5 ps and each code needs its own osc pulse.
