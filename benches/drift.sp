@@ -12,7 +12,7 @@ drift bench: vctl needed at one temperature end, band chosen at the other
 .param tfirst = 40n
 .param tband  = 3n
 .param tset   = 15n
-.param nper   = 8
+.param nper   = 6
 .param tcold  = -40
 .param thot   = 125
 

@@ -10,8 +10,8 @@ ring bench: band table and oscillator gain, ring fed by the bias cell
 .param tfirst = 40n
 .param tband  = 3n
 .param tset   = 15n
-.param tduty  = 35n
-.param nper   = 8
+.param tduty  = 30n
+.param nper   = 6
 .param group  = 4
 .param top    = 0
 

@@ -55,9 +55,8 @@ run's folder. The measurements are listed below.
 ============== ======================================================================================
 Parameter      Measurement
 ============== ======================================================================================
-band table     ``benches/ring.sp``, the project's ring deck, lines ``band B f_mhz f0 f1 f2 f3 f4`` at
-               vctl 0.45, 0.65, 0.85, 1.05 and 1.25 V. A garbled line, a band twice or a band missing
-               fails.
+band table     the ring sweep below at the bench's own temperature, at vctl 0.45, 0.65, 0.85, 1.05
+               and 1.25 V.
 Kvco           slope of each 0.2 V segment of the band table
 Icp            ``model/decks/pump.sp``: the detector cell drives the pump cell from a 50 MHz reference
                and fb through 200 Ω with 50 ps edges, vctl held at 0.85 V. The charge of each cycle is
@@ -69,16 +68,21 @@ start-up       cell, with i_osc on a copy of the ring's tail (drain held at 0.75
                is the time after en from which the tail current stays within 1 % of its final value,
                since a search count resolves 1.6 %.
 lag τ          ``model/decks/lag.sp``: the ring fed by the bias cell at band 8 with its trim load,
-               vctl stepped by 0.1 V at 0.45 V and at 1.15 V. τ is the integral of 1 - y over 40 ns
-               after each step, y being the frequency normalised to its level before the step and at
-               the end of the window, after the ring's slow drift seen before the step is taken out.
-               It is interpolated between the two steps by the loop's vctl.
-ends of the    the ring fed by the bias cell, with the ring deck's trim load, at -40 and at 125 °C in
-temperature    one deck (``option temp``), from the operating point with steady supplies as in the
-range          ring deck. Every band is stepped at 0.45 V, vmid and 1.25 V. A band switch settles
-               within 3 ns, each vctl step waits ten times τ (at least 20 ns), and each band is read
-               over the last 4 ns of its 7 ns. Where the corner sits at a temperature end, the bench
-               prints the largest difference from the ring deck's table as ``sweep_vs_ring_pct``.
+               vctl stepped by 0.1 V at 0.45 V (60 ns after start) and at 1.15 V (80 ns after a move
+               to it). τ is the integral of 1 - y over 40 ns after each step, y being the frequency
+               normalised to its level before the step and at the end of the window, after the
+               ring's slow drift seen before the step is taken out. It is interpolated between the
+               two steps by the loop's vctl.
+ring sweep     the ring fed by the bias cell, with the ring bench's trim load, from the operating
+               point with steady supplies as in the ring bench, one transient a temperature
+               (``option temp``). Every band is stepped at each vctl, upwards and downwards in turn.
+               A band switch settles within 3 ns, each vctl step waits five times τ (at least
+               20 ns), after which the lag deck's steps are within 0.03 % of their final frequency,
+               and each band is read over at least four periods. The bench's own temperature is
+               swept at the five vctl points first, with windows set from band 8 in the lag deck.
+               A temperature end (-40 or 125 °C) that is not the bench's own is then swept at
+               0.45 V, vmid and 1.25 V, with windows from the first table, and at an end that is
+               the bench's own the vmid column is interpolated in the first table.
 ============== ======================================================================================
 
 3. Figures
@@ -118,17 +122,18 @@ case also stands as a bias fault of its own.
 4. Results
 ----------
 
-The model bench was run through ``signoff sim`` at each corner on the schematic netlists of
-01:14 UTC. Every figure below comes from the model, fed by the schematic block runs of the same
-bench at the same corner. The results are given below.
+The model bench was run through ``signoff sim`` at each corner on the schematic netlists
+(``signoff sim signoff/atilt_quad.toml model --corner C``). Every figure below comes from the
+model, fed by the schematic block runs of the same bench at the same corner. The results are
+given below.
 
 ============================= ============== ============== ============== ===============
 Figure                        tt             ss             ff             Limit
 ============================= ============== ============== ============== ===============
-bw_mhz, lowest and highest    1.858, 2.100   1.786, 1.997   2.070, 2.205   1.5 to 3
-pm_deg, least                 53.4           52.8           52.5           50 or more
-lock_us, longest              8.12           8.12           8.76           15 or less
-drift_margin_pct, least       +0.93          -0.23          -1.99          0 or more
+bw_mhz, lowest and highest    1.912, 2.123   1.787, 1.954   1.922, 2.218   1.5 to 3
+pm_deg, least                 53.5           53.6           52.4           50 or more
+lock_us, longest              9.40           9.40           10.68          15 or less
+drift_margin_pct, least       +2.15          +1.54          -0.93          0 or more
                                                                            (stretch)
 ============================= ============== ============== ============== ===============
 
@@ -142,31 +147,28 @@ Icp, pulses (up, down)        33.5 µA        31.4 µA        36.8 µA
 R, C1, C2                     33.0 kΩ,       38.5 kΩ,       28.3 kΩ,
                               9.99 pF,       11.21 pF,      8.83 pF,
                               0.529 pF       0.597 pF       0.465 pF
-lag at 0.5 V, at 1.2 V        5.7, 3.2 ns    6.4, 4.4 ns    5.2, 2.6 ns
-local gain, every segment     127 to 305     92 to 222      170 to 401
+lag at 0.5 V, at 1.2 V        5.9, 3.3 ns    6.2, 4.6 ns    6.3, 2.7 ns
+local gain, every segment     127 to 298     92 to 215      172 to 390
                               MHz/V          MHz/V          MHz/V
 vmid                          0.858 V        0.846 V        0.831 V
-bias start-up to 1 %          0.31 µs        0.41 µs        0.23 µs
-sweep against ring deck       (27 °C)        0.20 %         0.17 %
+bias start-up to 1 %          0.34 µs        0.51 µs        0.24 µs
 ============================= ============== ============== ==============
 
-The least margin sits at the low end of the window on the fastest band that a ratio can use
-(ratio 16 on band 3 at ss, ratio 19.5 on band 8 at ff), where the ring's lag is largest. At tt and ss
-every ratio locks in 8.12 µs: 0.6 µs of bias wait, 4.0 µs of search, two acquisition windows
-(the first is not yet exact), 0.96 µs of trim and 1.28 µs of lock detection. At ff every ratio
-but 17.5 needs a third acquisition window. The drift margin is negative at ss (ratio 20, band 0, searched
-at 125 °C and run at -40 °C) and at ff (ratio 16, band 13, searched at -40 °C and run at 125 °C),
-because the ring at a fixed code still moves more over temperature than the reach left after the
-search.
+The least margin sits at the low end of the window (ratio 16.5 on band 6 at 0.65 V at tt, ratio
+16 on band 3 at 0.72 V at ss, ratio 18 on band 10 at 0.73 V at ff), where the ring's lag is
+largest. Every ratio locks in 9.40 µs at tt and ss, and in 10.04 µs at ff except ratio 19
+(10.68 µs). The drift margin is least at ss for ratio 20 on band 0, searched at 125 °C and run at
+-40 °C, and negative at ff for ratio 16 on band 13, searched at -40 °C and run at 125 °C, because
+the ring at a fixed code still moves more over temperature than the reach left after the search.
 
-The CPU time of a run, one thread, was 187 s at tt, 170 s at ss and 182 s at ff, of which the ring
-deck took 103, 90 and 111 s and the two-temperature sweep 42 to 50 s. The bench's budget of 180 s
-a corner is therefore exceeded by up to 7 s, mostly by the ring deck, and the CPU time of each deck
-is kept in ``deck_cpu.txt`` in the run folder.
+The CPU time of a run, one thread, was 159 s at tt, 157 s at ss and 117 s at ff, on a machine
+that carried 9 to 16 other simulations. Of that the sweep at the bench's own temperature took
+62, 83 and 55 s and the sweep of the other ends 67 s at tt (two ends) and 42 and 31 s at ss and
+ff (one end). The CPU time of each deck is kept in ``deck_cpu.txt`` in the run folder.
 
 The planted fault ``tests/faults/halved_pump_mirror.patch`` halves the width of the pump's
-output mirror. Applied to a copy of the project, it gives bw_mhz of 1.106 to 1.233 at ss and
-1.300 to 1.380 at ff (model bench, schematic), so the bandwidth row fails at every corner.
+output mirror. Applied to a copy of the project, it gives bw_mhz of 1.105 to 1.208 at ss (model
+bench, schematic), so the bandwidth row fails there, and the fault run repeats it at every corner.
 
 5. Limits of the model
 ----------------------

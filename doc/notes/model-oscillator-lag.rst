@@ -14,7 +14,8 @@ The model bench now measures the lag (model/decks/lag.sp, 0.1 V steps at the
 bottom and top of the window) as the mean delay of the frequency step, the
 integral of 1 - y, which sets the phase lag at low frequency. The model carries
 it as a first-order lag of that time constant, in the open-loop gain and in the
-time-domain loop. The sweep waits ten times the lag after each vctl step. With
+time-domain loop. The sweep waited ten times the lag after each vctl step, and
+now waits five times (see the note on the ring read twice). With
 the repaired ring the lag came to 2.1 ns at tt (model bench, tt, schematic).
 A slow drift of the ring, seen in the 20 ns before each step, is taken out
 before the delay is read, because at ff it had made the delay negative.
