@@ -40,7 +40,7 @@ vpgroup pgroup 0 {group}
 vptop   ptop   0 {top}
 
 * -----------------------------------------------------------------------------
-* vctl from the filter side, band code from static sources
+* vctl from the filter side, band code from the control section
 * -----------------------------------------------------------------------------
 * The control section writes the vctl and band schedules of each run.
 vvctl vctlsrc 0 pwl(0 0.45 1 0.45)

@@ -401,7 +401,6 @@ def measure_sweep(workdir, temp, vmid, vdd, lag_s, guide):
     if np.any(table <= 0):
         raise BenchError("sweep: a band stopped or was read without two edges")
 
-
     def estimate(band, volts):
         return 0.9 * max(float(np.interp(volts, VCTL_POINTS, table[band])), 1e8)
 
@@ -413,6 +412,8 @@ def measure_sweep(workdir, temp, vmid, vdd, lag_s, guide):
         folder, _ = run(workdir, "drift", sweep_deck([(end, plan, stop) for end in ends], vdd, vctl_wait))
         for end in ends:
             drift[end] = {"table_hz": sweep_table(rising_edges(folder / f"osc_{temp_tag(end)}", vdd), plan, points)}
+            if np.any(drift[end]["table_hz"] <= 0):
+                raise BenchError(f"drift: a band stopped or was read without two edges at {end} C")
     for end in TEMP_ENDS:
         if end == temp:
             drift[end] = {"table_hz": end_columns(table, vmid)}
