@@ -1,128 +1,288 @@
 qsense quadrature sensor at 500 MHz
 * ============================================================================
-* qsense.sp            XOR averages and comparator against I/Q spacing
+* qsense.sp            decision offset and averages against I/Q spacing
 * ============================================================================
 
-.param period=2n edge=50p deg={period/360}
-.param dq=0 dstep=0 tstep=1 tclk=150n
+* ----------------------------------------------------------------------------
+* Case
+* ----------------------------------------------------------------------------
+* mode 0 finds the skew at which the decision turns, on a skew ramp that
+* rises from lo to hi and falls back. mode 1 reads the averages at fixed
+* skews, a 3 deg step, the ripple and the power.
+.param mode   = 0
+.param period = 2n
+.param edge   = 60p
+.param deg    = {period/360}
 
-* supplies
+* ramp, rate in deg/ns
+.param rate  = 0.025
+.param lo    = -2.8
+.param hi    = 2.6
+.param turns = {floor((hi - lo)/rate/(period*1e9) + 0.5)}
+.param slope = {rate*1e9*period*period/360}
+.csparam rate   = {rate}
+.csparam lo     = {lo}
+.csparam hi     = {hi}
+.csparam tturn  = {turns*period}
+.csparam mode   = {mode}
+.csparam period = {period}
+.csparam supply = {vdd}
+
+* fixed skews and step for mode 1
+.param dq = 0 dstep = 0 tstep = 1
+
+* comparator clock, one pulse of hold every tc from tc0
+.param tc   = {mode ? 160n : 10n}
+.param hold = {mode ? 20n : 5n}
+.param tc0  = {mode ? 150n : 10n}
+.csparam tc   = {tc}
+.csparam hold = {hold}
+.csparam tc0  = {tc0}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
 vsense vdda 0 {vdd}
 vss    vss  0 0
 
-* I at 500 MHz
-vi    isrc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+* ----------------------------------------------------------------------------
+* I and Q as at the spine ends
+* ----------------------------------------------------------------------------
+* Q is switched from qa to qb at tsw, where both are low. On the ramp qa runs
+* slow by slope a period and qb as fast, aligned at the turn.
+.param tda  = {mode ? period/4 + dq*deg : period/4 + lo*deg}
+.param pera = {mode ? period : period + slope}
+.param tdb  = {mode ? period/4 + dstep*deg : period/4 + lo*deg + 2*turns*slope}
+.param perb = {mode ? period : period - slope}
+.param tsw  = {mode ? tstep : turns*period + 0.1n}
 
-* Q after I by 90 degrees plus dq, then plus dstep from tstep on
-* tstep must fall 0.1 ns into a period, where qa and qb are both low.
-vqa   qa 0 pulse(0 {vdd} {period/4+dq*deg}    {edge} {edge} {period/2-edge} {period})
-vqb   qb 0 pulse(0 {vdd} {period/4+dstep*deg} {edge} {edge} {period/2-edge} {period})
-bq    qsrc 0 v = time < tstep ? v(qa) : v(qb)
+vi  isrc 0 pulse(0 {vdd} 0     {edge} {edge} {period/2 - edge} {period})
+vqa qa   0 pulse(0 {vdd} {tda} {edge} {edge} {pera/2 - edge}   {pera})
+vqb qb   0 pulse(0 {vdd} {tdb} {edge} {edge} {perb/2 - edge}   {perb})
+bq  qsrc 0 v = time < tsw ? v(qa) : v(qb)
 
-* comparator clock as the logic gives it, one 20 ns pulse every 8 reference
-* cycles, rising at tclk
-vclk  clksrc 0 pulse(0 {vdd} {tclk} {edge} {edge} {20n-edge} 160n)
+* buffer output stage and 200 fF spines
+rsi  isrc ib1 150
+rsi1 ib1  si1 25
+csi1 si1  0   100f
+rsi2 si1  i   25
+csi2 i    0   100f
+rsq  qsrc qb1 150
+rsq1 qb1  sq1 25
+csq1 sq1  0   100f
+rsq2 sq1  q   25
+csq2 q    0   100f
 
-* 200 ohm feeds and a light load on the output
-ri    isrc   i   200
-rq    qsrc   q   200
-rclk  clksrc clk 200
-xs    vdda vss i q clk late qsense
-cl    late 0 5f
+* ----------------------------------------------------------------------------
+* Comparator clock through the logic's output resistance
+* ----------------------------------------------------------------------------
+vclk clksrc 0 pulse(0 {vdd} {tc0} 200p 200p {hold - 200p} {tc})
+rclk clksrc clk 1k
 
-* averagers start near their settled levels to shorten the run
-.ic v(xs.xor_avg1)={0.815+0.0108*dq}  v(xs.xor_avg2)={0.815+0.0108*dq}  v(xs.xor_avg)={0.815+0.0108*dq}
-.ic v(xs.xnor_avg1)={0.815-0.0108*dq} v(xs.xnor_avg2)={0.815-0.0108*dq} v(xs.xnor_avg)={0.815-0.0108*dq}
+* ----------------------------------------------------------------------------
+* Sensor
+* ----------------------------------------------------------------------------
+xs vdda vss i q clk late qsense
+cl late 0 5f
 
-.tran 10p 153n
-.options maxstep=20p
+* Averagers start at their level for the first skew. Mismatch moves the true
+* level by a few mV, so the first 60 ns of either mode are not read.
+.param s0  = {mode ? dq : lo}
+.param avg = {0.453*vdd}
+.ic v(xs.xor_avg1)={avg + 0.0108*s0}  v(xs.xor_avg2)={avg + 0.0108*s0}  v(xs.xor_avg)={avg + 0.0108*s0}
+.ic v(xs.xnor_avg1)={avg - 0.0108*s0} v(xs.xnor_avg2)={avg - 0.0108*s0} v(xs.xnor_avg)={avg - 0.0108*s0}
+
+.param step = 20p
+.csparam step = {step}
 
 .control
-* figures kept in the const plot across runs
-let cases = vector(5)
-let cases[0] = -3
-let cases[1] = -1
-let cases[2] = 0
-let cases[3] = 1
-let cases[4] = 3
-let vdiff = vector(5)
-let late  = vector(5)
-let ripple_mv = 0
-let p_qsense_uw = 0
-let settle_ns = 0
-let err_decision_deg = 0
+let mid = supply/2
+let gap = 2n
 
-* static cases, decision on the clk edge at 150 ns
-* The averages are read over the last 2 ns before the edge, as the comparator
-* sees them. While clk is high the pair's gate charge pulls the difference in
-* by several percent, so nothing is read then.
-let n = 0
-while n < 5
-  let d = cases[n]
-  alterparam dq = $&d
-  alterparam dstep = $&d
+if mode = 0
+* ----------------------------------------------------------------------------
+* Skew ramp, up to hi and down as far again
+* ----------------------------------------------------------------------------
+  let tend = tturn + 2*hi/rate*1e-9 + hold
+  tran 10p $&tend 0 $&step
+
+* read each decision at the end of its pulse
+  let up_at = -1
+  let down_at = -1
+  let up_flips = 0
+  let down_flips = 0
+  let first_late = -1
+  let turn_late = -1
+  let last_late = -1
+  let before = -1
+  let k = 0
+  let tk = tc0
+  while tk + hold < tend
+    let tread = tk + hold - 0.5n
+    meas tran vl find v(late) at=$&tread
+    let now = vl gt mid
+    echo "dec $&tk $&now"
+    if tk ge 60n
+      if tk le tturn
+        let s = lo + rate*tk*1e9
+        if before = 0
+          if now = 1
+            let up_flips = up_flips + 1
+            if up_flips = 1
+              let up_at = s - rate*tc*1e9/2
+            end
+          end
+        end
+        if first_late < 0
+          let first_late = now
+        end
+        let turn_late = now
+      else
+        let s = hi - rate*(tk - tturn)*1e9
+        if before = 1
+          if now = 0
+            let down_flips = down_flips + 1
+            if down_flips = 1
+              let down_at = s + rate*tc*1e9/2
+            end
+          end
+        end
+        let last_late = now
+      end
+      let before = now
+    end
+    let k = k + 1
+    let tk = tc0 + k*tc
+  end
+
+* averages and supply over the up leg, read with clk low
+  let ta = 80n + tc0
+  let tb = tturn - tc + tc0
+  let ta0 = ta - gap
+  let tb0 = tb - gap
+  meas tran xa avg v(xs.xor_avg)  from=$&ta0 to=$&ta
+  meas tran na avg v(xs.xnor_avg) from=$&ta0 to=$&ta
+  meas tran xb avg v(xs.xor_avg)  from=$&tb0 to=$&tb
+  meas tran nb avg v(xs.xnor_avg) from=$&tb0 to=$&tb
+  let da = xa - na
+  let db = xb - nb
+  meas tran isense avg i(vsense) from=$&ta to=$&tb
+  let gain_mv_per_deg = (db - da)*1e3/(rate*(tb - ta)*1e9)
+  let p_qsense_uw = -isense*supply*1e6
+  print gain_mv_per_deg p_qsense_uw up_flips down_flips first_late turn_late last_late
+  let offset_deg = (up_at + down_at)/2
+  let lag_deg = (up_at - down_at)/2
+  print up_at down_at offset_deg lag_deg
+else
+* ----------------------------------------------------------------------------
+* Fixed skews, decision at tc0
+* ----------------------------------------------------------------------------
+* Averages are read over the last period before the clk edge, as the
+* comparator sees them, because the pair's gate charge pulls both inputs
+* while clk is high.
+  let cases = vector(5)
+  let cases[0] = -3
+  let cases[1] = -1
+  let cases[2] = 0
+  let cases[3] = 1
+  let cases[4] = 3
+  let vdiff = vector(5)
+  let late  = vector(5)
+  let ripple_mv = 0
+  let p_qsense_uw = 0
+  let edge_ps = 0
+  let n = 0
+  while n < 5
+    let d = cases[n]
+    alterparam dq = $&d
+    alterparam dstep = $&d
+    reset
+    tran 10p 153n 0 $&step
+    meas tran va avg v(xs.xor_avg)  from=148n to=150n
+    meas tran vb avg v(xs.xnor_avg) from=148n to=150n
+    meas tran vl find v(late) at=152n
+    let const.vdiff[n] = (va - vb)*1e3
+    let const.late[n] = vl gt const.mid
+    if d = 0
+      let dwave = v(xs.xor_avg) - v(xs.xnor_avg)
+      meas tran rmax max dwave from=148n to=150n
+      meas tran rmin min dwave from=148n to=150n
+      meas tran isense avg i(vsense) from=110n to=150n
+      let vlow = 0.1*const.supply
+      let vhigh = 0.9*const.supply
+      meas tran trise trig v(i) val=$&vlow rise=60 targ v(i) val=$&vhigh rise=60
+      let const.ripple_mv = (rmax - rmin)*1e3
+      let const.p_qsense_uw = -isense*const.supply*1e6
+      let const.edge_ps = trise*1e12
+    end
+    destroy
+    let n = n + 1
+  end
+
+  let vdiff_m3 = vdiff[0]
+  let vdiff_m1 = vdiff[1]
+  let vdiff_0  = vdiff[2]
+  let vdiff_p1 = vdiff[3]
+  let vdiff_p3 = vdiff[4]
+  let gain_mv_per_deg = (vdiff_p3 - vdiff_m3)/6
+  let average_offset_deg = vdiff_0/gain_mv_per_deg
+  let ripple_deg = ripple_mv/2/gain_mv_per_deg
+  let late_m3 = late[0]
+  let late_m1 = late[1]
+  let late_p1 = late[3]
+  let late_p3 = late[4]
+
+* ----------------------------------------------------------------------------
+* 3 deg step as the code moves, decision 140 ns later
+* ----------------------------------------------------------------------------
+* The difference is averaged over each period after the step and compared
+* with the static +3 deg case. tau is the slow time constant of its tail,
+* between 0.3 and 0.03 deg.
+  let tst = 90.1n
+  let stop = 231n
+  alterparam dq = 0
+  alterparam dstep = 3
+  alterparam tstep = 90.1n
+  alterparam tc0 = 70n
   reset
-  run
-  meas tran va avg v(xs.xor_avg)  from=147.5n to=149.5n
-  meas tran vb avg v(xs.xnor_avg) from=147.5n to=149.5n
-  meas tran vl find v(late) at=152n
-  let const.vdiff[n] = (va - vb)*1e3
-  let const.late[n] = vl gt 0.9
-  if d = 0
-    let dwave = v(xs.xor_avg) - v(xs.xnor_avg)
-    meas tran rmax max dwave from=147.5n to=149.5n
-    meas tran rmin min dwave from=147.5n to=149.5n
-    meas tran isense avg i(vsense) from=110n to=150n
-    let const.ripple_mv = (rmax - rmin)*1e3
-    let const.p_qsense_uw = -isense*v(vdda)[0]*1e6
+  tran 10p $&stop 0 $&step
+  let settle_ns = 0
+  let t_high = 0
+  let t_low = 0
+  let e_before = 10
+  let t_before = 0
+  let k = 1
+  while k < 70
+    let ts = 90n + k*2n
+    let tw = ts - 2n
+    meas tran sa avg v(xs.xor_avg)  from=$&tw to=$&ts
+    meas tran sb avg v(xs.xnor_avg) from=$&tw to=$&ts
+    let e = abs((sa - sb)*1e3 - vdiff_p3)/gain_mv_per_deg
+    if e gt 0.1
+      let settle_ns = (ts - tst)*1e9
+    end
+    if e_before gt 0.3
+      if e le 0.3
+        let t_high = t_before + (ts - t_before)*ln(e_before/0.3)/ln(e_before/e)
+      end
+    end
+    if e_before gt 0.03
+      if e le 0.03
+        let t_low = t_before + (ts - t_before)*ln(e_before/0.03)/ln(e_before/e)
+      end
+    end
+    let e_before = e
+    let t_before = ts
+    let k = k + 1
   end
-  destroy
-  let n = n + 1
+  let tau_ns = (t_low - t_high)/ln(10)*1e9
+  meas tran sa avg v(xs.xor_avg)  from=227.5n to=229.5n
+  meas tran sb avg v(xs.xnor_avg) from=227.5n to=229.5n
+  let err_decision_deg = abs((sa - sb)*1e3 - vdiff_p3)/gain_mv_per_deg
+
+  print vdiff_m3 vdiff_m1 vdiff_0 vdiff_p1 vdiff_p3 gain_mv_per_deg average_offset_deg
+  print late_m3 late_m1 late_p1 late_p3 ripple_mv ripple_deg edge_ps
+  print settle_ns tau_ns err_decision_deg p_qsense_uw
 end
-
-let vdiff_m3 = vdiff[0]
-let vdiff_m1 = vdiff[1]
-let vdiff_0  = vdiff[2]
-let vdiff_p1 = vdiff[3]
-let vdiff_p3 = vdiff[4]
-let gain_mv_per_deg = (vdiff_p3 - vdiff_m3)/6
-let offset_deg = vdiff_0/gain_mv_per_deg
-let ripple_deg = ripple_mv/2/gain_mv_per_deg
-let late_m3 = late[0]
-let late_m1 = late[1]
-let late_0  = late[2]
-let late_p1 = late[3]
-let late_p3 = late[4]
-let band = 0.1*gain_mv_per_deg
-
-* 3 degree step at 90.1 ns, as the code moves when clk falls, sampled every
-* 2 ns until the next decision at 230 ns
-let tst = 90.1e-9
-let stop = 231e-9
-alterparam dq = 0
-alterparam dstep = 3
-alterparam tstep = $&tst
-alterparam tclk = 70n
-reset
-tran 10p $&stop
-let k = 0
-while k < 70
-  let ts = tst + 0.9e-9 + k*2e-9
-  meas tran sa find v(xs.xor_avg)  at=$&ts
-  meas tran sb find v(xs.xnor_avg) at=$&ts
-  let err = abs((sa - sb)*1e3 - const.vdiff_p3)
-  if err gt const.band
-    let const.settle_ns = (ts - tst)*1e9
-  end
-  let k = k + 1
-end
-meas tran sa find v(xs.xor_avg)  at=229.5n
-meas tran sb find v(xs.xnor_avg) at=229.5n
-let const.err_decision_deg = abs((sa - sb)*1e3 - const.vdiff_p3)/const.gain_mv_per_deg
-
-setplot const
-print vdiff_m3 vdiff_m1 vdiff_0 vdiff_p1 vdiff_p3 gain_mv_per_deg offset_deg ripple_mv ripple_deg
-print late_m3 late_m1 late_0 late_p1 late_p3
-print settle_ns err_decision_deg p_qsense_uw
 .endc
 .end
