@@ -105,6 +105,11 @@ if mode = 0
 * ----------------------------------------------------------------------------
   let tend = tturn + 2*hi/rate*1e-9 + hold
   tran 10p $&tend 0 $&step
+  meas tran dir trig v(isrc) val=$&mid rise=30 targ v(i) val=$&mid rise=30
+  meas tran dif trig v(isrc) val=$&mid fall=30 targ v(i) val=$&mid fall=30
+  meas tran dqr trig v(qsrc) val=$&mid rise=30 targ v(q) val=$&mid rise=30
+  meas tran dqf trig v(qsrc) val=$&mid fall=30 targ v(q) val=$&mid fall=30
+  let pin_skew_deg = (dqr + dqf - dir - dif)/2/period*360
 
 * read each decision at the end of its pulse
   let up_at = -1
@@ -170,9 +175,9 @@ if mode = 0
   let gain_mv_per_deg = (db - da)*1e3/(rate*(tb - ta)*1e9)
   let p_qsense_uw = -isense*supply*1e6
   print gain_mv_per_deg p_qsense_uw up_flips down_flips first_late turn_late last_late
-  let offset_deg = (up_at + down_at)/2
+  let offset_deg = (up_at + down_at)/2 + pin_skew_deg
   let lag_deg = (up_at - down_at)/2
-  print up_at down_at offset_deg lag_deg
+  print up_at down_at pin_skew_deg offset_deg lag_deg
 else
 * ----------------------------------------------------------------------------
 * Fixed skews, decision at tc0
@@ -191,6 +196,10 @@ else
   let ripple_mv = 0
   let p_qsense_uw = 0
   let edge_ps = 0
+  let pin_skew_deg = 0
+  let settle_ns = 0
+  let tau_ns = 0
+  let err_decision_deg = 0
   let n = 0
   while n < 5
     let d = cases[n]
@@ -214,6 +223,11 @@ else
       let const.ripple_mv = (rmax - rmin)*1e3
       let const.p_qsense_uw = -isense*const.supply*1e6
       let const.edge_ps = trise*1e12
+      meas tran dir trig v(isrc) val=$&mid rise=30 targ v(i) val=$&mid rise=30
+      meas tran dif trig v(isrc) val=$&mid fall=30 targ v(i) val=$&mid fall=30
+      meas tran dqr trig v(qsrc) val=$&mid rise=30 targ v(q) val=$&mid rise=30
+      meas tran dqf trig v(qsrc) val=$&mid fall=30 targ v(q) val=$&mid fall=30
+      let const.pin_skew_deg = (dqr + dqf - dir - dif)/2/period*360
     end
     destroy
     let n = n + 1
@@ -225,7 +239,7 @@ else
   let vdiff_p1 = vdiff[3]
   let vdiff_p3 = vdiff[4]
   let gain_mv_per_deg = (vdiff_p3 - vdiff_m3)/6
-  let average_offset_deg = vdiff_0/gain_mv_per_deg
+  let average_null_deg = pin_skew_deg - vdiff_0/gain_mv_per_deg
   let ripple_deg = ripple_mv/2/gain_mv_per_deg
   let late_m3 = late[0]
   let late_m1 = late[1]
@@ -246,21 +260,26 @@ else
   alterparam tc0 = 70n
   reset
   tran 10p $&stop 0 $&step
-  let settle_ns = 0
+  meas tran fa avg v(xs.xor_avg)  from=227.5n to=229.5n
+  meas tran fb avg v(xs.xnor_avg) from=227.5n to=229.5n
+  let final = (fa - fb)*1e3
+  let const.err_decision_deg = abs(final - const.vdiff_p3)/const.gain_mv_per_deg
+  let const.settle_ns = 0
   let t_high = 0
   let t_low = 0
   let e_before = 10
   let t_before = 0
   let k = 1
-  while k < 70
+  while k < 69
     let ts = 90n + k*2n
     let tw = ts - 2n
     meas tran sa avg v(xs.xor_avg)  from=$&tw to=$&ts
     meas tran sb avg v(xs.xnor_avg) from=$&tw to=$&ts
-    let e = abs((sa - sb)*1e3 - vdiff_p3)/gain_mv_per_deg
+    let e = abs((sa - sb)*1e3 - const.vdiff_p3)/const.gain_mv_per_deg
     if e gt 0.1
-      let settle_ns = (ts - tst)*1e9
+      let const.settle_ns = (ts - tst)*1e9
     end
+    let e = abs((sa - sb)*1e3 - final)/const.gain_mv_per_deg
     if e_before gt 0.3
       if e le 0.3
         let t_high = t_before + (ts - t_before)*ln(e_before/0.3)/ln(e_before/e)
@@ -275,13 +294,10 @@ else
     let t_before = ts
     let k = k + 1
   end
-  let tau_ns = (t_low - t_high)/ln(10)*1e9
-  meas tran sa avg v(xs.xor_avg)  from=227.5n to=229.5n
-  meas tran sb avg v(xs.xnor_avg) from=227.5n to=229.5n
-  let err_decision_deg = abs((sa - sb)*1e3 - vdiff_p3)/gain_mv_per_deg
-
-  print vdiff_m3 vdiff_m1 vdiff_0 vdiff_p1 vdiff_p3 gain_mv_per_deg average_offset_deg
-  print late_m3 late_m1 late_p1 late_p3 ripple_mv ripple_deg edge_ps
+  let const.tau_ns = (t_low - t_high)/ln(10)*1e9
+  setplot const
+  print vdiff_m3 vdiff_m1 vdiff_0 vdiff_p1 vdiff_p3 gain_mv_per_deg average_null_deg
+  print late_m3 late_m1 late_p1 late_p3 ripple_mv ripple_deg edge_ps pin_skew_deg
   print settle_ns tau_ns err_decision_deg p_qsense_uw
 end
 .endc

@@ -34,7 +34,7 @@ C {devices/ipin.sym} -400 -210 0 0 {name=p3 lab=i}
 C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=q}
 C {devices/ipin.sym} -400 -150 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} -400 -120 0 0 {name=p6 lab=iq_late}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=M1 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=M1 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} -20 -360 0 0 {name=l1 lab=i}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 -390 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -360 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=M2 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -260 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} -20 -260 0 0 {name=l5 lab=i}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -360 0 0 {name=M3 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -360 0 0 {name=M3 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 280 -360 0 0 {name=l9 lab=q}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l10 lab=qb}
 C {devices/lab_pin.sym} 320 -390 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 320 -360 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -260 0 0 {name=M4 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -260 0 0 {name=M4 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 280 -260 0 0 {name=l13 lab=q}
 C {devices/lab_pin.sym} 320 -290 0 1 {name=l14 lab=qb}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 -260 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M5 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M5 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l17 lab=i}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l18 lab=xor_pu1}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=M6 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 40 0 0 {name=M6 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} -20 40 0 0 {name=l21 lab=qb}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l22 lab=xor}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l23 lab=xor_pu1}
 C {devices/lab_pin.sym} 20 40 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=M7 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 280 -60 0 0 {name=l25 lab=q}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l26 lab=xor_pu2}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 40 0 0 {name=M8 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 40 0 0 {name=M8 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 280 40 0 0 {name=l29 lab=ib}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l30 lab=xor}
 C {devices/lab_pin.sym} 320 10 0 1 {name=l31 lab=xor_pu2}
 C {devices/lab_pin.sym} 320 40 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M9 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M9 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l33 lab=q}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l34 lab=xor}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l35 lab=xor_pd1}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M10 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M10 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l37 lab=i}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l38 lab=xor_pd1}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=M11 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=M11 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 280 160 0 0 {name=l41 lab=ib}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l42 lab=xor}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l43 lab=xor_pd2}
 C {devices/lab_pin.sym} 320 160 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M12 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M12 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 280 260 0 0 {name=l45 lab=qb}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l46 lab=xor_pd2}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 320 260 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=M13 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 -60 0 0 {name=M13 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 680 -60 0 0 {name=l49 lab=ib}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l50 lab=xnor_pu1}
 C {devices/lab_pin.sym} 720 -90 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 720 -60 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 40 0 0 {name=M14 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 40 0 0 {name=M14 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 680 40 0 0 {name=l53 lab=qb}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l54 lab=xnor}
 C {devices/lab_pin.sym} 720 10 0 1 {name=l55 lab=xnor_pu1}
 C {devices/lab_pin.sym} 720 40 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=M15 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -60 0 0 {name=M15 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 980 -60 0 0 {name=l57 lab=q}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l58 lab=xnor_pu2}
 C {devices/lab_pin.sym} 1020 -90 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 40 0 0 {name=M16 L=0.3 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 40 0 0 {name=M16 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 980 40 0 0 {name=l61 lab=i}
 C {devices/lab_pin.sym} 1020 70 0 1 {name=l62 lab=xnor}
 C {devices/lab_pin.sym} 1020 10 0 1 {name=l63 lab=xnor_pu2}
 C {devices/lab_pin.sym} 1020 40 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=M17 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=M17 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 680 160 0 0 {name=l65 lab=i}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l66 lab=xnor}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l67 lab=xnor_pd1}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M18 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 260 0 0 {name=M18 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 680 260 0 0 {name=l69 lab=qb}
 C {devices/lab_pin.sym} 720 230 0 1 {name=l70 lab=xnor_pd1}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 720 260 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=M19 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=M19 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 980 160 0 0 {name=l73 lab=q}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l74 lab=xnor}
 C {devices/lab_pin.sym} 1020 190 0 1 {name=l75 lab=xnor_pd2}
 C {devices/lab_pin.sym} 1020 160 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=M20 L=0.3 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=M20 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
