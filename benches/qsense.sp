@@ -6,9 +6,7 @@ qsense quadrature sensor at 500 MHz
 * ----------------------------------------------------------------------------
 * Case
 * ----------------------------------------------------------------------------
-* mode 0 finds the skew at which the decision turns, on a skew ramp that
-* rises from lo to hi and falls back. mode 1 reads the averages at fixed
-* skews, a 3 deg step, the ripple and the power.
+* mode 0 is the offset row's skew ramp, mode 1 the fixed skews and step
 .param mode   = 0
 .param period = 2n
 .param edge   = 60p
@@ -16,8 +14,8 @@ qsense quadrature sensor at 500 MHz
 
 * ramp, rate in deg/ns
 .param rate  = 0.025
-.param lo    = -2.8
-.param hi    = 2.6
+.param lo    = -2.4
+.param hi    = 2.2
 .param turns = {floor((hi - lo)/rate/(period*1e9) + 0.5)}
 .param slope = {rate*1e9*period*period/360}
 .csparam rate   = {rate}
@@ -29,9 +27,13 @@ qsense quadrature sensor at 500 MHz
 .csparam supply = {vdd}
 
 * fixed skews and step for mode 1
-.param dq = 0 dstep = 0 tstep = 1
+.param dq = 0 dstep = 0 tstep = 1 tkick = 70n
+.csparam tkick = {tkick}
 
 * comparator clock, one pulse of hold every tc from tc0
+* The ramp clocks every 10 ns, not every 160 ns as the logic does, to keep the
+* run short. Pulses of 20 ns every 40 ns on a ramp four times slower gave the
+* same offset within the ramp's 0.125 deg.
 .param tc   = {mode ? 160n : 10n}
 .param hold = {mode ? 20n : 5n}
 .param tc0  = {mode ? 150n : 10n}
@@ -97,7 +99,6 @@ cl late 0 5f
 
 .control
 let mid = supply/2
-let gap = 2n
 
 if mode = 0
 * ----------------------------------------------------------------------------
@@ -111,7 +112,9 @@ if mode = 0
   meas tran dqf trig v(qsrc) val=$&mid fall=30 targ v(q) val=$&mid fall=30
   let pin_skew_deg = (dqr + dqf - dir - dif)/2/period*360
 
-* read each decision at the end of its pulse
+* Each decision is read at the end of its pulse. A turn is placed halfway
+* between the two decisions that bracket it, and the averagers' lag cancels
+* in the mean of the rising and falling turns.
   let up_at = -1
   let down_at = -1
   let up_flips = 0
@@ -126,7 +129,6 @@ if mode = 0
     let tread = tk + hold - 0.5n
     meas tran vl find v(late) at=$&tread
     let now = vl gt mid
-    echo "dec $&tk $&now"
     if tk ge 60n
       if tk le tturn
         let s = lo + rate*tk*1e9
@@ -160,24 +162,19 @@ if mode = 0
     let tk = tc0 + k*tc
   end
 
-* averages and supply over the up leg, read with clk low
-  let ta = 80n + tc0
-  let tb = tturn - tc + tc0
-  let ta0 = ta - gap
-  let tb0 = tb - gap
-  meas tran xa avg v(xs.xor_avg)  from=$&ta0 to=$&ta
-  meas tran na avg v(xs.xnor_avg) from=$&ta0 to=$&ta
-  meas tran xb avg v(xs.xor_avg)  from=$&tb0 to=$&tb
-  meas tran nb avg v(xs.xnor_avg) from=$&tb0 to=$&tb
-  let da = xa - na
-  let db = xb - nb
-  meas tran isense avg i(vsense) from=$&ta to=$&tb
-  let gain_mv_per_deg = (db - da)*1e3/(rate*(tb - ta)*1e9)
-  let p_qsense_uw = -isense*supply*1e6
-  print gain_mv_per_deg p_qsense_uw up_flips down_flips first_late turn_late last_late
-  let offset_deg = (up_at + down_at)/2 + pin_skew_deg
-  let lag_deg = (up_at - down_at)/2
-  print up_at down_at pin_skew_deg offset_deg lag_deg
+  print up_flips down_flips first_late turn_late last_late
+  print up_at down_at pin_skew_deg
+
+* A turn outside the ramp prints no offset, so the row fails.
+  let found = (first_late eq 0) & (turn_late eq 1) & (last_late eq 0)
+  let found = found & (up_flips ge 1) & (down_flips ge 1)
+  if found
+    let offset_deg = (up_at + down_at)/2 + pin_skew_deg
+    let lag_deg = (up_at - down_at)/2
+    print offset_deg lag_deg
+  else
+    echo "no turn within the ramp from lo to hi"
+  end
 else
 * ----------------------------------------------------------------------------
 * Fixed skews, decision at tc0
@@ -257,7 +254,7 @@ else
   alterparam dq = 0
   alterparam dstep = 3
   alterparam tstep = 90.1n
-  alterparam tc0 = 70n
+  alterparam tc0 = $&tkick
   reset
   tran 10p $&stop 0 $&step
   meas tran fa avg v(xs.xor_avg)  from=227.5n to=229.5n

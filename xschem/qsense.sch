@@ -6,14 +6,14 @@ S {}
 E {}
 T {qsense: XOR and XNOR averages into a StrongARM with SR latch} 0 -520 0 0 0.4 0.4 {}
 T {complements of i and q} -20 -440 0 0 0.25 0.25 {}
-T {same as the gate inputs} 70 -370 0 0 0.2 0.2 {}
+T {same as the gate devices} 70 -370 0 0 0.2 0.2 {}
 T {XOR, high while i and q differ} -20 -140 0 0 0.25 0.25 {}
-T {p 1.0, n 0.5, a few kOhm against R1} 70 -70 0 0 0.2 0.2 {}
+T {p 2.0, n 1.0, wide for offset, a few kOhm against R1} 70 -70 0 0 0.2 0.2 {}
 T {XNOR, the dual of the XOR} 680 -140 0 0 0.25 0.25 {}
-T {p 1.0, n 0.5, a few kOhm against R1} 770 -70 0 0 0.2 0.2 {}
+T {p 2.0, n 1.0, wide for offset, a few kOhm against R1} 770 -70 0 0 0.2 0.2 {}
 T {every input sees one n and one p in each gate} 0 330 0 0 0.2 0.2 {}
 T {stack order set per edge so that the gate delays cancel in the difference} 0 360 0 0 0.2 0.2 {}
-T {averagers, three RC sections, slow pole near 11 ns} 1500 -440 0 0 0.25 0.25 {}
+T {averagers, three RC sections, slow pole 7 to 13 ns} 1500 -440 0 0 0.25 0.25 {}
 T {29 kOhm, several times the gate} 1570 -350 0 0 0.2 0.2 {}
 T {100 fF} 1770 -290 0 0 0.2 0.2 {}
 T {29 kOhm} 1970 -350 0 0 0.2 0.2 {}
@@ -23,8 +23,8 @@ T {40 fF, holds the input against the pair's kick} 2420 -290 0 0 0.2 0.2 {}
 T {StrongARM, out_late falls when xor_avg is above xnor_avg} 2480 -440 0 0 0.25 0.25 {}
 T {tail, fast enough at 50 MHz} 2720 290 0 0 0.2 0.2 {}
 T {pair 4 um2 for low offset} 2570 170 0 0 0.2 0.2 {}
-T {latch n} 2570 50 0 0 0.2 0.2 {}
-T {latch p} 2570 -70 0 0 0.2 0.2 {}
+T {latch n, 2/0.3 for offset} 2570 50 0 0 0.2 0.2 {}
+T {latch p, 2/0.3 for offset} 2570 -70 0 0 0.2 0.2 {}
 T {reset while clk is low} 3170 -350 0 0 0.2 0.2 {}
 T {SR latch holds the decision while clk is low} 3580 -440 0 0 0.25 0.25 {}
 T {comparator side on top} 3670 -210 0 0 0.2 0.2 {}

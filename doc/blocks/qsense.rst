@@ -6,24 +6,34 @@ qsense: quadrature sensor
 
 The sensor compares the I/Q spacing at the far ends of the spines with 90 deg.
 An XOR of I and Q is high for the spacing and low for the rest, and an XNOR is
-its dual, so the difference of their averages is zero at exactly 90 deg and
-grows by about 22 mV a degree. Inverters (1.0/0.5 um) give the complements of
-i and q, so every input sees one nfet and one pfet in each gate. The stack
-order in each gate is chosen edge by edge, so that the gate delays cancel in
-the difference.
+its dual, so the difference of their averages is zero at 90 deg and grows by
+about 21 mV a degree. Inverters give the complements of i and q, so every
+input sees one nfet and one pfet in each gate. The stack order in each gate is
+chosen edge by edge, so that the gate delays cancel in the difference.
 
 Each gate output is averaged by three RC sections of res_high_po and
 cap_mim_m3_1: 29 kOhm with 100 fF, 29 kOhm with 60 fF, and 45 kOhm with 40 fF
 and the pair's gates. The last node keeps 40 fF of its own, because the pair's
 gate charge pulls a lighter node far enough down at the clock edge to slow the
-decision. The slow pole is near 11 ns at tt, so a 3 deg step settles to 0.1 deg
-within 2 reference cycles and the 1 GHz ripple stays under 0.1 deg.
+decision.
 
-A StrongARM comparator with a 4 um2 input pair (W 4 um, L 1 um) compares the
-two averages on the rising edge of clk and resets while clk is low. An SR
-latch holds the decision while clk is low, so iq_late is valid for a whole
-reference period. iq_late is high when Q lags I by more than 90 deg, which is
-when the XOR average is above the XNOR average.
+A StrongARM comparator compares the two averages on the rising edge of clk and
+resets while clk is low. An SR latch holds the decision while clk is low, so
+iq_late is valid for a whole reference period. iq_late is high when Q lags I
+by more than 90 deg, which is when the XOR average is above the XNOR average.
+
+The devices are sized for the offset of the decision. The sizes that set it
+are listed below.
+
+=============================  ============  ======================================
+Devices                        W/L (um)      Reason
+=============================  ============  ======================================
+XOR, XNOR and inverter nfets   1.0/0.15      sigma Vt near 20 mV, delays as drawn
+XOR, XNOR and inverter pfets   2.0/0.15      matched to the nfets' drive
+StrongARM input pair           4.0/1.0       4 um2, kick on the 40 fF node
+StrongARM latch, n and p       2.0/0.3       offset beside the pair's
+reset switches                 0.5/0.15      precharge only
+=============================  ============  ======================================
 
 The cell holds 39 transistors, 6 resistors and 6 capacitors.
 
@@ -41,30 +51,111 @@ clk         in         comparator clock from the logic (cmp_clk)
 iq_late     out        high when Q lags I by more than 90 deg
 ==========  =========  ==================================================
 
-3. Results
+3. Testbench
+------------
+
+benches/qsense.sp drives i and q at 500 MHz from 60 ps ramps through 150 Ohm,
+as the buffer's output stage, and two 25 Ohm, 100 fF spine sections, which
+gives 99 ps edges (10 to 90 %) at the pins. clk comes through 1 kOhm with
+200 ps edges, as from the logic. Skews are read at the sensor's pins, which
+differ from the sources by less than 0.01 deg. The deck has two modes.
+
+Mode 0 finds the skew at which the decision turns. Q's period is made longer
+than I's, so the skew ramps from -2.4 to +2.2 deg at 0.025 deg/ns and back at
+the same rate, with the comparator clocked every 10 ns (5 ns high). The turn
+on each leg is taken halfway between the two decisions that bracket it, and
+the mean of the rising and falling turns is the offset (offset_deg), in which
+the averagers' lag cancels. A turn outside the ramp prints no offset, so the
+row fails. One run takes 8 to 13 s.
+
+Mode 1 (`--at mode=1`) clocks the comparator as the logic does, one 20 ns
+pulse every 8 reference cycles, and reads the averages over the last period
+before the clock edge at fixed skews of -3, -1, 0, 1 and 3 deg. A sixth case
+moves Q by 3 deg as a clock pulse ends and follows the difference, averaged
+over each period, to the next decision 140 ns later.
+
+4. Results
 ----------
 
-benches/qsense.sp drives i and q at 500 MHz with 50 ps edges through 200 ohm,
-with Q displaced from 90 deg by -3, -1, 0, 1 and 3 deg. The comparator is
-clocked as the logic clocks it, with one 20 ns pulse every 8 reference cycles,
-and decides at 150 ns. Averages are read over the last 2 ns before the clock
-edge, as the comparator sees them. A sixth case moves Q by 3 deg as a clock
-pulse ends and records when the difference last leaves a band of 0.1 deg
-before the next decision, 140 ns later. The figures below are from the
-schematic, nominal, at each corner's own temperature.
+The decision offset is judged by the row qsense_offset (sigma at most
+0.35 deg over 16 mismatch samples at tt, ss and ff). The figures below come
+from `signoff sim signoff/atilt_quad.toml qsense --corner C --samples 16`,
+schematic, at each corner's own temperature.
 
 =============================  ==========  ==========  ==========
-Figure                         tt          ss          ff
+Decision offset (deg)          tt          ss          ff
 =============================  ==========  ==========  ==========
-gain (mV/deg)                  21.6        21.4        22.3
-offset at 90 deg (deg)         0.026       -0.010      0.058
-ripple at the decision (deg)   +-0.028     +-0.012     +-0.072
-3 deg step to within 0.1 (ns)  37          55          25
-power, comparator idle (uW)    82          69          96
+sigma                          0.237       0.263       0.194
+mean                           -0.26       -0.20       -0.27
+lowest                         -0.70       -0.70       -0.58
+highest                        +0.05       +0.17       +0.05
 =============================  ==========  ==========  ==========
 
-Over 16 mismatch samples at tt in the same bench, the null offset had a sigma
-of 0.28 deg and lay between -0.40 and +0.50 deg, the gain between 21.5 and
-21.7 mV/deg, and the step settled within 37 to 39 ns. A run takes about 26 s
-of CPU time. In the quad bench the sensor makes every trim decision, so its
-offset is part of the trimmed spacing error judged there.
+With slower and faster edges at the pins the sigma at ss stays within the
+row (`--at edge=10p` gives 84 ps edges and 0.258 deg, `--at edge=170p` gives
+159 ps and 0.285 deg, 16 samples each). Each turn is found to within 0.125 deg, which adds about 0.05 deg in
+quadrature to the sigma. The mean is systematic. Most of it is in the
+averages themselves, which are equal at -0.18, -0.15 and -0.21 deg nominal
+(table below), and the comparator adds about -0.06 deg.
+
+The devices that set the offset were found by scaling away the mismatch of
+every device outside one group in scratch copies of the netlist (the kit's
+mismatch falls with the square root of mult, which changes nothing else) and
+running the same 16 seeds at ss with the ramp at 0.0125 deg/ns. The table
+gives the sigma of each group alone.
+
+=====================================  ===========
+Group alone, ss, 16 samples            sigma (deg)
+=====================================  ===========
+XOR, XNOR and complement inverters     0.217
+StrongARM input pair and tail          0.127
+StrongARM latch                        0.050
+reset switches, SR latch, averagers    0.000
+every device                           0.275
+=====================================  ===========
+
+The gates still set most of the offset. The pair's 0.127 deg is its 2.5 mV
+of sigma Vt difference over the gain, and swapping the comparator's inputs
+on alternate decisions would cancel only that part and the latch's.
+
+The static and step figures below are nominal, from mode 1
+(`signoff sim signoff/atilt_quad.toml qsense --corner C --samples 0 --at
+mode=1`), schematic, at each corner's own temperature.
+
+======================================  ==========  ==========  ==========
+Figure                                  tt          ss          ff
+======================================  ==========  ==========  ==========
+gain (mV/deg)                           20.9        20.2        21.7
+skew at which the averages are equal    -0.18       -0.15       -0.21
+(deg)
+ripple at the decision (deg)            +-0.034     +-0.014     +-0.086
+slow time constant (ns)                 9.5         13.4        6.6
+3 deg step to within 0.1 deg (ns)       40          48          136
+step's error at the decision (deg)      0.018       0.039       0.104
+power, comparator idle (uW)             124         111         141
+======================================  ==========  ==========  ==========
+
+The slow time constant is read on the tail of the 3 deg step, between 0.3
+and 0.03 deg from its final value. The settling time and the error at the
+decision compare the step with the static +3 deg case. At ff the step ends
+0.10 deg from the static case, so the ripple and that error together reach
+0.19 deg of the 0.2 deg that the I/Q budget allows for ripple and settling.
+
+5. Averager speed
+-----------------
+
+The trim waits for the averagers before each decision, and the slow time
+constant sets that wait. A faster averager was not adopted. The three
+sections filter the 1 GHz ripple roughly as the cube of their time constant,
+so a 25 % faster averager would about double the ripple at ff, where ripple
+and the step's error already take 0.19 deg of 0.2 deg. Earlier faster
+averagers and their ripple are described in the averager notes. A wait
+derived from this table (9.5 ns at tt, 13.4 ns at ss, 6.6 ns at ff) is shorter
+than one derived from the earlier figure of 11 ns at tt.
+
+6. Open items
+-------------
+
+The systematic offset of about -0.2 deg is deterministic and has no line in
+the I/Q budget. The step's 0.10 deg error at the decision at ff has not been
+traced to its cause.
