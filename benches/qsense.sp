@@ -12,6 +12,10 @@ qsense quadrature sensor at 500 MHz
 .param edge   = 60p
 .param deg    = {period/360}
 
+* known extra Q delay in deg, which the ramp must read as that much offset
+.param qshift = 0
+.csparam qshift = {qshift}
+
 * ramp, rate in deg/ns
 .param rate  = 0.025
 .param lo    = -2.4
@@ -27,8 +31,9 @@ qsense quadrature sensor at 500 MHz
 .csparam supply = {vdd}
 
 * fixed skews and step for mode 1
-.param dq = 0 dstep = 0 tstep = 1 tkick = 70n
+.param dq = 0 dstep = 0 tstep = 1 tkick = 70n tread = 150n
 .csparam tkick = {tkick}
+.csparam tread = {tread}
 
 * comparator clock, one pulse of hold every tc from tc0
 * The ramp clocks every 10 ns, not every 160 ns as the logic does, to keep the
@@ -36,7 +41,7 @@ qsense quadrature sensor at 500 MHz
 * same offset within the ramp's 0.125 deg.
 .param tc   = {mode ? 160n : 10n}
 .param hold = {mode ? 20n : 5n}
-.param tc0  = {mode ? 150n : 10n}
+.param tc0  = {mode ? tread : 10n}
 .csparam tc   = {tc}
 .csparam hold = {hold}
 .csparam tc0  = {tc0}
@@ -52,9 +57,9 @@ vss    vss  0 0
 * ----------------------------------------------------------------------------
 * Q is switched from qa to qb at tsw, where both are low. On the ramp qa runs
 * slow by slope a period and qb as fast, aligned at the turn.
-.param tda  = {mode ? period/4 + dq*deg : period/4 + lo*deg}
+.param tda  = {mode ? period/4 + dq*deg : period/4 + (lo + qshift)*deg}
 .param pera = {mode ? period : period + slope}
-.param tdb  = {mode ? period/4 + dstep*deg : period/4 + lo*deg + 2*turns*slope}
+.param tdb  = {mode ? period/4 + dstep*deg : period/4 + (lo + qshift)*deg + 2*turns*slope}
 .param perb = {mode ? period : period - slope}
 .param tsw  = {mode ? tstep : turns*period + 0.1n}
 
@@ -126,8 +131,8 @@ if mode = 0
   let k = 0
   let tk = tc0
   while tk + hold < tend
-    let tread = tk + hold - 0.5n
-    meas tran vl find v(late) at=$&tread
+    let tsample = tk + hold - 0.5n
+    meas tran vl find v(late) at=$&tsample
     let now = vl gt mid
     if tk ge 60n
       if tk le tturn
@@ -203,17 +208,20 @@ else
     alterparam dq = $&d
     alterparam dstep = $&d
     reset
-    tran 10p 153n 0 $&step
-    meas tran va avg v(xs.xor_avg)  from=148n to=150n
-    meas tran vb avg v(xs.xnor_avg) from=148n to=150n
-    meas tran vl find v(late) at=152n
+    let tstop = tread + 3n
+    let tw0 = tread - 2n
+    let tlate = tread + 2n
+    tran 10p $&tstop 0 $&step
+    meas tran va avg v(xs.xor_avg)  from=$&tw0 to=$&tread
+    meas tran vb avg v(xs.xnor_avg) from=$&tw0 to=$&tread
+    meas tran vl find v(late) at=$&tlate
     let const.vdiff[n] = (va - vb)*1e3
     let const.late[n] = vl gt const.mid
     if d = 0
       let dwave = v(xs.xor_avg) - v(xs.xnor_avg)
-      meas tran rmax max dwave from=148n to=150n
-      meas tran rmin min dwave from=148n to=150n
-      meas tran isense avg i(vsense) from=110n to=150n
+      meas tran rmax max dwave from=$&tw0 to=$&tread
+      meas tran rmin min dwave from=$&tw0 to=$&tread
+      meas tran isense avg i(vsense) from=110n to=$&tread
       let vlow = 0.1*const.supply
       let vhigh = 0.9*const.supply
       meas tran trise trig v(i) val=$&vlow rise=60 targ v(i) val=$&vhigh rise=60

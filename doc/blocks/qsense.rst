@@ -66,7 +66,11 @@ the same rate, with the comparator clocked every 10 ns (5 ns high). The turn
 on each leg is taken halfway between the two decisions that bracket it, and
 the mean of the rising and falling turns is the offset (offset_deg), in which
 the averagers' lag cancels. A turn outside the ramp prints no offset, so the
-row fails. One run takes 8 to 13 s.
+row fails (checked with the ramp starting at +0.8 deg in a scratch
+configuration). Moving Q later by a known 0.5 deg (`--at qshift=0.5`, tt)
+moved the offset by -0.50 deg, and -0.7 deg moved it by +0.76 deg. One run
+took 8 to 13 s of wall time, two at a time, on a machine that other
+simulations shared.
 
 Mode 1 (`--at mode=1`) clocks the comparator as the logic does, one 20 ns
 pulse every 8 reference cycles, and reads the averages over the last period
@@ -157,5 +161,6 @@ than one derived from the earlier figure of 11 ns at tt.
 -------------
 
 The systematic offset of about -0.2 deg is deterministic and has no line in
-the I/Q budget. The step's 0.10 deg error at the decision at ff has not been
-traced to its cause.
+the I/Q budget. The step's 0.10 deg error at the decision at ff is not yet
+traced with certainty. The comparator's tail node, which floats while clk is
+low, is the likely path (see the note on the step error).
