@@ -161,6 +161,6 @@ than one derived from the earlier figure of 11 ns at tt.
 -------------
 
 The systematic offset of about -0.2 deg is deterministic and has no line in
-the I/Q budget. The step's 0.10 deg error at the decision at ff is not yet
-traced with certainty. The comparator's tail node, which floats while clk is
-low, is the likely path (see the note on the step error).
+the I/Q budget. The step's 0.10 deg error at the decision at ff comes from a slow
+mode of a few percent of the step, whose source has not been found (see the
+note on the step error).

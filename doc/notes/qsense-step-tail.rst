@@ -15,13 +15,15 @@ settling.
 The comparator pulse before the step is not the cause: with that pulse moved
 to the decision itself (`--at tkick=230n`, ff) the error is 0.101 deg. The
 static case is settled, because reading it at 230 ns instead of 150 ns
-(`--at tread=230n`, ff) gives the same difference to 1 uV. A scratch copy of
-the deck that probed the cell's inner nodes at the decision, ff, showed the
-StrongARM's tail node 12.5 mV lower after the step than in the static case,
-with every other node of the comparator within 0.1 mV. While clk is low the
-tail floats and follows the higher input through the pair's subthreshold
-current, which is slowest at -40 C, and the pair's gate charge moves with
-it, so the tail is the likely path of the slow part. It was not confirmed by
-a change to the cell. A tail held at a fixed level while clk is low would
-remove the floating node, at the cost of a larger kick at every decision, and
-the averager was not made faster while this stands.
+(`--at tread=230n`, ff) gives the same difference to 1 uV. At ff the
+difference after the step passes the static value near 120 ns, overshoots it
+by 2.3 mV (0.11 deg) near 150 ns and then falls by only 0.08 mV in the next
+70 ns, so a slow mode of a few percent of the step lies outside the RC
+ladder's three poles.
+
+A scratch copy of the deck that probed the cell's inner nodes at the
+decision showed the StrongARM's tail node, which floats while clk is low,
+12.5 mV lower after the step than in the static case. A scratch netlist that
+held the tail at vdd while clk is low left the error at 0.101 deg, so the
+tail is not the path. The source of the slow mode has not been found, and
+the averager was not made faster while it stands.
