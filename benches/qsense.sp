@@ -99,7 +99,7 @@ cl late 0 5f
 .ic v(xs.xor_avg1)={avg + 0.0108*s0}  v(xs.xor_avg2)={avg + 0.0108*s0}  v(xs.xor_avg)={avg + 0.0108*s0}
 .ic v(xs.xnor_avg1)={avg - 0.0108*s0} v(xs.xnor_avg2)={avg - 0.0108*s0} v(xs.xnor_avg)={avg - 0.0108*s0}
 
-.param step = 20p
+.param step = {mode ? 5p : 20p}
 .csparam step = {step}
 
 .control

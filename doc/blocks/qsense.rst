@@ -97,10 +97,12 @@ highest                        +0.05       +0.17       +0.05
 
 With slower and faster edges at the pins the sigma at ss stays within the
 row (`--at edge=10p` gives 84 ps edges and 0.258 deg, `--at edge=170p` gives
-159 ps and 0.285 deg, 16 samples each). Each turn is found to within 0.125 deg, which adds about 0.05 deg in
-quadrature to the sigma. The mean is systematic. Most of it is in the
-averages themselves, which are equal at -0.18, -0.15 and -0.21 deg nominal
-(table below), and the comparator adds about -0.06 deg.
+159 ps and 0.285 deg, 16 samples each). Each turn is found to within
+0.125 deg, which adds about 0.05 deg in quadrature to the sigma. The ramp
+runs with a largest time step of 20 ps; at 5 ps the 16 samples at tt gave a
+sigma of 0.241 deg and a mean of -0.28 deg. The mean is systematic. Most of it is in the averages themselves, which are equal at
+-0.21, -0.16 and -0.22 deg nominal (table below), and the comparator adds
+little to it.
 
 The devices that set the offset were found by scaling away the mismatch of
 every device outside one group in scratch copies of the netlist (the kit's
@@ -124,43 +126,47 @@ on alternate decisions would cancel only that part and the latch's.
 
 The static and step figures below are nominal, from mode 1
 (`signoff sim signoff/atilt_quad.toml qsense --corner C --samples 0 --at
-mode=1`), schematic, at each corner's own temperature.
+mode=1`, largest time step 5 ps), schematic, at each corner's own
+temperature. One run took 48 to 49 s of wall time.
 
 ======================================  ==========  ==========  ==========
 Figure                                  tt          ss          ff
 ======================================  ==========  ==========  ==========
 gain (mV/deg)                           20.9        20.2        21.7
-skew at which the averages are equal    -0.18       -0.15       -0.21
+skew at which the averages are equal    -0.21       -0.16       -0.22
 (deg)
 ripple at the decision (deg)            +-0.034     +-0.014     +-0.086
 slow time constant (ns)                 9.5         13.4        6.6
-3 deg step to within 0.1 deg (ns)       40          48          136
-step's error at the decision (deg)      0.018       0.039       0.104
+3 deg step to within 0.1 deg (ns)       38          52          28
+step's error at the decision (deg)      0.002       0.003       0.002
 power, comparator idle (uW)             124         111         141
+edge at the pins, 10 to 90 % (ps)       99          99          99
 ======================================  ==========  ==========  ==========
 
 The slow time constant is read on the tail of the 3 deg step, between 0.3
 and 0.03 deg from its final value. The settling time and the error at the
-decision compare the step with the static +3 deg case. At ff the step ends
-0.10 deg from the static case, so the ripple and that error together reach
-0.19 deg of the 0.2 deg that the I/Q budget allows for ripple and settling.
+decision compare the step with the static +3 deg case. The decision comes
+140 ns after the step, so every corner settles well within the logic's 8
+reference cycles.
 
 5. Averager speed
 -----------------
 
 The trim waits for the averagers before each decision, and the slow time
-constant sets that wait. A faster averager was not adopted. The three
-sections filter the 1 GHz ripple roughly as the cube of their time constant,
-so a 25 % faster averager would about double the ripple at ff, where ripple
-and the step's error already take 0.19 deg of 0.2 deg. Earlier faster
-averagers and their ripple are described in the averager notes. A wait
-derived from this table (9.5 ns at tt, 13.4 ns at ss, 6.6 ns at ff) is shorter
-than one derived from the earlier figure of 11 ns at tt.
+constant sets that wait. With the times above, a wait of the slow time
+constant plus a tenth is 10.5 ns at tt, 14.7 ns at ss and 7.3 ns at ff.
+
+A faster averager was not adopted. The three sections filter the 1 GHz
+ripple roughly as the cube of their time constant, so an averager 20 % faster
+would about double the ripple at ff to +-0.17 deg, which leaves little of the
+0.2 deg that the I/Q budget allows for ripple and settling together. The
+offset does not depend on the averager (its resistors and capacitors add no
+measurable sigma), so a faster averager would gain nothing there either.
+Earlier faster averagers and their ripple are described in the averager
+notes.
 
 6. Open items
 -------------
 
 The systematic offset of about -0.2 deg is deterministic and has no line in
-the I/Q budget. The step's 0.10 deg error at the decision at ff comes from a slow
-mode of a few percent of the step, whose source has not been found (see the
-note on the step error).
+the I/Q budget.
