@@ -28,7 +28,7 @@ are listed below.
 =============================  ============  ======================================
 Devices                        W/L (um)      Reason
 =============================  ============  ======================================
-XOR, XNOR and inverter nfets   1.0/0.15      sigma Vt near 20 mV, delays as drawn
+XOR, XNOR and inverter nfets   1.0/0.15      sigma Vt near 20 mV, delays as at 0.5 um
 XOR, XNOR and inverter pfets   2.0/0.15      matched to the nfets' drive
 StrongARM input pair           4.0/1.0       4 um2, kick on the 40 fF node
 StrongARM latch, n and p       2.0/0.3       offset beside the pair's
@@ -58,17 +58,20 @@ benches/qsense.sp drives i and q at 500 MHz from 60 ps ramps through 150 Ohm,
 as the buffer's output stage, and two 25 Ohm, 100 fF spine sections, which
 gives 99 ps edges (10 to 90 %) at the pins. clk comes through 1 kOhm with
 200 ps edges, as from the logic. Skews are read at the sensor's pins, which
-differ from the sources by less than 0.01 deg. The deck has two modes.
+differ from the sources by less than 0.03 deg. The deck has two modes.
 
 Mode 0 finds the skew at which the decision turns. Q's period is made longer
-than I's, so the skew ramps from -2.4 to +2.2 deg at 0.025 deg/ns and back at
-the same rate, with the comparator clocked every 10 ns (5 ns high). The turn
-on each leg is taken halfway between the two decisions that bracket it, and
-the mean of the rising and falling turns is the offset (offset_deg), in which
-the averagers' lag cancels. A turn outside the ramp prints no offset, so the
-row fails (checked with the ramp starting at +0.8 deg in a scratch
-configuration). Moving Q later by a known 0.5 deg (`--at qshift=0.5`, tt)
-moved the offset by -0.50 deg, and -0.7 deg moved it by +0.76 deg. One run
+than I's, so the skew ramps from -2.4 to +2.2 deg at 0.025 deg/ns and back to
+-2.2 deg at the same rate, with the comparator clocked every 10 ns (5 ns
+high). On two samples of the first design, a ramp four times slower with the
+logic's 20 ns pulses every 40 ns gave the same offsets within the ramp's 0.125
+deg. The turn on each leg is taken halfway between the two decisions that
+bracket it, and the mean of the rising and falling turns is the offset
+(offset_deg, the skew at the pins at which iq_late turns, positive with Q
+late), in which the averagers' lag cancels. A turn outside the ramp prints no
+offset, so the row fails (checked with the ramp starting at +0.8 deg in a
+scratch configuration). Moving Q later by a known 0.5 deg (`--at qshift=0.5`,
+tt) moved the offset by -0.50 deg, and -0.7 deg moved it by +0.76 deg. One run
 took 8 to 13 s of wall time, two at a time, on a machine that other
 simulations shared.
 
