@@ -25,15 +25,15 @@ by more than 90 deg, which is when the XOR average is above the XNOR average.
 The devices are sized for the offset of the decision. The sizes that set it
 are listed below.
 
-=============================  ============  ======================================
-Devices                        W/L (um)      Reason
-=============================  ============  ======================================
-XOR, XNOR and inverter nfets   1.0/0.15      sigma Vt near 20 mV, delays as at 0.5 um
-XOR, XNOR and inverter pfets   2.0/0.15      matched to the nfets' drive
-StrongARM input pair           4.0/1.0       4 um2, kick on the 40 fF node
-StrongARM latch, n and p       2.0/0.3       offset beside the pair's
-reset switches                 0.5/0.15      precharge only
-=============================  ============  ======================================
+=============================  ==========  ==============================
+Devices                        W/L (um)    Reason
+=============================  ==========  ==============================
+XOR, XNOR and inverter nfets   1.0/0.15    offset, delays kept
+XOR, XNOR and inverter pfets   2.0/0.15    drive matched to the nfets
+StrongARM input pair           4.0/1.0     offset, kick on the 40 fF node
+StrongARM latch, n and p       2.0/0.3     offset
+reset switches                 0.5/0.15    precharge only
+=============================  ==========  ==============================
 
 The cell holds 39 transistors, 6 resistors and 6 capacitors.
 
@@ -98,14 +98,14 @@ lowest                         -0.70       -0.70       -0.58
 highest                        +0.05       +0.17       +0.05
 =============================  ==========  ==========  ==========
 
-With slower and faster edges at the pins the sigma at ss stays within the
-row (`--at edge=10p` gives 84 ps edges and 0.258 deg, `--at edge=170p` gives
-159 ps and 0.285 deg, 16 samples each). Each turn is found to within
-0.125 deg, which adds about 0.05 deg in quadrature to the sigma. The ramp
-runs with a largest time step of 20 ps; at 5 ps the 16 samples at tt gave a
-sigma of 0.241 deg and a mean of -0.28 deg. The mean is systematic. Most of it is in the averages themselves, which are equal at
--0.21, -0.16 and -0.22 deg nominal (table below), and the comparator adds
-little to it.
+With slower and faster edges at the pins the sigma at ss stays within the row
+(`--at edge=10p` gives 84 ps edges and 0.258 deg, `--at edge=170p` gives 159
+ps and 0.285 deg, 16 samples each). Each turn is found to within 0.125 deg,
+which adds about 0.05 deg in quadrature to the sigma. The ramp runs with a
+largest time step of 20 ps, and at 5 ps the 16 samples at tt gave a sigma of
+0.241 deg and a mean of -0.28 deg. The mean is systematic. Most of it is in
+the averages themselves, which are equal at -0.21, -0.16 and -0.22 deg nominal
+(table below), and the comparator adds little to it.
 
 The devices that set the offset were found by scaling away the mismatch of
 every device outside one group in scratch copies of the netlist (the kit's
