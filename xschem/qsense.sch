@@ -8,9 +8,9 @@ T {qsense: XOR and XNOR averages into a StrongARM with SR latch} 0 -520 0 0 0.4 
 T {complements of i and q} -20 -440 0 0 0.25 0.25 {}
 T {same as the gate devices} 70 -370 0 0 0.2 0.2 {}
 T {XOR, high while i and q differ} -20 -140 0 0 0.25 0.25 {}
-T {p 2.0, n 1.0, wide for offset, a few kOhm against R1} 70 -70 0 0 0.2 0.2 {}
+T {p 2.0, n 1.0, wide for offset, far below R1} 70 -70 0 0 0.2 0.2 {}
 T {XNOR, the dual of the XOR} 680 -140 0 0 0.25 0.25 {}
-T {p 2.0, n 1.0, wide for offset, a few kOhm against R1} 770 -70 0 0 0.2 0.2 {}
+T {p 2.0, n 1.0, wide for offset, far below R1} 770 -70 0 0 0.2 0.2 {}
 T {every input sees one n and one p in each gate} 0 330 0 0 0.2 0.2 {}
 T {stack order set per edge so that the gate delays cancel in the difference} 0 360 0 0 0.2 0.2 {}
 T {averagers, three RC sections, slow pole 7 to 13 ns} 1500 -440 0 0 0.25 0.25 {}
