@@ -1,37 +1,65 @@
-quad bench: I/Q spacing and duty at 500 MHz after the sensor's own trim search
+quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 * =============================================================================
-* quad.sp              ring to spines, trim search on the sensor
+* quad.sp              ring to spines, trim search and tracking
 * =============================================================================
 
 * -----------------------------------------------------------------------------
 * Case
 * -----------------------------------------------------------------------------
-* bstart and vstart start the ring near 1000 MHz at each corner, and the run
-* corrects both as the loop would. A tdrift other than 999 moves the part to
-* that temperature after the search, where the trim follows by single codes.
-.param bstart = {vdd < 1.75 ? 0 : vdd > 1.85 ? 8 : 3}
-.param vstart = 0.85
-.param kcode  = 8
-.param tdrift = 999
-.csparam bstart = {bstart}
-.csparam vstart = {vstart}
-.csparam tdrift = {tdrift}
-.csparam supply = {vdd}
+* The ring starts on its corner's band at vstart, with its tail rail and duty
+* servo at their running levels, so it runs settled from the first cycle.
+* Short probe runs then set the band that the logic's search would choose and
+* the vctl at which the loop holds 1000 MHz, and the trim runs on a part that
+* is settled before its first decision. A tdrift other than 999 moves the
+* part to that temperature after the trim, where the code follows by single
+* codes.
+.param bstart  = {vdd < 1.75 ? 0 : vdd > 1.85 ? 7 : 3}
+.param vstart  = {vdd > 1.85 ? 0.82 : 0.85}
+.param railic  = {vdd < 1.75 ? 0.675 : vdd > 1.85 ? 0.907 : 0.788}
+.param servoic = {vdd < 1.75 ? 1.017 : vdd > 1.85 ? 0.887 : 0.951}
+.param tcode   = 32
+.param kcode   = 8
+.param tdrift  = 999
+.csparam bstart  = {bstart}
+.csparam vstart  = {vstart}
+.csparam railic  = {railic}
+.csparam servoic = {servoic}
+.csparam tdrift  = {tdrift}
+.csparam supply  = {vdd}
 
-* Decisions wait until the averagers have settled to within settled degrees
-* on their slow time constant tau, read from the qsense bench with a tenth
-* added. The drift case takes the slow values, because its tracking runs at
-* 125 C. codestep is the trim's largest step at 500 MHz.
-.param tau      = {vdd < 1.75 || tdrift < 999 ? 18n : 12n}
+* Ring gain at the band's vmid, relative to its frequency, and the ratio of
+* neighbouring bands, both read from the ring bench's band tables.
+.param gain     = {vdd < 1.75 ? 0.205 : vdd > 1.85 ? 0.26 : 0.242}
+.param bandstep = 0.95
+.csparam gain     = {gain}
+.csparam bandstep = {bandstep}
+
+* Decision waits
+* Every decision waits until the code step before it has settled on the
+* averagers' slow time constant tau to within residual degrees:
+* wait = tau*ln(step/residual), with step the code step times codestep, or
+* start for the first decision. tau is the qsense bench's settling time of a
+* 3 deg step to 0.1 deg over ln(30), with a tenth added; the drift case takes
+* the slow value, because it tracks at 125 C. start bounds the averagers'
+* distance from their settled level after div_rst.
+.param tau      = {vdd < 1.75 || tdrift < 999 ? 18n : vdd > 1.85 ? 8.2n : 12n}
+.param residual = 0.05
 .param codestep = 0.6
-.param settled  = 0.1
-.param tfirst   = {vdd < 1.75 || tdrift < 999 ? 135n : 100n}
+.param start    = 70
 .param hold     = 5n
+.param trel     = 4n
+.param tprobe   = 25n
+.param window   = 24n
+.param tracks   = 12
 .csparam tau      = {tau}
+.csparam residual = {residual}
 .csparam codestep = {codestep}
-.csparam settled  = {settled}
-.csparam tfirst   = {tfirst}
+.csparam start    = {start}
 .csparam hold     = {hold}
+.csparam trel     = {trel}
+.csparam tprobe   = {tprobe}
+.csparam window   = {window}
+.csparam tracks   = {tracks}
 
 .func bit(n, i) {floor(n / pwr(2, i)) - 2 * floor(n / pwr(2, i + 1))}
 
@@ -46,14 +74,14 @@ vddb vddb 0 {vdd}
 * -----------------------------------------------------------------------------
 * Control lines through the logic's output resistance
 * -----------------------------------------------------------------------------
-* cmp_clk gets one pulse a decision, as from the logic, and each later pulse
-* is placed by the run. The pulse is high for hold, a quarter of the logic's
-* reference period, and the code moves as it falls.
+* cmp_clk gets one pulse a decision, placed by the run. The pulse is high for
+* hold, a quarter of the logic's reference period, and the code moves as it
+* falls.
 ven  ensrc  0 {vdd}
 ren  ensrc  en 1k
-vrst rstsrc 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
+vrst rstsrc 0 pwl(0 {vdd} {trel} {vdd} {trel + 100p} 0)
 rrst rstsrc div_rst 1k
-vcmp cmpsrc 0 pwl(0 0 {tfirst} 0 {tfirst + 200p} {vdd} {tfirst + hold} {vdd} {tfirst + hold + 200p} 0)
+vcmp cmpsrc 0 pwl(0 0 1u 0)
 rcmp cmpsrc cmp_clk 1k
 
 vb0 b0s 0 {vdd * bit(bstart, 0)}
@@ -64,12 +92,12 @@ rb0 b0s b0 1k
 rb1 b1s b1 1k
 rb2 b2s b2 1k
 rb3 b3s b3 1k
-vt0 t0s 0 0
-vt1 t1s 0 0
-vt2 t2s 0 0
-vt3 t3s 0 0
-vt4 t4s 0 0
-vt5 t5s 0 {vdd}
+vt0 t0s 0 {vdd * bit(tcode, 0)}
+vt1 t1s 0 {vdd * bit(tcode, 1)}
+vt2 t2s 0 {vdd * bit(tcode, 2)}
+vt3 t3s 0 {vdd * bit(tcode, 3)}
+vt4 t4s 0 {vdd * bit(tcode, 4)}
+vt5 t5s 0 {vdd * bit(tcode, 5)}
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
@@ -150,20 +178,25 @@ cw_fb   fb       0 10f
 cw_d180 dummy180 0 20f
 cw_d270 dummy270 0 20f
 
+* -----------------------------------------------------------------------------
+* Initial state
+* -----------------------------------------------------------------------------
 * Averagers start at their level for 90 degrees, so the first decision sees
 * the untrimmed error grow from zero and never crosses it.
 .ic v(xqsense.xor_avg1)={0.453*vdd}  v(xqsense.xor_avg2)={0.453*vdd}  v(xqsense.xor_avg)={0.453*vdd}
 .ic v(xqsense.xnor_avg1)={0.453*vdd} v(xqsense.xnor_avg2)={0.453*vdd} v(xqsense.xnor_avg)={0.453*vdd}
 
 * ring1 starts low, so the transient does not start from the ring's
-* metastable point, where the operating point hung at ff, -40 C with the
-* duty servo and some mismatch samples. The bias's timer starts empty, as at
-* en's rise, so its bypass is closed when the held ring starts and takes out
-* the step of the fixed tail's gate charge. With the timer full, i_osc stood
-* about 0.1 V high and the ring ran about 15 % fast for the whole run.
+* metastable point, where the operating point hung at ff, -40 C with the duty
+* servo and some mismatch samples. The bias's timer starts empty, so its
+* bypass is closed. The tail rail and the duty servo start at their running
+* levels: from the held ring's rail (0.45 V) the tail's gate coupling kicked
+* i_osc up by 90 mV, which the bias took about 55 ns to recover, and the ring
+* ran up to 15 % fast over the first 100 ns.
 .ic v(xring.ring1)=0 v(xbias.n_tm)=0
+.ic v(xring.rail)={railic} v(xring.vdcc)={servoic} v(xring.avg)={vdd/2}
 
-.save v(osc) v(iq_i) v(iq_q) v(iq_late)
+.save v(osc) v(iq_i) v(iq_q) v(iq_late) v(vmid) v(xring.rail) v(xring.vdcc)
 .options klu
 
 .control
@@ -173,137 +206,218 @@ set wr_vecnames
 * -----------------------------------------------------------------------------
 * Schedule
 * -----------------------------------------------------------------------------
-* div_rst is held until the ring has run for some cycles, because a
-* divide-by-2 released before its clock starts can stay in a state that does
-* not divide. While it is held the XOR is high, so tfirst also waits until
-* that false step and the untrimmed error have settled to within settled.
-* Every later decision waits until the step that the code made before it has
-* settled to within settled degrees, on the averagers' slow pole tau.
-let mid     = supply/2
-let window  = 23n
-let tracks  = 40
+* Decision times from the rule above. The search steps by 16, 8, 4, 2 and 1
+* codes; each tracking decision follows a step of one code and waits at least
+* for the measuring window. The drift case tracks from its first decision.
+let mid      = supply/2
+let codes    = vector(6)
+let codes[0] = 0
+let codes[1] = 16
+let codes[2] = 8
+let codes[3] = 4
+let codes[4] = 2
+let codes[5] = 1
+let trackgap = hold + tau*ln(codestep/residual)
+if trackgap < window
+  let trackgap = window
+end
 
-let fixes = vector(3)
-let fixes[0] = 30n
-let fixes[1] = 38n
-let fixes[2] = 46n
-
-let search = vector(6)
-let search[0] = tfirst
-let tnow = tfirst
-let move = 32
+let trimwhen    = vector(6 + tracks)
+let trimwhen[0] = trel + tau*ln(start/residual)
 let n = 1
-while n < 6
-  let move = move/2
-  let tnow = tnow + hold + tau*ln(move*codestep/settled)
-  let search[n] = tnow
+while n < 6 + tracks
+  if n < 6
+    let trimwhen[n] = trimwhen[n - 1] + hold + tau*ln(codes[n]*codestep/residual)
+  else
+    let trimwhen[n] = trimwhen[n - 1] + trackgap
+  end
+  let n = n + 1
+end
+let driftwhen = vector(1 + tracks)
+let n = 0
+while n < 1 + tracks
+  let driftwhen[n] = trimwhen[0] + n*trackgap
   let n = n + 1
 end
 
-let gap = hold + tau*ln(codestep/settled)
-let track = vector(tracks)
+* worst residual at a decision, summed over every earlier step
+let worst = 0
 let n = 0
-while n < tracks
-  let track[n] = tfirst + n*gap
+while n < 6 + tracks
+  let sum = start*exp(-(trimwhen[n] - trel)/tau)
+  let m = 1
+  while m le n
+    let size = codestep
+    if m < 6
+      let size = codes[m]*codestep
+    end
+    let sum = sum + size*exp(-(trimwhen[n] - trimwhen[m - 1] - hold)/tau)
+    let m = m + 1
+  end
+  if sum > worst
+    let worst = sum
+  end
   let n = n + 1
 end
+echo "settle_residual_deg = $&worst"
 
 let band   = bstart
 let vset   = vstart
+let rail   = railic
+let servo  = servoic
 let code   = 32
-let weight = 32
+let probes = 0
 let passes = 1
 if tdrift < 999
   let passes = 2
 end
+echo "" > quad_windows.txt
 
 * -----------------------------------------------------------------------------
-* Search at the corner temperature, then tracking at tdrift
+* Trim at the corner temperature, then tracking at tdrift
 * -----------------------------------------------------------------------------
 let pass = 0
 while pass < passes
   if pass = 0
-    let decide = search
+    let when = trimwhen
+    let search = 6
   else
-    destroy all
+    let when = driftwhen
+    let search = 0
+  end
+  let steps = length(when)
+
+  * Start
+  * The first tprobe of each run counts the ring. The run goes on with vctl
+  * moved to hold 1000 MHz once the band is the one the search would choose
+  * and the rail and servo started within 20 mV of their running levels;
+  * otherwise it starts again from the corrected point.
+  let started = 0
+  let tries   = 0
+  while started = 0
+    alterparam bstart = $&band
+    alterparam vstart = $&vset
+    alterparam railic = $&rail
+    alterparam servoic = $&servo
+    alterparam tcode = $&code
+    reset
+    if pass = 1
+      option temp = $&tdrift
+    end
     delete all
-    option temp = $&tdrift
-    let decide = track
-    let tpulse = tfirst
+    stop when time = $&tprobe
+    let n = 0
+    while n < steps
+      let t = when[n] + hold
+      stop when time = $&t
+      let n = n + 1
+    end
+    let tpulse = when[0]
     let edge1 = tpulse + 200p
     let edge2 = tpulse + hold
     let edge3 = tpulse + hold + 200p
     alter @vcmp[pwl] = [ 0 0 $&tpulse 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
-  end
-  let steps = length(decide)
-  let tend = decide[steps - 1] + hold + window
-  let n = 0
-  while n < 3
-    let t = fixes[n]
-    stop when time = $&t
-    let n = n + 1
-  end
-  let n = 0
-  while n < steps
-    let t = decide[n] + hold
-    stop when time = $&t
-    let n = n + 1
-  end
-  tran 20p $&tend 0 20p
+    let tend = when[steps - 1] + hold + 1n
+    tran 20p $&tend 0 20p
 
-  * frequency corrections as the loop would make them
-  let n = 0
-  while n < 3
-    let tlast = fixes[n] - 6n
-    meas tran tcyc trig v(osc) val=$&mid td=$&tlast rise=1 targ v(osc) val=$&mid td=$&tlast rise=4
-    let fnow = 3/tcyc/1e6
-    let vneed = vset + (1000/fnow - 1)/0.18
-    if vneed > 1.2 | vneed < 0.5
-      let band = band + (fnow gt 1000) - (fnow lt 1000)
-      let band = band*(band ge 0)
-      let band = band - (band - 15)*(band gt 15)
-      let vset = 0.85
-    else
-      let vset = vneed
-    end
-    let rest = band
-    let b = 0
-    while b < 4
-      let level = (rest - 2*floor(rest/2))*supply
-      alter vb$&b dc = $&level
-      let rest = floor(rest/2)
-      let b = b + 1
-    end
-    alter vvctl dc = $&vset
-    echo "pass $&pass fix $&n f_mhz $&fnow band $&band vctl $&vset"
-    resume
-    let n = n + 1
-  end
+    let tfrom = tprobe - 11n
+    meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=11
+    meas tran railnow avg v(xring.rail) from=8n to=$&tprobe
+    meas tran servonow avg v(xring.vdcc) from=8n to=$&tprobe
+    meas tran vmidnow avg v(vmid) from=8n to=$&tprobe
+    let fnow = 10/tcyc/1e6
+    let fmid = fnow*(1 + gain*(vmidnow - vset))
 
-  * binary search MSB first, or single codes until the sensor turns
-  let first = -1
-  let turned = 0
-  let n = 0
-  while n < steps
-    let last = length(time) - 1
-    let late = v(iq_late)[last] gt mid
+    * The search counts at vmid and keeps the nearer of two neighbours, which
+    * are a bandstep apart. The drift case keeps the band of its trim.
+    let step = 0
     if pass = 0
-      if n = 0
+      if fmid > 2000/(1 + bandstep) & band < 15
+        let step = 1
+      end
+      if fmid < 2000/(1 + 1/bandstep) & band > 0
+        let step = -1
+      end
+    end
+    let fband = fnow
+    if step = 1
+      let fband = fnow*bandstep
+    end
+    if step = -1
+      let fband = fnow/bandstep
+    end
+    let vnew = vset + (1000/fband - 1)/gain
+    let vnew = vnew - (vnew - 1.25)*(vnew gt 1.25)
+    let vnew = vnew - (vnew - 0.45)*(vnew lt 0.45)
+    let redo = (step ne 0) | (abs(railnow - rail) gt 0.02) | (abs(servonow - servo) gt 0.02)
+    echo "pass $&pass start $&tries band $&band vctl $&vset f_mhz $&fnow f_vmid_mhz $&fmid rail $&railnow servo $&servonow band_step $&step vctl_next $&vnew"
+    let const.probes = probes + 1
+    let const.tries  = tries + 1
+    if redo & (tries < 2)
+      let const.band  = band + step
+      let const.vset  = vnew
+      let const.rail  = railnow
+      let const.servo = servonow
+      destroy all
+    else
+      let const.started = 1
+      let const.vset = vnew
+      alter vvctl dc = $&vnew
+      resume
+    end
+  end
+
+  * Decisions
+  let weight   = 32
+  let first    = -1
+  let done     = 0
+  let moves    = 0
+  let counted  = 0
+  let pinned   = 0
+  let unfinished = 0
+  let lastmove = -1
+  let n = 0
+  while done = 0
+    let late = v(iq_late)[length(time) - 1] gt mid
+    let tdec = when[n]
+    if n = 0
+      let tfrom = tdec - 12n
+      meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=11
+      let ffirst = 10/tcyc/1e6
+      if pass = 0
         wrdata quad_untrimmed.txt v(iq_i) v(iq_q)
       end
+    end
+
+    * search: a late Q drops the bit under trial
+    if n < search
       let code = code - weight*late
       let weight = weight/2
       let code = code + floor(weight)
+      let counted = counted + 1
     else
+
+      * Tracking moves a code after four net decisions one way. With the part
+      * settled and the code unchanged those four decisions are the same, so
+      * one is simulated and counted four times.
       if first < 0
         let first = late
       end
-      if turned = 0
+      if late ne first
+        let done = 1
+        let counted = counted + 1
+      else
         let pinned = ((code eq 0) & (late eq 1)) | ((code eq 63) & (late eq 0))
-        let code = code + 1 - 2*late
-        let code = code*(code ge 0)
-        let code = code - (code - 63)*(code gt 63)
-        let turned = (late ne first) | pinned
+        if pinned | (n ge steps - 1)
+          let done = 1
+          let counted = counted + 1
+          let unfinished = 1 - pinned
+        else
+          let code = code + 1 - 2*late
+          let moves = moves + 1
+          let counted = counted + 4
+          let lastmove = tdec + hold
+        end
       end
     end
     let rest = code
@@ -314,59 +428,54 @@ while pass < passes
       let rest = floor(rest/2)
       let b = b + 1
     end
-
-    * the loop keeps correcting vctl while the trim runs
-    let tlast = decide[n] - 6n
-    meas tran tcyc trig v(osc) val=$&mid td=$&tlast rise=1 targ v(osc) val=$&mid td=$&tlast rise=4
-    let fnow = 3/tcyc/1e6
-    let vset = vset + (1000/fnow - 1)/0.18
-    let vset = vset - (vset - 1.25)*(vset gt 1.25)
-    let vset = vset - (vset - 0.45)*(vset lt 0.45)
-    alter vvctl dc = $&vset
-    echo "pass $&pass decision $&n late $&late code $&code f_mhz $&fnow vctl $&vset"
-
-    * next comparator pulse, or the measuring window once tracking has turned
-    * or is pinned at an end code
-    if turned
-      let tend = decide[n] + hold + window
-      let now = decide[n] + hold
-      let k = n + 1
-      while now < tend
-        resume
-        let now = time[length(time) - 1]
-        if k ge steps
-          let now = tend
-        end
-        let k = k + 1
-      end
-      let tend = time[length(time) - 1]
-      let n = steps
-    else
-      if n < steps - 1
-        let tpulse = decide[n + 1]
-        let edge1 = tpulse + 200p
-        let edge2 = tpulse + hold
-        let edge3 = tpulse + hold + 200p
-        alter @vcmp[pwl] = [ 0 0 $&tpulse 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
-      end
+    echo "pass $&pass decision $&n at $&tdec late $&late code $&code"
+    if done = 0
+      let tpulse = when[n + 1]
+      let edge1 = tpulse + 200p
+      let edge2 = tpulse + hold
+      let edge3 = tpulse + hold + 200p
+      alter @vcmp[pwl] = [ 0 0 $&tpulse 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
       resume
     end
     let n = n + 1
   end
 
-  let tfin = tend - 20n
-  meas tran tcyc trig v(osc) val=$&mid td=$&tfin rise=1 targ v(osc) val=$&mid td=$&tfin rise=11
+  * frequency over the measuring window
+  let tnow = time[length(time) - 1]
+  let tfrom = tnow - 12n
+  meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=11
   let fosc = 10/tcyc/1e6
   if pass = 0
     wrdata quad_trimmed.txt v(iq_i) v(iq_q)
+    if lastmove > 0
+      echo "turn $&lastmove" >> quad_windows.txt
+    end
     echo "trim_code = $&code"
+    echo "trim_band = $&band"
+    echo "trim_vctl = $&vset"
+    echo "fosc_first_mhz = $&ffirst"
     echo "fosc_mhz = $&fosc"
+    echo "track_moves = $&moves"
+    echo "track_decisions = $&counted"
+    echo "track_pinned = $&pinned"
+    echo "track_unfinished = $&unfinished"
   else
     wrdata quad_drift.txt v(iq_i) v(iq_q)
+    if lastmove > 0
+      echo "drift_turn $&lastmove" >> quad_windows.txt
+    end
     echo "drift_code = $&code"
+    echo "drift_vctl = $&vset"
+    echo "drift_fosc_first_mhz = $&ffirst"
     echo "drift_fosc_mhz = $&fosc"
+    echo "drift_track_moves = $&moves"
+    echo "drift_track_pinned = $&pinned"
+    echo "drift_track_unfinished = $&unfinished"
   end
+  let const.code = code
+  destroy all
   let pass = pass + 1
 end
+echo "start_runs = $&probes"
 .endc
 .end

@@ -133,6 +133,77 @@ def test_worst_cycle_not_the_mean(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Terms of the spacing error
+# -----------------------------------------------------------------------------
+# A 10 ps move of one edge puts 0.9 deg on the mean spacing and 0.9 deg on
+# half the high-time difference, with signs set by which edge moved.
+@pytest.mark.parametrize("edge, mean, half", [
+    ("i_rise_shift", -0.9, -0.9),
+    ("i_fall_shift", -0.9, 0.9),
+    ("q_rise_shift", 0.9, 0.9),
+    ("q_fall_shift", 0.9, -0.9),
+])
+def test_mean_and_half_high_time_of_each_edge(tmp_path, edge, mean, half):
+    figures = quadmeas.measure(write(tmp_path / "w.txt", **{edge: 10e-12}), VDD)
+    assert figures["iq_mean_deg"] == pytest.approx(mean, abs=0.02)
+    assert figures["iq_half_high_deg"] == pytest.approx(half, abs=0.02)
+    assert figures["iq_pattern_deg"] == pytest.approx(0, abs=0.02)
+
+
+def rewrite_q(path, shifts):
+    """Move single Q rising edges of a written file by seconds per period."""
+    time, (clock_i, clock_q) = quadmeas.read_waveforms(path)
+    for index, shift in shifts.items():
+        edge = 1e-9 + index * PERIOD + PERIOD / 4
+        clock_q = clock_q - clock(time, [edge], [edge + PERIOD / 2])
+        clock_q = clock_q + clock(time, [edge + shift], [edge + PERIOD / 2])
+    with open(path, "w") as stream:
+        stream.write(" time v(iq_i) v(iq_q)\n")
+        for row in zip(time, clock_i, clock_q):
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("shifts", [{4: 20e-12, 8: -8e-12}, {4: -8e-12, 8: 20e-12},
+                                    {4: -20e-12, 8: 8e-12}])
+def test_pattern_is_the_worst_period_over_the_mean(tmp_path, shifts):
+    # periods 4 and 8 fall inside the last ten whole periods of fourteen
+    path = rewrite_q(write(tmp_path / "w.txt"), shifts)
+    figures = quadmeas.measure(path, VDD)
+    spacing = {index: degrees(shift) / 2 for index, shift in shifts.items()}
+    mean = sum(spacing.values()) / quadmeas.PERIODS
+    worst = max(abs(value - mean) for value in spacing.values())
+    assert figures["iq_mean_deg"] == pytest.approx(mean, abs=0.01)
+    assert figures["iq_pattern_deg"] == pytest.approx(worst, abs=0.02)
+    assert figures["iq_pattern_deg"] > 1.5
+
+
+def test_output_frequency_error(tmp_path):
+    figures = quadmeas.measure(write(tmp_path / "w.txt"), VDD)
+    assert figures["fout_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_window_before_a_named_end(tmp_path):
+    # Q rises 10 ps late for the first eight periods, on time after them
+    path = rewrite_q(write(tmp_path / "w.txt", cycles=22), {index: 10e-12 for index in range(8)})
+    end = 1e-9 + 8 * PERIOD
+    before = quadmeas.measure(path, VDD, periods=6, end=end)
+    assert before["iq_mean_deg"] == pytest.approx(0.9, abs=0.02)
+    assert quadmeas.measure(path, VDD)["iq_mean_deg"] == pytest.approx(0, abs=0.02)
+    (tmp_path / "quad_windows.txt").write_text(f"turn {end:.6e}\n")
+    windows = quadmeas.read_windows(tmp_path / "quad_windows.txt")
+    with pytest.raises(quadmeas.MeasureError):
+        quadmeas.null_estimate(path, VDD, windows["turn"])
+
+
+def test_null_midway_between_the_last_two_codes(tmp_path):
+    path = rewrite_q(write(tmp_path / "w.txt", cycles=26), {index: 10e-12 for index in range(12)})
+    before, null = quadmeas.null_estimate(path, VDD, 1e-9 + 12 * PERIOD)
+    assert before == pytest.approx(0.9, abs=0.02)
+    assert null == pytest.approx(0.45, abs=0.02)
+
+
+# -----------------------------------------------------------------------------
 # Missing and garbled input must fail
 # -----------------------------------------------------------------------------
 def test_truncated_waveform_fails(tmp_path):
@@ -160,6 +231,24 @@ def test_stopped_q_fails(tmp_path):
         quadmeas.measure(path, VDD)
 
 
+def test_window_end_past_the_file_fails(tmp_path):
+    path = write(tmp_path / "w.txt")
+    with pytest.raises(quadmeas.MeasureError):
+        quadmeas.measure(path, VDD, end=1e-6)
+
+
+def test_window_too_early_fails(tmp_path):
+    path = write(tmp_path / "w.txt")
+    with pytest.raises(quadmeas.MeasureError):
+        quadmeas.measure(path, VDD, end=10e-9)
+
+
+def test_garbled_windows_file_fails(tmp_path):
+    (tmp_path / "quad_windows.txt").write_text("turn 3.1e-7 extra\n")
+    with pytest.raises(quadmeas.MeasureError):
+        quadmeas.read_windows(tmp_path / "quad_windows.txt")
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(quadmeas.MeasureError):
         quadmeas.measure(tmp_path / "absent.txt", VDD)
@@ -171,5 +260,6 @@ def test_report_needs_both_cases(tmp_path):
         quadmeas.report(str(tmp_path), VDD)
     write(tmp_path / "quad_untrimmed.txt", q_rise_shift=10e-12)
     lines = quadmeas.report(str(tmp_path), VDD)
-    assert "iq_error_untrimmed_deg = 1.8" in lines[-2]
+    assert "iq_error_untrimmed_deg = 1.8" in lines
+    assert "iq_mean_untrimmed_deg = 0.9" in lines
     assert not any("drift" in line for line in lines)
