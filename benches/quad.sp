@@ -8,9 +8,10 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 * -----------------------------------------------------------------------------
 * The ring starts on its corner's band at vstart, with its tail rail and duty
 * servo at their running levels, so it runs settled from the first cycle.
-* Short probe runs then set the band that the logic's search would choose and
-* the vctl at which the loop holds 1000 MHz, and the trim runs on a part that
-* is settled before its first decision. A tdrift other than 999 moves the
+* Each run counts the ring before the first decision, takes the band that the
+* logic's search would choose and moves vctl to where the loop holds
+* 1000 MHz, so the trim runs on a part that is settled before its first
+* decision. A tdrift other than 999 moves the
 * part to that temperature after the trim, where the code follows by single
 * codes.
 .param bstart  = {vdd < 1.75 ? 0 : vdd > 1.85 ? 7 : 3}
@@ -288,7 +289,8 @@ while pass < passes
   let steps = length(when)
 
   * Start
-  * The first tprobe of each run counts the ring. The run goes on with vctl
+  * The first tprobe of each run counts the ring over eight cycles, which fit
+  * the last 12 ns down to about 800 MHz. The run goes on with vctl
   * moved to hold 1000 MHz once the band is the one the search would choose
   * and the rail and servo started within 20 mV of their running levels;
   * otherwise it starts again from the corrected point.
@@ -320,12 +322,12 @@ while pass < passes
     let tend = when[steps - 1] + hold + 1n
     tran 20p $&tend 0 20p
 
-    let tfrom = tprobe - 11n
-    meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=11
+    let tfrom = tprobe - 12n
+    meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=9
     meas tran railnow avg v(xring.rail) from=8n to=$&tprobe
     meas tran servonow avg v(xring.vdcc) from=8n to=$&tprobe
     meas tran vmidnow avg v(vmid) from=8n to=$&tprobe
-    let fnow = 10/tcyc/1e6
+    let fnow = 8/tcyc/1e6
     let fmid = fnow*(1 + gain*(vmidnow - vset))
 
     * The search counts at vmid and keeps the nearer of two neighbours, which
@@ -382,8 +384,8 @@ while pass < passes
     let tdec = when[n]
     if n = 0
       let tfrom = tdec - 12n
-      meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=11
-      let ffirst = 10/tcyc/1e6
+      meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=9
+      let ffirst = 8/tcyc/1e6
       if pass = 0
         wrdata quad_untrimmed.txt v(iq_i) v(iq_q)
       end
@@ -443,8 +445,8 @@ while pass < passes
   * frequency over the measuring window
   let tnow = time[length(time) - 1]
   let tfrom = tnow - 12n
-  meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=11
-  let fosc = 10/tcyc/1e6
+  meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=9
+  let fosc = 8/tcyc/1e6
   if pass = 0
     wrdata quad_trimmed.txt v(iq_i) v(iq_q)
     if lastmove > 0

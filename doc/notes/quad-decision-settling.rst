@@ -42,3 +42,35 @@ the transient operating point then ran until the bench's 15 minute limit. The
 bench now sets ring1 low as an initial condition. With it the operating point
 of ff samples 1 to 8 converged, sample 7 through source stepping, and a whole
 run at tt, nominal, ended at code 31 with 0.99 deg after trim.
+
+Settled decisions, search and tracking
+--------------------------------------
+
+The bench now runs the logic's trim on a part that runs settled at 1000 MHz
+from its first decision (see the note on the settled start). Every decision
+waits tau*ln(step/residual) after the code step before it, with residual
+0.05 deg, a quarter of the 0.2 deg that the architecture gives ripple and
+settling, step the code step times 0.6 deg, and tau 12, 18 and 8.2 ns at tt,
+ss and ff (18 ns in the drift case). The first decision waits for a start
+error of 70 deg, which covers the XOR's false step while the divide-by-2 is
+held. The deck sums the residuals of every earlier step at each decision and
+prints the worst as settle_residual_deg (0.053 deg).
+
+After the search the bench tracks as S_LOCKED does. A code moves after four
+decisions one way, and on a settled part at an unchanged code those four
+decisions are the same, so the deck simulates one and counts four. Tracking
+ends when the decision turns (or the code is pinned at 0 or 63), and the
+spacing is measured over the periods just before that decision, on the code
+at which it turned. The spacing at the code before the last move is measured
+too, and the point midway between the two is printed as iq_null_deg, the
+spacing at which the comparator changes its mind.
+
+The decisions fall at the following times.
+
+==========  ===========  ===========  ==============
+Corner      First        Search end   Tracking step
+==========  ===========  ===========  ==============
+tt          91 ns        348 ns       34.8 ns
+ss          134 ns       508 ns       49.7 ns
+ff          63 ns        247 ns       25.4 ns
+==========  ===========  ===========  ==============
