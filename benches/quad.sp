@@ -294,8 +294,11 @@ while pass < passes
   * moved to hold 1000 MHz once the band is the one the search would choose
   * and the rail and servo started within 20 mV of their running levels;
   * otherwise it starts again from the corrected point.
-  let started = 0
-  let tries   = 0
+  let started   = 0
+  let tries     = 0
+  let bandfixed = 0
+  let lastband  = -1
+  let lastfmid  = 0
   while started = 0
     alterparam bstart = $&band
     alterparam vstart = $&vset
@@ -331,16 +334,26 @@ while pass < passes
     let fmid = fnow*(1 + gain*(vmidnow - vset))
 
     * The search counts at vmid and keeps the nearer of two neighbours, which
-    * are a bandstep apart. The drift case keeps the band of its trim.
+    * are about a bandstep apart. A step back to the band counted just before
+    * compares the two counts instead, as the search's last choice does, and
+    * fixes the band. The drift case keeps the band of its trim.
     let step = 0
-    if pass = 0
+    if (pass eq 0) & (bandfixed eq 0)
       if fmid > 2000/(1 + bandstep) & band < 15
         let step = 1
       end
       if fmid < 2000/(1 + 1/bandstep) & band > 0
         let step = -1
       end
+      if (step ne 0) & ((band + step) eq lastband)
+        if abs(fmid - 1000) le abs(lastfmid - 1000)
+          let step = 0
+        end
+        let const.bandfixed = 1
+      end
     end
+    let const.lastband = band
+    let const.lastfmid = fmid
     let fband = fnow
     if step = 1
       let fband = fnow*bandstep
@@ -352,10 +365,16 @@ while pass < passes
     let vnew = vnew - (vnew - 1.25)*(vnew gt 1.25)
     let vnew = vnew - (vnew - 0.45)*(vnew lt 0.45)
     let redo = (step ne 0) | (abs(railnow - rail) gt 0.02) | (abs(servonow - servo) gt 0.02)
+    if redo & (tries ge 3)
+      let step = 0
+      let vnew = vset + (1000/fnow - 1)/gain
+      let vnew = vnew - (vnew - 1.25)*(vnew gt 1.25)
+      let vnew = vnew - (vnew - 0.45)*(vnew lt 0.45)
+    end
     echo "pass $&pass start $&tries band $&band vctl $&vset f_mhz $&fnow f_vmid_mhz $&fmid rail $&railnow servo $&servonow band_step $&step vctl_next $&vnew"
     let const.probes = probes + 1
     let const.tries  = tries + 1
-    if redo & (tries < 2)
+    if redo & (tries < 4)
       let const.band  = band + step
       let const.vset  = vnew
       let const.rail  = railnow
