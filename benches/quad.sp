@@ -290,10 +290,12 @@ while pass < passes
 
   * Start
   * The first tprobe of each run counts the ring over eight cycles, which fit
-  * the last 12 ns down to about 800 MHz. The run goes on with vctl
-  * moved to hold 1000 MHz once the band is the one the search would choose
-  * and the rail and servo started within 20 mV of their running levels;
-  * otherwise it starts again from the corrected point.
+  * the last 12 ns down to about 800 MHz. The run goes on with vctl moved to
+  * hold 1000 MHz once the band is the one the search would choose, the rail
+  * and servo started within 20 mV of their running levels and vctl moves by
+  * 30 mV at most, because the gain from the tables misses larger moves by
+  * up to 0.7 % (ss sample 4). Otherwise it starts again from the corrected
+  * point.
   let started   = 0
   let tries     = 0
   let bandfixed = 0
@@ -364,7 +366,7 @@ while pass < passes
     let vnew = vset + (1000/fband - 1)/gain
     let vnew = vnew - (vnew - 1.25)*(vnew gt 1.25)
     let vnew = vnew - (vnew - 0.45)*(vnew lt 0.45)
-    let redo = (step ne 0) | (abs(railnow - rail) gt 0.02) | (abs(servonow - servo) gt 0.02)
+    let redo = (step ne 0) | (abs(railnow - rail) gt 0.02) | (abs(servonow - servo) gt 0.02) | (abs(vnew - vset) gt 0.03)
     if redo & (tries ge 3)
       let step = 0
       let vnew = vset + (1000/fnow - 1)/gain

@@ -74,3 +74,35 @@ tt          91 ns        348 ns       34.8 ns
 ss          134 ns       508 ns       49.7 ns
 ff          63 ns        247 ns       25.4 ns
 ==========  ===========  ===========  ==============
+
+Decisions that disagree at one code
+-----------------------------------
+
+In the first 16-sample runs at tt, ss and ff, 46 of 48 runs decided some code
+once late and once early, 52 times in all, always between a search decision
+and a later tracking decision at the same code. In 49 of the 52 both
+decisions repeated the decision before them. The spacing measured at such a
+code lay 0.14 to 0.15 deg from the comparator's turning point in the two tt
+samples that were read, three times the residual bound. A run at tt with
+residual 0.002 deg (every wait 1.6 to 2.3 times longer, 2 samples) took the
+same search decisions and disagreed at the same codes, so the averagers'
+settling is not the cause. In that run sample 1 turned at code 28 at 800 ns
+instead of code 27 at 420 ns, and its ring ran 0.06 % faster, so the part
+itself still drifts by about one code (0.3 to 0.5 deg) over 500 ns. The
+ring's duty servo is the likely slow node. Each start sets its output to the
+level the start before read over 8 to 25 ns, and in ss sample 3 that level
+went on moving from 1.086 to 1.108 and 1.122 V over three starts, while the
+servo sets the oscillator's duty, which is the I/Q spacing. A start that
+waits for the servo, or sets it from a longer read, is the next step. This
+is open.
+
+Run time
+--------
+
+The schedule simulates about 420 ns at tt, 600 ns at ss and 300 ns at ff,
+and a trim with the drift case about twice that at 18 ns. The search's
+waits take 19.4 tau, the first decision 7.2 tau and each tracking step
+2.5 tau. At 0.21 s of CPU time per simulated ns this is about 90, 130 and
+65 s a run, against 40 s at tt that was aimed at. The runs above took 258
+to 782 s of wall time each with 13 to 17 processes sharing 8 cores, and
+carry no clean CPU figure.

@@ -51,6 +51,19 @@ ring ran at 999.97 to 1001.35 MHz at the first decision and 1000.54 to
 table's start point and needed a second start (vctl 0.918 V). One ff sample
 moved from band 7 to band 8.
 
+The first count took ten cycles in the last 11 ns of the start, which a ring
+below about 985 MHz does not fit. In the first 16-sample runs the count
+failed in ss samples 4, 6, 8, 10 and 12 and ff sample 4, those runs kept vctl
+where it was and ran at 967 to 971 MHz, and ngspice reported the failed
+measure. The
+count now takes eight cycles in the last 12 ns. In the same runs tt sample 13
+and ff samples 10 and 12 stepped to the faster band and then back, because
+the neighbouring band's ratio and the ring gain are taken from the tables,
+and the start limit left them on the faster band at the slower band's vctl
+(1053 to 1055 MHz). A step back to the band counted just before now compares
+the two bands' own counts at vmid, as the search's last choice does, and
+fixes the band.
+
 3. Averagers at the first decision
 ----------------------------------
 
