@@ -41,3 +41,51 @@ The spacing row reads 3.34 deg at tt, 4.35 deg at ss and 3.15 deg at ff (1, 2
 and 1 of 16 samples over 3 deg, sample 6 the worst at each corner), and the
 duty row 0.83 %, 0.96 % and 1.37 %, which meets it. The spacing row stays open
 with those best figures.
+
+Settled trim
+------------
+
+The bench was then rebuilt to trim as the chip does, on a part settled at
+1000 MHz on the band the search would choose, with the search's waits taken
+from the averagers' time constant and the single-code tracking that follows
+(see the notes on the settled start and on decision settling). The cells
+were those of the signed run. The 16-sample runs at tt, ss and ff, from the
+schematic at each corner's own temperature, read as follows. The runs
+predate the recount after a vctl move over 30 mV, and ss sample 4 ran at
+1007.4 MHz after a single 0.17 V move.
+
+=====================================================  ===========  ===========  ===========
+Row                                                    tt           ss           ff
+=====================================================  ===========  ===========  ===========
+iq_error, worst of 16                                  3.42 deg     3.80 deg     2.78 deg
+samples over 3 deg                                     2            4            0
+iq_error_untrimmed, worst                              4.08 deg     4.76 deg     4.43 deg
+duty_error, worst                                      0.86 %       1.02 %       1.32 %
+quad_frequency, worst                                  0.25 %       0.74 %       0.29 %
+quad_drift                                             1.53 deg     2.13 deg     2.08 deg
+quad_drift_frequency                                   0.45 %       0.23 %       0.26 %
+=====================================================  ===========  ===========  ===========
+
+The spacing error splits into the trim's mean, the rotation pattern and half
+the I-Q high-time difference, which the bench prints for every sample, and
+the comparator's turning point is printed beside them. The worst samples and
+the spread over 16 samples are given below, against the architecture's
+budget (trim residual 0.54 deg, pattern 0.3 deg, offset sigma 0.35 deg, half
+the high-time difference sigma 0.5 deg).
+
+==========================  ==================  ==================  ==================
+Term                        tt                  ss                  ff
+==========================  ==================  ==================  ==================
+worst sample                4: 3.42 deg         12: 3.80 deg        4: 2.78 deg
+mean after trim             -1.42 deg           2.12 deg            -1.39 deg
+pattern over the mean       1.05 deg            1.02 deg            0.90 deg
+half high-time difference   0.97 deg            0.80 deg            0.75 deg
+turning point               -1.27 deg           1.94 deg            -1.24 deg
+mean, sigma                 0.94 deg            0.98 deg            0.79 deg
+turning point, sigma        0.81 deg            0.89 deg            0.68 deg
+pattern, range              0.76 to 1.12 deg    0.93 to 1.18 deg    0.69 to 1.62 deg
+half high-time, sigma       0.62 deg            0.73 deg            0.44 deg
+==========================  ==================  ==================  ==================
+
+The spacing row stays open at tt and ss on the sensor's offset (R50), the
+rotation pattern (R44) and the high-time difference (R48).
