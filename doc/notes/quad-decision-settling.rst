@@ -103,6 +103,8 @@ The schedule simulates about 420 ns at tt, 600 ns at ss and 300 ns at ff,
 and a trim with the drift case about twice that at 18 ns. The search's
 waits take 19.4 tau, the first decision 7.2 tau and each tracking step
 2.5 tau. At 0.21 s of CPU time per simulated ns this is about 90, 130 and
-65 s a run, against 40 s at tt that was aimed at. The runs above took 258
-to 782 s of wall time each with 13 to 17 processes sharing 8 cores, and
-carry no clean CPU figure.
+65 s a run, against 40 s at tt that was aimed at. The first 16-sample runs
+took 258 to 782 s of wall time a run with 13 to 17 processes sharing 8
+cores. The last ones took 118 to 172 s at tt, 157 to 261 s at ss and 116 to
+165 s at ff, and 369 and 434 s for the tt and ff drift cases, with 6 to 10
+processes sharing the machine. None of these is a clean CPU figure.
