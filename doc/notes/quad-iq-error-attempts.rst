@@ -52,7 +52,9 @@ from the averagers' time constant and the single-code tracking that follows
 were those of the signed run. The 16-sample runs at tt, ss and ff, from the
 schematic at each corner's own temperature, read as follows. The runs
 predate the recount after a vctl move over 30 mV, and ss sample 4 ran at
-1007.4 MHz after a single 0.17 V move.
+1007.4 MHz after a single 0.17 V move. A rerun of ss samples 1 to 4 with the
+recount counted sample 4 three times and ran it at 1002.8 MHz (0.28 %),
+with 3.38 deg of spacing error, and left samples 1 to 3 as before.
 
 =====================================================  ===========  ===========  ===========
 Row                                                    tt           ss           ff
