@@ -43,8 +43,8 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 * 3 deg step to 0.1 deg over ln(30), with a tenth added; the drift case takes
 * the slow value, because it tracks at 125 C. start bounds the averagers'
 * distance from their settled level after div_rst.
-.param tau      = {vdd < 1.75 || tdrift < 999 ? 18n : vdd > 1.85 ? 8.2n : 12n}
-.param residual = 0.05
+.param tau      = {vdd < 1.75 || tdrift < 999 ? 16.8n : vdd > 1.85 ? 9.1n : 12.3n}
+.param residual = 0.1
 .param codestep = 0.6
 .param start    = 70
 .param hold     = 5n
