@@ -17,7 +17,8 @@ module atilt_ctrl #(
     parameter int TRIM_MAX             = 63,
     parameter int TRACK_DECISIONS      = 4,
     parameter int RELOCK_LIMIT         = 2,
-    parameter int RELOCK_CLEAR_WINDOWS = 256
+    parameter int RELOCK_CLEAR_WINDOWS = 256,
+    parameter int BIAS_OFF_CYCLES      = 15
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -179,6 +180,7 @@ module atilt_ctrl #(
     logic       track_off;
     logic       power_down;
     logic       restart_request;
+    logic       bias_restart;
     logic       lol_clear;
     logic       trim_limit;
 
@@ -190,6 +192,7 @@ module atilt_ctrl #(
     assign write_ctrl   = cfg_we && cfg_addr == ADDR_CTRL;
     assign write_status = cfg_we && cfg_addr == ADDR_STATUS;
     assign lol_clear    = write_status && cfg_wdata[1];
+    assign bias_restart = write_ctrl && cfg_wdata[7];
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -237,6 +240,33 @@ module atilt_ctrl #(
             k <= '0;
         else if (k_load)
             k <= ratio;
+    end
+
+    // -------------------------------------------------------------------------
+    // Bias enable
+    // -------------------------------------------------------------------------
+    // en is low in reset and rises on the first reference edge after it. A
+    // power-down or a CTRL restart takes it low for at least BIAS_OFF_CYCLES,
+    // long enough for the bias to empty its bypass timer, so every rise of en
+    // opens the whole bypass.
+    localparam int OFF_BITS = $clog2(BIAS_OFF_CYCLES + 1);
+
+    logic [OFF_BITS-1:0] off_timer;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            en        <= 1'b0;
+            off_timer <= '0;
+        end else if (en) begin
+            if (power_down || bias_restart) begin
+                en        <= 1'b0;
+                off_timer <= OFF_BITS'(BIAS_OFF_CYCLES - 1);
+            end
+        end else if (off_timer != '0) begin
+            off_timer <= off_timer - 1'b1;
+        end else if (!power_down) begin
+            en <= 1'b1;
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -343,7 +373,8 @@ module atilt_ctrl #(
             if (lol_clear)
                 lol <= 1'b0;
 
-            if (power_down) begin
+            // Bias off, and the wait from its next rise
+            if (!en || power_down || bias_restart) begin
                 state           <= S_BIAS;
                 timer           <= '0;
                 band_code       <= BAND_START;
@@ -620,10 +651,10 @@ module atilt_ctrl #(
                 endcase
             end
 
-            // Restart requests
-            // The bias wait ends in a search anyway, so requests made during it
-            // are dropped.
-            if ((write_ratio || (write_ctrl && cfg_wdata[7])) && state != S_BIAS && !power_down)
+            // Search requests
+            // The bias wait ends in a search anyway, so RATIO writes made during
+            // it are dropped.
+            if (write_ratio && state != S_BIAS && en && !power_down && !bias_restart)
                 restart_request <= 1'b1;
         end
     end
@@ -631,7 +662,6 @@ module atilt_ctrl #(
     // -------------------------------------------------------------------------
     // Outputs
     // -------------------------------------------------------------------------
-    assign en      = !power_down;
     assign div_rst = state == S_BIAS;
     assign hold    = state == S_BIAS || state == S_SETTLE || state == S_COUNT;
     assign band    = band_override ? band_override_code : band_code;

@@ -8,8 +8,10 @@ atilt_ctrl is synthesisable SystemVerilog in one file, ``rtl/atilt_ctrl.sv``,
 clocked by the 50 MHz reference. It holds the start-up sequencer, the band
 search, the quadrature trim, lock detection and the register block.
 
-Reset enables the bias and asserts div_rst and hold with band 8 and trim 32.
-After BIAS_CYCLES the divider is released and the band search starts. Each of
+Reset holds en low and asserts div_rst and hold with band 8 and trim 32. en
+is a flop that is set on the first reference edge after reset, and the bias
+starts its 1.5 µs bypass from that edge. BIAS_CYCLES later the divider is
+released and the band search starts. Each of
 its five steps holds vctl at vmid, waits SETTLE_CYCLES and counts q2, over
 COUNT_CYCLES in the first three steps and over CHOICE_COUNT_CYCLES in the last
 two. The target is two counts a reference cycle (64 and 128) at every ratio,
@@ -46,12 +48,19 @@ reference. The count is a 10-bit Gray counter in the q2 domain. Both stages of
 its synchroniser sample on the falling edge of the reference, so every window
 starts and ends on a falling edge.
 
-A RATIO write and a CTRL restart start a new band search. k is not changed at
+A RATIO write starts a new band search and leaves en high. k is not changed at
 the write. fb is divided by two in its own domain and synchronised, and k is
 loaded on the falling edge of the reference after a synchronised edge. In lock
 that is half a reference period from the terminal count that samples k. While
 div_rst is asserted, or when fb has not toggled for 16 cycles, k is loaded at
 once. The first settling step of the search ends only once k has been loaded.
+
+A CTRL restart and a power-down take en low, and the sequencer returns to the
+bias wait with the reset codes. en stays low for at least BIAS_OFF_CYCLES (and
+for as long as power_down is set), which empties the bias's timer, so that the
+next rise of en through the same flop opens a whole bypass. The bias wait and
+the search then follow as after reset. The shortest off time is the 0.3 µs
+power-down that the bias bench's repower row covers.
 
 cal_fail is asserted when lock is not reached within LOCK_TIMEOUT_CYCLES of
 release. The sequencer then stops with the loop released and waits for a
@@ -93,7 +102,7 @@ The sequencer states, as read in STATUS, are listed below.
 ===== ======== ============================================================
 Code  State    Outputs and action
 ===== ======== ============================================================
-0     bias     div_rst and hold asserted, bias wait
+0     bias     div_rst and hold asserted, bias off or bias wait
 1     settle   hold asserted, band under trial applied
 2     count    hold asserted, q2 counted
 3     acquire  loop released, windows until one is exact
@@ -121,7 +130,7 @@ cfg_we         input     register write, sampled on the rising edge
 cfg_addr[2:0]  input     register address
 cfg_wdata[7:0] input     register write data
 cfg_rdata[7:0] output    register at cfg_addr, one rising edge later
-en             output    bias enable
+en             output    bias enable, low in reset, from a flop
 div_rst        output    divider reset
 hold           output    holds vctl at vmid and stops the pump
 band[3:0]      output    band code, 0 fastest
@@ -153,7 +162,9 @@ Address Bits  Field                Reset Function
 3       2     CTRL.pause           0     sequencer stopped, its step restarts on release
 3       3     CTRL.track_off       0     no trim tracking in lock
 3       4     CTRL.power_down      0     en low, sequencer back to the bias wait
-3       7     CTRL.restart         0     written as 1 to start a new search, reads 0
+3       7     CTRL.restart         0     written as 1 to take en low for
+                                         BIAS_OFF_CYCLES and start again from
+                                         the bias wait, reads 0
 4       0     STATUS.lock          0     lock
 4       1     STATUS.lol           0     loss of lock, cleared by writing 1
 4       2     STATUS.cal_fail      0     calibration failed
@@ -162,7 +173,9 @@ Address Bits  Field                Reset Function
 ======= ===== ==================== ===== ==================================================
 
 Note that the overrides must be written during the bias wait, or together with
-the restart bit, to skip a search that is already under way.
+the restart bit, to skip a search that is already under way. A RATIO write
+during the bias wait is taken by the search that follows and starts no second
+one.
 
 4. Parameters
 -------------
@@ -190,13 +203,15 @@ RELOCK_LIMIT         2       losses of lock at one band before its neighbour
                              across the target is tried
 RELOCK_CLEAR_WINDOWS 256     windows of held lock that clear the losses and
                              accept that neighbour
+BIAS_OFF_CYCLES      15      shortest time en is low after a power-down or a
+                             CTRL restart
 ==================== ======= ================================================
 
-From the release of reset, lock takes BIAS_CYCLES, three counts of
-SETTLE_CYCLES plus COUNT_CYCLES, two of SETTLE_CYCLES plus
+From the release of reset, lock takes the cycle that sets en, BIAS_CYCLES,
+three counts of SETTLE_CYCLES plus COUNT_CYCLES, two of SETTLE_CYCLES plus
 CHOICE_COUNT_CYCLES, the acquisition rounded up to whole windows, TRIM_STEPS
-times TRIM_WAIT_CYCLES and LOCK_WINDOWS windows. At the defaults that is 438
-cycles (8.76 µs) with one window of acquisition.
+times TRIM_WAIT_CYCLES and LOCK_WINDOWS windows. At the defaults that is 439
+cycles (8.78 µs) with one window of acquisition.
 
 5. Logic bench
 --------------
@@ -205,7 +220,8 @@ The bench ``logic`` (``make logic``) compiles the file in Icarus and runs two
 parts. The reset test ``tests/logic/reset_tb.sv`` holds rst_n low, releases
 it, runs the sequence to lock with an oscillator at exactly 16 times the
 reference, writes every register, resets again while running, and counts
-unknown outputs at every reference edge. The self-checking cases in
+unknown outputs at every reference edge and rising edges at which en is high
+while rst_n is low. The bench fails on either. The self-checking cases in
 ``tests/logic/ctrl_cases.py`` run in cocotb around the plant in
 ``model/plant.py``. The trim cases run a second time on a build with TRIM_MIN
 8 and TRIM_MAX 53.
@@ -272,12 +288,23 @@ trim_tracking_warming            offset drifting by -0.25° a µs for 30 µs, tr
 band_and_trim_override           codes from the registers, lock, then a RATIO write from
                                  18 to 19 that locks again on the same band, with no hold
                                  after the bias wait and no cmp_clk
+en_in_reset_and_after            en low from the start of reset, its one rise on the first
+                                 reference edge after reset, div_rst released at least
+                                 BIAS_CYCLES later, en held through lock
+restart_opens_bypass             CTRL restart in lock, en low for exactly BIAS_OFF_CYCLES
+                                 from the write with div_rst and hold asserted and lock
+                                 low, one rise, a whole bias wait, lock again
+power_down_opens_bypass          2 µs power-down in lock, en back on the edge after the
+                                 clearing write, then a one-cycle power-down that still
+                                 keeps en low for exactly BIAS_OFF_CYCLES, a whole bias
+                                 wait and lock after each
 ================================ ==========================================================
 
 In the first two reference cases the falling edge of the reference lies on
 the q2 edge that is not counted. A counter on the rising edge of q2 failed both
-of them, and the band search with its sign reversed failed 48 of the 49
-cases. The RTL without the count of losses failed both just-out-of-reach cases
+of them, and the band search with its sign reversed (the bench's planted fault)
+failed 51 of the 52 cases. The former RTL, with en the complement of
+power_down, left en high at 15 rising edges of the reset test's two resets. The RTL without the count of losses failed both just-out-of-reach cases
 (eight locks in 80 µs and no cal_fail), and the RTL without the clear after a
 held lock failed relock_after_glitches. The RTL that asserted cal_fail as soon
 as the search came back to a band with RELOCK_LIMIT losses failed both
@@ -286,25 +313,26 @@ relock_after_close_slowdowns.
 
 The results of ``make logic`` are given below. They come from RTL simulation
 around the plant, whose band tables come from the ring schematic at each
-corner's own temperature. Lock times count from the start of the run, and
-reset is released at 0.1 µs.
+corner's own temperature, in the logic bench run of this design. Lock times
+count from the start of the run, and reset is released at 0.1 µs.
 
 =============================== =============== =====================================
 Figure                          Value           Condition
 =============================== =============== =====================================
-logic.failures                  0               49 cases, default and clamped builds
-logic.cases                     49
+logic.failures                  0               52 cases, default and clamped builds
+logic.cases                     52
 logic.unknown_outputs           0               5134 samples, reset test
-lock, tt, k = 0 to 8            7.58 to 8.23 µs bands 8 to 4
-lock, ss, k = 0 to 8            7.58 to 8.23 µs bands 4 to 1
-lock, ff, k = 0 to 8            7.58 to 8.23 µs bands 14 to 8
-cal_fail, 0.3 % beyond band 15  24.86 µs        tt, k = 0, locks at 9.50 and 18.95 µs
-cal_fail, 0.3 % beyond band 0   23.58 µs        tt, k = 8, locks at 8.86 and 17.67 µs
-lock after two slowdowns        117.99 µs       tt, k = 4, band 6, locks at 8.23 and
-                                                18.31 µs on band 5, slowdowns at 10.23
-                                                and 110.23 µs
-cal_fail, neighbour too slow    119.90 µs       tt, k = 4, lock on band 6 at 117.98 µs
-CPU time                        34 to 39 s      whole bench
+en high in reset                0               rising edges, reset test
+lock, tt, k = 0 to 8            8.88 to 9.53 µs bands 8 to 3
+lock, ss, k = 0 to 8            8.88 to 9.53 µs bands 3 to 0
+lock, ff, k = 0 to 8            8.88 to 9.52 µs bands 14 to 8
+cal_fail, 0.3 % beyond band 15  26.80 µs        tt, k = 0, locks at 9.52 and 20.89 µs
+cal_fail, 0.3 % beyond band 0   25.53 µs        tt, k = 8, locks at 8.88 and 18.96 µs
+lock after two slowdowns        119.28 µs       tt, k = 4, band 6, locks at 8.89 and
+                                                20.25 µs on band 5, slowdowns at 10.89
+                                                and 110.89 µs
+cal_fail, neighbour too slow    121.84 µs       tt, k = 4, lock on band 6 at 119.92 µs
+Wall time                       26 s            whole bench, machine shared
 =============================== =============== =====================================
 
 6. Limits

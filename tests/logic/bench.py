@@ -38,6 +38,8 @@ def reset_test(work):
     samples = figure(run.stdout, "reset_samples")
     if samples == 0 or figure(run.stdout, "reset_lock_samples") == 0:
         fail("reset test sampled nothing or never reached lock")
+    if figure(run.stdout, "reset_en_samples") != 0:
+        fail("en was high while rst_n was low")
     return figure(run.stdout, "unknown_outputs")
 
 

@@ -82,6 +82,7 @@ class Bench:
         self.writes = []
         self.address = STATUS
         self.released = False
+        self.released_at = None
         self.reference_edges = []
 
     def now(self):
@@ -134,6 +135,7 @@ class Bench:
             if time >= RELEASE_AT:
                 self.dut.rst_n.value = 1
                 self.released = True
+                self.released_at = time
             return
         if self.writes:
             address, data = self.writes.pop(0)
@@ -160,6 +162,13 @@ class Bench:
     def first_rise(self, name, after=0.0):
         times = self.rises(name, after)
         return times[0] if times else None
+
+    def falls(self, name, after=0.0):
+        return [when for when, level in self.changes[name] if not level and when > after]
+
+    def reference_cycles(self, start, end):
+        """Reference rising edges after start and up to end."""
+        return sum(1 for edge in self.reference_edges if start < edge <= end + 1e-12)
 
 
 # -----------------------------------------------------------------------------
@@ -685,4 +694,126 @@ async def band_and_trim_override(dut):
         problems.append("comparator clocked with the trim overridden")
     if bench.outputs["trim"] != 40:
         problems.append(f"trim {bench.outputs['trim']}, expected the override 40")
+    report(dut, problems)
+
+
+# -----------------------------------------------------------------------------
+# Bias enable
+# -----------------------------------------------------------------------------
+# en must be low through reset and rise on the first reference edge after it,
+# so that the bias's bypass runs from there. A power-down or a CTRL restart
+# takes it low for at least BIAS_OFF_CYCLES and back through the same flop,
+# which opens a new bypass, and the bias wait runs again from that rise.
+def check_bias_wait(dut, bench, rise, problems):
+    release = None
+    for when, level in bench.changes["div_rst"]:
+        if when > rise and not level:
+            release = when
+            break
+    if release is None:
+        problems.append(f"div_rst not released after en rose at {rise * 1e6:.3f} us")
+        return
+    cycles = bench.reference_cycles(rise, release)
+    if cycles < int(dut.BIAS_CYCLES.value):
+        problems.append(f"div_rst released {cycles} reference cycles after en rose, "
+                        f"expected at least {int(dut.BIAS_CYCLES.value)}")
+    if bench.value_at("div_rst", rise) != 1:
+        problems.append(f"div_rst not asserted when en rose at {rise * 1e6:.3f} us")
+
+
+def check_bias_off(dut, bench, since, problems, short=False):
+    """One fall of en after since, back up after at least BIAS_OFF_CYCLES,
+    with the sequencer held in the bias wait meanwhile."""
+    falls = bench.falls("en", since)
+    rises = bench.rises("en", since)
+    if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
+        problems.append(f"en fell {len(falls)} and rose {len(rises)} times, once each expected")
+        return None
+    low = bench.reference_cycles(falls[0], rises[0])
+    wanted = int(dut.BIAS_OFF_CYCLES.value)
+    if low < wanted or (short and low != wanted):
+        problems.append(f"en low for {low} reference cycles, expected "
+                        f"{'exactly' if short else 'at least'} {wanted}")
+    if bench.value_at("div_rst", falls[0]) != 1 or bench.value_at("hold", falls[0]) != 1:
+        problems.append("div_rst and hold not asserted as en fell")
+    if bench.value_at("lock", falls[0]) != 0:
+        problems.append("lock still asserted with en low")
+    check_bias_wait(dut, bench, rises[0], problems)
+    return rises[0]
+
+
+@cocotb.test()
+async def en_in_reset_and_after(dut):
+    bench = await start(dut, band_table("tt"), 4, until=locked)
+    await bench.run(SETTLE_AFTER_LOCK)
+    problems = []
+    if bench.changes["en"][0][1] != 0:
+        problems.append("en high at the start of reset")
+    rises = bench.rises("en")
+    if len(rises) != 1 or bench.falls("en", rises[0] if rises else 0.0):
+        problems.append(f"en rose {len(rises)} times, or fell again, without a power-down")
+    if rises and bench.released_at is not None:
+        first = [edge for edge in bench.reference_edges if edge > bench.released_at]
+        if rises[0] < bench.released_at:
+            problems.append(f"en rose at {rises[0] * 1e9:.2f} ns, during reset")
+        elif not first or abs(rises[0] - first[0]) > 1e-12:
+            problems.append(f"en rose at {rises[0] * 1e9:.2f} ns, not on the first reference "
+                            f"edge after reset at {first[0] * 1e9:.2f} ns")
+        check_bias_wait(dut, bench, rises[0], problems)
+    check_locked(bench, 4, problems)
+    report(dut, problems)
+
+
+@cocotb.test()
+async def restart_opens_bypass(dut):
+    bench = await start(dut, band_table("tt"), 4, until=locked)
+    await bench.run(SETTLE_AFTER_LOCK)
+    problems = []
+    restarted = bench.plant.time
+    bench.write(CTRL, 0x80)
+    await bench.run(LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1 and outputs["en"] == 1
+                    and bench.plant.time > restarted + 1e-6)
+    await bench.run(SETTLE_AFTER_LOCK)
+    rise = check_bias_off(dut, bench, restarted, problems, short=True)
+    if rise is not None:
+        if bench.falls("en", restarted)[0] - restarted > 2 * model.REFERENCE_PERIOD:
+            problems.append("en did not fall at the restart write")
+        lock_time = check_locked(bench, 4, problems, since=rise)
+        if lock_time is not None and lock_time - rise > LOCK_LIMIT:
+            problems.append("no lock within 15 us of en after the restart")
+    report(dut, problems)
+
+
+@cocotb.test()
+async def power_down_opens_bypass(dut):
+    bench = await start(dut, band_table("tt"), 4, until=locked)
+    await bench.run(SETTLE_AFTER_LOCK)
+    problems = []
+
+    # long power-down, en back on the edge after the write
+    down = bench.plant.time
+    bench.write(CTRL, 0x10)
+    await bench.run(2e-6)
+    up = bench.plant.time
+    if bench.outputs["en"] or not bench.outputs["div_rst"] or bench.outputs["lock"]:
+        problems.append("en high, div_rst low or lock asserted in power-down")
+    bench.write(CTRL, 0x00)
+    await bench.run(LOCK_LIMIT, until=locked)
+    await bench.run(SETTLE_AFTER_LOCK)
+    rise = check_bias_off(dut, bench, down, problems)
+    if rise is not None:
+        if bench.reference_cycles(up, rise) > 3:
+            problems.append("en did not rise on the edge after the power-down was cleared")
+        check_locked(bench, 4, problems, since=rise)
+
+    # one-cycle power-down, en still low for the whole off time
+    pulse = bench.plant.time
+    bench.write(CTRL, 0x10)
+    bench.write(CTRL, 0x00)
+    await bench.run(LOCK_LIMIT, until=lambda outputs: outputs["lock"] == 1 and outputs["en"] == 1
+                    and bench.plant.time > pulse + 1e-6)
+    await bench.run(SETTLE_AFTER_LOCK)
+    rise = check_bias_off(dut, bench, pulse, problems, short=True)
+    if rise is not None:
+        check_locked(bench, 4, problems, since=rise)
     report(dut, problems)

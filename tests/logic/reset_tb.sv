@@ -69,6 +69,7 @@ module reset_tb;
     int samples = 0;
     int unknown = 0;
     int locks   = 0;
+    int enabled = 0;
     logic sampling = 1'b0;
 
     always @(clk_ref) begin
@@ -81,6 +82,8 @@ module reset_tb;
             end
             if (lock && clk_ref)
                 locks++;
+            if (clk_ref && !rst_n && en !== 1'b0)
+                enabled++;
         end
     end
 
@@ -136,6 +139,7 @@ module reset_tb;
         $display("reset_samples = %0d", samples);
         $display("reset_lock_samples = %0d", locks);
         $display("unknown_outputs = %0d", unknown);
+        $display("reset_en_samples = %0d", enabled);
         $finish;
     end
 
