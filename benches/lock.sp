@@ -95,9 +95,11 @@ clt  iq_late 0 5f
 * -----------------------------------------------------------------------------
 * Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
 * -----------------------------------------------------------------------------
-* The run stops at 2.4 us, so a lock as late as 1.4 us still shows the 1 us
-* of hold that lockmeas asks for.
-.param tstop = 2.4u
+* The run stops at 1.6 us, so a lock as late as 1.2 us still shows the
+* 0.4 us of hold that lockmeas asks for. Power is averaged over that hold,
+* 20 whole reference periods in lock.
+.param tstop = 1.6u
+.param thold = 0.4u
 .csparam tstop = {tstop}
 
 * ring1 starts low, so the operating point is not sought at the ring's
@@ -110,12 +112,12 @@ clt  iq_late 0 5f
 .ic v(xdut.xring.ring1)=0 v(xdut.xbias.n_tm)=0
 
 .options klu
-.meas tran ia avg i(vdda) from={tstop - 1u} to={tstop}
-.meas tran io avg i(vddo) from={tstop - 1u} to={tstop}
-.meas tran id avg i(vddd) from={tstop - 1u} to={tstop}
-.meas tran ib avg i(vddb) from={tstop - 1u} to={tstop}
+.meas tran ia avg i(vdda) from={tstop - thold} to={tstop}
+.meas tran io avg i(vddo) from={tstop - thold} to={tstop}
+.meas tran id avg i(vddd) from={tstop - thold} to={tstop}
+.meas tran ib avg i(vddb) from={tstop - thold} to={tstop}
 .meas tran power_mw param={-1e3 * vdd * (ia + io + id + ib)}
-.meas tran vctl_end avg v(xdut.vctl) from={tstop - 1u} to={tstop}
+.meas tran vctl_end avg v(xdut.vctl) from={tstop - thold} to={tstop}
 
 .control
 set wr_singlescale

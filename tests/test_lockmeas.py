@@ -93,11 +93,14 @@ def test_last_violation_sets_lock(first, second):
     assert lockmeas.lock_time(feedback, errors, 5e-6) == feedback[31]
 
 
-def test_short_hold_is_not_lock():
+@pytest.mark.parametrize("violation, locked", [(85, False), (75, True)])
+def test_hold_decides_lock(violation, locked):
+    # the edges after the violation hold for 0.3 us and 0.5 us
     feedback = np.arange(100) * PERIOD
     errors = np.zeros(100)
-    errors[60] = 1e-9
-    assert lockmeas.lock_time(feedback, errors, feedback[-1] + PERIOD) is None
+    errors[violation] = 1e-9
+    found = lockmeas.lock_time(feedback, errors, feedback[-1] + PERIOD)
+    assert found == (feedback[violation + 1] if locked else None)
 
 
 def test_never_settled(tmp_path):

@@ -15,8 +15,10 @@ import numpy as np
 
 from wavefile import MeasureError, read_table  # noqa: F401
 
+# The hold holds the loop bench's 16-period spur window with four periods
+# to spare and outlasts the loop's slowest time constant, about 0.3 us.
 TOLERANCE_S = 100e-12
-HOLD_MIN_S = 1e-6
+HOLD_MIN_S = 0.4e-6
 
 
 # -----------------------------------------------------------------------------
@@ -100,7 +102,8 @@ def main(argv=None):
         print(f"lockmeas: {error}", file=sys.stderr)
         return 2
     if math.isnan(figures["lock_us"]):
-        print("lockmeas: the loop did not hold lock for 1 us before the end of the run", file=sys.stderr)
+        print(f"lockmeas: the loop did not hold lock for {HOLD_MIN_S * 1e6:.1f} us before the end of the run",
+              file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

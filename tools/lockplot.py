@@ -40,7 +40,7 @@ def main(folder, output, vdd=1.8):
     bottom.set_xlabel("time (us)")
     bottom.set_ylim(-3, 3)
     bottom.grid(alpha=0.3)
-    figure.suptitle("atilt-quad lock from preset, transistor loop, tt")
+    figure.suptitle("atilt-quad lock from preset, lock bench, tt 27 C, schematic")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"lockplot: wrote {output}")
