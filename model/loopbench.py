@@ -22,6 +22,12 @@ import startup  # noqa: E402
 
 BENCHES = ROOT / "benches" / "loop"
 DECK = BENCHES / "transistor.sp"
+BAND_DECK = BENCHES / "band.sp"
+
+# A band whose transient stops on a time step too small (band 8 at ss, 125 C,
+# on the vctl step to 1.05 V at 16 ps) is run again at 20 ps, the loop deck's
+# step, which is still 50 steps a period at 1 GHz.
+BAND_STEPS_S = (16e-12, 20e-12)
 HOST = BENCHES / "digital.sv"
 RTL = ROOT / "rtl" / "atilt_ctrl.sv"
 
@@ -30,21 +36,32 @@ RATIO_TO = 19
 TRIM_CODE = 32
 
 T_REF = loop.T_REF
-T_RESPONSE = 1.5e-6
 SPUR_PERIODS = 16
 
-# The logic releases the divider at about 40 ns, and the first fb edge comes
-# 1.4 to 1.8 ns after div_rst falls at tt, depending on the ring's phase at
-# release, so fb starts 0.5 to 1.1 ns late there. The error is printed.
-T_RELEASE = 40e-9
+# The step response has fallen below a tenth of its peak 0.7 us after the
+# step in the model at tt, so 0.8 us holds every part that the comparison can
+# tell apart.
+T_RESPONSE = 0.8e-6
+
+# The ring starts from its held operating point with i_osc lifted by its
+# tail's gate charge, and the bias's bypass takes that out in about 0.2 us.
+# The logic therefore releases the divider at 0.3 us, from a settled ring.
+# The first fb edge comes 1.4 to 1.8 ns after div_rst falls at tt, depending
+# on the ring's phase at release, so fb starts 0.5 to 1.1 ns late there. The
+# error is printed.
+T_RELEASE = 300e-9
 FB_LATENCY = 1.8e-9
 PHASE_OFFSET = 1.0e-9
 LOGIC_DELAY = 200e-12
 
 # The host writes the ratio once lock has held for HOLD_S and ends the run
 # RESPONSE_S later. A loop that never holds lock is written at WRITE_MAX_S.
-HOLD_S = 1.02e-6
-WRITE_MAX_S = 2.5e-6
+# The hold holds the spur window with four periods to spare and outlasts the
+# loop's slowest time constant (about 0.3 us), and lock is judged on
+# LOCK_HOLD_S of it, which leaves the host's edge placement a margin.
+HOLD_S = 0.4e-6
+LOCK_HOLD_S = 0.39e-6
+WRITE_MAX_S = 2.8e-6
 RESPONSE_S = T_RESPONSE + 6 * T_REF
 HOST_TOLERANCE_S = 80e-12
 
@@ -98,8 +115,8 @@ def check_host(addresses, overrides, path=HOST):
 # Blocks at the bench's corner
 # -----------------------------------------------------------------------------
 def measure_blocks(workdir):
-    """What the model's ratio step and the band search take from the blocks,
-    as blocks.measure gives it, without the drift runs."""
+    """What the model's ratio step takes from the blocks (filter, pump and
+    the ring's lag), as blocks.measure gives it, and vmid for the search."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -110,11 +127,57 @@ def measure_blocks(workdir):
     params.update(blocks.measure_bias(workdir))
     params.update(blocks.measure_pump(workdir))
     params.update(blocks.measure_lag(workdir, vdd))
-    table = blocks.measure_ring(workdir)
-    params["band_table_hz"] = table
-    params["kvco_hz_per_v"] = blocks.local_gains(table)
     params["vctl_points_v"] = np.array(blocks.VCTL_POINTS)
     return params
+
+
+def eight_periods(log, band):
+    """The band deck's measures, 'tcycleP = value targ= ... trig= ...', one a
+    vctl point."""
+    cycles = []
+    for point in range(len(blocks.VCTL_POINTS)):
+        found = re.findall(rf"^\s*tcycle{point}\s*=\s*({blocks.NUMBER})\s", log, re.M)
+        if len(found) != 1 or not float(found[0]) > 0:
+            raise blocks.BenchError(f"band {band}: no single positive tcycle{point}")
+        cycles.append(float(found[0]))
+    return cycles
+
+
+class BandCurves:
+    """Tuning curves of single bands, each simulated when the search first
+    asks for it, so only the bands that the logic's search visits are run.
+    Indexing gives the band's frequency at vmid, as the search reads it."""
+
+    def __init__(self, workdir, vmid):
+        self.workdir = pathlib.Path(workdir)
+        self.vmid = vmid
+        self.curves = {}
+        self.steps = {}
+
+    def curve(self, band):
+        if not 0 <= band < blocks.BANDS:
+            raise blocks.BenchError(f"band {band} does not exist")
+        if band not in self.curves:
+            lines = BAND_DECK.read_text().splitlines()
+            for attempt, step in enumerate(BAND_STEPS_S):
+                body = (f".param bcode = {band}\n.param tmax = {step:.3g}\n"
+                        + "\n".join(lines[1:]) + "\n")
+                name = f"band{band}" + (f"_step{attempt}" if attempt else "")
+                _, log = blocks.run(self.workdir, name, blocks.compose(lines[0], body))
+                if not re.search(r"^doAnalyses: TRAN:\s+Timestep too small", log, re.M):
+                    break
+            freqs = np.array([8 / cycle for cycle in eight_periods(log, band)])
+            self.steps[band] = step
+            if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
+                raise blocks.BenchError(f"band {band}: the frequency does not rise with vctl")
+            self.curves[band] = freqs
+        return self.curves[band]
+
+    def tuning(self, band):
+        return loop.Tuning(blocks.VCTL_POINTS, self.curve(band))
+
+    def __getitem__(self, band):
+        return self.tuning(band).freq(self.vmid)
 
 
 # -----------------------------------------------------------------------------
@@ -177,7 +240,7 @@ def run_transistor(workdir, band, vpreset):
 
 def read_run(path, vdd):
     names = ("v(ref)", "v(fb)", "v(xdut.vctl)", "v(clk_i)", "v(xdut.osc)", "v(div_rst)", "v(written)",
-             "v(xdut.vss_ring)", "v(xdut.vss_bias)")
+             "v(xdut.vss_ring)", "v(xdut.vss_bias)", "v(en)")
     time, waves = loopmeas.read_waveforms(path, names)
     level = vdd / 2
     written = loopmeas.rising_edges(time, waves[6], level)
@@ -193,6 +256,7 @@ def read_run(path, vdd):
         "release": loopmeas.falling_edge(time, waves[5], level),
         "write": float(written[0]),
         "ground": waves[7] - waves[8],
+        "en": waves[9],
     }
 
 
@@ -293,8 +357,9 @@ def main():
         addresses, overrides = register_map()
         check_host(addresses, overrides)
         params = measure_blocks(workdir / "blocks")
-        band = startup.search_band(params, RATIO_FROM, rtl)
-        tuning = startup.tuning_for(params, band)
+        curves = BandCurves(workdir / "blocks", params["vmid_v"])
+        band = startup.search(curves, RATIO_FROM, rtl)[0]
+        tuning = curves.tuning(band)
         v_from = tuning.vctl_for(RATIO_FROM * loop.F_REF)
         v_to = tuning.vctl_for(RATIO_TO * loop.F_REF)
         kvco = (RATIO_TO - RATIO_FROM) * loop.F_REF / (v_to - v_from)
@@ -302,6 +367,10 @@ def main():
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
     print(f"band = {band}")
+    print(f"bands_run = {len(curves.curves)}")
+    for visited, freqs in sorted(curves.curves.items()):
+        print(f"band {visited} f_mhz " + " ".join(f"{value * 1e-6:.2f}" for value in freqs)
+              + f" step_ps {curves.steps[visited] * 1e12:.0f}")
     print(f"kvco_mhz_per_v = {kvco * 1e-6:.2f}")
     print(f"vctl_model_18_v = {v_from:.4f}")
     print(f"vctl_model_19_v = {v_to:.4f}")
@@ -311,7 +380,10 @@ def main():
         run = read_run(run_transistor(workdir / "transistor", band, v_from), vdd)
         release, write = run["release"], run["write"]
         first = run["fb"][run["fb"] > release]
-        locked = loopmeas.lock_from_release(run["ref"], run["fb"], release, write)
+        locked = loopmeas.lock_from_release(run["ref"], run["fb"], release, write, LOCK_HOLD_S)
+        en_rise = loopmeas.rising_edges(run["time"], run["en"], vdd / 2)
+        if len(en_rise) != 1 or en_rise[0] > release:
+            raise LoopError(f"en rose {len(en_rise)} times, once before the release expected")
         locked_at = None if locked is None else release + locked
 
         start = spur_window(run, locked_at)
@@ -329,6 +401,8 @@ def main():
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
 
+    print(f"en_rise_ns = {en_rise[0] * 1e9:.4f}")
+    print(f"en_low_v = {float(np.min(run['en'][run['time'] < release])):.4f}")
     print(f"release_us = {release * 1e6:.4f}")
     print(f"phase_error0_ns = {loopmeas.phase_errors(run['ref'], first[:1])[0] * 1e9:.4f}")
     print(f"write_us = {write * 1e6:.4f}")
@@ -348,7 +422,8 @@ def main():
 
     # lock stands only on a divider that counts right
     if locked is None:
-        print("loop bench: the loop did not hold lock for 1 us before the ratio write", file=sys.stderr)
+        print(f"loop bench: the loop did not hold lock for {LOCK_HOLD_S * 1e6:.2f} us before the ratio write",
+              file=sys.stderr)
     elif miscounts:
         print("loop bench: the divider miscounted during the run", file=sys.stderr)
     else:

@@ -109,7 +109,7 @@ def test_lock_counts_from_release():
     errors = np.concatenate((np.full(20, 2e-9), np.zeros(100)))
     reference, feedback = edges_with_error(errors)
     release = 0.9e-6
-    locked = loopmeas.lock_from_release(reference, feedback, release, feedback[-1] + 1e-9)
+    locked = loopmeas.lock_from_release(reference, feedback, release, feedback[-1] + 1e-9, 1e-6)
     assert locked == pytest.approx(feedback[20] - release, abs=1e-12)
 
 
@@ -117,9 +117,21 @@ def test_step_after_the_window_does_not_spoil_lock():
     errors = np.concatenate((np.full(10, 2e-9), np.zeros(80), np.full(20, 1.5e-9)))
     reference, feedback = edges_with_error(errors)
     end = feedback[90] - 1e-9
-    locked = loopmeas.lock_from_release(reference, feedback, 0.0, end)
+    locked = loopmeas.lock_from_release(reference, feedback, 0.0, end, 1e-6)
     assert locked == pytest.approx(feedback[10], abs=1e-12)
-    assert loopmeas.lock_from_release(reference, feedback, 0.0, feedback[-1] + 1e-9) is None
+    assert loopmeas.lock_from_release(reference, feedback, 0.0, feedback[-1] + 1e-9, 1e-6) is None
+
+
+@pytest.mark.parametrize("hold, locked", [(0.39e-6, True), (1e-6, False)])
+def test_lock_needs_the_given_hold(hold, locked):
+    # 30 edges in tolerance before the window's end hold lock for 0.6 us
+    errors = np.concatenate((np.full(10, 2e-9), np.zeros(30)))
+    reference, feedback = edges_with_error(errors)
+    found = loopmeas.lock_from_release(reference, feedback, 0.0, feedback[-1] + 1e-9, hold)
+    if locked:
+        assert found == pytest.approx(feedback[10], abs=1e-12)
+    else:
+        assert found is None
 
 
 def test_release_never_seen_fails():
@@ -293,3 +305,78 @@ def test_counts_need_the_whole_span():
     period = 1 / 900e6
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.cycle_counts(np.arange(50) * period, np.arange(5) * 18 * period)
+
+
+# -----------------------------------------------------------------------------
+# Band curves from the single-band deck, run only as the search asks
+# -----------------------------------------------------------------------------
+def fake_runs(monkeypatch, tmp_path, curve, garble=None):
+    """Replaces the simulator with a log whose eight-period times give the
+    curve of each band; garble names a band whose log loses its last line."""
+    ran = []
+
+    def run(workdir, name, text):
+        band = int(name[len("band"):])
+        ran.append(band)
+        lines = [f"tcycle{point}             =  {8 / freq:.6e} targ=  5.199357e-08 trig=  4.090702e-08"
+                 for point, freq in enumerate(curve(band))]
+        if band == garble:
+            lines = lines[:-1]
+        return None, "\n".join(lines) + "\n"
+
+    monkeypatch.setattr(loopbench.blocks, "run", run)
+    for name, file in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        (tmp_path / file).write_text("")
+        monkeypatch.setenv(name, str(tmp_path / file))
+    return ran
+
+
+def regular_curve(band):
+    # 1200 MHz at band 0 and vmid, 4 % slower a band, 10 % per 0.4 V
+    middle = 1200e6 * 0.96 ** band
+    return middle * (1 + 0.25 * (np.array(loopbench.blocks.VCTL_POINTS) - 0.85))
+
+
+def test_band_curve_known_answer(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, regular_curve)
+    curves = loopbench.BandCurves(tmp_path, 0.85)
+    assert curves[3] == pytest.approx(1200e6 * 0.96 ** 3, rel=1e-6)
+    assert curves.tuning(3).freq(1.05) == pytest.approx(1200e6 * 0.96 ** 3 * 1.05, rel=1e-6)
+
+
+def test_search_runs_only_the_bands_it_visits(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, regular_curve)
+    curves = loopbench.BandCurves(tmp_path, 0.85)
+    counts = loopbench.startup.read_rtl()
+    band = loopbench.startup.search(curves, 18, counts)[0]
+    # 900 MHz lies nearest band 7 at vmid on this table (899.6 MHz)
+    assert band == 7
+    assert len(set(ran)) == len(ran) <= 5
+
+
+def test_missing_band_figure_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, regular_curve, garble=8)
+    with pytest.raises(loopbench.blocks.BenchError):
+        loopbench.BandCurves(tmp_path, 0.85)[8]
+
+
+def test_falling_band_curve_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, lambda band: regular_curve(band)[::-1])
+    with pytest.raises(loopbench.blocks.BenchError):
+        loopbench.BandCurves(tmp_path, 0.85)[8]
+
+
+def test_band_stopped_on_its_time_step_runs_again(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, regular_curve)
+    first = loopbench.blocks.run
+
+    def stalls_once(workdir, name, text):
+        if name == "band8":
+            return None, "doAnalyses: TRAN:  Timestep too small; time = 1.39e-07\n"
+        return first(workdir, name.split("_")[0], text)
+
+    monkeypatch.setattr(loopbench.blocks, "run", stalls_once)
+    curves = loopbench.BandCurves(tmp_path, 0.85)
+    assert curves[8] == pytest.approx(1200e6 * 0.96 ** 8, rel=1e-6)
+    assert curves.steps[8] == loopbench.BAND_STEPS_S[1]
+    assert ran == [8]

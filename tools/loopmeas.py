@@ -26,15 +26,15 @@ def falling_edge(time, value, level):
     return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
 
 
-def lock_from_release(reference, feedback, release, end):
+def lock_from_release(reference, feedback, release, end, hold_min):
     """Seconds from release to lock, judged on the fb edges in [release, end)
-    with lockmeas' rule (within 100 ps from there on, held 1 us or more).
+    with lockmeas' rule (within 100 ps from there on, held hold_min or more).
     None when the loop does not lock in that window."""
     picked = feedback[(feedback > release) & (feedback < end)]
     if len(picked) < 2:
         raise MeasureError("too few feedback edges between release and the window's end")
     errors = phase_errors(reference, picked)
-    locked = lock_time(picked, errors, end)
+    locked = lock_time(picked, errors, end, hold_min=hold_min)
     return None if locked is None else locked - release
 
 

@@ -46,7 +46,8 @@ def main(folder, output):
     bottom.set_ylabel("vctl step (mV)")
     bottom.set_xlabel("time from the first longer feedback period (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("atilt-quad ratio step 18 to 19, loop bench")
+    figure.suptitle("atilt-quad ratio step 18 to 19, loop bench, schematic,\n"
+                     "tt 27 C, ss 125 C, ff -40 C where run")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"stepplot: wrote {output}")

@@ -9,17 +9,18 @@ module loop_digital #(
   parameter int  K_FROM       = 4,
   parameter int  K_TO         = 6,
   parameter real PRESET_NS    = 0.05,
-  parameter real RELEASE_NS   = 40.0,
+  parameter real RELEASE_NS   = 300.0,
   parameter real REF_NS       = 20.0,
   parameter real TOLERANCE_NS = 0.08,
-  parameter real HOLD_NS      = 1020.0,
-  parameter real WRITE_MAX_NS = 2500.0,
-  parameter real RESPONSE_NS  = 1600.0
+  parameter real HOLD_NS      = 400.0,
+  parameter real WRITE_MAX_NS = 2800.0,
+  parameter real RESPONSE_NS  = 920.0
 ) (
   input  logic       clk_ref,
   input  logic       fb,
   input  logic       q2,
   input  logic       iq_late,
+  output logic       en_n,
   output logic       div_rst,
   output logic [3:0] band,
   output logic [5:0] trim,
@@ -52,12 +53,17 @@ module loop_digital #(
     .cfg_rdata, .en, .div_rst, .hold, .band, .trim, .k, .cmp_clk, .lock, .lol, .cal_fail
   );
 
+  // d_cosim starts every output low in the operating point, so en leaves
+  // inverted and the deck's bridge for it inverts it back.
+  assign en_n = !en;
+
   // ---------------------------------------------------------------------------
   // Preset
   // ---------------------------------------------------------------------------
   // The analog part starts from its operating point with the bias settled, so
   // reset, the preset writes and the bias wait run on a fast bench clock
-  // before the reference reaches the detector. The release is div_rst falling.
+  // before the reference reaches the detector. en rises on the first bench
+  // clock edge, which starts the bias's bypass. The release is div_rst falling.
   task automatic preset_cycle(input logic we, input logic [2:0] address, input logic [7:0] data);
     cfg_we    = we;
     cfg_addr  = address;
@@ -81,8 +87,8 @@ module loop_digital #(
     preset_cycle(1'b1, ADDR_TRIM, 8'(TRIM));
     preset_cycle(1'b1, ADDR_CTRL, OVERRIDES);
 
-    // Bias wait, ending near RELEASE_NS, because the ring needs tens of ns to
-    // settle from its operating point.
+    // Bias wait, ending near RELEASE_NS, once the ring and i_osc have settled
+    // from the operating point.
     #(RELEASE_NS - $realtime - 32 * PRESET_NS);
     while (div_rst)
       preset_cycle(1'b0, '0, '0);

@@ -25,13 +25,11 @@ vref refsrc 0 pulse(0 {vdd} {tref} 200p 200p 9.8n 20n)
 rref refsrc ref 50
 
 * -----------------------------------------------------------------------------
-* Bias enable and pump hold
+* Pump hold
 * -----------------------------------------------------------------------------
-* The logic drives en high and hold low from the end of its bias wait on, and
-* that wait runs before the reference starts. Both pins are tied here, so the
-* bias and the pump keep their operating point and vctl its preset.
-ven  ensrc 0 {vdd}
-ren  ensrc en 1k
+* The logic drives hold low from the end of its bias wait on, and that wait
+* runs before the reference starts. The pin is tied low here, so the pump
+* keeps vctl at its preset.
 vhld hldsrc 0 0
 rhld hldsrc hold 1k
 
@@ -41,7 +39,7 @@ rhld hldsrc hold 1k
 ain [ref fb q2 iq_late] [ref_d fb_d q2_d iq_late_d] in_bridge
 
 adigital [ref_d fb_d q2_d iq_late_d]
-+ [div_rst_d band_d3 band_d2 band_d1 band_d0 trim_d5 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
++ [en_n_d div_rst_d band_d3 band_d2 band_d1 band_d0 trim_d5 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
 + k_d3 k_d2 k_d1 k_d0 cmp_clk_d lock_d written_d done_d] null digital_model
 .model digital_model d_cosim simulation="ivlng" sim_args=["digital.vvp"] delay={logic_delay}
 
@@ -66,6 +64,11 @@ rk2  k2s k2 1k
 rk3  k3s k3 1k
 rcmp cmp_src cmp_clk 1k
 
+* en leaves the logic inverted, and its bridge inverts it back, so that en
+* is high in the operating point and the bias is solved settled.
+aen  [en_n_d] [en_src] en_bridge
+ren  en_src en 1k
+
 * Flags for the measurement only
 aflags [lock_d written_d done_d] [lock written done] out_bridge
 clock    lock    0 1f
@@ -74,6 +77,7 @@ cdone    done    0 1f
 
 .model in_bridge  adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model out_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model en_bridge  dac_bridge(out_low={vdd} out_high=0 t_rise=100p t_fall=100p)
 
 * Icarus outputs read low in the operating point, so the pins start at the
 * preset codes and in divider reset, and vctl at its preset.
@@ -85,11 +89,13 @@ cdone    done    0 1f
 
 * ring1 starts low, so the operating point is not sought at the ring's
 * metastable point, where it failed at ff, -40 C with the duty servo. The
-* bias's timer starts empty, as at en's rise, so its bypass is closed when the
-* held ring starts: the fixed tail's gate charge moves as the rail leaves
-* ground, and the bypass takes that step out in about 0.2 us. On the chip the
-* ring starts inside the bypass in the same way. With the timer full, the
-* filter held i_osc about 0.1 V high, decaying with a 6 us time constant.
+* bias's timer starts empty, as at en's rise on the logic's first clock edge,
+* so its bypass is closed when the held ring starts: the fixed tail's gate
+* charge moves as the rail leaves ground, and the bypass takes that step out
+* in about 0.2 us, before the logic releases the divider at 0.3 us. On the
+* chip the ring starts inside the bypass in the same way. With the timer
+* full, the filter held i_osc about 0.1 V high, decaying with a 6 us time
+* constant.
 .ic v(xdut.xring.ring1)=0 v(xdut.xbias.n_tm)=0
 
 * -----------------------------------------------------------------------------
@@ -132,7 +138,7 @@ set wr_vecnames
 set xtrtol=7
 stop when v(done) > 0.5
 tran 20p $&tstop 0 20p
-wrdata transistor.txt v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc) v(div_rst) v(written) v(done) v(xdut.vss_ring) v(xdut.vss_bias)
+wrdata transistor.txt v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc) v(div_rst) v(written) v(done) v(xdut.vss_ring) v(xdut.vss_bias) v(en)
 quit
 .endc
 .end

@@ -31,3 +31,11 @@ With both parts, the lock bench at tt locked from preset in 1.09 us at ratio 16 
 ratio 20, and the loop bench locked in 1.32 us at ss and 0.66 us at ff, with reference spurs of
 -50.91 and -52.43 dBc (schematic, runs of this change). The tt loop run, made with the 0.42 um
 switch, locked in 0.88 us with -50.86 dBc.
+
+The lift still set the start of the loop bench's lock transient: released at
+40 ns, the ring ran fast for about 0.15 us and vctl fell from 0.807 to
+0.727 V before the loop pulled in (loop bench, tt, with en from the logic).
+The loop bench now releases the divider at 0.3 us, after the bypass has
+settled i_osc, so its lock time is that of the loop from its preset. The lock
+bench still releases at 40 ns, and its lock transient starts with the same
+swing (vctl down to about 0.3 V at tt).

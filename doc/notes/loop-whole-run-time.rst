@@ -32,3 +32,35 @@ one tt run on a more heavily loaded machine took 28.7. That is under the 30 minu
 specification's condition, though the load can bring it close, and over the 13 CPU-minutes
 planned for the bench in CI. That part stays open. At ff the final cells stall the run at its
 operating point (see the note on it).
+
+Cut to what the measurement needs
+---------------------------------
+
+The bench then took 20 to 22 minutes a corner in the sign-off run, and a
+slower machine did not finish it at ss within its 45-minute time-out. Three
+parts of a run did work that the measurement did not need.
+
+- The block measurements ran the ring bench's whole band table (16 bands at
+  five vctl points, 168 s of the 3.5 CPU-minutes of blocks at tt). The search
+  now simulates each band only when it asks for it, in a one-band copy of the
+  ring bench's fixture, which is four or five bands.
+- The host waited for 1.02 us of held lock before the ratio write, and the
+  response window was 1.5 us. The hold is now 0.4 us, which holds the spur
+  window and outlasts the loop's slowest time constant (about 0.25 us, the
+  tail of the lock transient at tt), and the window is 0.8 us, by which the
+  step response has fallen below a tenth of its peak.
+- The loop was released 40 ns after the ring started from its held operating
+  point, while the bias's bypass was still taking the ring-start lift out of
+  i_osc. The ring ran fast for about 0.15 us, the phase error swung from
+  +1.09 to -1.84 ns and vctl fell to 0.727 V before the loop pulled in (loop
+  bench, tt, first run of this change). The release now waits 0.3 us, so lock
+  is judged on the loop's own transient from the preset, and the wait runs
+  with the dividers in reset.
+
+With en from the logic, the 0.4 us hold and the 0.8 us window, and still the
+whole band table and the 40 ns release, the tt run ended at 2.29 us and locked
+in 0.841 us, with a spur of -51.31 dBc and a model error of 2.81 % (loop
+bench, tt, schematic). It took 24.3 minutes of wall time and 21.0 CPU-minutes,
+on a machine where about ten simulations shared eight cores, so its ngspice
+part ran at about 7.6 CPU-minutes a microsecond against 4.6 in the sign-off
+run. The times of the present form are in the loop's description.
