@@ -38,9 +38,8 @@ TRIM_CODE = 32
 T_REF = loop.T_REF
 SPUR_PERIODS = 16
 
-# The step response has fallen below a tenth of its peak 0.7 us after the
-# step in the model at tt, so 0.8 us holds every part that the comparison can
-# tell apart.
+# The window holds the step response's peak and its decay to 8 % of the peak
+# at tt (19 % at ss).
 T_RESPONSE = 0.8e-6
 
 # The ring starts from its held operating point with i_osc lifted by its

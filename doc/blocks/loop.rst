@@ -8,61 +8,77 @@ The loop bench closes the whole loop on transistors at each corner, with the con
 through d_cosim, and compares its response to a ratio step with the phase-domain model. It is the
 command ``python3 model/loopbench.py``, and one run at a corner does the following in order:
 
-1. It measures the blocks at the bench's corner as the model bench does (``model/blocks.py``:
-   filter, bias, pump on real detector pulses, the ring's lag behind vctl and the ring deck's band
-   table). The drift runs at the temperature ends are left out, because nothing here uses them.
-2. It picks the band for ratio 18 by the logic's own search on that table at vmid
-   (``startup.search_band``), and takes the preset vctl where that band's tuning curve gives
-   900 MHz.
+1. It measures what the model's ratio step takes from the blocks at the bench's corner, as the
+   model bench does (``model/blocks.py``): the filter, the pump on real detector pulses and the
+   ring's lag behind vctl, and vmid from the bias.
+2. It picks the band for ratio 18 by the logic's own search (``startup.search``) at vmid. Each band
+   that the search asks for is simulated alone when it is first asked for
+   (``benches/loop/band.sp``, the ring bench's fixture: the bias cell feeding the ring with its
+   dtrim load, vctl stepped through 0.45 to 1.25 V), so the search runs four or five bands instead
+   of the whole band table. The preset vctl is where the chosen band's tuning curve gives 900 MHz.
 3. The whole run (``benches/loop/transistor.sp``) simulates the top level ``atilt_quad`` with every
    analog block as transistors, with junction areas, estimated wire loads and each block's ground
-   strap (section 3). ``atilt_ctrl`` runs
-   in Icarus under a register host (``benches/loop/digital.sv``) that writes the preset codes,
-   watches for lock and writes the ratio step. The run locks from the preset, holds lock, takes the
-   step from 18 to 19 and ends when the response window has passed.
+   strap (section 3). ``atilt_ctrl`` runs in Icarus under a register host
+   (``benches/loop/digital.sv``) that resets it, writes the preset codes, watches for lock and
+   writes the ratio step. The logic drives en, div_rst, band, trim, k and cmp_clk. The run locks
+   from the preset, holds lock, takes the step from 18 to 19 and ends when the response window has
+   passed.
 4. It runs the model's ratio step on the same band's measured tuning curve and compares the two.
 
 The register addresses and override bits of the host are checked against the logic's before the
-run. Every output of the logic that reaches the top level (div_rst, band, trim, k, cmp_clk) leaves
-through a dac_bridge with 100 ps edges and 1 kOhm. The logic reads ref, fb, q2 and iq_late through
-adc_bridges at half supply.
+run. Every output of the logic that reaches the top level leaves through a dac_bridge with 100 ps
+edges and 1 kOhm. The logic reads ref, fb, q2 and iq_late through adc_bridges at half supply.
 
 2. Run sequence
 ---------------
 
-The run follows the sequence below. Times are those of the tt run; the release and the ratio
+The run follows the sequence below. Times are those of the tt run; en, the release and the ratio
 write are measured in every run and printed.
 
 ================ ============================================================================
 Time             Event
 ================ ============================================================================
-0                operating point with vctl at the preset (by .ic), the codes at their preset
-                 and the dividers in reset
+0                operating point with en high and the bias settled, the bias's timer empty,
+                 vctl at the preset (by .ic), the codes at their preset and the dividers in
+                 reset
 0 to 0.3 ns      reset of the logic and writes of RATIO (k = 4), BAND (searched band), TRIM
                  (32) and CTRL (band and trim overrides), on a 20 GHz bench clock
-38 to 40 ns      the logic's bias wait of 30 cycles on the same clock
-40.25 ns         div_rst falls (release)
-41 ns            first reference edge, with 200 ps edges through 50 Ohm, and fb 0.5 to 1.1 ns
-                 late, depending on the ring's phase at release
-lock + 1.02 us   write of RATIO (k = 6) on the next reference falling edge, after every fb edge
-                 has stayed within 80 ps of its reference edge for 1.02 us
+0.29 ns          en from the logic's flop, set on the first bench clock edge after reset,
+                 which starts the bias's bypass
+0.3 us           the logic's bias wait of 30 cycles on the bench clock ends and div_rst falls
+                 (release), after the bypass has taken the ring-start lift out of i_osc
+release + 1 ns   first reference edge, with 200 ps edges through 50 Ohm, and the first fb edge
+                 1.20 ns late (it depends on the ring's phase at release)
+lock + 0.4 us    write of RATIO (k = 6) on the next reference falling edge, after every fb edge
+                 has stayed within 80 ps of its reference edge for 0.4 us
 write + 60 ns    k changes at the next feedback-cycle boundary, as on the chip
-write + 1.62 us  end of the run
+write + 0.92 us  end of the run
 ================ ============================================================================
 
 The analog part starts from its operating point with the bias settled, so the logic's reset,
 preset writes and bias wait run on the bench clock before the reference reaches the detector. In
 the first nanosecond the codes pass through zero and the logic's reset values, while the dividers
-are held in reset and the ring settles for 39 ns before release. The logic drives en high and hold
-low from the end of its bias wait on, so the deck ties both pins, and the pump and bias keep their
-operating point and vctl its preset. The vmid preset through hold is covered by the lock bench.
+are held in reset. d_cosim starts every output low in the operating point, so en leaves the host
+inverted and its bridge inverts it back. en is then high in the operating point, falls while the
+logic is in reset (to 0.04 V at tt) and rises at 0.29 ns on the logic's first clock edge, so the
+bias's timer starts there as on the chip. The ring starts from a held state (see the note on the
+ring-start lift), and the release waits 0.3 us for the bypass to settle i_osc. The logic drives
+hold low from the end of its bias wait on, so the deck ties that pin, and the pump keeps vctl at
+its preset. The vmid preset through hold is covered by the lock bench. The bypass ends about
+1.2 us after en, in the hold or the step response, where it moves the phase by less than 10 ps
+at tt.
 
 The host uses 80 ps where the measurement uses 100 ps, because the input bridges place an edge to
-within a time step. A loop that never holds lock is written at 2.5 us, so the run still ends, and
+within a time step. A loop that never holds lock is written at 2.8 us, so the run still ends, and
 lock is then not printed. The run stops on the host's done flag through ngspice's ``stop when``.
 With XSPICE devices in a circuit ngspice cuts its truncation tolerance trtol from 7 to 1, which
 shortens the steps at every ring edge, so the deck sets ``xtrtol`` back to the default that the
 lock bench runs with (see the note on the whole-run time).
+
+The hold and the response window are as long as the measurement needs. The hold of 0.4 us holds
+the 16-period spur window with four periods to spare and is longer than the loop's slowest time
+constant (about 0.25 us, the tail of the lock transient at tt). The response window of 0.8 us
+holds the peak of the step response and its decay to 8 % of the peak at tt (19 % at ss).
 
 3. Ground straps
 ----------------
@@ -95,7 +111,10 @@ The bench prints the figures below. The last three are rows of the specification
 Figure                   Definition
 ======================== ===================================================================
 band                     band searched for ratio 18 at the corner
+bands_run                bands simulated for the search, each printed with its tuning curve
 vctl_model_18_v          preset vctl, where the band's tuning curve gives 900 MHz
+en_rise_ns               rise of en through half supply, the only one before the release
+en_low_v                 lowest en before the release
 release_us               fall of div_rst through half supply
 phase_error0_ns          first fb edge after release less its nearest reference edge
 write_us                 rise of the host's write flag (the ratio write's set-up)
@@ -111,9 +130,9 @@ model_step_peak_ps       the same from the model
 phase_error_diff_pct     phase-error part of the model error
 vctl_diff_pct            vctl part of the model error
 lock_us                  the fb edge from which every edge up to the ratio write is within
-                         100 ps of its reference edge, held 1 us or more, less release_us (the
-                         rule of ``tools/lockmeas.py`` on that window). It is printed only when
-                         count_errors is 0.
+                         100 ps of its reference edge, held 0.39 us or more, less release_us
+                         (the rule of ``tools/lockmeas.py`` on that window). It is printed only
+                         when count_errors is 0.
 spur_dbc                 worse of the two reference sidebands of clk_i relative to the
                          carrier, from a Hann-windowed spectrum of the last 16 reference
                          periods before the ratio write, so the carrier and both sidebands fall
@@ -123,7 +142,7 @@ model_error_pct          larger of the two trajectory errors defined below
 ======================== ===================================================================
 
 The model error compares two trajectories of the response to the ratio step from 18 to 19, both
-timed from the fb edge that opens the first longer feedback period (t = 0), over 1.5 us:
+timed from the fb edge that opens the first longer feedback period (t = 0), over 0.8 us:
 
 - the phase error at the detector, each fb edge less its nearest reference edge, less the mean
   static error of the ten edges before the step. The model's error is taken half a reference
@@ -140,40 +159,57 @@ of the two is ``model_error_pct``. The run folder keeps both trajectories side b
 5. Results
 ----------
 
-The results at each corner are given in the table below. Every figure comes from the schematic
-(transistor netlists with junction areas, estimated wire loads and ground straps), in the loop
-bench's run at the corner's own supply and temperature (tt 1.8 V and 27 °C, ss 1.71 V and 125 °C,
-ff 1.89 V and -40 °C), in the whole sign-off run of this design. The CPU time is that of the
-whole bench, one ngspice thread, with eight runs side by side.
+The results are given in the table below. Every figure comes from the schematic (transistor
+netlists with junction areas, estimated wire loads and ground straps), in the loop bench's runs of
+this form at the corner's own supply and temperature (tt 1.8 V and 27 °C, ss 1.71 V and 125 °C).
+The ff corner has not been run in this form. Its last figures, from the former form with a 40 ns
+release, a 1.02 us hold and a 1.5 us window, were a lock in 0.661 us, a spur of -52.43 dBc and a
+model error of 2.14 %. The times are wall and CPU times of the whole bench, one ngspice thread, on
+a machine where about ten simulations shared eight cores, so they are longer than the same runs
+on an idle machine.
 
-========================================= ========= ========= ========= ==================
-Figure                                    tt        ss        ff        Run
-========================================= ========= ========= ========= ==================
-band                                      5         2         11        search at vmid
-vctl_model_18_v                           0.792     0.935     0.889     model
-release_us                                0.040     0.040     0.040     transistors
-phase_error0_ns                           0.99      0.69      0.81      transistors
-lock_us (limit 10)                        0.861     1.321     0.661     transistors
-write_us                                  1.991     2.511     1.791     transistors
-end_us                                    3.611     4.131     3.411     transistors
-vctl_18_v                                 0.820     0.943     0.936     transistors
-count_errors                              0         0         0         transistors
-spur_dbc (limit -35)                      -50.8     -50.9     -52.4     transistors
-ground_ref_mv                             0.020     0.020     0.020     transistors
-ground_pp_mv                              2.37      2.18      3.02      transistors
-step_peak_ps                              3650      4181      3375      transistors
-model_step_peak_ps                        3602      4068      3346      model
-phase_error_diff_pct                      1.36      2.73      0.94      transistors, model
-vctl_diff_pct                             2.79      2.80      2.14      transistors, model
-model_error_pct (limit 20)                2.79      2.80      2.14      transistors, model
-CPU time of the bench, minutes            20.0      20.2      22.2
-========================================= ========= ========= ========= ==================
+========================================= ========= ========= ==================
+Figure                                    tt        ss        Run
+========================================= ========= ========= ==================
+band                                      5         2         search at vmid
+bands_run                                 4         4         band deck
+vctl_model_18_v                           0.790     0.932     model
+en_rise_ns                                0.29      0.29      transistors
+release_us                                0.300     0.300     transistors
+phase_error0_ns                           1.20      1.38      transistors
+lock_us (limit 10)                        0.321     1.461     transistors
+write_us                                  1.091     2.211     transistors
+end_us                                    2.011     3.131     transistors
+vctl_18_v                                 0.820     0.942     transistors
+count_errors                              0         0         transistors
+spur_dbc (limit -35)                      -51.02    -50.29    transistors
+ground_ref_mv                             0.020     0.020     transistors
+ground_pp_mv                              2.30      2.33      transistors
+step_peak_ps                              3660      4195      transistors
+model_step_peak_ps                        3598      4066      model
+phase_error_diff_pct                      1.69      3.12      transistors, model
+vctl_diff_pct                             2.69      2.72      transistors, model
+model_error_pct (limit 20)                2.69      3.12      transistors, model
+Wall time of the bench, minutes           14.8      24.3
+CPU time of the bench, minutes            13.5      24.3
+========================================= ========= ========= ==================
 
-The runs start the bias's timer empty, so the ring starts inside the bias's bypass, as on the
-chip (see the note on the ring-start lift in the whole-loop decks).
+At tt the blocks took 95 s of CPU time, 62 s of it in the four band runs, against 207 s with the
+whole band table, and the transistor run took about 11.9 CPU-minutes for its 2.01 us. The first
+run with en from the logic, the 0.4 us hold and the 0.8 us window, but still the whole band table
+and the 40 ns release, locked in 0.841 us and took 24.3 minutes (21.0 CPU-minutes) on the same
+loaded machine (see the note on the whole-run time).
 
-The step trajectories of the corners are drawn below by ``tools/stepplot.py`` from the same
-runs (``step_comparison.txt``). Solid lines are the transistor runs, dashed lines the model.
+At ss vctl did not keep its preset through the 0.3 us wait before the release. It rose from
+0.932 V to 1.669 V with hold low and the detector idle, so the loop started 0.7 V from its lock
+point and locked only after 1.461 us, which made the run 3.13 us long. The cause has not been
+found yet. At tt vctl stayed at its preset (0.7905 V at 0.29 us). Holding the pump's hold pin high
+through the wait, as the logic does in its bias wait, would preset vctl to vmid instead.
+
+The step trajectories are drawn below by ``tools/stepplot.py`` from the same runs
+(``step_comparison.txt``). Solid lines are the transistor runs, dashed lines the model. At the end
+of the 0.8 us window the phase error is 8 % of its peak at tt and 19 % at ss, so the window holds
+the peak and most of the decay but not the whole tail at ss.
 
 .. image:: ../img/loop_step.png
 
@@ -182,6 +218,8 @@ runs (``step_comparison.txt``). Solid lines are the transistor runs, dashed line
 
 The bench presets band and trim through the override bits, so the band search and the quadrature
 trim of the logic do not run here. They are covered by the logic bench and the model's start-up
-run. The ground straps of the top level are estimates from strap sizes and block currents, not
+run. The band deck runs the ring bench's fixture at 16 ps steps (20 ps for a band that stops on
+its step), so its frequencies differ from the ring bench's table by up to 0.07 % (band 8 at tt).
+The ground straps of the top level are estimates from strap sizes and block currents, not
 from a drawn ground, and the supplies are ideal. The divider, selector and former are not drawn
 yet, so no figure comes from an extracted layout.

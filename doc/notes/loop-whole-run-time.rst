@@ -48,7 +48,7 @@ parts of a run did work that the measurement did not need.
   response window was 1.5 us. The hold is now 0.4 us, which holds the spur
   window and outlasts the loop's slowest time constant (about 0.25 us, the
   tail of the lock transient at tt), and the window is 0.8 us, by which the
-  step response has fallen below a tenth of its peak.
+  step response has fallen to 8 % of its peak at tt (19 % at ss).
 - The loop was released 40 ns after the ring started from its held operating
   point, while the bias's bypass was still taking the ring-start lift out of
   i_osc. The ring ran fast for about 0.15 us, the phase error swung from
@@ -63,4 +63,9 @@ in 0.841 us, with a spur of -51.31 dBc and a model error of 2.81 % (loop
 bench, tt, schematic). It took 24.3 minutes of wall time and 21.0 CPU-minutes,
 on a machine where about ten simulations shared eight cores, so its ngspice
 part ran at about 7.6 CPU-minutes a microsecond against 4.6 in the sign-off
-run. The times of the present form are in the loop's description.
+run. The present form took 14.8 minutes at tt and 24.3 minutes at ss on the
+same loaded machine (loop bench, schematic), against the 7 minutes aimed at.
+Most of that is the transistor run's simulated time, 2.0 us at tt and 3.1 us
+at ss, at 5.9 and 7.0 CPU-minutes a microsecond. The ss run was long because
+vctl drifted from its preset before the release (see the loop's
+description).
