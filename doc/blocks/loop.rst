@@ -161,38 +161,37 @@ of the two is ``model_error_pct``. The run folder keeps both trajectories side b
 
 The results are given in the table below. Every figure comes from the schematic (transistor
 netlists with junction areas, estimated wire loads and ground straps), in the loop bench's runs of
-this form at the corner's own supply and temperature (tt 1.8 V and 27 °C, ss 1.71 V and 125 °C).
-The ff corner has not been run in this form. Its last figures, from the former form with a 40 ns
-release, a 1.02 us hold and a 1.5 us window, were a lock in 0.661 us, a spur of -52.43 dBc and a
-model error of 2.14 %. The times are wall and CPU times of the whole bench, one ngspice thread, on
+this form at the corner's own supply and temperature (tt 1.8 V and 27 °C, ss 1.71 V and 125 °C,
+ff 1.89 V and -40 °C). At ff the first fb edge came only 36 ps late, so that run's start differs
+from its lock point mainly by vctl (preset 0.888 V, locked 0.936 V). The times are wall and CPU times of the whole bench, one ngspice thread, on
 a machine where about ten simulations shared eight cores, so they are longer than the same runs
 on an idle machine.
 
-========================================= ========= ========= ==================
-Figure                                    tt        ss        Run
-========================================= ========= ========= ==================
-band                                      5         2         search at vmid
-bands_run                                 4         4         band deck
-vctl_model_18_v                           0.790     0.932     model
-en_rise_ns                                0.29      0.29      transistors
-release_us                                0.300     0.300     transistors
-phase_error0_ns                           1.20      1.38      transistors
-lock_us (limit 10)                        0.321     1.461     transistors
-write_us                                  1.091     2.211     transistors
-end_us                                    2.011     3.131     transistors
-vctl_18_v                                 0.820     0.942     transistors
-count_errors                              0         0         transistors
-spur_dbc (limit -35)                      -51.02    -50.29    transistors
-ground_ref_mv                             0.020     0.020     transistors
-ground_pp_mv                              2.30      2.33      transistors
-step_peak_ps                              3660      4195      transistors
-model_step_peak_ps                        3598      4066      model
-phase_error_diff_pct                      1.69      3.12      transistors, model
-vctl_diff_pct                             2.69      2.72      transistors, model
-model_error_pct (limit 20)                2.69      3.12      transistors, model
-Wall time of the bench, minutes           14.8      24.3
-CPU time of the bench, minutes            13.5      24.3
-========================================= ========= ========= ==================
+========================================= ========= ========= ========= ==================
+Figure                                    tt        ss        ff        Run
+========================================= ========= ========= ========= ==================
+band                                      5         2         11        search at vmid
+bands_run                                 4         4         4         band deck
+vctl_model_18_v                           0.790     0.932     0.888     model
+en_rise_ns                                0.29      0.29      0.28      transistors
+release_us                                0.300     0.300     0.300     transistors
+phase_error0_ns                           1.20      1.38      0.04      transistors
+lock_us (limit 10)                        0.321     1.461     0.501     transistors
+write_us                                  1.091     2.211     1.231     transistors
+end_us                                    2.011     3.131     2.151     transistors
+vctl_18_v                                 0.820     0.942     0.936     transistors
+count_errors                              0         0         0         transistors
+spur_dbc (limit -35)                      -51.02    -50.29    -52.21    transistors
+ground_ref_mv                             0.020     0.020     0.020     transistors
+ground_pp_mv                              2.30      2.33      3.08      transistors
+step_peak_ps                              3660      4195      3359      transistors
+model_step_peak_ps                        3598      4066      3343      model
+phase_error_diff_pct                      1.69      3.12      1.23      transistors, model
+vctl_diff_pct                             2.69      2.72      2.23      transistors, model
+model_error_pct (limit 20)                2.69      3.12      2.23      transistors, model
+Wall time of the bench, minutes           14.8      24.3      19.0
+CPU time of the bench, minutes            13.5      24.3      18.9
+========================================= ========= ========= ========= ==================
 
 At tt the blocks took 95 s of CPU time, 62 s of it in the four band runs, against 207 s with the
 whole band table, and the transistor run took about 11.9 CPU-minutes for its 2.01 us. The first
