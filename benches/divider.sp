@@ -7,8 +7,6 @@ divider bench: phase-switching divider from the duty trim, every k, and from the
 * Cases
 * -----------------------------------------------------------------------------
 * cases is a bit mask of the runs: 1 at flow, 2 at fhigh, 4 from the ring.
-* Each k is judged once between the two source runs, odd k at flow and even
-* k at fhigh, so that both clocks see periods with and without rotations.
 * The ring sets its own frequency. fring only places the ratio writes of the
 * ring run, and fstep sets its step at 1/50 of a period, which fits the ring
 * at ss. The ring runs faster at tt and ff, where it gets fewer steps.
@@ -27,9 +25,9 @@ divider bench: phase-switching divider from the duty trim, every k, and from the
 
 * k sweep: kstart in the first period, kstep more in each next one, nper
 * periods judged and extra oscillator periods to close the last one
-.param kstart  = 1
-.param kstep   = 2
-.param nper    = 4
+.param kstart  = 0
+.param kstep   = 1
+.param nper    = 9
 .param extra   = 2
 .param tstop   = {tfirst + tper*(nper*(16 + kstart/2) + kstep*nper*(nper - 1)/4 + extra)}
 
@@ -96,22 +94,38 @@ vk0   k0s   0 pwl(0 {vdd*bit0(code(0))}
 + {tk(1)} {vdd*bit0(code(0))} {tk(1) + tr} {vdd*bit0(code(1))}
 + {tk(2)} {vdd*bit0(code(1))} {tk(2) + tr} {vdd*bit0(code(2))}
 + {tk(3)} {vdd*bit0(code(2))} {tk(3) + tr} {vdd*bit0(code(3))}
-+ {tk(4)} {vdd*bit0(code(3))} {tk(4) + tr} {vdd*bit0(code(4))})
++ {tk(4)} {vdd*bit0(code(3))} {tk(4) + tr} {vdd*bit0(code(4))}
++ {tk(5)} {vdd*bit0(code(4))} {tk(5) + tr} {vdd*bit0(code(5))}
++ {tk(6)} {vdd*bit0(code(5))} {tk(6) + tr} {vdd*bit0(code(6))}
++ {tk(7)} {vdd*bit0(code(6))} {tk(7) + tr} {vdd*bit0(code(7))}
++ {tk(8)} {vdd*bit0(code(7))} {tk(8) + tr} {vdd*bit0(code(8))})
 vk1   k1s   0 pwl(0 {vdd*bit1(code(0))}
 + {tk(1)} {vdd*bit1(code(0))} {tk(1) + tr} {vdd*bit1(code(1))}
 + {tk(2)} {vdd*bit1(code(1))} {tk(2) + tr} {vdd*bit1(code(2))}
 + {tk(3)} {vdd*bit1(code(2))} {tk(3) + tr} {vdd*bit1(code(3))}
-+ {tk(4)} {vdd*bit1(code(3))} {tk(4) + tr} {vdd*bit1(code(4))})
++ {tk(4)} {vdd*bit1(code(3))} {tk(4) + tr} {vdd*bit1(code(4))}
++ {tk(5)} {vdd*bit1(code(4))} {tk(5) + tr} {vdd*bit1(code(5))}
++ {tk(6)} {vdd*bit1(code(5))} {tk(6) + tr} {vdd*bit1(code(6))}
++ {tk(7)} {vdd*bit1(code(6))} {tk(7) + tr} {vdd*bit1(code(7))}
++ {tk(8)} {vdd*bit1(code(7))} {tk(8) + tr} {vdd*bit1(code(8))})
 vk2   k2s   0 pwl(0 {vdd*bit2(code(0))}
 + {tk(1)} {vdd*bit2(code(0))} {tk(1) + tr} {vdd*bit2(code(1))}
 + {tk(2)} {vdd*bit2(code(1))} {tk(2) + tr} {vdd*bit2(code(2))}
 + {tk(3)} {vdd*bit2(code(2))} {tk(3) + tr} {vdd*bit2(code(3))}
-+ {tk(4)} {vdd*bit2(code(3))} {tk(4) + tr} {vdd*bit2(code(4))})
++ {tk(4)} {vdd*bit2(code(3))} {tk(4) + tr} {vdd*bit2(code(4))}
++ {tk(5)} {vdd*bit2(code(4))} {tk(5) + tr} {vdd*bit2(code(5))}
++ {tk(6)} {vdd*bit2(code(5))} {tk(6) + tr} {vdd*bit2(code(6))}
++ {tk(7)} {vdd*bit2(code(6))} {tk(7) + tr} {vdd*bit2(code(7))}
++ {tk(8)} {vdd*bit2(code(7))} {tk(8) + tr} {vdd*bit2(code(8))})
 vk3   k3s   0 pwl(0 {vdd*bit3(code(0))}
 + {tk(1)} {vdd*bit3(code(0))} {tk(1) + tr} {vdd*bit3(code(1))}
 + {tk(2)} {vdd*bit3(code(1))} {tk(2) + tr} {vdd*bit3(code(2))}
 + {tk(3)} {vdd*bit3(code(2))} {tk(3) + tr} {vdd*bit3(code(3))}
-+ {tk(4)} {vdd*bit3(code(3))} {tk(4) + tr} {vdd*bit3(code(4))})
++ {tk(4)} {vdd*bit3(code(3))} {tk(4) + tr} {vdd*bit3(code(4))}
++ {tk(5)} {vdd*bit3(code(4))} {tk(5) + tr} {vdd*bit3(code(5))}
++ {tk(6)} {vdd*bit3(code(5))} {tk(6) + tr} {vdd*bit3(code(6))}
++ {tk(7)} {vdd*bit3(code(6))} {tk(7) + tr} {vdd*bit3(code(7))}
++ {tk(8)} {vdd*bit3(code(7))} {tk(8) + tr} {vdd*bit3(code(8))})
 * k bus from the logic, source and wire
 rk0   k0s   k0 1k
 rk1   k1s   k1 1k
@@ -185,8 +199,6 @@ end
 
 if floor(runs/2) - 2*floor(runs/4) > 0.5
   alterparam fosc = {fhigh}
-  alterparam kstart = 0
-  alterparam nper = 5
   reset
   let step = @vstep[dc]
   let stop = @vstop[dc]
@@ -197,15 +209,13 @@ end
 
 * The ring starts from a supply ramp and runs at its settled amplitude
 * within 2 ns, so the chain is held in reset for 6 ns. The ring run judges
-* k = 1 to 4, a rotation in every period, and its extra periods let the
-* slowest ring (about 1300 MHz at ss, 125 C) close the fourth one.
+* k = 0 to 4, and its extra periods let the slowest ring (about 1300 MHz at
+* ss, 125 C) close the fifth one.
 if floor(runs/4) > 0.5
   alterparam fosc = {fring}
   alterparam ringon = 1
   alterparam trst = 6n
-  alterparam kstart = 1
-  alterparam kstep = 1
-  alterparam nper = 4
+  alterparam nper = 5
   alterparam extra = 7
   reset
   let step = @vstep[dc]

@@ -33,8 +33,9 @@ q1, q2, fb     out        sel/2, sel/4, sel/8
 --------------
 
 The divide-by-8 is judged in the divider bench as part of the chain. It counted right in
-every run of the bench at tt, ss and ff, each at -40 and 125 °C (schematic, nominal): at 800
-MHz for odd k, at 1000 MHz for even k, and from the ring at band 0 with vctl at vdd for k = 1
-to 4, where sel runs at 652 to 1084 MHz (figures in the former's section 6).
+every run of the bench at tt, ss and ff, each at -40 and 125 °C (schematic, nominal), in
+the earlier form of the bench (odd k at 800 MHz, even k at 1000 MHz, and k = 1 to 4 from the
+ring at band 0 with vctl at vdd, where sel runs at 652 to 1084 MHz), and in the present form,
+which judges every k at both clocks and k = 0 to 4 from the ring, at ss, -40 °C.
 Its outputs also load the former's count-000 detector, one 1 um pfet and one 0.42 um nfet
 each. The divide-by-8 has not been run alone, so its own top frequency has not been measured.

@@ -119,12 +119,15 @@ their delay and the clear margin loses it.
 
 The divider bench drives the chain from the duty trim at code 32 with the top level's loads,
 through a 200 ohm source with 60 ps edges at 800 and 1000 MHz, and from the ring fed by the
-bias cell at band 0 with vctl at vdd. The two source runs share the k sweep, one feedback
-period for each odd k at 800 MHz and for each even k at 1000 MHz, and the ring run judges k =
-1 to 4 after a 6 ns reset. Each new k is written in the middle of a feedback period.
+bias cell at band 0 with vctl at vdd. Each source run judges one feedback period for every k
+from 0 to 8, and the ring run judges k = 0 to 4 after a 6 ns reset. Each new k is written in
+the middle of a feedback period.
 
 The table gives each run of the divider bench at every corner and temperature end (signoff
-sim, one run each, schematic, nominal). Errors count wrong periods, failed hand-overs and sel
+sim, one run each, schematic, nominal). These runs were made with an earlier form of the
+bench that judged odd k at 800 MHz, even k at 1000 MHz and k = 1 to 4 from the ring. The
+present form, run at ss, -40 °C, met every row with set and clear margins of 133.0 and
+122.7 ps. Errors count wrong periods, failed hand-overs and sel
 glitches of the run.
 
 ==========  ===========  ======  =======  ===========  =========

@@ -35,7 +35,8 @@ sel                      out        selected phase, same polarity
 The selector is judged in the divider bench, fed from the duty trim with the top level's loads
 (sel loaded by 20 fF of wire, the divide-by-8 and the former). A sel pulse shorter than a
 quarter oscillator period counts as an error of the run. None was seen in any run of the
-bench at tt, ss and ff, each at -40 and 125 °C (schematic, nominal): at 800 MHz for odd k,
-at 1000 MHz for even k, and from the ring at band 0 with vctl at vdd for k = 1 to 4, at 1304
-to 2168 MHz. The hand-over timing that keeps sel clean is the former's, and its margins and
+bench at tt, ss and ff, each at -40 and 125 °C (schematic, nominal), in the earlier form of
+the bench (odd k at 800 MHz, even k at 1000 MHz, and k = 1 to 4 from the ring at band 0 with
+vctl at vdd, at 1304 to 2168 MHz), nor in the present form, which judges every k at both
+clocks and k = 0 to 4 from the ring, at ss, -40 °C. The hand-over timing that keeps sel clean is the former's, and its margins and
 each run's clock are given in the former's section 6.

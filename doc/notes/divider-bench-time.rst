@@ -25,31 +25,36 @@ The ring case needs the bias, pump and ring in the same deck, and ngspice's ``.i
 leave them out of the other runs, so they stay. The coarser step moved a margin by 11 ps, so
 the step stays at 1/50 of a period.
 
-The bench now does each piece of work once. The two source runs share the k sweep, odd k at
-800 MHz and even k at 1000 MHz, so that every k is judged once and each clock sees periods
-from almost no rotation (k = 0 or 1) to a rotation in nearly every cycle (k = 7 or 8). Every
-k that neither run judged counts as a ratio error. The ring runs at its full amplitude within
-2 ns of its supply ramp, so the chain is held in reset for 6 ns instead of 15 ns, and the ring
-run judges k = 1 to 4, a rotation in every period, over four periods that close at the
-slowest ring (1304 MHz at ss, 125 °C). The three runs now simulate 259 ns in all.
+The bench now does each piece of work once. The ring runs at its full amplitude within 2 ns
+of its supply ramp, so the chain is held in reset for 6 ns instead of 15 ns, and its run
+closes five periods (k = 0 to 4) at the slowest ring (1304 MHz at ss, 125 °C). Every k that
+a source run does not judge counts as a ratio error.
 
-The table gives the run times of the bench before and after, each one divider bench run by
-signoff sim (schematic, nominal) with other simulations sharing the machine at a load of 9 to
-11 on 8 cores, so wall times are long and the CPU times compare better. The earlier bench at ss,
-125 °C was run with the present former.
+A first form split the k sweep between the two source runs (odd k at 800 MHz, even k at
+1000 MHz) and judged k = 1 to 4 from the ring, 259 ns in all. That left half the cases of the
+row's sweep out, so every k is judged again at both clocks, and the cost is carried in the CI
+budget instead. With KLU and the short reset the present form took 190 s of CPU time at ss,
+-40 °C (signoff sim, schematic, nominal, other simulations sharing the machine), and met
+every row there.
+
+The table gives the run times of the first bench, the split form and the present form, each
+one divider bench run by signoff sim (schematic, nominal) with other simulations sharing the
+machine at a load of 6 to 11 on 8 cores, so wall times are long and the CPU times compare
+better. The first bench at ss, 125 °C was run with the present former.
 
 ==========  ================  ===============  ==============
 Corner      Bench             Wall time, s     CPU time, s
 ==========  ================  ===============  ==============
-ss, 125 °C  earlier           293              192
-tt, -40 °C  present           177              121
-tt, 125 °C  present           159              103
-ss, -40 °C  present           127              110
-ss, 125 °C  present           120              102
-ff, -40 °C  present           179              129
-ff, 125 °C  present           150              103
+ss, 125 °C  first             293              192
+tt, -40 °C  split             177              121
+tt, 125 °C  split             159              103
+ss, -40 °C  split             127              110
+ss, 125 °C  split             120              102
+ff, -40 °C  split             179              129
+ff, 125 °C  split             150              103
+ss, -40 °C  present           191              190
 ==========  ================  ===============  ==============
 
-The CPU time fell to 0.53 of the earlier bench's at ss, 125 °C. Scaled by that, the 113 to 174
-s of the earlier bench in sign-off would come to about 60 to 95 s. The sweep itself sets the
-floor, 162 oscillator periods for the nine k at 800 and 1000 MHz with 50 steps a period.
+The split form cut the CPU time to 0.53 of the first bench's at ss, 125 °C, and the present
+form costs about 1.7 times the split form. The sweep itself sets the floor, 162 oscillator
+periods for the nine k at 800 and 1000 MHz with 50 steps a period.
