@@ -98,6 +98,11 @@ cdone    done    0 1f
 * constant.
 .ic v(xdut.xring.ring1)=0 v(xdut.xbias.n_tm)=0
 
+* The detector starts idle. Its latches can come out of the operating point
+* with up held, and with hold tied low the pump then drove vctl from its
+* 0.93 V preset to 1.65 V before the release at ss, 125 C.
+.ic v(xdut.xpfd.n_qu)={vdd} v(xdut.xpfd.n_qd)={vdd}
+
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------

@@ -49,12 +49,16 @@ Settled decisions, search and tracking
 The bench now runs the logic's trim on a part that runs settled at 1000 MHz
 from its first decision (see the note on the settled start). Every decision
 waits tau*ln(step/residual) after the code step before it, with residual
-0.05 deg, a quarter of the 0.2 deg that the architecture gives ripple and
-settling, step the code step times 0.6 deg, and tau 12, 18 and 8.2 ns at tt,
-ss and ff (18 ns in the drift case). The first decision waits for a start
-error of 70 deg, which covers the XOR's false step while the divide-by-2 is
-held. The deck sums the residuals of every earlier step at each decision and
-prints the worst as settle_residual_deg (0.053 deg).
+0.1 deg, half the 0.2 deg that the architecture gives ripple and settling
+(the sensor's ripple at the decision is ±0.014 to ±0.086 deg), step the code
+step times 0.6 deg, and tau 12.3, 16.8 and 9.1 ns at tt, ss and ff (16.8 ns
+in the drift case), the present sensor's 3 deg step settling time to 0.1 deg
+over ln(30) with a tenth added. The first decision waits for a start error
+of 70 deg, which covers the XOR's false step while the divide-by-2 is held.
+The deck sums the residuals of every earlier step at each decision and
+prints the worst as settle_residual_deg (0.114 deg at ss). A first form
+settled to 0.05 deg with the earlier sensor's tau of 12, 18 and 8.2 ns; the
+decision times below are from that form.
 
 After the search the bench tracks as S_LOCKED does. A code moves after four
 decisions one way, and on a settled part at an unchanged code those four
