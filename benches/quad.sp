@@ -197,6 +197,11 @@ cw_d270 dummy270 0 20f
 .ic v(xring.ring1)=0 v(xbias.n_tm)=0
 .ic v(xring.rail)={railic} v(xring.vdcc)={servoic} v(xring.avg)={vdd/2}
 
+* The phases start at their reset levels. With the divide-by-2 left to the
+* operating point, ff samples 1, 2 and 5 at -40 C failed gmin and source
+* stepping and hung in ngspice's transient operating point.
+.ic v(p0)=0 v(p90)={vdd} v(p180)={vdd} v(p270)=0
+
 .save v(osc) v(iq_i) v(iq_q) v(iq_late) v(vmid) v(xring.rail) v(xring.vdcc)
 .options klu
 
