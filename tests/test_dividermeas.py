@@ -150,6 +150,18 @@ def test_extra_rotation_is_an_error(tmp_path):
     assert run["worst_period"] == pytest.approx(0.5, abs=0.01)
 
 
+def test_glitch_on_fb_is_a_wrong_count(tmp_path):
+    # a 0.4 ns fb pulse 1 ns before the fourth edge closes a period too
+    # short to hold two p0 rises
+    time, waves = divider([1] * 5, [(150e-12, 60e-12)] * 5, [1] * 5)
+    fb = waves["v(fb)"]
+    edges = dividermeas.crossings(time, fb, VDD / 2, True)
+    glitch = edges[3] - 1.0e-9
+    fb[(time >= glitch) & (time < glitch + 0.4e-9)] = VDD
+    run = dividermeas.measure_run(write(tmp_path / "run_ring.txt", time, waves), VDD)
+    assert run["errors"] >= 2
+
+
 def test_uneven_phases_are_not_a_wrong_count(tmp_path):
     # p90 and p270 late by 0.3 T: periods alternate 16.8 and 16.2, counts right
     path = steady(tmp_path, [(100e-12, 30e-12)] * 5, skew=0.3 * TOSC)

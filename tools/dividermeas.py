@@ -88,11 +88,19 @@ def feedback_periods(time, waves, level, fb_edges, p0_rises):
     take either value."""
     bits = [waves[f"v(k{index})"] for index in range(4)]
     sources, rises = source_edges(time, waves, level, fb_edges)
+    if len(p0_rises) < 2:
+        raise MeasureError("fewer than two p0 edges in the run")
+    run_tosc = float(np.median(np.diff(p0_rises))) / 2
     periods = []
     for number, (start, end) in enumerate(zip(fb_edges[:-1], fb_edges[1:])):
+        # A glitch on fb can close a period too short to hold two p0 rises,
+        # which is a wrong count, so the run's own period stands in.
         inside = p0_rises[(p0_rises >= start) & (p0_rises <= end)]
         if len(inside) < 2:
-            raise MeasureError(f"fewer than two p0 edges in the feedback period at {start:.4e} s")
+            codes = {ratio_code(time, bits, start, level)}
+            periods.append({"start": start, "k": max(codes), "codes": codes, "halves": -1,
+                            "length": (end - start) / run_tosc, "tosc": run_tosc, "good": False})
+            continue
         tosc = float(np.mean(np.diff(inside))) / 2
         codes = {ratio_code(time, bits, when, level)
                  for when in (start - 3 * tosc, start, start + tosc / 2)}

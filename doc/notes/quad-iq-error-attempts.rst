@@ -91,3 +91,24 @@ half high-time, sigma       0.62 deg            0.73 deg            0.44 deg
 
 The spacing row stays open at tt and ss on the sensor's offset (R50), the
 rotation pattern (R44) and the high-time difference (R48).
+
+Those runs used the earlier divide-by-2, former and sensor. With the C²MOS
+divide-by-2, the former's phase inverters and the resized sensor, the same
+bench (phases started at their reset levels, 16 samples a corner, signoff
+sim, schematic) meets the row at every corner.
+
+==========================  ==================  ==================  ==================
+Term                        tt                  ss                  ff
+==========================  ==================  ==================  ==================
+worst sample                12: 1.72 deg        16: 1.91 deg        13: 1.87 deg
+mean, worst                 1.26 deg            1.35 deg            1.21 deg
+mean, sigma                 0.68 deg            0.76 deg            0.58 deg
+turning point, sigma        0.52 deg            0.62 deg            0.45 deg
+pattern, range              0.07 to 0.54 deg    0.03 to 0.25 deg    0.23 to 0.53 deg
+half high-time, sigma       0.34 deg            0.43 deg            0.28 deg
+==========================  ==================  ==================  ==================
+
+The phase inverters took the pattern from about 1 deg to 0.25 deg or less at
+ss, but it still reaches 0.54 deg at tt and 0.53 deg at ff against its 0.3 deg.
+The mean after trim is now the largest term, and its turning point still
+varies about twice as much as the sensor bench's decision offset.
