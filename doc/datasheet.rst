@@ -67,7 +67,11 @@ by about 0.1 V with no bypass to take it out, and the ring then runs up to 16 %
 fast for several microseconds (2159 against 1867 MHz at ff, -40 °C, band 0 with
 vctl at vdd, in a scratch deck of the schematic). The timer empties while en is
 low (bias bench cases of 0.3, 1 and 3 µs), so every later rise gets the whole
-bypass.
+bypass. ``atilt_ctrl`` drives en from a flop that is low in reset and is set on
+the first reference edge after it, so the bypass always starts with the
+sequencer. A power-down or restart write takes en low for at least 15
+reference cycles (0.3 µs, the shortest power-down of the bias bench) before
+it rises again through the same flop.
 
 3. Frequency plan
 =================
@@ -102,12 +106,14 @@ Address Register Contents
 1       BAND     band code used while the band override is set
 2       TRIM     trim code used while the trim override is set
 3       CTRL     bit 0 band override, 1 trim override, 2 pause, 3 tracking
-                 off, 4 power down, 7 restart (self-clearing)
+                 off, 4 power down, 7 restart (self-clearing, takes en low
+                 for 15 cycles)
 4       STATUS   bit 0 lock, 1 lol (write 1 to clear), 2 cal_fail, 3 trim at
                  a limit, 7:4 sequencer state
 ======= ======== ===========================================================
 
-After reset the sequencer waits 30 reference cycles for the bias, runs a
+After reset en rises on the first reference edge, and the sequencer waits 30
+reference cycles for the bias, runs a
 four-step binary band search and a fifth count that keeps the nearer of two
 neighbouring bands (each step holds vctl at vmid, waits 8 cycles and counts q2
 over 32), releases the loop, trims in six steps of 8 cycles, and declares lock
@@ -150,54 +156,94 @@ nanoseconds through its V-to-I. The model includes that lag, which costs 3 to
 
 The rows of the specification and of the project's configuration are given
 below, each as the worst figure at the corner over its temperature ends or
-mismatch samples. They come from one whole sign-off run (``make test``) on a
-clean clone of the commit that carries this datasheet. Figures are from the
-schematic unless marked model. A row marked pending stands in the pending list
-with its reason.
+mismatch samples. They come from one whole sign-off run (``.ci/run``) on a
+clean clone of this design before its last two mends, the quad bench's phase
+start and the divider measurement's reading of a glitch on fb, which only the
+planted break-before-make fault makes. The quadrature rows (spacing, duty,
+frequency and the drift case) come from the quad bench run by
+``signoff sim`` with 16 samples at each corner after its phases were started at
+their reset levels, because three ff samples of the whole run lost their
+operating point without it. Figures are from the schematic unless marked
+model. A row marked pending stands in the pending list with its reason.
 
 ================================================= ============== ============== ============== ================
 Row                                               tt             ss             ff             Limit
 ================================================= ============== ============== ============== ================
-lowest band's bottom, -40 and 125 °C              562            428            757            ≤ 800 MHz
-highest band's top, -40 and 125 °C                1328           1117           1607           ≥ 1000 MHz
-least band overlap, -40 and 125 °C, %             8.7            8.2            8.7            ≥ 5
-ring duty error, -40 and 125 °C, %                0.71           0.88           0.40           printed
-ratio errors, k = 0 to 8                          0              0              0              0
-ratio errors, ring at band 0, vctl at vdd         0              0              1              0 (pending)
-least set margin, ps                              101.9          136.5          76.8           ≥ 30
-least clear margin, ps                            144.6          162.5          91.2           ≥ 30
-I/Q spacing after trim, 16 samples, deg           3.34           4.35           3.15           ≤ 3 (pending)
-I/Q spacing before trim, 16 samples, deg          4.00           6.43           3.78           printed
-duty error, 16 samples, %                         0.83           0.96           1.37           ≤ 1.5
-spacing trimmed at -40 °C, read at 125 °C, deg    0.79           2.01           1.31           ≤ 3
-crossover, least, MHz (model)                     1.79           1.77           2.05           1.5 to 3
-phase margin, deg (model)                         53.2           53.3           52.8           ≥ 50
-lock from reset, µs (model)                       9.40           9.40           10.04          ≤ 15
-drift margin, % (model, stretch)                  2.16           1.54           -0.93          ≥ 0
-lock from preset, ratio 18, µs                    0.86           1.32           0.66           ≤ 10
-reference spur, dBc                               -50.84         -50.91         -52.43         ≤ -35
-model against loop, ratio step, %                 2.79           2.80           2.14           ≤ 20
-least vctl after drift, V                         0.664          0.523          0.576          ≥ 0.45
-largest vctl after drift, V                       0.974          1.101          1.030          ≤ 1.25
+lowest band's bottom, -40 and 125 °C              507            390            693            ≤ 800 MHz
+highest band's top, -40 and 125 °C                1418           1196           1734           ≥ 1000 MHz
+least band overlap, -40 and 125 °C, %             8.76           8.34           8.81           ≥ 5
+ring duty error, -40 and 125 °C, %                0.69           0.82           0.36           ≤ 1.5
+ratio errors, every k, 800 and 1000 MHz           0              0              0              0
+ratio errors, ring at band 0, vctl at vdd         0              0              0              0
+least set margin, -40 and 125 °C, ps              102.2          133.0          78.5           ≥ 30
+least clear margin, -40 and 125 °C, ps            101.7          117.1          79.6           ≥ 30
+I/Q spacing after trim, 16 samples, deg           1.72           1.91           1.87           ≤ 3
+I/Q spacing before trim, 16 samples, deg          2.91           3.32           3.53           printed
+duty error, 16 samples, %                         0.38           1.08           0.98           ≤ 1.5
+output frequency error at the measurement, %      0.18           0.32           0.28           ≤ 0.5
+spacing trimmed at -40 °C, read at 125 °C, deg    0.77           0.47           1.22           ≤ 3
+sensor decision offset, sigma of 16 samples, deg  0.237          0.263          0.194          ≤ 0.35
+crossover, MHz (model)                            1.91 to 2.12   1.79 to 1.95   1.92 to 2.22   1.5 to 3
+phase margin, deg (model)                         53.5           53.6           52.4           ≥ 50
+lock from reset, µs (model)                       9.40           9.40           10.68          ≤ 15
+drift margin, % (model, stretch)                  2.15           1.54           -0.94          ≥ 0
+lock from preset, ratio 18, µs                    0.20           0.38           0.38           ≤ 10
+reference spur, dBc                               -62.94         -60.19         -58.95         ≤ -35
+model against loop, ratio step, %                 2.74           2.81           2.63           ≤ 20
+least vctl after drift, V                         0.668          0.517          0.581          ≥ 0.45
+largest vctl after drift, V                       0.980          1.098          1.041          ≤ 1.25
 least settled bias output, µA, -40 and 125 °C     8.28           7.20           9.86           ≥ 6
 largest settled bias output, µA, -40 and 125 °C   10.69          9.26           13.06          ≤ 15
 bias start-up, µs, -40 and 125 °C                 0.20           0.30           0.15           ≤ 0.6
 tail error after a power-down, %, -40 and 125 °C  0.08           0.25           0.09           ≤ 1
-largest trim step, ps, -40 and 125 °C             2.16           2.70           1.75           ≤ 3
+largest trim step, ps, -40 and 125 °C             2.2            2.8            1.89           ≤ 3
+least trim range each way, ps, -40 and 125 °C     51.1           62.5           43.8           ≥ 40
 codes stopping the fastest clock, -40 and 125 °C  0              0              0              0
-I and Q high-time difference, ps                  0.53           1.07           2.12           ≤ 3
+I and Q high-time difference, worst of 10, ps     0.52           2.49           2.08           ≤ 3
+start failures after reset, -40 and 125 °C        0              0              0              0
 ================================================= ============== ============== ============== ================
 
-At tt the lock bench gives lock from preset in 1.09 µs at ratio 16 and 1.11 µs
-at ratio 20 (limit 10 µs), and 4.25 mW at ratio 20 (limit 9 mW, stretch 6 mW).
-The logic bench runs 49 cases with no failure and finds no unknown output
-after reset. The lock bench runs at tt only, at ratios 16 and 20, as its row
-asks. The loop rows come from one whole transistor run a corner (loop bench),
-with the logic in d_cosim, from preset codes to lock and through a ratio write
-from 18 to 19. The model's error on that step is the largest
-difference between the model and the run over a 1.5 µs window, in phase error
-or in vctl, as a share of the run's own largest value (block description of
-the loop, section 4).
+At tt the lock bench gives lock from preset in 1.03 µs at ratio 16 and 1.07 µs
+at ratio 20 (limit 10 µs), and 4.39 mW at ratio 20 (limit 9 mW, stretch 6 mW).
+The logic bench runs 52 cases with no failure and finds no unknown output and
+no en edge during reset. The lock bench runs at tt only, at ratios 16 and 20, as
+its row asks. The loop rows come from one whole transistor run a corner (loop
+bench), with the logic in d_cosim driving en, from preset codes to lock and
+through a ratio write from 18 to 19. The model's error on that step is the
+largest difference between the model and the run over a 0.8 µs window, in
+phase error or in vctl, as a share of the run's own largest value (block
+description of the loop, section 4).
+
+The I/Q budget of the architecture (section 6) is given below term by term at
+each corner, from the same quad bench runs (16 samples each) and, for the
+sensor's offset and ripple, from the sensor bench. The quad bench prints for
+every sample the mean spacing error after trim, which holds the trim residual
+and the sensor's offset in the chain, how far the worst period exceeds that
+mean, and half the I−Q high-time difference.
+
+=============================================== ============ ========== ========== ==========
+Term                                            Allocation   tt         ss         ff
+=============================================== ============ ========== ========== ==========
+mean spacing after trim, worst, deg             0.54 + offs. 1.26       1.35       1.21
+mean spacing after trim, sigma, deg                          0.68       0.76       0.58
+comparator turning point in the chain, sigma    0.35         0.52       0.62       0.45
+sensor bench decision offset, sigma, deg        0.35         0.237      0.263      0.194
+rotation pattern, worst period over mean, deg   0.3          0.54       0.25       0.53
+ripple at the decision, deg                     0.2 (with    ±0.034     ±0.014     ±0.086
+settling left at each decision, deg             settling)    0.11       0.11       0.11
+half the I−Q high-time difference, sigma, deg   0.5          0.34       0.43       0.28
+half the I−Q high-time difference, worst, deg                0.60       0.86       0.88
+drift after trim, -40 to 125 °C, tracked, deg   0.3 (supply) 0.77       0.47       1.22
+spacing after trim, worst of 16, deg            2.62         1.72       1.91       1.87
+=============================================== ============ ========== ========== ==========
+
+The row is met at every corner. The largest term is the spread of the mean
+spacing after trim. The comparator's turning point in the chain varies by 0.45
+to 0.62° (sigma), about twice the decision offset that the sensor bench reads
+with its own sources, and the difference has not been traced (pending,
+quad_trim_drift and qsense_systematic_offset). The rotation pattern exceeds its
+0.3° at tt and ff. The supply drift after trim is not measured on its own, and
+the drift case above moves temperature, not supply.
 
 7. Blocks
 =========
@@ -209,7 +255,7 @@ the full tables.
 ========= ===== ==============================================================
 Cell      MOS   Figures (bench, corner)
 ========= ===== ==============================================================
-bias      30    beta multiplier and Vgs/R core mixed, i_osc 7.20 to 11.89 µA
+bias      33    beta multiplier and Vgs/R core mixed, i_osc 7.20 to 11.89 µA
                 a finger over every corner at -40, 27 and 125 °C, within 1 %
                 0.22 to 0.41 µs after en, every supply ramp to the intended
                 point (bias)
@@ -219,28 +265,33 @@ cp        19    35.3 / 35.2 µA up / down at 0.85 V, mismatch +3.5 / +0.3 /
                 -2.8 % at 0.45 / 0.85 / 1.25 V, 88 % of static on detector
                 pulses, hold settles 10 pF in 149 ns from vdd (cp, tt)
 lpf       0     R 33.0 kΩ, C1 9.99 pF, C2 0.529 pF (model bench, tt)
-ring      27    16 bands, 429 to 1744 MHz over every corner and temperature
-                end, least overlap 8.1 %, local gain 16.8 to 28.9 % per V,
-                340 µA near 1 GHz (ring, tt)
-dtrim     29    mean step 2.05 ps (tt) and 2.56 ps (ss), largest 4.9 and
-                4.15 ps, range -66 / +63 ps at tt (dtrim)
-div2      28    I and Q high times differ by 1.96 ps (tt), 9.28 ps (ss) and
-                0.07 ps (ff) driven by dtrim (div2)
-psel      26    no sel glitch at any k (divider)
-former    144   hand-over 196 ps at 1300 MHz at ss, -40 °C, clear margin
-                42.6 ps at tt, k latched at the terminal count (divider)
-div8      33    counts the ring's fastest clock at tt and ff (divider)
-obuf      8     output duty 49.8 / 50.4 / 49.3 % at tt / ss / ff, four buffers
-                1.48 mW at 500 MHz at tt (obuf)
-qsense    39    21.6 mV per degree, ripple ±0.028°, 3° step settles to 0.1°
-                in 37 ns, offset sigma 0.28° over 16 samples (qsense, tt)
+ring      35    16 bands, 389.6 to 1734.1 MHz over every corner and
+                temperature end, least overlap 8.34 %, local gain 16.3 to
+                29.2 % per V, 397 µA near 1 GHz at tt (ring)
+dtrim     64    step 1.28 to 2.7 ps and range 43.9 to 83.0 ps each way over
+                every corner and temperature end (dtrim), every code passes
+                the ring's fastest clock (dtrim_speed)
+div2      58    C²MOS latches with their own clock devices, held-low phases
+                below 0.012 V, 363 µW at tt (div2); I and Q high-time
+                difference in section 6
+psel      26    no sel pulse short of a quarter oscillator period at any k
+                (divider)
+former    152   one 4/2 µm inverter on each phase; set and clear margins in
+                section 6 (divider)
+div8      33    counts the ring's fastest clock at every corner and
+                temperature end (divider)
+obuf      8     I duty at the spine end 49.37 / 49.50 / 48.74 % at tt / ss /
+                ff, four buffers 1.61 mW at 500 MHz at tt (obuf)
+qsense    39    20.9 mV per degree, ripple ±0.034° at the decision, 3° step
+                settles to 0.1° in 38 ns, decision offset sigma 0.237° over
+                16 samples (qsense, tt)
 ========= ===== ==============================================================
 
 8. Power and current
 ====================
 
 The current of each supply domain in lock is given below, from the lock bench at
-tt (mean over the last 1 µs of each 2.4 µs run, schematic).
+tt (mean over the last 0.4 µs of each 1.6 µs run, schematic).
 
 ======= ============================================= ===============
 Domain  Blocks                                        Power

@@ -18,7 +18,9 @@ R34. A review of the changes made since, by a reviewer new to the design,
 worked cases through the new bias, ring, former, logic and loop bench with two
 scratch runs and added R35 to R40. R41 and R42 are failures found afterwards in
 the benches' own runs (a divide-by-2 that did not start, and a loop that did not
-lock at tt). The table below gives each failing case, its severity, the fix taken into
+lock at tt). A review of the calibrated loop ran its whole CI, read the
+quadrature bench's records of all 48 samples and ran copies of the
+divide-by-2, sensor and quadrature benches, and added R43 to R50. The table below gives each failing case, its severity, the fix taken into
 the design, and the test or run that covers it, with the run's state in
 parentheses. "To come" marks a covering run that is not built yet, and every
 row or item not met stands in the pending list that CI prints.
@@ -430,6 +432,117 @@ The findings are listed in the order of the review.
        0.5 um instead of 4 um.
      - Lock bench at tt, loop bench at tt, ss and ff, quad bench, bias bench
        rows at every corner.
+
+   * - R43
+     - The quadrature bench fixed band and vctl at 30, 38 and 46 ns from
+       three-cycle counts while the ring still ran fast from its start, so at
+       ss 10 of 16 samples ended on a band too slow with vctl railed (948 to
+       997 MHz), every first decision was taken while vctl stepped, and the
+       trim left the mean spacing up to 2.09° off (sample 6: 4.35°).
+     - serious
+     - The bench runs the part as the chip does. The ring starts at its
+       running rail and servo levels, the band the search would choose and
+       vctl for 1000 MHz are set from eight-cycle counts before the search
+       (a start is repeated if either must move, never during the search),
+       each decision waits until the averagers have settled to 0.1° on their
+       slow time constant, and the logic's six-step search is followed by its
+       single-code tracking until the decision turns. The output frequency at
+       the measurement is held within 0.5 % of 500 MHz by a project row, and
+       each sample prints the terms of the budget.
+     - Quadrature bench, rows iq_error, iq_error_untrimmed, duty_error,
+       quad_frequency, quad_drift and quad_drift_frequency over 16 samples
+       at tt, ss and ff (met: spacing after trim 1.72, 1.91 and 1.87°,
+       frequency error 0.18, 0.32 and 0.28 %, signoff sim with 16 samples
+       after the phases' reset start).
+   * - R44
+     - The former's set stacks and transmission gates loaded the divide-by-2
+       phases with a load that follows the rotation. At ss and k = 8 the I−Q
+       high time swung 8.5 ps in a five-period pattern, and the worst period
+       exceeded the mean spacing by 0.43 to 1.38° in every sample.
+     - serious
+     - The former takes each phase through one 4/2 µm inverter, so every
+       phase sees one fixed gate of about the old size. div2_iq_high now
+       judges the worst single period over 10 periods with the selector,
+       former and counter running at k = 8, at the spine ends.
+     - div2 bench, project row div2_iq_high at tt, ss and ff (0.52, 2.49 and
+       2.08 ps in the whole sign-off run, met), and
+       the quadrature bench's rotation-pattern figure in every sample
+       (worst period over the mean 0.25° at ss against 0.43 to 1.38°
+       before, but 0.54° at tt and 0.53° at ff against the budget's 0.3°).
+   * - R45
+     - Each divide-by-2 latch shared one clock pfet and one clock nfet between
+       its two clocked inverters, so held phases took charge from the
+       floating shared nodes: held-low phases rose to 0.41 V at ss.
+     - serious
+     - C²MOS latches, each clocked inverter with its own 10/4 µm clock devices
+       beside its output and 10/3 µm data devices, 29.5 µm of gate on clk and
+       on clkb. The reset is released by a two-latch flop on clk. Held-low
+       phases now stay below 0.012 V at every corner (div2 bench).
+     - div2 bench (held levels printed, div2_start met at -40 and 125 °C at
+       every corner), dtrim, dtrim_speed and divider benches rerun with the
+       cell (div2_start 0, largest trim step 2.8 ps, no code stopping the
+       fastest clock, no divider error, in the whole sign-off run).
+   * - R46
+     - en was the complement of the power-down bit, so it was high during
+       reset and the bias's bypass ran from power-up rather than from the
+       sequencer's start. No bench drove en from the logic.
+     - moderate
+     - en comes from a flop that is 0 in reset and is set on the first
+       reference edge after it. A power-down or restart write takes en low
+       for at least 15 reference cycles and back through the same flop, so
+       every start gets a new bypass.
+     - Reset test counting en high during reset (no edge), logic-bench
+       cases en_in_reset_and_after, restart_opens_bypass and
+       power_down_opens_bypass (logic bench, 52 cases, met), and the loop
+       bench, which takes en from atilt_ctrl through d_cosim at tt, ss and
+       ff (en rises 0.29 µs into each run, from the logic's first reference
+       edge).
+   * - R47
+     - divider_count, divider_overspeed, the set and clear margins and
+       div2_start ran only at each corner's own temperature, while the
+       former's worst case is ss at -40 °C.
+     - moderate
+     - The locked rows and the project's set margin, clear margin and start
+       rows run at -40 and 125 °C at every corner.
+     - Divider bench and div2 bench at both temperature ends at tt, ss and
+       ff (met in the whole sign-off run: no ratio or overspeed error, least
+       set and clear margins 78.5 and 79.6 ps at ff, -40 °C and 133.0 and
+       122.7 ps at ss, -40 °C).
+   * - R48
+     - The I/Q budget gave the I and Q high-time difference 0.27° and had no
+       line for the rotation pattern or for the trim's residual mean.
+     - moderate
+     - The budget is restated in the architecture (section 6), and the
+       quadrature bench measures its terms in every sample: the mean spacing
+       error after trim (trim residual with the sensor's offset), the worst
+       period over that mean (rotation pattern with ripple), and half the
+       I−Q high-time difference. The sensor bench measures the decision
+       offset through the comparator (sigma row), and the drift case the
+       supply and temperature drift after trim.
+     - The datasheet's I/Q budget by term at each corner (section 6), from
+       the quadrature bench's 16 samples and the sensor bench.
+   * - R49
+     - Figures in the block descriptions of the output buffer, the former,
+       the ring and in the datasheet's divide-by-2 and trim-step lines no
+       longer matched the netlists.
+     - minor
+     - Each figure rerun from its bench and named with its run.
+     - Block descriptions of obuf, former, ring, dtrim, div2 and qsense, and
+       the datasheet, each figure naming its run.
+   * - R50
+     - The sensor bench read its offset from the two averages, leaving out
+       the StrongARM, and showed sigma 0.28°, while the mean spacing left
+       after trim had sigma 0.70° at ss.
+     - moderate
+     - The sensor bench measures the skew at which the decision itself turns,
+       on a skew ramp through the comparator, with mismatch. The XOR, XNOR
+       and complement inverters went from 0.5 to 1.0 µm nfets and 1.0 to
+       2.0 µm pfets at 0.15 µm, and the latch pair from 1/0.15 to 2/0.3 µm,
+       which cut sigma at tt from 0.42 to 0.24°. The gates set most of what
+       is left (0.22° of 0.26° at ss). A systematic offset of about -0.2°
+       remains in the averages.
+     - qsense bench, project row qsense_offset, sigma over 16 samples at tt,
+       ss and ff (0.237, 0.263 and 0.194° in the whole sign-off run, met).
 
 2. Checked without fault
 ========================

@@ -27,37 +27,44 @@ block description its full tables. Figures come from the schematic (transistor
 netlists with junction areas and estimated wire loads) unless they are marked
 as the model's. Nothing is drawn yet, so none comes from an extracted layout.
 
-The table below gives the main rows at each corner, as the worst figure
-over the corner's temperature ends or mismatch samples, from one whole sign-off
-run (`make test`) of this design on a clean clone (the datasheet, section 6,
-has every row).
+The table below gives the main rows at each corner, as the worst figure over
+the corner's temperature ends or mismatch samples. Every figure comes from one
+whole sign-off run (`.ci/run` on a clean clone) of this design before its last
+two mends (the quad bench's phase start, and the divider measurement's reading
+of a glitch on fb, which only the planted fault makes), except the quadrature
+rows, which come from the quad bench run by `signoff sim` with 16
+samples at each corner after its last change (the phases start at their reset
+levels, which three ff samples of the whole run needed). The datasheet,
+section 6, has every row.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Oscillator range over bands, -40 and 125 °C | 562 to 1328 MHz | 428 to 1117 MHz | 757 to 1607 MHz | covers 800 to 1000 MHz |
-| Least band overlap | 8.7 % | 8.2 % | 8.7 % | 5 % |
-| Divider ratio errors, k = 0 to 8 | 0 | 0 | 0 | 0 |
-| Divider errors, ring at its fastest | 0 | 0 | 1 (pending) | 0 |
-| Crossover (model) | 1.79 to 2.10 MHz | 1.77 to 1.95 MHz | 2.05 to 2.18 MHz | 1.5 to 3 MHz |
-| Phase margin (model) | 53.2° | 53.3° | 52.8° | 50° |
-| Lock from reset (model) | 9.40 µs | 9.40 µs | 10.04 µs | 15 µs |
-| Lock from preset, ratio 18, loop bench | 0.86 µs | 1.32 µs | 0.66 µs | 10 µs |
-| Reference spur, loop bench | -50.84 dBc | -50.91 dBc | -52.43 dBc | -35 dBc |
-| Model against loop, ratio step | 2.79 % | 2.80 % | 2.14 % | 20 % |
-| I/Q spacing after trim, 16 samples | 3.34° (pending) | 4.35° (pending) | 3.15° (pending) | 3° |
-| Output duty error, 16 samples | 0.83 % | 0.96 % | 1.37 % | 1.5 % |
+| Oscillator range over bands, -40 and 125 °C | 507 to 1418 MHz | 390 to 1196 MHz | 693 to 1734 MHz | covers 800 to 1000 MHz |
+| Least band overlap | 8.76 % | 8.34 % | 8.81 % | 5 % |
+| Divider ratio errors, every k at 800 and 1000 MHz, -40 and 125 °C | 0 | 0 | 0 | 0 |
+| Divider errors, ring at its fastest, -40 and 125 °C | 0 | 0 | 0 | 0 |
+| Crossover (model) | 1.91 to 2.12 MHz | 1.79 to 1.95 MHz | 1.92 to 2.22 MHz | 1.5 to 3 MHz |
+| Phase margin (model) | 53.5° | 53.6° | 52.4° | 50° |
+| Lock from reset (model) | 9.40 µs | 9.40 µs | 10.68 µs | 15 µs |
+| Lock from preset, ratio 18, loop bench | 0.20 µs | 0.38 µs | 0.38 µs | 10 µs |
+| Reference spur, loop bench | -62.94 dBc | -60.19 dBc | -58.95 dBc | -35 dBc |
+| Model against loop, ratio step | 2.74 % | 2.81 % | 2.63 % | 20 % |
+| I/Q spacing after trim, 16 samples | 1.72° | 1.91° | 1.87° | 3° |
+| Output duty error, 16 samples | 0.38 % | 1.08 % | 0.98 % | 1.5 % |
+| Sensor decision offset, sigma of 16 samples | 0.237° | 0.263° | 0.194° | 0.35° |
 
-At tt the lock bench locks from preset in 1.09 µs at ratio 16 and 1.11 µs at
-ratio 20, and the part draws 4.25 mW at 500 MHz at ratio 20 (limit 9 mW, stretch
-6 mW). The logic's self-checking bench runs 49 cases with no failure, and its
-reset test finds no unknown output. The loop bench makes one whole transistor
-run a corner, with the logic in Icarus through d_cosim: preset codes, lock,
-then a ratio write from 18 to 19. Jitter and the logic's OpenROAD flow are not
-built yet.
+At tt the lock bench locks from preset in 1.03 µs at ratio 16 and 1.07 µs at
+ratio 20, and the part draws 4.39 mW at 500 MHz at ratio 20 (limit 9 mW, stretch
+6 mW). The logic's self-checking bench runs 52 cases with no failure, and its
+reset test finds no unknown output and no en edge during reset. The loop bench
+makes one whole transistor run a corner, with the logic in Icarus through
+d_cosim driving en, the divider reset, the codes and the sensor clock: preset
+codes, lock, then a ratio write from 18 to 19. Jitter and the logic's OpenROAD
+flow are not built yet.
 
-The lock transient at tt is drawn from the lock runs of the sign-off run above
-by `tools/lockplot.py`,
-and the ratio step of the loop bench by `tools/stepplot.py`.
+The lock transient at tt is drawn from the lock runs of the whole sign-off run
+above by `tools/lockplot.py`, and the ratio step from its loop runs by
+`tools/stepplot.py`.
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -66,30 +73,37 @@ and the ratio step of the loop bench by `tools/stepplot.py`.
 Every row not met and every part not built stands in `signoff/pending`, which
 CI prints, so the sign-off verdict is SIGNOFF OPEN.
 
-The time of each bench, one ngspice thread a run, is given below from the
-sign-off run above, with the number of runs CI makes, fault reruns included.
+The benches, with the number of runs CI makes (fault reruns included) and the
+wall time of a run in the whole sign-off run above, are given below. That run
+shared the machine with other simulations at a load of 10 to 16 on 8 cores,
+so its wall times are longer than CPU times. The loop bench measures its own
+CPU time, and the last column gives the CPU time a run took where it was
+measured (the loop bench's own figure, or `time` over a `signoff sim` of the
+bench, with other simulations sharing the machine).
 
-| Bench | What a run does | Runs in CI | Time a run | Total |
+| Bench | What a run does | Runs in CI | Wall time a run | CPU time a run |
 |---|---|---|---|---|
-| quad | ring to spines with the trim search, 16 samples at each corner, and the drift case | 48 + 3 | 69 to 189 s | 77.5 min |
-| loop | block measurements, the model, and the whole transistor loop with the logic in d_cosim | 3 | 20 to 22 min | 62.7 min |
-| lock | whole transistor loop from preset, 2.4 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 12.0 to 12.3 min | 24.3 min |
-| model | block measurements and the phase-domain model | 3 + 3 (fault) | 218 to 286 s | 24.8 min |
-| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 110 to 151 s | 12.8 min |
-| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest | 3 + 3 (fault) | 113 to 174 s | 14.2 min |
-| drift | ring fed by the bias at both temperature ends | 3 | 214 to 239 s | 11.3 min |
-| dtrim, dtrim_speed | every code from the ring; codes at the fastest clock | 6, 6 | 52 to 62 s, 16 to 30 s | 7.7 min |
-| bias, div2 | currents after supply ramps and power-downs; high times and the start case | 6, 6 | 11 to 27 s | 3.2 min |
-| logic | self-checking bench and reset test | 1 + 1 (fault) | 17 to 25 s | 0.7 min |
-| all | | 103 | | about 239 min |
+| quad | settled ring to spines, the logic's search and tracking, 16 samples a corner, and the drift case | 48 + 3 | 104 to 402 s | about 170 s at ss |
+| loop | the blocks the comparison needs, the model, and the whole transistor loop with the logic in d_cosim | 3 | 3.8 to 26 min | 15.1 to 20.4 min |
+| lock | whole transistor loop from preset, 1.6 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 24.2 to 24.8 min | about 11 min |
+| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest, -40 and 125 °C | 6 + 6 (fault) | 348 to 544 s | 190 s at ss, -40 °C |
+| model | block measurements and the phase-domain model | 3 + 3 (fault) | 269 to 346 s | 117 to 159 s |
+| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 222 to 279 s | |
+| dtrim, dtrim_speed | every code from the ring; codes at the fastest clock | 6, 6 | 153 to 168 s, 37 to 62 s | |
+| drift | ring fed by the bias at both temperature ends | 3 | 154 to 167 s | |
+| qsense | decision offset on a skew ramp through the comparator, 16 samples a corner | 48 | 14 to 18 s | 8 to 13 s |
+| div2, bias | worst-period high times and the start case; currents after ramps and power-downs | 9, 6 | 31 to 52 s | |
+| logic | self-checking bench and reset test | 1 + 1 (fault) | 53 s | |
 
-A run's time is its wall time with eight runs side by side, which on this
-machine is about its CPU time, read from the run folders of the sign-off run
-above (42 minutes of wall time on 8 cores). The total is over the 180
-CPU-minutes that CI is budgeted, mostly in the quadrature and loop benches,
-and stands in the pending list (ci_cpu_budget). `.ci/run` prints the CPU time
-of all it ran, which was 260 minutes (258 user, 2 system) in its last run on a
-clean clone, with 46 minutes of wall time. `obuf`, `qsense`, `cp` and `pfd` have benches but no row, so
+The run above ended in SIGNOFF FAIL, on two things since mended: three ff
+samples of the quad bench lost their operating point and were stopped, and the
+break-before-make fault gave no figure at ff, 125 °C, where a glitch left a
+feedback period too short for the divider measurement. So `.ci/run` stopped
+before printing its CPU time, and the whole run has not been repeated since.
+From the CPU times above the whole CI is estimated at about 290 CPU-minutes,
+over the 180 that it is budgeted (pending, ci_cpu_budget), mostly in the quad
+bench (about 125), the loop and lock benches (about 73) and the divider bench
+with its fault (about 38). `obuf`, `cp` and `pfd` have benches but no row, so
 sign-off does not run them.
 
 ## 2. Set-up and use
