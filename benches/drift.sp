@@ -60,6 +60,8 @@ cw_osc osc  0 5f
 cclk   clk  0 20f
 cclkb  clkb 0 20f
 
+.options klu
+
 .control
 op
 let supply = v(vdda)
@@ -188,17 +190,42 @@ while direction < 2
   alter @vb1[pwl] = pb1
   alter @vb2[pwl] = pb2
   alter @vb3[pwl] = pb3
+* The bands slow down in order, so once two bands have read below the lowest
+* target no later band can be the nearest to any target. The run halts at the
+* end of each window and stops there, and a band not read keeps 0 MHz.
   let tstop = wend[nwin - 1]
+  let band = 0
+  while band < 16
+    let fsearch[band] = 0
+    let band = band + 1
+  end
+  let k = 0
+  while k < nwin - 1
+    let t = wend[k]
+    stop when time = $&t
+    let k = k + 1
+  end
   tran $&tgrid $&tstop 0 $&tgrid
 
+  let below = 0
   let band = 0
   while band < 16
     let tread = wread[band]
     let tcycle = 0
     meas tran tcycle trig v(osc) val=0.9 td=$&tread rise=1 targ v(osc) val=0.9 td=$&tread rise=$&rise_end
     let fsearch[band] = nper/tcycle/1e6
+    if fsearch[band] < targets[0]
+      let below = below + 1
+    end
+    if below > 1
+      break
+    end
+    if band < 15
+      resume
+    end
     let band = band + 1
   end
+  delete all
   destroy all
 
   let target = 0

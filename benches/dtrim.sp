@@ -84,8 +84,7 @@ co3 o3 0 20f
 .control
 let mid = supply/2
 let settle = 30n
-let dwell = 2.4n
-let tend = settle + 64*dwell + 1.5n
+let tend = settle + 64*3n
 
 * -----------------------------------------------------------------------------
 * Every code near 1 GHz in one run
@@ -100,16 +99,26 @@ while b < 4
   let rest = floor(rest/2)
   let b = b + 1
 end
-let code = 0
-while code < 64
-  let t = settle + code*dwell
-  stop when time = $&t
-  let code = code + 1
-end
+stop when time = $&settle
 tran $&tmax $&tend 0 $&tmax
 
+* Period and power at code 0
+let tw = settle - 4n
+meas tran posc trig v(osc) val=$&mid td=$&tw rise=1 targ v(osc) val=$&mid td=$&tw rise=2
+let tp0 = settle - 4*posc
+meas tran ivdd avg i(vddo) from=$&tp0 to=$&settle
+let p_ring_trim_uw = -ivdd*supply*1e6
+
+* Each code is set in step with osc, two periods after the last. The pulse
+* read for it is the first osc pulse that starts 0.25 ns or more after the
+* code is set, and the next code follows 0.6 periods plus 0.7 ns after that
+* pulse's rise, which leaves about 0.8 ns after its falling edge. The run
+* stops at the last code's end.
+let tcode = vector(64)
 let code = 0
 while code < 64
+  let tnow = time[length(time) - 1]
+  let tcode[code] = tnow
   let rest = code
   let b = 0
   while b < 6
@@ -118,18 +127,16 @@ while code < 64
     let rest = floor(rest/2)
     let b = b + 1
   end
+  meas tran rlast when v(osc)=$&mid rise=last
+  let ahead = ceil((tnow + 0.25n - rlast)/posc)
+  let tnext = rlast + ahead*posc + 0.6*posc + 0.7n
+  if code = 63
+    let tnext = rlast + ahead*posc + 2*posc
+  end
+  stop when time = $&tnext
   resume
   let code = code + 1
 end
-
-* -----------------------------------------------------------------------------
-* Period and power at code 0
-* -----------------------------------------------------------------------------
-let tw = settle - 4n
-meas tran posc trig v(osc) val=$&mid td=$&tw rise=1 targ v(osc) val=$&mid td=$&tw rise=2
-let tp0 = settle - 4*posc
-meas tran ivdd avg i(vddo) from=$&tp0 to=$&settle
-let p_ring_trim_uw = -ivdd*supply*1e6
 
 * -----------------------------------------------------------------------------
 * High time added by the trim, one clk pulse of each code
@@ -137,13 +144,13 @@ let p_ring_trim_uw = -ivdd*supply*1e6
 * Each code is read on the clk pulse launched by the first osc pulse that
 * starts 0.25 ns after the code is set, less the high time of that osc pulse.
 * The path from osc to clk takes 0.43 to 0.8 ns over the corners, so the first
-* clk rise more than 0.3 ns after the osc rise belongs to it. The dwell leaves
-* 0.35 ns after the osc fall, so that the next code cannot reach the slow edge
-* of the pulse being read.
+* clk rise more than 0.3 ns after the osc rise belongs to it. The next code
+* comes at least 0.35 ns after the osc fall, so that it cannot reach the slow
+* edge of the pulse being read.
 let added = vector(64)
 let code = 0
 while code < 64
-  let t = settle + code*dwell + 0.25n
+  let t = tcode[code] + 0.25n
   meas tran orr when v(osc)=$&mid rise=1 td=$&t
   meas tran of when v(osc)=$&mid fall=1 td=$&orr
   let tl = orr + 0.3n

@@ -16,15 +16,20 @@ qsense quadrature sensor at 500 MHz
 .param qshift = 0
 .csparam qshift = {qshift}
 
-* ramp, rate in deg/ns
-.param rate  = 0.025
-.param lo    = -2.4
-.param hi    = 2.2
+* ramp, rate in deg/ns, from lo up to hi and down to bottom
+* The turns of the 48 sign-off samples lay between -1.33 and +0.98 deg. The
+* ends are kept a whole number of decisions (0.25 deg) apart from the former
+* -2.4 and +2.2 deg, so that every decision falls at the same skew as before.
+.param rate   = 0.025
+.param lo     = -2.4
+.param hi     = 1.7
+.param bottom = -1.95
 .param turns = {floor((hi - lo)/rate/(period*1e9) + 0.5)}
 .param slope = {rate*1e9*period*period/360}
 .csparam rate   = {rate}
 .csparam lo     = {lo}
 .csparam hi     = {hi}
+.csparam bottom = {bottom}
 .csparam tturn  = {turns*period}
 .csparam mode   = {mode}
 .csparam period = {period}
@@ -107,9 +112,9 @@ let mid = supply/2
 
 if mode = 0
 * ----------------------------------------------------------------------------
-* Skew ramp, up to hi and down as far again
+* Skew ramp, up to hi and down to bottom
 * ----------------------------------------------------------------------------
-  let tend = tturn + 2*hi/rate*1e-9 + hold
+  let tend = tturn + (hi - bottom)/rate*1e-9 + hold
   tran 10p $&tend 0 $&step
   meas tran dir trig v(isrc) val=$&mid rise=30 targ v(i) val=$&mid rise=30
   meas tran dif trig v(isrc) val=$&mid fall=30 targ v(i) val=$&mid fall=30

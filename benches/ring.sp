@@ -63,6 +63,8 @@ cw_osc osc  0 5f
 cclk   clk  0 20f
 cclkb  clkb 0 20f
 
+.options klu
+
 .control
 op
 let supply = v(vdda)

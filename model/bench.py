@@ -46,6 +46,15 @@ def gain_cases(params, counts):
 # -----------------------------------------------------------------------------
 # Drift margin
 # -----------------------------------------------------------------------------
+def searched_bands(freqs, counts):
+    """Every band that a search on the vmid frequencies freqs can choose, at
+    any ratio."""
+    bands = set()
+    for ratio in RATIOS:
+        bands.update(startup.candidate_bands(freqs, ratio, counts))
+    return bands
+
+
 def drift_cases(params, counts):
     """Reach left at one temperature end on each band that a search at the
     other end can choose, as a percentage of the target."""
@@ -57,6 +66,8 @@ def drift_cases(params, counts):
             target = ratio * loop.F_REF
             for band in startup.candidate_bands(cal[:, 1], ratio, counts):
                 margin = 100 * min(target - hot[band, 0], hot[band, 2] - target) / target
+                if not math.isfinite(margin):
+                    raise blocks.BenchError(f"drift: band {band} was not read at {run_temp} C")
                 cases.append((ratio, cal_temp, run_temp, band, margin))
     return cases
 
@@ -69,14 +80,16 @@ def main(argv):
 
     try:
         rtl = startup.read_rtl()
-        params = blocks.measure(workdir)
+        params = blocks.measure(workdir, lambda freqs: searched_bands(freqs, rtl))
     except (blocks.BenchError, startup.SequencerError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
+    # entries of the end tables that were not read are written as null
     record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
               for key, value in params.items() if key != "drift"}
-    record["drift"] = {str(temp): {"table_hz": entry["table_hz"].tolist()}
+    record["drift"] = {str(temp): {"table_hz": [[value if math.isfinite(value) else None for value in row]
+                                                for row in entry["table_hz"].tolist()]}
                        for temp, entry in params["drift"].items()}
     (workdir / "model_params.json").write_text(json.dumps(record, indent=1))
 

@@ -282,20 +282,29 @@ END_POINTS = (0, None, -1)
 
 
 def sweep_plan(points, estimate, vctl_wait=VCTL_SETTLE_S):
-    """Every band at each vctl of points, bands stepped up and then down. A
-    band switch settles within 3 ns. vctl steps get a wait of their own,
-    five times the ring's lag behind vctl (lag.sp), after which the lag deck's
-    steps are within 0.03 % of their final frequency. Each band is read over
-    at least four periods of the frequency that estimate(band, vctl) expects.
-    The supplies are steady from the operating point, as in the ring deck,
-    because a ring supply ramp against a steady bias displaces the filtered
-    tail gate for microseconds."""
+    """Every band at each vctl of points, bands stepped up and then down."""
+    segments = []
+    for index, volts in enumerate(points):
+        bands = list(range(BANDS)) if index % 2 == 0 else list(range(BANDS - 1, -1, -1))
+        segments.append((volts, bands))
+    return segment_plan(segments, estimate, vctl_wait)
+
+
+def segment_plan(segments, estimate, vctl_wait=VCTL_SETTLE_S):
+    """The bands of each (vctl, bands) segment in turn. A band switch settles
+    within 3 ns. vctl steps get a wait of their own, five times the ring's lag
+    behind vctl (lag.sp), after which the lag deck's steps are within 0.03 %
+    of their final frequency, and a step of more than 0.45 V waits twice as
+    long. Each band is read over at least four periods of the frequency that
+    estimate(band, vctl) expects. The supplies are steady from the operating
+    point, as in the ring deck, because a ring supply ramp against a steady
+    bias displaces the filtered tail gate for microseconds."""
     plan = []
     t = START_S
-    for index, volts in enumerate(points):
+    for index, (volts, bands) in enumerate(segments):
         if index:
-            t += vctl_wait
-        bands = range(BANDS) if index % 2 == 0 else range(BANDS - 1, -1, -1)
+            step = abs(volts - segments[index - 1][0])
+            t += vctl_wait * (2 if step > 0.45 else 1)
         for band in bands:
             length = BAND_SETTLE_S + max(BAND_READ_S, 4 / estimate(band, volts))
             plan.append((band, volts, t, t + length))
@@ -310,7 +319,9 @@ def sweep_deck(plans, vdd, vctl_wait):
         points = [f"0 {values[0]:.6g}"]
         for index in range(1, len(values)):
             if values[index] != values[index - 1]:
-                start = plan[index][2] - (vctl_wait if plan[index][1] != plan[index - 1][1] else 0)
+                step = abs(plan[index][1] - plan[index - 1][1])
+                wait = vctl_wait * (2 if step > 0.45 else 1) if step else 0
+                start = plan[index][2] - wait
                 points.append(f"{start:.5e} {values[index - 1]:.6g} {start + EDGE_S:.5e} {values[index]:.6g}")
         points.append(f"1 {values[-1]:.6g}")
         return " ".join(points)
@@ -332,16 +343,18 @@ vb0   b0 0 pwl(0 0 1 0)
 vb1   b1 0 pwl(0 0 1 0)
 vb2   b2 0 pwl(0 0 1 0)
 vb3   b3 0 pwl(0 0 1 0)
+.options klu
 
 .control
 """
     for temp, plan, stop in plans:
         tag = temp_tag(temp)
         bits = [[vdd * ((band >> bit) & 1) for band, _, _, _ in plan] for bit in range(4)]
-        body += f"option temp={temp}\n"
-        body += f"alter @vctl[pwl] = [ {pwl(plan, [volts for _, volts, _, _ in plan])} ]\n"
+        setup = f"option temp={temp}\n"
+        setup += f"alter @vctl[pwl] = [ {pwl(plan, [volts for _, volts, _, _ in plan])} ]\n"
         for bit in range(4):
-            body += f"alter @vb{bit}[pwl] = [ {pwl(plan, bits[bit])} ]\n"
+            setup += f"alter @vb{bit}[pwl] = [ {pwl(plan, bits[bit])} ]\n"
+        body += setup
         body += f"""tran {STEP_S:.3g} {stop:.5e} 0 {STEP_S:.3g}
 wrdata osc_{tag} v(osc)
 destroy all
@@ -372,8 +385,9 @@ def window_frequency(crossings, start, stop):
 
 
 def sweep_table(crossings, plan, points):
-    """Frequency of every band at each vctl of points, from one run."""
-    table = np.zeros((BANDS, len(points)))
+    """Frequency of every band at each vctl of points, from one run. An entry
+    that the plan does not read is nan."""
+    table = np.full((BANDS, len(points)), np.nan)
     for band, volts, start, stop in plan:
         table[band, points.index(volts)] = window_frequency(crossings, start + BAND_SETTLE_S, stop)
     return table
@@ -385,39 +399,74 @@ def end_columns(table, vmid):
     return np.column_stack([table[:, 0], middle, table[:, -1]])
 
 
-def measure_sweep(workdir, temp, vmid, vdd, lag_s, guide):
-    """The band table at the bench's temperature, and every band at 0.45 V,
-    vmid and 1.25 V at both temperature ends, from the ring fed by the bias
-    cell. A temperature end that is the bench's own is read once, at the five
-    vctl points, and its vmid column interpolated. guide(band, vctl) is a
-    frequency estimate at or below the ring's, which sets the first run's
-    windows, and the later runs' windows come from the first run's table less
-    10 % for the temperature change."""
+def measure_sweep(workdir, temp, vmid, vdd, lag_s, guide, needed=None):
+    """The band table at the bench's temperature, and every band at vmid with
+    the bands that the model needs at 0.45 and 1.25 V, at both temperature
+    ends, from the ring fed by the bias cell. A temperature end that is the
+    bench's own is read once, at the five vctl points, and its vmid column
+    interpolated. guide(band, vctl) is a frequency estimate at or below the
+    ring's, which sets the first run's windows, and the later runs' windows
+    come from the first run's table less 10 % for the temperature change.
+    needed(freqs) gives the bands whose 0.45 and 1.25 V entries are needed
+    at one end, from the vmid column of the other, and None means every
+    band."""
     vctl_wait = max(VCTL_SETTLE_S, VCTL_SETTLE_LAGS * lag_s)
     corner_plan, corner_stop = sweep_plan(list(VCTL_POINTS), guide, vctl_wait)
     folder, _ = run(workdir, "sweep", sweep_deck([(temp, corner_plan, corner_stop)], vdd, vctl_wait))
     crossings = rising_edges(folder / f"osc_{temp_tag(temp)}", vdd)
     table = sweep_table(crossings, corner_plan, list(VCTL_POINTS))
-    if np.any(table <= 0):
+    if not np.all(table > 0):
         raise BenchError("sweep: a band stopped or was read without two edges")
 
     def estimate(band, volts):
         return 0.9 * max(float(np.interp(volts, VCTL_POINTS, table[band])), 1e8)
 
+    def bands_for(freqs):
+        return list(range(BANDS)) if needed is None else sorted(needed(freqs))
+
     drift = {}
-    ends = [end for end in TEMP_ENDS if end != temp]
-    if ends:
-        points = [VCTL_POINTS[0], vmid, VCTL_POINTS[-1]]
-        plan, stop = sweep_plan(points, estimate, vctl_wait)
-        folder, _ = run(workdir, "drift", sweep_deck([(end, plan, stop) for end in ends], vdd, vctl_wait))
-        for end in ends:
-            drift[end] = {"table_hz": sweep_table(rising_edges(folder / f"osc_{temp_tag(end)}", vdd), plan, points)}
-            if np.any(drift[end]["table_hz"] <= 0):
-                raise BenchError(f"drift: a band stopped or was read without two edges at {end} C")
     for end in TEMP_ENDS:
         if end == temp:
             drift[end] = {"table_hz": end_columns(table, vmid)}
+    points = [VCTL_POINTS[0], vmid, VCTL_POINTS[-1]]
+    everything = list(range(BANDS - 1, -1, -1))
+    ends = [end for end in TEMP_ENDS if end != temp]
+    if len(ends) == 1:
+        # the other end's vmid column, and its ends for the bands that a
+        # search at the bench's own end chooses
+        end = ends[0]
+        bands = bands_for(drift[temp]["table_hz"][:, 1])
+        runs = [("drift", end, [(points[0], bands), (vmid, everything), (points[2], bands)])]
+        drift[end] = read_ends(workdir, runs[0], points, vdd, vctl_wait, estimate)
+    elif ends:
+        # both ends are other: each end's vmid column first, then each end's
+        # 0.45 and 1.25 V entries for the bands that a search at the other
+        # end chooses
+        cold, hot = ends
+        drift[cold] = read_ends(workdir, ("drift", cold, [(vmid, everything)]), points, vdd, vctl_wait, estimate)
+        bands = bands_for(drift[cold]["table_hz"][:, 1])
+        drift[hot] = read_ends(workdir, ("drift_hot", hot, [(points[0], bands), (vmid, everything), (points[2], bands)]),
+                               points, vdd, vctl_wait, estimate)
+        bands = bands_for(drift[hot]["table_hz"][:, 1])
+        more = read_ends(workdir, ("drift_cold", cold, [(points[0], bands), (points[2], bands[::-1])]),
+                         points, vdd, vctl_wait, estimate)
+        merged = drift[cold]["table_hz"]
+        for column in (0, 2):
+            merged[bands, column] = more["table_hz"][bands, column]
     return table, drift
+
+
+def read_ends(workdir, case, points, vdd, vctl_wait, estimate):
+    """One run of the segments of case (name, temperature, segments), as a
+    table over points with nan where nothing was read."""
+    name, end, segments = case
+    plan, stop = segment_plan(segments, estimate, vctl_wait)
+    folder, _ = run(workdir, name, sweep_deck([(end, plan, stop)], vdd, vctl_wait))
+    table = sweep_table(rising_edges(folder / f"osc_{temp_tag(end)}", vdd), plan, points)
+    read = [table[band, points.index(volts)] for band, volts, _, _ in plan]
+    if not all(value > 0 for value in read):
+        raise BenchError(f"{name}: a band stopped or was read without two edges at {end} C")
+    return {"table_hz": table}
 
 
 def lag_guide(params):
@@ -436,7 +485,7 @@ def lag_guide(params):
 # -----------------------------------------------------------------------------
 # Everything, at the bench's corner
 # -----------------------------------------------------------------------------
-def measure(workdir):
+def measure(workdir, needed=None):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -449,7 +498,7 @@ def measure(workdir):
     params.update(measure_bias(workdir))
     params.update(measure_pump(workdir))
     params.update(measure_lag(workdir, vdd))
-    table, drift = measure_sweep(workdir, temp, params["vmid_v"], vdd, params["vco_lag_s"], lag_guide(params))
+    table, drift = measure_sweep(workdir, temp, params["vmid_v"], vdd, params["vco_lag_s"], lag_guide(params), needed)
     params["band_table_hz"] = table
     params["kvco_hz_per_v"] = local_gains(table)
     params["vctl_points_v"] = np.array(VCTL_POINTS)
@@ -462,6 +511,6 @@ def load(path):
     record = json.loads(pathlib.Path(path).read_text())
     params = {key: (np.array(value) if isinstance(value, list) else value) for key, value in record.items()
               if key != "drift"}
-    params["drift"] = {int(temp): {"table_hz": np.array(entry["table_hz"])}
+    params["drift"] = {int(temp): {"table_hz": np.array(entry["table_hz"], dtype=float)}
                        for temp, entry in record["drift"].items()}
     return params

@@ -204,6 +204,30 @@ def test_sweep_window_without_edges_reads_zero():
     assert np.count_nonzero(table) == 47
 
 
+def test_segment_plan_reads_only_listed_bands_and_waits_for_large_steps():
+    estimate = lambda band, volts: 1e9
+    plan, stop = blocks.segment_plan([(0.45, [2, 5]), (1.25, [5, 2])], estimate, 30e-9)
+    assert [(band, volts) for band, volts, _, _ in plan] == [(2, 0.45), (5, 0.45), (5, 1.25), (2, 1.25)]
+    window = blocks.BAND_SETTLE_S + blocks.BAND_READ_S
+    assert plan[2][2] - plan[1][3] == pytest.approx(60e-9)
+    small, _ = blocks.segment_plan([(0.45, [2]), (0.85, [2])], estimate, 30e-9)
+    assert small[1][2] - small[0][3] == pytest.approx(30e-9)
+    assert stop == pytest.approx(blocks.START_S + 4 * window + 60e-9)
+
+
+def test_sweep_table_leaves_unread_entries_nan():
+    points = [0.45, 0.85, 1.25]
+    freqs = np.full((16, 3), 800e6)
+    plan, _ = blocks.segment_plan([(0.45, [3]), (0.85, list(range(16)))], lambda band, volts: 720e6)
+    edges = []
+    for band, volts, start, end in plan:
+        edges.extend(np.arange(start + 0.3e-9, end, 1 / freqs[band][points.index(volts)]))
+    table = blocks.sweep_table(np.array(edges), plan, points)
+    assert table[3, 0] == pytest.approx(800e6, rel=1e-6)
+    assert np.all(table[:, 1] == pytest.approx(800e6, rel=1e-6))
+    assert np.isnan(table[4, 0]) and np.all(np.isnan(table[:, 2]))
+
+
 def test_end_columns_interpolate_vmid():
     table = np.array([[600e6, 640e6, 700e6, 740e6, 800e6]] * 16)
     ends = blocks.end_columns(table, 0.80)
@@ -260,6 +284,21 @@ def test_drift_margin_worst_in_both_orders():
     cold = min(case[-1] for case in bench.drift_cases(drift_params(1.03, 1.0), COUNTS))
     assert warm == pytest.approx(cold, abs=1e-9)
     assert warm < min(case[-1] for case in bench.drift_cases(drift_params(1.0, 1.0), COUNTS))
+
+
+def test_drift_margin_on_unread_band_fails():
+    params = drift_params(1.0, 1.03)
+    params["drift"][125]["table_hz"][:, 0] = np.nan
+    with pytest.raises(blocks.BenchError):
+        bench.drift_cases(params, COUNTS)
+
+
+def test_searched_bands_cover_every_ratio():
+    freqs = falling_bands()
+    bands = bench.searched_bands(freqs, COUNTS)
+    for ratio in bench.RATIOS:
+        assert set(startup.candidate_bands(freqs, ratio, COUNTS)) <= bands
+    assert min(bands) > 0 and len(bands) < 16
 
 
 def test_drift_beyond_reach_is_negative():
