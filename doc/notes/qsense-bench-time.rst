@@ -42,6 +42,6 @@ Every sample moved by +0.008 deg, because the pin skew that the bench reads
 at the 30th cycle and adds moved from -0.026 to -0.018 deg, and samples 2 and 5 turned one decision earlier on the way up
 (up_at 0.725 to 0.475 deg), which lowered the sigma by 0.005 deg.
 
-At tt and ff with 16 samples the sigma read 0.2131 and 0.1939 deg (0.1939 to
-0.2131 deg over those two corners in the last sign-off run), with 88.4 and
-90.2 s of CPU time for 16 runs.
+At tt and ff with 16 samples the sigma read 0.2131 and 0.1939 deg after the
+change (qsense bench, schematic), with 88.4 and 90.2 s of CPU time for 16
+runs.
