@@ -13,6 +13,14 @@ lock: whole transistor loop from preset vctl, ratio {ratio}
 .param trel   = 40n
 .param tref   = {trel + 6n}
 
+* Running levels of the ring's tail rail, duty servo and output average at
+* vmid (0.858 V), from the loop bench's band decks at tt, 27 C (bands 4 to 8,
+* schematic). The rail does not move with the band, and the servo rises about
+* 5 mV a band towards band 3.
+.param railic  = 0.774
+.param servoic = {ratio < 17 ? 0.937 : ratio < 19 ? 0.948 : 0.967}
+.param avgic   = 0.894
+
 .func bit(n, i) {floor(n / pwr(2, i)) - 2 * floor(n / pwr(2, i + 1))}
 
 * -----------------------------------------------------------------------------
@@ -95,21 +103,23 @@ clt  iq_late 0 5f
 * -----------------------------------------------------------------------------
 * Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
 * -----------------------------------------------------------------------------
-* The run stops at 1.6 us, so a lock as late as 1.2 us still shows the
-* 0.4 us of hold that lockmeas asks for. Power is averaged over that hold,
-* 20 whole reference periods in lock.
-.param tstop = 1.6u
+* The run stops at 1.2 us, so a lock as late as 0.8 us, 0.2 us after the
+* later of the two ratios, still shows the 0.4 us of hold that lockmeas asks
+* for. Power is averaged over that hold, 20 whole reference periods in lock.
+* Only the vectors that the measures and the written table use are kept.
+.param tstop = 1.2u
 .param thold = 0.4u
 .csparam tstop = {tstop}
 
 * ring1 starts low, so the operating point is not sought at the ring's
 * metastable point, where it failed at ff, -40 C with the duty servo. The
-* bias's timer starts empty, as at en's rise, so its bypass is closed when the
-* held ring starts: the fixed tail's gate charge moves as the rail leaves
-* ground, and the bypass takes that step out in about 0.2 us. On the chip the
-* ring starts inside the bypass in the same way. With the timer full, the
-* filter held i_osc about 0.1 V high, decaying with a 6 us time constant.
+* bias's timer starts empty, as at en's rise. The tail rail, duty servo and
+* output average start at their running levels. From the held ring's rail
+* the fixed tail's gate charge kicked i_osc up as the rail moved, and the
+* ring ran 10 to 20 % fast for 0.1 us and settled over 0.3 us, which on the
+* chip passes during the bias wait.
 .ic v(xdut.xring.ring1)=0 v(xdut.xbias.n_tm)=0
+.ic v(xdut.xring.rail)={railic} v(xdut.xring.vdcc)={servoic} v(xdut.xring.avg)={avgic}
 
 .options klu
 .meas tran ia avg i(vdda) from={tstop - thold} to={tstop}
@@ -119,9 +129,16 @@ clt  iq_late 0 5f
 .meas tran power_mw param={-1e3 * vdd * (ia + io + id + ib)}
 .meas tran vctl_end avg v(xdut.vctl) from={tstop - thold} to={tstop}
 
+* Ring levels before the release, against their start
+.meas tran rail_run  avg v(xdut.xring.rail) from={trel / 2} to={trel}
+.meas tran servo_run avg v(xdut.xring.vdcc) from={trel / 2} to={trel}
+.meas tran iosc_start find v(xdut.i_osc) at=1n
+.meas tran iosc_run   avg v(xdut.i_osc) from={trel / 2} to={trel}
+
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fb) v(xdut.vctl) vdda#branch vddo#branch vddd#branch vddb#branch v(xdut.xring.rail) v(xdut.xring.vdcc) v(xdut.i_osc)
 tran 20p $&tstop 0 20p
 wrdata edges.txt v(ref) v(fb) v(xdut.vctl)
 quit

@@ -24,10 +24,11 @@ BENCHES = ROOT / "benches" / "loop"
 DECK = BENCHES / "transistor.sp"
 BAND_DECK = BENCHES / "band.sp"
 
-# A band whose transient stops on a time step too small (band 8 at ss, 125 C,
-# on the vctl step to 1.05 V at 16 ps) is run again at 20 ps, the loop deck's
-# step, which is still 50 steps a period at 1 GHz.
-BAND_STEPS_S = (16e-12, 20e-12)
+# Bands run at the loop deck's own 20 ps step, 50 steps a period at 1 GHz.
+# A band whose transient stops on a time step too small is run again at 16 ps,
+# the ring bench's step. At 16 ps every band at ss, 125 C stopped so, each at
+# the corner of the vctl step to 1.05 V.
+BAND_STEPS_S = (20e-12, 16e-12)
 HOST = BENCHES / "digital.sv"
 RTL = ROOT / "rtl" / "atilt_ctrl.sv"
 
@@ -38,17 +39,21 @@ TRIM_CODE = 32
 T_REF = loop.T_REF
 SPUR_PERIODS = 16
 
-# The window holds the step response's peak and its decay to 8 % of the peak
-# at tt (19 % at ss).
-T_RESPONSE = 0.8e-6
+# The window holds both peaks (phase error at 0.12 to 0.16 us, vctl at 0.25
+# to 0.29 us) and the decay after them on the filter zero's time constant
+# (0.33 us at ss). An error in that time constant makes its largest
+# difference about one time constant past the phase-error peak (0.49 us at
+# ss), so the window ends 0.1 us after that.
+T_RESPONSE = 0.6e-6
 
-# The ring starts from its held operating point with i_osc lifted by its
-# tail's gate charge, and the bias's bypass takes that out in about 0.2 us.
-# The logic therefore releases the divider at 0.3 us, from a settled ring.
-# The first fb edge comes 1.4 to 1.8 ns after div_rst falls at tt, depending
-# on the ring's phase at release, so fb starts 0.5 to 1.1 ns late there. The
-# error is printed.
-T_RELEASE = 300e-9
+# The ring starts at its running tail rail, duty servo and output average,
+# read at the preset vctl from its band's deck, so no gate charge kicks i_osc
+# at the start and the ring runs settled within a few cycles. The logic
+# releases the divider at 40 ns. The first fb edge comes 1.4 to 1.8 ns after
+# div_rst falls at tt, depending on the ring's phase at release, so fb starts
+# 0.5 to 1.1 ns late there. The error is printed.
+T_RELEASE = 40e-9
+DRIFT_WINDOW_S = 12e-9
 FB_LATENCY = 1.8e-9
 PHASE_OFFSET = 1.0e-9
 LOGIC_DELAY = 200e-12
@@ -57,11 +62,14 @@ LOGIC_DELAY = 200e-12
 # RESPONSE_S later. A loop that never holds lock is written at WRITE_MAX_S.
 # The hold holds the spur window with four periods to spare and outlasts the
 # loop's slowest time constant (about 0.3 us), and lock is judged on
-# LOCK_HOLD_S of it, which leaves the host's edge placement a margin.
+# LOCK_HOLD_S of it, which leaves the host's edge placement a margin. The
+# first longer feedback period starts 2.5 reference periods after the write,
+# and two more periods leave the window's last fb and reference edges inside
+# the run.
 HOLD_S = 0.4e-6
 LOCK_HOLD_S = 0.39e-6
 WRITE_MAX_S = 2.8e-6
-RESPONSE_S = T_RESPONSE + 6 * T_REF
+RESPONSE_S = T_RESPONSE + 5 * T_REF
 HOST_TOLERANCE_S = 80e-12
 
 
@@ -130,16 +138,25 @@ def measure_blocks(workdir):
     return params
 
 
-def eight_periods(log, band):
-    """The band deck's measures, 'tcycleP = value targ= ... trig= ...', one a
-    vctl point."""
-    cycles = []
+def point_measures(log, band, name):
+    """The band deck's measures 'nameP = value ...', one a vctl point, each
+    positive."""
+    values = []
     for point in range(len(blocks.VCTL_POINTS)):
-        found = re.findall(rf"^\s*tcycle{point}\s*=\s*({blocks.NUMBER})\s", log, re.M)
+        found = re.findall(rf"^\s*{name}{point}\s*=\s*({blocks.NUMBER})\s", log, re.M)
         if len(found) != 1 or not float(found[0]) > 0:
-            raise blocks.BenchError(f"band {band}: no single positive tcycle{point}")
-        cycles.append(float(found[0]))
-    return cycles
+            raise blocks.BenchError(f"band {band}: no single positive {name}{point}")
+        values.append(float(found[0]))
+    return values
+
+
+def eight_periods(log, band):
+    return point_measures(log, band, "tcycle")
+
+
+# The ring's tail rail, duty servo and output average, as the band deck
+# names them
+RING_LEVELS = ("rail", "servo", "avg")
 
 
 class BandCurves:
@@ -151,6 +168,7 @@ class BandCurves:
         self.workdir = pathlib.Path(workdir)
         self.vmid = vmid
         self.curves = {}
+        self.levels = {}
         self.steps = {}
 
     def curve(self, band):
@@ -169,8 +187,15 @@ class BandCurves:
             self.steps[band] = step
             if np.any(freqs <= 0) or np.any(np.diff(freqs) <= 0):
                 raise blocks.BenchError(f"band {band}: the frequency does not rise with vctl")
+            self.levels[band] = {name: np.array(point_measures(log, band, name)) for name in RING_LEVELS}
             self.curves[band] = freqs
         return self.curves[band]
+
+    def ring_levels(self, band, vctl):
+        """Running levels of the band's ring at vctl, between the points."""
+        self.curve(band)
+        return {name: float(np.interp(vctl, blocks.VCTL_POINTS, values))
+                for name, values in self.levels[band].items()}
 
     def tuning(self, band):
         return loop.Tuning(blocks.VCTL_POINTS, self.curve(band))
@@ -208,15 +233,19 @@ def compile_host(workdir, band):
         raise LoopError(f"iverilog failed on the logic and host:\n{result.stderr}")
 
 
-def run_transistor(workdir, band, vpreset):
+def run_transistor(workdir, band, vpreset, levels):
     """Writes the deck with the corner's models and cells and its parameters
-    into workdir, and runs it."""
+    into workdir, and runs it. levels holds the ring's running rail, servo
+    and avg voltages at vpreset."""
     compile_host(workdir, band)
     parameters = {
         "bcode": band,
         "tcode": TRIM_CODE,
         "kcode": 2 * (RATIO_FROM - 16),
         "vlock": vpreset,
+        "railic": levels["rail"],
+        "servoic": levels["servo"],
+        "avgic": levels["avg"],
         "tref": T_RELEASE + LOGIC_DELAY + FB_LATENCY - PHASE_OFFSET,
         "logic_delay": LOGIC_DELAY,
         "tstop": WRITE_MAX_S + RESPONSE_S + 2 * T_REF,
@@ -239,7 +268,7 @@ def run_transistor(workdir, band, vpreset):
 
 def read_run(path, vdd):
     names = ("v(ref)", "v(fb)", "v(xdut.vctl)", "v(clk_i)", "v(xdut.osc)", "v(div_rst)", "v(written)",
-             "v(xdut.vss_ring)", "v(xdut.vss_bias)", "v(en)")
+             "v(xdut.vss_ring)", "v(xdut.vss_bias)", "v(en)", "v(xdut.i_osc)")
     time, waves = loopmeas.read_waveforms(path, names)
     level = vdd / 2
     written = loopmeas.rising_edges(time, waves[6], level)
@@ -256,7 +285,25 @@ def read_run(path, vdd):
         "write": float(written[0]),
         "ground": waves[7] - waves[8],
         "en": waves[9],
+        "i_osc": waves[10],
     }
+
+
+def start_drift(run, window=DRIFT_WINDOW_S):
+    """The ring's frequency change over the last two windows before the
+    release, as a share of the later one, and i_osc's change over them."""
+    release, osc, time = run["release"], run["osc"], run["time"]
+    if release < 2 * window + 2e-9:
+        raise LoopError("the release comes too early to read the ring's start")
+    spans = [(release - 2 * window, release - window), (release - window, release)]
+    freqs, levels = [], []
+    for start, stop in spans:
+        edges = osc[(osc >= start) & (osc < stop)]
+        if len(edges) < 4:
+            raise LoopError("the ring does not run before the release")
+        freqs.append((len(edges) - 1) / (edges[-1] - edges[0]))
+        levels.append(float(np.mean(run["i_osc"][(time >= start) & (time < stop)])))
+    return 100 * (freqs[1] - freqs[0]) / freqs[1], levels[1] - levels[0]
 
 
 def count_errors(run, t_k, start):
@@ -360,6 +407,7 @@ def main():
         band = startup.search(curves, RATIO_FROM, rtl)[0]
         tuning = curves.tuning(band)
         v_from = tuning.vctl_for(RATIO_FROM * loop.F_REF)
+        levels = curves.ring_levels(band, v_from)
         v_to = tuning.vctl_for(RATIO_TO * loop.F_REF)
         kvco = (RATIO_TO - RATIO_FROM) * loop.F_REF / (v_to - v_from)
     except (blocks.BenchError, startup.SequencerError, LoopError) as error:
@@ -373,11 +421,14 @@ def main():
     print(f"kvco_mhz_per_v = {kvco * 1e-6:.2f}")
     print(f"vctl_model_18_v = {v_from:.4f}")
     print(f"vctl_model_19_v = {v_to:.4f}")
+    for name, value in levels.items():
+        print(f"{name}_start_v = {value:.4f}")
 
     # whole run: preset, lock, ratio write and response
     try:
-        run = read_run(run_transistor(workdir / "transistor", band, v_from), vdd)
+        run = read_run(run_transistor(workdir / "transistor", band, v_from, levels), vdd)
         release, write = run["release"], run["write"]
+        drift_pct, i_osc_drift = start_drift(run)
         first = run["fb"][run["fb"] > release]
         locked = loopmeas.lock_from_release(run["ref"], run["fb"], release, write, LOCK_HOLD_S)
         en_rise = loopmeas.rising_edges(run["time"], run["en"], vdd / 2)
@@ -403,6 +454,8 @@ def main():
     print(f"en_rise_ns = {en_rise[0] * 1e9:.4f}")
     print(f"en_low_v = {float(np.min(run['en'][run['time'] < release])):.4f}")
     print(f"release_us = {release * 1e6:.4f}")
+    print(f"ring_drift_pct = {drift_pct:.3f}")
+    print(f"i_osc_drift_mv = {i_osc_drift * 1e3:.3f}")
     print(f"phase_error0_ns = {loopmeas.phase_errors(run['ref'], first[:1])[0] * 1e9:.4f}")
     print(f"write_us = {write * 1e6:.4f}")
     print(f"end_us = {run['time'][-1] * 1e6:.4f}")

@@ -290,6 +290,47 @@ def test_spur_window_without_enough_edges_fails():
 
 
 # -----------------------------------------------------------------------------
+# Ring start before the release
+# -----------------------------------------------------------------------------
+def starting_ring(first_hz, second_hz, release=40e-9, window=loopbench.DRIFT_WINDOW_S):
+    """Ring edges at first_hz up to one window before the release and at
+    second_hz from there, with i_osc 2 mV higher in the second window."""
+    split = release - window
+    early = np.arange(0.1e-9, split, 1 / first_hz)
+    late = early[-1] + np.arange(1, int(2 * window * second_hz)) / second_hz
+    time = np.arange(0, release + 5e-9, 1e-11)
+    return {"osc": np.concatenate((early, late)), "release": release, "time": time,
+            "i_osc": np.where(time < split, 0.5, 0.502)}
+
+
+@pytest.mark.parametrize("first, second", [(900e6, 909e6), (909e6, 900e6)])
+def test_start_drift_known_answer(first, second):
+    drift, i_osc = loopbench.start_drift(starting_ring(first, second))
+    assert drift == pytest.approx(100 * (second - first) / second, abs=0.05)
+    assert i_osc == pytest.approx(0.002, abs=1e-6)
+
+
+def test_settled_ring_has_no_drift():
+    drift, i_osc = loopbench.start_drift(starting_ring(900e6, 900e6))
+    assert abs(drift) < 0.05
+    assert i_osc == pytest.approx(0.002, abs=1e-6)
+
+
+def test_release_too_early_for_the_start_fails():
+    run = starting_ring(900e6, 900e6)
+    run["release"] = 20e-9
+    with pytest.raises(loopbench.LoopError):
+        loopbench.start_drift(run)
+
+
+def test_ring_stopped_before_the_release_fails():
+    run = starting_ring(900e6, 900e6)
+    run["osc"] = run["osc"][:5]
+    with pytest.raises(loopbench.LoopError):
+        loopbench.start_drift(run)
+
+
+# -----------------------------------------------------------------------------
 # Oscillator counts over feedback periods
 # -----------------------------------------------------------------------------
 def test_counts_follow_the_ratio():
@@ -320,6 +361,9 @@ def fake_runs(monkeypatch, tmp_path, curve, garble=None):
         ran.append(band)
         lines = [f"tcycle{point}             =  {8 / freq:.6e} targ=  5.199357e-08 trig=  4.090702e-08"
                  for point, freq in enumerate(curve(band))]
+        for name, levels in ring_levels(band).items():
+            lines += [f"{name}{point}               =  {level:.6e} from=  4.000000e-08 to=  6.300000e-08"
+                      for point, level in enumerate(levels)]
         if band == garble:
             lines = lines[:-1]
         return None, "\n".join(lines) + "\n"
@@ -329,6 +373,14 @@ def fake_runs(monkeypatch, tmp_path, curve, garble=None):
         (tmp_path / file).write_text("")
         monkeypatch.setenv(name, str(tmp_path / file))
     return ran
+
+
+def ring_levels(band):
+    # rail rises 0.1 V and the servo falls 0.05 V per 0.4 V of vctl
+    volts = np.array(loopbench.blocks.VCTL_POINTS)
+    return {"rail": 0.7 + 0.25 * (volts - 0.85) + 0.001 * band,
+            "servo": 0.95 - 0.125 * (volts - 0.85),
+            "avg": np.full(len(volts), 0.9)}
 
 
 def regular_curve(band):
@@ -342,6 +394,27 @@ def test_band_curve_known_answer(monkeypatch, tmp_path):
     curves = loopbench.BandCurves(tmp_path, 0.85)
     assert curves[3] == pytest.approx(1200e6 * 0.96 ** 3, rel=1e-6)
     assert curves.tuning(3).freq(1.05) == pytest.approx(1200e6 * 0.96 ** 3 * 1.05, rel=1e-6)
+
+
+def test_ring_levels_between_points(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, regular_curve)
+    levels = loopbench.BandCurves(tmp_path, 0.85).ring_levels(3, 0.95)
+    assert levels["rail"] == pytest.approx(0.7 + 0.025 + 0.003, abs=1e-6)
+    assert levels["servo"] == pytest.approx(0.95 - 0.0125, abs=1e-6)
+    assert levels["avg"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_missing_ring_level_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, regular_curve)
+    first = loopbench.blocks.run
+
+    def no_servo(workdir, name, text):
+        folder, log = first(workdir, name, text)
+        return folder, "\n".join(line for line in log.splitlines() if not line.startswith("servo2")) + "\n"
+
+    monkeypatch.setattr(loopbench.blocks, "run", no_servo)
+    with pytest.raises(loopbench.blocks.BenchError):
+        loopbench.BandCurves(tmp_path, 0.85).ring_levels(3, 0.95)
 
 
 def test_search_runs_only_the_bands_it_visits(monkeypatch, tmp_path):

@@ -60,7 +60,27 @@ cclkb  clkb 0 20f
 .meas tran tcycle4 trig v(osc) val={vdd/2} td={tfirst + 4*thold} rise=1 targ v(osc) val={vdd/2} td={tfirst + 4*thold} rise=9
 
 * -----------------------------------------------------------------------------
-* Run: tmax steps, 16 ps as the ring bench's fastest band unless set
+* Tail rail, duty servo and output average over each window
+* -----------------------------------------------------------------------------
+* The loop run starts its ring at these levels, taken at its preset vctl.
+.meas tran rail0  avg v(xring.rail) from={tfirst}           to={tfirst + twin}
+.meas tran rail1  avg v(xring.rail) from={tfirst + thold}   to={tfirst + thold + twin}
+.meas tran rail2  avg v(xring.rail) from={tfirst + 2*thold} to={tfirst + 2*thold + twin}
+.meas tran rail3  avg v(xring.rail) from={tfirst + 3*thold} to={tfirst + 3*thold + twin}
+.meas tran rail4  avg v(xring.rail) from={tfirst + 4*thold} to={tfirst + 4*thold + twin}
+.meas tran servo0 avg v(xring.vdcc) from={tfirst}           to={tfirst + twin}
+.meas tran servo1 avg v(xring.vdcc) from={tfirst + thold}   to={tfirst + thold + twin}
+.meas tran servo2 avg v(xring.vdcc) from={tfirst + 2*thold} to={tfirst + 2*thold + twin}
+.meas tran servo3 avg v(xring.vdcc) from={tfirst + 3*thold} to={tfirst + 3*thold + twin}
+.meas tran servo4 avg v(xring.vdcc) from={tfirst + 4*thold} to={tfirst + 4*thold + twin}
+.meas tran avg0   avg v(xring.avg)  from={tfirst}           to={tfirst + twin}
+.meas tran avg1   avg v(xring.avg)  from={tfirst + thold}   to={tfirst + thold + twin}
+.meas tran avg2   avg v(xring.avg)  from={tfirst + 2*thold} to={tfirst + 2*thold + twin}
+.meas tran avg3   avg v(xring.avg)  from={tfirst + 3*thold} to={tfirst + 3*thold + twin}
+.meas tran avg4   avg v(xring.avg)  from={tfirst + 4*thold} to={tfirst + 4*thold + twin}
+
+* -----------------------------------------------------------------------------
+* Run: tmax steps, the loop run's 20 ps first
 * -----------------------------------------------------------------------------
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}

@@ -3,8 +3,8 @@ loop transistor run: whole transistor loop with the logic, preset lock and ratio
 * transistor.sp        whole transistor loop with the logic in d_cosim
 * =============================================================================
 * The command that runs this deck adds the corner's models and cells, and
-* writes loop_params.spice (codes, preset voltage, reference phase, stop time)
-* into the run folder beside the compiled logic.
+* writes loop_params.spice (codes, preset voltage, the ring's running levels,
+* reference phase, stop time) into the run folder beside the compiled logic.
 .include loop_params.spice
 .include $ROOT/spice/atilt_quad.spice
 
@@ -89,14 +89,14 @@ cdone    done    0 1f
 
 * ring1 starts low, so the operating point is not sought at the ring's
 * metastable point, where it failed at ff, -40 C with the duty servo. The
-* bias's timer starts empty, as at en's rise on the logic's first clock edge,
-* so its bypass is closed when the held ring starts: the fixed tail's gate
-* charge moves as the rail leaves ground, and the bypass takes that step out
-* in about 0.2 us, before the logic releases the divider at 0.3 us. On the
-* chip the ring starts inside the bypass in the same way. With the timer
-* full, the filter held i_osc about 0.1 V high, decaying with a 6 us time
-* constant.
+* bias's timer starts empty, as at en's rise on the logic's first clock edge.
+* The tail rail, duty servo and output average start at their running levels
+* at the preset vctl. From the held ring's rail the fixed tail's gate charge
+* kicked i_osc up as the rail moved, and the ring ran 10 to 20 % fast for
+* 0.1 us and settled over 0.3 us, which on the chip passes during the bias
+* wait.
 .ic v(xdut.xring.ring1)=0 v(xdut.xbias.n_tm)=0
+.ic v(xdut.xring.rail)={railic} v(xdut.xring.vdcc)={servoic} v(xdut.xring.avg)={avgic}
 
 * The detector starts idle. Its latches can come out of the operating point
 * with up held, and with hold tied low the pump then drove vctl from its
@@ -130,6 +130,7 @@ clt  iq_late 0 5f
 * -----------------------------------------------------------------------------
 * The logic raises done once the response window after the ratio write has
 * passed, and the run stops there. tstop only bounds a run that never does.
+* Only the vectors written below are kept.
 * ngspice cuts trtol from 7 to 1 in any circuit with XSPICE devices, which
 * shortens the steps at every ring edge. xtrtol keeps the default that the
 * lock bench runs with. At the stop ngspice prints the last message of its
@@ -141,9 +142,10 @@ clt  iq_late 0 5f
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
+save v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc) v(div_rst) v(written) v(done) v(xdut.vss_ring) v(xdut.vss_bias) v(en) v(xdut.i_osc)
 stop when v(done) > 0.5
 tran 20p $&tstop 0 20p
-wrdata transistor.txt v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc) v(div_rst) v(written) v(done) v(xdut.vss_ring) v(xdut.vss_bias) v(en)
+wrdata transistor.txt v(ref) v(fb) v(xdut.vctl) v(clk_i) v(xdut.osc) v(div_rst) v(written) v(done) v(xdut.vss_ring) v(xdut.vss_bias) v(en) v(xdut.i_osc)
 quit
 .endc
 .end
