@@ -19,3 +19,7 @@ CPU-minutes for the two, on a machine where about ten simulations shared
 eight cores. The start of the lock transient is the ring-start lift (see that
 note), which a later release would leave out of the run. The deck has not been
 changed that way.
+
+The ring now starts at its running levels, lock comes at 0.41 and 0.59 us,
+and the run stops at 1.2 us (see the note on the run time of the loop and
+lock benches).

@@ -39,3 +39,10 @@ The loop bench now releases the divider at 0.3 us, after the bypass has
 settled i_osc, so its lock time is that of the loop from its preset. The lock
 bench still releases at 40 ns, and its lock transient starts with the same
 swing (vctl down to about 0.3 V at tt).
+
+Both decks now start the ring's tail rail, duty servo and output average at
+their running levels, as the quad bench does, so the ring runs settled from
+its first cycles and the loop bench releases at 40 ns again. At the release
+the ring's frequency moves by 0.05 % at ss and 0.19 % at ff over 12 ns, and
+the lock bench reaches lock in 0.41 and 0.59 us at ratios 16 and 20 (see the
+note on the run time of the loop and lock benches).
