@@ -7,12 +7,14 @@ divider bench: phase-switching divider from the duty trim, every k, and from the
 * Cases
 * -----------------------------------------------------------------------------
 * cases is a bit mask of the runs: 1 at flow, 2 at fhigh, 4 from the ring.
-* The ring sets its own frequency. fring only places the ratio writes of the
-* ring run, and fstep sets its step at 1/50 of a period, which fits the ring
-* at ss. The ring runs faster at tt and ff, where it gets fewer steps.
+* The ring sets its own frequency. fring places the ratio writes and the end
+* of the ring run a little below the ring's slowest end of each corner, chosen
+* by vdd (1304, 1590 and 1956 MHz at ss, tt and ff, 125 C), and fstep sets
+* its step at 1/50 of a period, which fits the ring at ss. The ring runs
+* faster at tt and ff, where it gets fewer steps.
 .param flow    = 800
 .param fhigh   = 1000
-.param fring   = 1350
+.param fring   = {vdd < 1.75 ? 1350 : vdd > 1.85 ? 1900 : 1550}
 .param fstep   = 1400
 .param cases   = 7
 .param ringon  = 0
@@ -48,35 +50,9 @@ vmask mask  0 {cases}
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-vdda  vdda  0 {vdd}
+vddo  vddo  0 {vdd}
 vddd  vddd  0 {vdd}
 vddb  vddb  0 {vdd}
-
-* -----------------------------------------------------------------------------
-* Clock into the duty trim
-* -----------------------------------------------------------------------------
-* Both drivers stay in the netlist because ngspice's .if breaks the kit's
-* parameter files. The idle one is cut off by 1 Gohm and, for the ring,
-* left unpowered.
-vddo  vddo  0 {vdd}
-vddr  vddr  0 pwl(0 0 0.5n {vdd*ringon})
-
-* ring output stage replaced by a 200 ohm source with 60 ps edges
-vosc  oscs  0 pulse(0 {vdd*(1 - ringon)} {tper/4} 60p 60p {tper/2 - 60p} {tper})
-rosc  oscs  osc {ringon > 0.5 ? 1g : 200}
-
-* ring fed by the bias cell at band 0 with vctl at vdd, pump as the i_cp load
-ven   ens   0 {vdd}
-ren   ens   en 1k
-xbias vdda  0 en icp iosc vmid bias
-xcp   vdda  0 0 vdda 0 vdda icp 0 vmid vctl cp
-vctl  vctl  0 {vdd}
-rb0   b0    0 1k
-rb1   b1    0 1k
-rb2   b2    0 1k
-rb3   b3    0 1k
-xring vddr  0 vctl iosc b0 b1 b2 b3 oscr ring
-rring oscr  osc {ringon > 0.5 ? 1 : 1g}
 
 * -----------------------------------------------------------------------------
 * Reset, trim code 32 and ratio writes
@@ -179,15 +155,84 @@ cw_d180  dummy180 0  20f
 cw_d270  dummy270 0  20f
 
 * -----------------------------------------------------------------------------
-* Runs
+* Clock into the duty trim
 * -----------------------------------------------------------------------------
+* Ring output stage replaced by a 200 ohm source whose edges take 48 ps
+* from 10 to 90 %, as a 60 ps ramp does. It is a smooth square wave because
+* a pulse source sets four breakpoints a period, and the steps that restart
+* after each of them cost a fifth of the run. It is cut off by 1 Gohm and
+* held at 0 in the ring case.
+.param omega   = {2*3.14159265/tper}
+.param sharp   = {2.2/(omega*48p)}
+bosc  oscs  0 v = {vdd*(1 - ringon)/2}*(1 + tanh({sharp}*sin({omega}*(time - {tper/4 + 30p}))))
+rosc  oscs  osc {ringon > 0.5 ? 1g : 200}
+
 * KLU gives the same time points and figures as the default solver, faster
 .options klu
+.save v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb)
++ v(k0) v(k1) v(k2) v(k3)
+
+* -----------------------------------------------------------------------------
+* Ring case
+* -----------------------------------------------------------------------------
+* The source runs take every line above this section (see Runs), so the
+* ring, bias and pump must stay below it, starting with vdda.
+* ring fed by the bias cell at band 0 with vctl at vdd, pump as the i_cp load
+vdda  vdda  0 {vdd}
+vddr  vddr  0 pwl(0 0 0.5n {vdd})
+ven   ens   0 {vdd}
+ren   ens   en 1k
+xbias vdda  0 en icp iosc vmid bias
+xcp   vdda  0 0 vdda 0 vdda icp 0 vmid vctl cp
+vctl  vctl  0 {vdd}
+rb0   b0    0 1k
+rb1   b1    0 1k
+rb2   b2    0 1k
+rb3   b3    0 1k
+xring vddr  0 vctl iosc b0 b1 b2 b3 oscr ring
+rring oscr  osc 1
+
+* -----------------------------------------------------------------------------
+* Runs
+* -----------------------------------------------------------------------------
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 let runs = @vmask[dc]
+
+* The ring starts from a supply ramp and runs at its settled amplitude
+* within 2 ns, so the chain is held in reset for 6 ns. The ring run judges
+* k = 0 to 4, and its extra periods let the slowest ring of the corner close
+* the fifth one.
+if floor(runs/4) > 0.5
+  alterparam fosc = {fring}
+  alterparam ringon = 1
+  alterparam trst = 6n
+  alterparam nper = 5
+  alterparam extra = 7
+  reset
+  let step = @vstep[dc]
+  let stop = @vstop[dc]
+  tran $&step $&stop
+  wrdata run_ring.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
+  destroy all
+end
+
+* The source runs are a second circuit without the ring, bias and pump,
+* which would cost a fifth of their time unpowered. It is this run's own
+* deck, as sign-off wrote it with the models, temperature, supply and cells,
+* less the ring case and this control section, which csplit cuts out. A
+* cut that fails leaves no part file, and the include fails the run.
+if runs - 4*floor(runs/4) > 0.5
+  shell rm -f chain_part00 chain_part01 chain_part02 chain_part03
+  shell csplit -s -f chain_part run.sp /^vdda/ /^.endc/+1 /^.end/
+  remcirc
+  circbyline divider bench, source runs
+  circbyline .include chain_part00
+  circbyline .include chain_part02
+  circbyline .end
+end
 
 if runs - 2*floor(runs/2) > 0.5
   let step = @vstep[dc]
@@ -204,24 +249,6 @@ if floor(runs/2) - 2*floor(runs/4) > 0.5
   let stop = @vstop[dc]
   tran $&step $&stop
   wrdata run_high.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
-  destroy all
-end
-
-* The ring starts from a supply ramp and runs at its settled amplitude
-* within 2 ns, so the chain is held in reset for 6 ns. The ring run judges
-* k = 0 to 4, and its extra periods let the slowest ring (about 1300 MHz at
-* ss, 125 C) close the fifth one.
-if floor(runs/4) > 0.5
-  alterparam fosc = {fring}
-  alterparam ringon = 1
-  alterparam trst = 6n
-  alterparam nper = 5
-  alterparam extra = 7
-  reset
-  let step = @vstep[dc]
-  let stop = @vstop[dc]
-  tran $&step $&stop
-  wrdata run_ring.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
   destroy all
 end
 echo "runs = $&runs"

@@ -1,60 +1,46 @@
 divider: bench run time
 =======================
 
-The divider bench runs at three corners and both temperature ends, and the break-before-make
-fault reruns it at every one of them. Each run took 113 to 174 s in sign-off. It swept every k
-from 0 to 8 at both 800 and 1000 MHz, 162 oscillator periods each, and then ran the ring case
-with the chain held in reset for 15 ns, 452 ns of transient in all.
+The divider bench runs at three corners and both temperature ends, and the
+break-before-make fault reruns it at the same six points. Its deck now runs two
+circuits. The deck as written holds the chain, the 200 ohm clock source and the
+ring with its bias and pump, and runs the ring case. The source runs at 800 and
+1000 MHz then run on a second circuit made from the same run deck less the ring
+case and the control section, cut out with csplit, so they keep the models,
+temperature, supply and cells that sign-off wrote and do not carry the ring,
+bias and pump. A cut that fails leaves no part file, and the run fails on the
+missing include.
 
-Its cost is time points and device evaluation. In the 1000 MHz run at ss, -40 °C (schematic,
-nominal) ngspice accepted 10792 points for 167 ns and spent 72 % of its time loading the
-devices and 19 % factoring and solving the matrix (``rusage all``, with other simulations
-sharing the machine). The changes tried are listed below, each on that run.
+The clock source is a smooth square wave (tanh of a sine) whose edges take
+48 ps from 10 to 90 %, as the 60 ps ramp of the former pulse source did. The
+pulse source set four breakpoints a period. The ring case ends a little after
+the slowest ring of each corner closes its fifth period (fring 1350, 1550 and
+1900 MHz at ss, tt and ff). The step rules, reset holds and k sweep are
+unchanged, and every k is judged at 800 and 1000 MHz and k = 0 to 4 from the
+ring at both temperature ends.
 
-=============================================  ===================================  ========
-Change                                         Effect                               Kept
-=============================================  ===================================  ========
-KLU solver (``.options klu``)                  same points and figures, CPU time    yes
-                                               92.8 to 57.8 s
-Bias, pump and ring left out (scratch copy)    CPU time 92.8 to 73.2 s              no
-Time step 1/12 of a period instead of 1/50     23 % fewer points, least clear       no
-                                               margin at 1000 MHz 240.1 to 229.0 ps
-=============================================  ===================================  ========
+The table gives single divider bench runs by signoff sim (schematic, nominal),
+with other simulations sharing the machine, so CPU times are a little high.
 
-The ring case needs the bias, pump and ring in the same deck, and ngspice's ``.if`` cannot
-leave them out of the other runs, so they stay. The coarser step moved a margin by 11 ps, so
-the step stays at 1/50 of a period.
+==============  ==========  ===========  ==============  ===============
+Corner          Deck        CPU time, s  Set margin, ps  Clear margin, ps
+==============  ==========  ===========  ==============  ===============
+ss, -40 C       former      165          133.02          122.71
+ss, -40 C       present     about 93     133.13          123.48
+tt, 125 C       former      152          128.29          109.67
+tt, 125 C       present     about 103    127.71          110.13
+ff, -40 C       present     162          78.91           79.85
+==============  ==========  ===========  ==============  ===============
 
-The bench now does each piece of work once. The ring runs at its full amplitude within 2 ns
-of its supply ramp, so the chain is held in reset for 6 ns instead of 15 ns, and its run
-closes five periods (k = 0 to 4) at the slowest ring (1304 MHz at ss, 125 °C). Every k that
-a source run does not judge counts as a ratio error.
+The present ss and tt times are half of one signoff sim call over both
+temperatures (185 and 207 s). The ff run predates the per-corner fring. Every
+run met divider_count and divider_overspeed with 0 errors. The source runs'
+own clear margins moved by up to 7 ps (ss, -40 C, 800 MHz, 376.7 to 369.7 ps)
+with the edge shape, and the least margins come from the ring case. The cut
+is about 0.6 to 0.7 of the former CPU time a run, short of 0.6 at tt.
 
-A first form split the k sweep between the two source runs (odd k at 800 MHz, even k at
-1000 MHz) and judged k = 1 to 4 from the ring, 259 ns in all. That left half the cases of the
-row's sweep out, so every k is judged again at both clocks, and the cost is carried in the CI
-budget instead. With KLU and the short reset the present form took 190 s of CPU time at ss,
--40 °C (signoff sim, schematic, nominal, other simulations sharing the machine), and met
-every row there.
-
-The table gives the run times of the first bench, the split form and the present form, each
-one divider bench run by signoff sim (schematic, nominal) with other simulations sharing the
-machine at a load of 6 to 11 on 8 cores, so wall times are long and the CPU times compare
-better. The first bench at ss, 125 °C was run with the present former.
-
-==========  ================  ===============  ==============
-Corner      Bench             Wall time, s     CPU time, s
-==========  ================  ===============  ==============
-ss, 125 °C  first             293              192
-tt, -40 °C  split             177              121
-tt, 125 °C  split             159              103
-ss, -40 °C  split             127              110
-ss, 125 °C  split             120              102
-ff, -40 °C  split             179              129
-ff, 125 °C  split             150              103
-ss, -40 °C  present           191              190
-==========  ================  ===============  ==============
-
-The split form cut the CPU time to 0.53 of the first bench's at ss, 125 °C, and the present
-form costs about 1.7 times the split form. The sweep itself sets the floor, 162 oscillator
-periods for the nine k at 800 and 1000 MHz with 50 steps a period.
+Under the break-before-make fault the div2 rows pass at tt (div2_iq_high
+0.16 ps, div2_start 0 at -40 and 125 C) and div2_iq_high passes at ss
+(2.08 ps), so the fault stays on divider_count. At ss, -40 C the div2 start
+case did not finish in 5 minutes under the fault. The former deck under the
+fault took 144 s at ss, -40 C and failed divider_count with 18 errors.
