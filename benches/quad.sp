@@ -11,20 +11,31 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 * Each run counts the ring before the first decision, takes the band that the
 * logic's search would choose and moves vctl to where the loop holds
 * 1000 MHz, so the trim runs on a part that is settled before its first
-* decision. A tdrift other than 999 moves the
-* part to that temperature after the trim, where the code follows by single
-* codes.
-.param bstart  = {vdd < 1.75 ? 0 : vdd > 1.85 ? 7 : 3}
-.param vstart  = {vdd > 1.85 ? 0.82 : 0.85}
-.param railic  = {vdd < 1.75 ? 0.675 : vdd > 1.85 ? 0.907 : 0.788}
-.param servoic = {vdd < 1.75 ? 1.017 : vdd > 1.85 ? 0.887 : 0.951}
+* decision. A tdrift other than 999 moves the part to that temperature after
+* the trim, where the code follows by single codes.
+*
+* The start levels are those of the nominal part at each corner, read from
+* the runs' own start records: cold for the drift case's trim at -40 C, and
+* vhot, railhot and servohot for its tracking at 125 C, vhot as a move from
+* the trim's vctl.
+.param tdrift  = 999
+.param cold    = {tdrift < 999 ? 1 : 0}
+.param bstart  = {vdd < 1.75 ? 0 : vdd > 1.85 ? 8 : 3}
+.param vstart  = {vdd < 1.75 ? (cold ? 0.71 : 0.80) : 0.83}
+.param railic  = {vdd < 1.75 ? (cold ? 0.667 : 0.672) : vdd > 1.85 ? 0.897 : (cold ? 0.779 : 0.785)}
+.param servoic = {vdd < 1.75 ? (cold ? 1.022 : 1.07) : vdd > 1.85 ? 0.911 : (cold ? 0.967 : 0.95)}
+.param vhot    = {vdd < 1.75 ? -0.022 : vdd > 1.85 ? -0.19 : -0.063}
+.param railhot = {vdd < 1.75 ? 0.674 : vdd > 1.85 ? 0.887 : 0.777}
+.param servohot = {vdd < 1.75 ? 1.057 : vdd > 1.85 ? 0.914 : 0.962}
 .param tcode   = 32
 .param kcode   = 8
-.param tdrift  = 999
 .csparam bstart  = {bstart}
 .csparam vstart  = {vstart}
 .csparam railic  = {railic}
 .csparam servoic = {servoic}
+.csparam vhot    = {vhot}
+.csparam railhot = {railhot}
+.csparam servohot = {servohot}
 .csparam tdrift  = {tdrift}
 .csparam supply  = {vdd}
 
@@ -41,26 +52,57 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 * wait = tau*ln(step/residual), with step the code step times codestep, or
 * start for the first decision. tau is the qsense bench's settling time of a
 * 3 deg step to 0.1 deg over ln(30), with a tenth added; the drift case takes
-* the slow value, because it tracks at 125 C. start bounds the averagers'
-* distance from their settled level after div_rst.
+* the slow value, because it tracks at 125 C.
+*
+* start bounds the averagers' distance from their settled level when div_rst
+* falls. It is push, the reset's push upwards (the XOR is high while div_rst
+* is held) and the divide-by-2's first cycles, plus the untrimmed error,
+* which the post holds below start less push. The phases start at their
+* reset levels, so div_rst is held for one ring cycle only. push is the
+* largest measured at ss and ff, -40 C to 125 C, taken back to the release on
+* tau from 0.3 of the first wait on, where the first early read falls.
 .param tau      = {vdd < 1.75 || tdrift < 999 ? 16.8n : vdd > 1.85 ? 9.1n : 12.3n}
 .param residual = 0.1
 .param codestep = 0.6
-.param start    = 70
+.param push     = 30
+.param start    = 34
 .param hold     = 5n
-.param trel     = 4n
+.param trel     = 1n
 .param tprobe   = 25n
 .param window   = 24n
 .param tracks   = 12
 .csparam tau      = {tau}
 .csparam residual = {residual}
 .csparam codestep = {codestep}
+.csparam push     = {push}
 .csparam start    = {start}
 .csparam hold     = {hold}
 .csparam trel     = {trel}
 .csparam tprobe   = {tprobe}
 .csparam window   = {window}
 .csparam tracks   = {tracks}
+
+* Early decisions
+* The comparator is clocked before the full wait once the settled decision's
+* sign is certain: the averagers' difference must exceed offset plus what the
+* steps moving against it can still take away. A step moves the difference
+* monotonically, up for a higher code, and what remains is below spread times
+* the step decaying on tau (the three sections peak at 1.2). The reset's push
+* is upward and below start. offset is 5 sigma of the comparator's pair and
+* latch with twice the largest ripple, plus 0.25 deg for the comparator's
+* memory of its last decision (ss and ff records), and degv lies above the
+* sensor's gain.
+* kick bounds the comparator's kickback on the averagers, which leaves up to
+* 0.2 deg against each decision (ss and ff records). The difference is read
+* at every tenth of the full wait from 0.3 on.
+.param offset = 1.1
+.param spread = 1.5
+.param degv   = 0.025
+.param kick   = 0.4
+.csparam offset = {offset}
+.csparam spread = {spread}
+.csparam degv   = {degv}
+.csparam kick   = {kick}
 
 .func bit(n, i) {floor(n / pwr(2, i)) - 2 * floor(n / pwr(2, i + 1))}
 
@@ -203,6 +245,7 @@ cw_d270 dummy270 0 20f
 .ic v(p0)=0 v(p90)={vdd} v(p180)={vdd} v(p270)=0
 
 .save v(osc) v(iq_i) v(iq_q) v(iq_late) v(vmid) v(xring.rail) v(xring.vdcc)
+.save v(xqsense.xor_avg) v(xqsense.xnor_avg)
 .options klu
 
 .control
@@ -212,9 +255,10 @@ set wr_vecnames
 * -----------------------------------------------------------------------------
 * Schedule
 * -----------------------------------------------------------------------------
-* Decision times from the rule above. The search steps by 16, 8, 4, 2 and 1
-* codes; each tracking decision follows a step of one code and waits at least
-* for the measuring window. The drift case tracks from its first decision.
+* Full waits from the rule above, which bound the run and give the worst
+* residual. The search steps by 16, 8, 4, 2 and 1 codes; each tracking
+* decision follows a step of one code and waits at least for the measuring
+* window. The drift case tracks from its first decision.
 let mid      = supply/2
 let codes    = vector(6)
 let codes[0] = 0
@@ -277,7 +321,8 @@ let passes = 1
 if tdrift < 999
   let passes = 2
 end
-echo "" > quad_windows.txt
+echo "start $&start" > quad_windows.txt
+echo "push $&push" >> quad_windows.txt
 
 * -----------------------------------------------------------------------------
 * Trim at the corner temperature, then tracking at tdrift
@@ -290,6 +335,9 @@ while pass < passes
   else
     let when = driftwhen
     let search = 0
+    let vset  = vset + vhot
+    let rail  = railhot
+    let servo = servohot
   end
   let steps = length(when)
 
@@ -306,6 +354,10 @@ while pass < passes
   let bandfixed = 0
   let lastband  = -1
   let lastfmid  = 0
+  let lastfnow  = 0
+  let lastvset  = 0
+  let lastrail  = 0
+  let lastservo = 0
   while started = 0
     alterparam bstart = $&band
     alterparam vstart = $&vset
@@ -318,18 +370,8 @@ while pass < passes
     end
     delete all
     stop when time = $&tprobe
-    let n = 0
-    while n < steps
-      let t = when[n] + hold
-      stop when time = $&t
-      let n = n + 1
-    end
-    let tpulse = when[0]
-    let edge1 = tpulse + 200p
-    let edge2 = tpulse + hold
-    let edge3 = tpulse + hold + 200p
-    alter @vcmp[pwl] = [ 0 0 $&tpulse 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
-    let tend = when[steps - 1] + hold + 1n
+    alter @vcmp[pwl] = [ 0 0 1u 0 ]
+    let tend = when[steps - 1] + hold + 101n
     tran 20p $&tend 0 20p
 
     let tfrom = tprobe - 12n
@@ -343,8 +385,12 @@ while pass < passes
     * The search counts at vmid and keeps the nearer of two neighbours, which
     * are about a bandstep apart. A step back to the band counted just before
     * compares the two counts instead, as the search's last choice does, and
-    * fixes the band. The drift case keeps the band of its trim.
+    * fixes the band. A step back takes vctl from that band's own count and
+    * its rail and servo levels, so it is not counted again at a vctl that the
+    * other band's count and the ratio put off. The drift case keeps the band
+    * of its trim.
     let step = 0
+    let back = 0
     if (pass eq 0) & (bandfixed eq 0)
       if fmid > 2000/(1 + bandstep) & band < 15
         let step = 1
@@ -355,12 +401,12 @@ while pass < passes
       if (step ne 0) & ((band + step) eq lastband)
         if abs(fmid - 1000) le abs(lastfmid - 1000)
           let step = 0
+        else
+          let back = 1
         end
         let const.bandfixed = 1
       end
     end
-    let const.lastband = band
-    let const.lastfmid = fmid
     let fband = fnow
     if step = 1
       let fband = fnow*bandstep
@@ -369,6 +415,17 @@ while pass < passes
       let fband = fnow/bandstep
     end
     let vnew = vset + (1000/fband - 1)/gain
+    let backrail  = lastrail
+    let backservo = lastservo
+    if back
+      let vnew = lastvset + (1000/lastfnow - 1)/gain
+    end
+    let const.lastband  = band
+    let const.lastfmid  = fmid
+    let const.lastfnow  = fnow
+    let const.lastvset  = vset
+    let const.lastrail  = railnow
+    let const.lastservo = servonow
     let vnew = vnew - (vnew - 1.25)*(vnew gt 1.25)
     let vnew = vnew - (vnew - 0.45)*(vnew lt 0.45)
     let redo = (step ne 0) | (abs(railnow - rail) gt 0.02) | (abs(servonow - servo) gt 0.02) | (abs(vnew - vset) gt 0.03)
@@ -386,28 +443,119 @@ while pass < passes
       let const.vset  = vnew
       let const.rail  = railnow
       let const.servo = servonow
+      if back
+        let const.rail  = backrail
+        let const.servo = backservo
+      end
       destroy all
     else
       let const.started = 1
       let const.vset = vnew
       alter vvctl dc = $&vnew
-      resume
     end
   end
 
   * Decisions
-  let weight   = 32
-  let first    = -1
-  let done     = 0
-  let moves    = 0
-  let counted  = 0
-  let pinned   = 0
+  * Each decision is scheduled from the last code step (tstep). boundup and
+  * bounddown bound what the steps moving up and down can still move, and
+  * boundrule is the rule's bound without spread, all at tstep. The full wait
+  * is the rule's, or longer where an early decision left an earlier step's
+  * residual above the schedule's worst.
+  let weight     = 32
+  let first      = -1
+  let done       = 0
+  let moves      = 0
+  let counted    = 0
+  let pinned     = 0
   let unfinished = 0
-  let lastmove = -1
+  let lastmove   = -1
+  let tstep      = trel
+  let stepsize   = start
+  let boundup    = 0
+  let bounddown  = start
+  let boundrule  = start
+  let tprev      = 0
+  let early      = 0
+  let earlyworst = 1000
+  let missed     = 0
+  let reads      = vector(7)
+  let reads      = 0.3 + 0.1*reads
   let n = 0
   while done = 0
+    let tfull = tstep + tau*ln(stepsize/residual)
+    let tcap  = tstep + tau*ln(boundrule/worst)
+    if tcap > tfull
+      let tfull = tcap
+    end
+    let tfirst = tstep
+    if n ge search
+      if n > 0
+        let tfirst = tprev + window
+        if tfull < tprev + trackgap
+          let tfull = tprev + trackgap
+        end
+      end
+    end
+
+    * early reads
+    let taken = 0
+    let spare = 0
+    let diff  = 0
+    let tdec  = tfull
+    let m = 0
+    while m < length(reads)
+      if taken = 0
+        let tcheck = tstep + reads[m]*(tfull - tstep)
+        if tcheck < tfirst
+          let tcheck = tfirst
+        end
+        let tlast = time[length(time) - 1]
+        if (tcheck < tfull - 2n) & (tcheck > tlast + 100p)
+          stop when time = $&tcheck
+          resume
+          let tnow  = time[length(time) - 1]
+          let diff  = (v(xqsense.xor_avg)[length(time) - 1] - v(xqsense.xnor_avg)[length(time) - 1])/(degv*supply/1.8)
+          let decay = exp(-(tnow - tstep)/tau)
+          let spare = diff - bounddown*decay - offset
+          if -diff - boundup*decay - offset > spare
+            let spare = -diff - boundup*decay - offset
+          end
+          if spare > 0
+            let taken = 1
+            let tdec  = tnow + 100p
+          end
+        end
+      end
+      let m = m + 1
+    end
+
+    * difference as the comparator is clocked
+    let atdec = diff
+    let tlast = time[length(time) - 1]
+    if (taken = 0) & (tdec - 100p > tlast + 100p)
+      let tcheck = tdec - 100p
+      stop when time = $&tcheck
+      resume
+      let atdec = (v(xqsense.xor_avg)[length(time) - 1] - v(xqsense.xnor_avg)[length(time) - 1])/(degv*supply/1.8)
+    end
+
+    let edge1 = tdec + 200p
+    let edge2 = tdec + hold
+    let edge3 = tdec + hold + 200p
+    alter @vcmp[pwl] = [ 0 0 $&tdec 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
+    stop when time = $&edge2
+    resume
+
     let late = v(iq_late)[length(time) - 1] gt mid
-    let tdec = when[n]
+    if taken
+      let early = early + 1
+      if spare < earlyworst
+        let earlyworst = spare
+      end
+      if late ne (diff gt 0)
+        let missed = missed + 1
+      end
+    end
     if n = 0
       let tfrom = tdec - 12n
       meas tran tcyc trig v(osc) val=$&mid td=$&tfrom rise=1 targ v(osc) val=$&mid td=$&tfrom rise=9
@@ -416,6 +564,7 @@ while pass < passes
         wrdata quad_untrimmed.txt v(iq_i) v(iq_q)
       end
     end
+    let oldcode = code
 
     * search: a late Q drops the bit under trial
     if n < search
@@ -456,16 +605,34 @@ while pass < passes
       let rest = floor(rest/2)
       let b = b + 1
     end
-    echo "pass $&pass decision $&n at $&tdec late $&late code $&code"
-    if done = 0
-      let tpulse = when[n + 1]
-      let edge1 = tpulse + 200p
-      let edge2 = tpulse + hold
-      let edge3 = tpulse + hold + 200p
-      alter @vcmp[pwl] = [ 0 0 $&tpulse 0 $&edge1 $&supply $&edge2 $&supply $&edge3 0 ]
-      resume
+    echo "pass $&pass decision $&n at $&tdec late $&late code $&code early $&taken diff_deg $&diff spare_deg $&spare read_deg $&atdec"
+
+    * bounds at the new step
+    * The comparator's kickback moves the difference against its decision by
+    * up to 0.2 deg, which the averagers then return on tau.
+    let tmove = tdec + hold
+    if code ne oldcode
+      let decay     = exp(-(tmove - tstep)/tau)
+      let stepsize  = abs(code - oldcode)*codestep
+      let boundup   = boundup*decay + spread*stepsize*(code gt oldcode)
+      let bounddown = bounddown*decay + spread*stepsize*(code lt oldcode)
+      let boundrule = boundrule*decay + stepsize
+      let tstep     = tmove
     end
+    let grow      = exp((tmove - tstep)/tau)
+    let boundup   = boundup + kick*late*grow
+    let bounddown = bounddown + kick*(1 - late)*grow
+    let tprev = tdec
     let n = n + 1
+  end
+  if pass = 0
+    echo "early_decisions = $&early"
+    echo "early_spare_deg = $&earlyworst"
+    echo "early_missed = $&missed"
+  else
+    echo "drift_early_decisions = $&early"
+    echo "drift_early_spare_deg = $&earlyworst"
+    echo "drift_early_missed = $&missed"
   end
 
   * frequency over the measuring window

@@ -255,6 +255,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_report_needs_both_cases(tmp_path):
+    (tmp_path / "quad_windows.txt").write_text("start 34\npush 30\n")
     write(tmp_path / "quad_trimmed.txt")
     with pytest.raises(quadmeas.MeasureError):
         quadmeas.report(str(tmp_path), VDD)
@@ -263,3 +264,48 @@ def test_report_needs_both_cases(tmp_path):
     assert "iq_error_untrimmed_deg = 1.8" in lines
     assert "iq_mean_untrimmed_deg = 0.9" in lines
     assert not any("drift" in line for line in lines)
+
+
+# -----------------------------------------------------------------------------
+# First wait's bound on the untrimmed error
+# -----------------------------------------------------------------------------
+# Both Q edges 20 ps late put 3.6 deg on the mean, 50 ps late 9 deg.
+@pytest.mark.parametrize("shift, passes", [(20e-12, True), (-20e-12, True),
+                                           (50e-12, False), (-50e-12, False)])
+def test_untrimmed_mean_inside_the_start_bound(tmp_path, shift, passes):
+    (tmp_path / "quad_windows.txt").write_text("start 34\npush 30\n")
+    write(tmp_path / "quad_trimmed.txt")
+    write(tmp_path / "quad_untrimmed.txt", q_rise_shift=shift, q_fall_shift=shift)
+    if passes:
+        lines = quadmeas.report(str(tmp_path), VDD)
+        assert f"iq_mean_untrimmed_deg = {degrees(shift):.6g}" in lines
+    else:
+        with pytest.raises(quadmeas.MeasureError):
+            quadmeas.report(str(tmp_path), VDD)
+
+
+def test_bound_is_start_less_push(tmp_path):
+    # 3.6 deg passes a bound of 4 and fails one of 3
+    write(tmp_path / "quad_trimmed.txt")
+    write(tmp_path / "quad_untrimmed.txt", q_rise_shift=20e-12, q_fall_shift=20e-12)
+    (tmp_path / "quad_windows.txt").write_text("start 34\npush 31\n")
+    with pytest.raises(quadmeas.MeasureError):
+        quadmeas.report(str(tmp_path), VDD)
+    (tmp_path / "quad_windows.txt").write_text("push 30\nstart 34\n")
+    quadmeas.report(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("text", ["start 34\n", "push 30\n", ""])
+def test_report_without_start_bound_fails(tmp_path, text):
+    (tmp_path / "quad_windows.txt").write_text(text)
+    write(tmp_path / "quad_trimmed.txt")
+    write(tmp_path / "quad_untrimmed.txt")
+    with pytest.raises(quadmeas.MeasureError):
+        quadmeas.report(str(tmp_path), VDD)
+
+
+def test_report_without_windows_file_fails(tmp_path):
+    write(tmp_path / "quad_trimmed.txt")
+    write(tmp_path / "quad_untrimmed.txt")
+    with pytest.raises(quadmeas.MeasureError):
+        quadmeas.report(str(tmp_path), VDD)

@@ -150,15 +150,29 @@ DRIFT = ("iq_error_deg", "iq_mean_deg", "iq_pattern_deg", "iq_half_high_deg",
          "duty_error_pct", "fout_mhz", "fout_error_pct")
 
 
+def start_bound(windows, path):
+    """Largest untrimmed mean spacing that the deck's first wait covers: its
+    start bound less the reset's push."""
+    if "start" not in windows or "push" not in windows:
+        raise MeasureError(f"{path}: no start and push bound for the first wait")
+    return windows["start"] - windows["push"]
+
+
 def report(folder, vdd):
     lines = []
-    windows = read_windows(os.path.join(folder, "quad_windows.txt"))
+    windows_path = os.path.join(folder, "quad_windows.txt")
+    windows = read_windows(windows_path)
+    bound = start_bound(windows, windows_path)
     for name, suffix, required, turn in CASES:
         path = os.path.join(folder, name)
         if not required and not os.path.exists(path):
             continue
         figures = measure(path, vdd)
         if suffix == "_untrimmed":
+            # the first decision's wait holds only for an error inside its bound
+            if abs(figures["iq_mean_deg"]) > bound:
+                raise MeasureError(f"{path}: untrimmed mean {figures['iq_mean_deg']:.3g} deg "
+                                   f"lies outside the first wait's {bound:.3g} deg")
             figures = {key: figures[key] for key in SHORT}
         elif suffix == "_drift":
             figures = {key: figures[key] for key in DRIFT}
