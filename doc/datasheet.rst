@@ -157,13 +157,8 @@ nanoseconds through its V-to-I. The model includes that lag, which costs 3 to
 The rows of the specification and of the project's configuration are given
 below, each as the worst figure at the corner over its temperature ends or
 mismatch samples. They come from one whole sign-off run (``.ci/run``) on a
-clean clone of this design before its last two mends, the quad bench's phase
-start and the divider measurement's reading of a glitch on fb, which only the
-planted break-before-make fault makes. The quadrature rows (spacing, duty,
-frequency and the drift case) come from the quad bench run by
-``signoff sim`` with 16 samples at each corner after its phases were started at
-their reset levels, because three ff samples of the whole run lost their
-operating point without it. Figures are from the schematic unless marked
+clean clone of this design, after the benches were shortened (settled starts,
+early sensor decisions and shorter windows). Figures are from the schematic unless marked
 model. A row marked pending stands in the pending list with its reason.
 
 ================================================= ============== ============== ============== ================
@@ -175,42 +170,42 @@ least band overlap, -40 and 125 °C, %             8.76           8.34          
 ring duty error, -40 and 125 °C, %                0.69           0.82           0.36           ≤ 1.5
 ratio errors, every k, 800 and 1000 MHz           0              0              0              0
 ratio errors, ring at band 0, vctl at vdd         0              0              0              0
-least set margin, -40 and 125 °C, ps              102.2          133.0          78.5           ≥ 30
-least clear margin, -40 and 125 °C, ps            101.7          117.1          79.6           ≥ 30
-I/Q spacing after trim, 16 samples, deg           1.72           1.91           1.87           ≤ 3
-I/Q spacing before trim, 16 samples, deg          2.91           3.32           3.53           printed
-duty error, 16 samples, %                         0.38           1.08           0.98           ≤ 1.5
-output frequency error at the measurement, %      0.18           0.32           0.28           ≤ 0.5
-spacing trimmed at -40 °C, read at 125 °C, deg    0.77           0.47           1.22           ≤ 3
-sensor decision offset, sigma of 16 samples, deg  0.237          0.263          0.194          ≤ 0.35
-crossover, MHz (model)                            1.91 to 2.12   1.79 to 1.95   1.92 to 2.22   1.5 to 3
+least set margin, -40 and 125 °C, ps              102.9          133.1          78.6           ≥ 30
+least clear margin, -40 and 125 °C, ps            101.4          117.2          80.4           ≥ 30
+I/Q spacing after trim, 16 samples, deg           1.91           1.91           1.86           ≤ 3
+I/Q spacing before trim, 16 samples, deg          3.40           3.56           4.91           printed
+duty error, 16 samples, %                         0.43           1.13           0.96           ≤ 1.5
+output frequency error at the measurement, %      0.16           0.32           0.39           ≤ 0.5
+spacing trimmed at -40 °C, read at 125 °C, deg    0.73           0.52           1.00           ≤ 3
+sensor decision offset, sigma of 16 samples, deg  0.213          0.258          0.194          ≤ 0.35
+crossover, MHz (model)                            1.96 to 2.12   1.79 to 1.95   1.92 to 2.21   1.5 to 3
 phase margin, deg (model)                         53.5           53.6           52.4           ≥ 50
 lock from reset, µs (model)                       9.40           9.40           10.68          ≤ 15
-drift margin, % (model, stretch)                  2.15           1.54           -0.94          ≥ 0
-lock from preset, ratio 18, µs                    0.20           0.38           0.38           ≤ 10
-reference spur, dBc                               -62.94         -60.19         -58.95         ≤ -35
-model against loop, ratio step, %                 2.74           2.81           2.63           ≤ 20
+drift margin, % (model, stretch)                  2.18           1.54           -0.94          ≥ 0
+lock from preset, ratio 18, µs                    0.22           0.24           0.28           ≤ 10
+reference spur, dBc                               -66.02         -61.76         -66.53         ≤ -35
+model against loop, ratio step, %                 2.71           3.02           2.39           ≤ 20
 least vctl after drift, V                         0.668          0.517          0.581          ≥ 0.45
 largest vctl after drift, V                       0.980          1.098          1.041          ≤ 1.25
 least settled bias output, µA, -40 and 125 °C     8.28           7.20           9.86           ≥ 6
 largest settled bias output, µA, -40 and 125 °C   10.69          9.26           13.06          ≤ 15
 bias start-up, µs, -40 and 125 °C                 0.20           0.30           0.15           ≤ 0.6
 tail error after a power-down, %, -40 and 125 °C  0.08           0.25           0.09           ≤ 1
-largest trim step, ps, -40 and 125 °C             2.2            2.8            1.89           ≤ 3
+largest trim step, ps, -40 and 125 °C             2.14           2.79           1.86           ≤ 3
 least trim range each way, ps, -40 and 125 °C     51.1           62.5           43.8           ≥ 40
 codes stopping the fastest clock, -40 and 125 °C  0              0              0              0
 I and Q high-time difference, worst of 10, ps     0.52           2.49           2.08           ≤ 3
 start failures after reset, -40 and 125 °C        0              0              0              0
 ================================================= ============== ============== ============== ================
 
-At tt the lock bench gives lock from preset in 1.03 µs at ratio 16 and 1.07 µs
+At tt the lock bench gives lock from preset in 0.41 µs at ratio 16 and 0.59 µs
 at ratio 20 (limit 10 µs), and 4.39 mW at ratio 20 (limit 9 mW, stretch 6 mW).
 The logic bench runs 52 cases with no failure and finds no unknown output and
 no en edge during reset. The lock bench runs at tt only, at ratios 16 and 20, as
 its row asks. The loop rows come from one whole transistor run a corner (loop
 bench), with the logic in d_cosim driving en, from preset codes to lock and
 through a ratio write from 18 to 19. The model's error on that step is the
-largest difference between the model and the run over a 0.8 µs window, in
+largest difference between the model and the run over a 0.6 µs window, in
 phase error or in vctl, as a share of the run's own largest value (block
 description of the loop, section 4).
 
@@ -224,22 +219,22 @@ mean, and half the I−Q high-time difference.
 =============================================== ============ ========== ========== ==========
 Term                                            Allocation   tt         ss         ff
 =============================================== ============ ========== ========== ==========
-mean spacing after trim, worst, deg             0.54 + offs. 1.26       1.35       1.21
-mean spacing after trim, sigma, deg                          0.68       0.76       0.58
-comparator turning point in the chain, sigma    0.35         0.52       0.62       0.45
-sensor bench decision offset, sigma, deg        0.35         0.237      0.263      0.194
-rotation pattern, worst period over mean, deg   0.3          0.54       0.25       0.53
+mean spacing after trim, worst, deg             0.54 + offs. 1.29       1.26       1.16
+mean spacing after trim, sigma, deg                          0.69       0.65       0.60
+comparator turning point in the chain, sigma    0.35         0.53       0.52       0.45
+sensor bench decision offset, sigma, deg        0.35         0.213      0.258      0.194
+rotation pattern, worst period over mean, deg   0.3          0.38       0.28       0.72
 ripple at the decision, deg                     0.2 (with    ±0.034     ±0.014     ±0.086
 settling left at each decision, deg             settling)    0.11       0.11       0.11
-half the I−Q high-time difference, sigma, deg   0.5          0.34       0.43       0.28
-half the I−Q high-time difference, worst, deg                0.60       0.86       0.88
-drift after trim, -40 to 125 °C, tracked, deg   0.3 (supply) 0.77       0.47       1.22
-spacing after trim, worst of 16, deg            2.62         1.72       1.91       1.87
+half the I−Q high-time difference, sigma, deg   0.5          0.33       0.43       0.28
+half the I−Q high-time difference, worst, deg                0.60       0.85       0.86
+drift after trim, -40 to 125 °C, tracked, deg   0.3 (supply) 0.73       0.52       1.00
+spacing after trim, worst of 16, deg            2.62         1.91       1.91       1.86
 =============================================== ============ ========== ========== ==========
 
 The row is met at every corner. The largest term is the spread of the mean
 spacing after trim. The comparator's turning point in the chain varies by 0.45
-to 0.62° (sigma), about twice the decision offset that the sensor bench reads
+to 0.53° (sigma), about twice the decision offset that the sensor bench reads
 with its own sources, and the difference has not been traced (pending,
 quad_trim_drift and qsense_systematic_offset). The rotation pattern exceeds its
 0.3° at tt and ff. The supply drift after trim is not measured on its own, and
@@ -283,7 +278,7 @@ div8      33    counts the ring's fastest clock at every corner and
 obuf      8     I duty at the spine end 49.37 / 49.50 / 48.74 % at tt / ss /
                 ff, four buffers 1.61 mW at 500 MHz at tt (obuf)
 qsense    39    20.9 mV per degree, ripple ±0.034° at the decision, 3° step
-                settles to 0.1° in 38 ns, decision offset sigma 0.237° over
+                settles to 0.1° in 38 ns, decision offset sigma 0.213° over
                 16 samples (qsense, tt)
 ========= ===== ==============================================================
 
@@ -291,13 +286,13 @@ qsense    39    20.9 mV per degree, ripple ±0.034° at the decision, 3° step
 ====================
 
 The current of each supply domain in lock is given below, from the lock bench at
-tt (mean over the last 0.4 µs of each 1.6 µs run, schematic).
+tt (mean over the last 0.4 µs of each 1.2 µs run, schematic).
 
 ======= ============================================= ===============
 Domain  Blocks                                        Power
 ======= ============================================= ===============
-all     four domains, N = 16                          3.50 mW
-all     four domains, N = 20                          4.25 mW
+all     four domains, N = 16                          3.60 mW
+all     four domains, N = 20                          4.39 mW
 ======= ============================================= ===============
 
 The block current table of the specification is not made yet and stands in the

@@ -39,20 +39,21 @@ write are measured in every run and printed.
 Time             Event
 ================ ============================================================================
 0                operating point with en high and the bias settled, the bias's timer empty,
-                 vctl at the preset (by .ic), the codes at their preset and the dividers in
-                 reset
+                 vctl at the preset and the ring's tail rail, duty servo and output average
+                 at their running levels from the band deck (by .ic), the codes at their
+                 preset and the dividers in reset
 0 to 0.3 ns      reset of the logic and writes of RATIO (k = 4), BAND (searched band), TRIM
                  (32) and CTRL (band and trim overrides), on a 20 GHz bench clock
 0.29 ns          en from the logic's flop, set on the first bench clock edge after reset,
                  which starts the bias's bypass
-0.3 us           the logic's bias wait of 30 cycles on the bench clock ends and div_rst falls
-                 (release), after the bypass has taken the ring-start lift out of i_osc
+40 ns            the logic's bias wait on the bench clock ends and div_rst falls (release),
+                 from a ring that already runs at its settled frequency
 release + 1 ns   first reference edge, with 200 ps edges through 50 Ohm, and the first fb edge
                  1.20 ns late (it depends on the ring's phase at release)
 lock + 0.4 us    write of RATIO (k = 6) on the next reference falling edge, after every fb edge
                  has stayed within 80 ps of its reference edge for 0.4 us
 write + 60 ns    k changes at the next feedback-cycle boundary, as on the chip
-write + 0.92 us  end of the run
+write + 0.70 us  end of the run
 ================ ============================================================================
 
 The analog part starts from its operating point with the bias settled, so the logic's reset,
@@ -61,8 +62,10 @@ the first nanosecond the codes pass through zero and the logic's reset values, w
 are held in reset. d_cosim starts every output low in the operating point, so en leaves the host
 inverted and its bridge inverts it back. en is then high in the operating point, falls while the
 logic is in reset (to 0.04 V at tt) and rises at 0.29 ns on the logic's first clock edge, so the
-bias's timer starts there as on the chip. The ring starts from a held state (see the note on the
-ring-start lift), and the release waits 0.3 us for the bypass to settle i_osc. The logic drives
+bias's timer starts there as on the chip. The ring starts at its running levels, so the tail's gate
+charge does not kick i_osc (see the note on the ring-start lift), and the release comes at 40 ns.
+The run prints the ring's frequency change over the 12 ns before the release (ring_drift_pct,
+-0.02 / 0.05 / 0.19 % at tt / ss / ff). The logic drives
 hold low from the end of its bias wait on, so the deck ties that pin, and the pump keeps vctl at
 its preset. The vmid preset through hold is covered by the lock bench. The bypass ends about
 1.2 us after en, in the hold or the step response, where it moves the phase by less than 10 ps
@@ -162,48 +165,47 @@ of the two is ``model_error_pct``. The run folder keeps both trajectories side b
 The results are given in the table below. Every figure comes from the schematic (transistor
 netlists with junction areas, estimated wire loads and ground straps), in the loop bench's runs of
 this form at the corner's own supply and temperature (tt 1.8 V and 27 °C, ss 1.71 V and 125 °C,
-ff 1.89 V and -40 °C). At ff the first fb edge came only 36 ps late, so that run's start differs
-from its lock point mainly by vctl (preset 0.888 V, locked 0.936 V). The times are wall and CPU times of the whole bench, one ngspice thread, on
-a machine where about ten simulations shared eight cores, so they are longer than the same runs
-on an idle machine.
+ff 1.89 V and -40 °C). The preset vctl comes from the band deck, which reads the ring about 1 %
+fast, so every run also starts 35 to 48 mV below the vctl at which the loop holds ratio 18.
 
 ========================================= ========= ========= ========= ==================
 Figure                                    tt        ss        ff        Run
 ========================================= ========= ========= ========= ==================
 band                                      5         2         11        search at vmid
 bands_run                                 4         4         4         band deck
-vctl_model_18_v                           0.790     0.932     0.888     model
+vctl_model_18_v                           0.791     0.932     0.889     model
+rail_start_v                              0.780     0.651     0.888     band deck
+servo_start_v                             0.944     1.050     0.908     band deck
 en_rise_ns                                0.29      0.29      0.28      transistors
-release_us                                0.300     0.300     0.300     transistors
-phase_error0_ns                           1.20      1.38      0.04      transistors
-lock_us (limit 10)                        0.321     1.461     0.501     transistors
-write_us                                  1.091     2.211     1.231     transistors
-end_us                                    2.011     3.131     2.151     transistors
-vctl_18_v                                 0.820     0.942     0.936     transistors
+release_us                                0.040     0.040     0.040     transistors
+ring_drift_pct                            -0.024    0.049     0.186     transistors
+phase_error0_ns                           2.32      1.67      1.98      transistors
+lock_us (limit 10)                        0.221     0.241     0.281     transistors
+write_us                                  0.711     0.731     0.771     transistors
+end_us                                    1.411     1.431     1.471     transistors
+vctl_18_v                                 0.826     0.953     0.937     transistors
 count_errors                              0         0         0         transistors
-spur_dbc (limit -35)                      -51.02    -50.29    -52.21    transistors
+spur_dbc (limit -35)                      -66.02    -61.76    -66.53    transistors
 ground_ref_mv                             0.020     0.020     0.020     transistors
-ground_pp_mv                              2.30      2.33      3.08      transistors
-step_peak_ps                              3660      4195      3359      transistors
-model_step_peak_ps                        3598      4066      3343      model
-phase_error_diff_pct                      1.69      3.12      1.23      transistors, model
-vctl_diff_pct                             2.69      2.72      2.23      transistors, model
-model_error_pct (limit 20)                2.69      3.12      2.23      transistors, model
-Wall time of the bench, minutes           14.8      24.3      19.0
-CPU time of the bench, minutes            13.5      24.3      18.9
+ground_pp_mv                              2.45      2.34      3.00      transistors
+step_peak_ps                              3659      4192      3404      transistors
+model_step_peak_ps                        3599      4068      3373      model
+phase_error_diff_pct                      1.71      3.02      0.92      transistors, model
+vctl_diff_pct                             2.71      2.85      2.39      transistors, model
+model_error_pct (limit 20)                2.71      3.02      2.39      transistors, model
+CPU time of the bench, seconds            657       609       923
 ========================================= ========= ========= ========= ==================
 
-At tt the blocks took 95 s of CPU time, 62 s of it in the four band runs, against 207 s with the
-whole band table, and the transistor run took about 11.9 CPU-minutes for its 2.01 us. The first
-run with en from the logic, the 0.4 us hold and the 0.8 us window, but still the whole band table
-and the 40 ns release, locked in 0.841 us and took 24.3 minutes (21.0 CPU-minutes) on the same
-loaded machine (see the note on the whole-run time).
+The figures above come from the loop runs of the whole sign-off run after the settled start and
+the 0.6 us response window (``.ci/run`` on a clean clone, schematic), which had the machine to
+itself with eight simulations at a time. The response window holds both peaks and the decay out
+to 1.2 time constants of the slowest decay (0.33 us at ss). The history below records the
+earlier runs.
 
-At ss vctl did not keep its preset through the 0.3 us wait before the release. It rose from
-0.932 V to 1.669 V with hold low and the detector idle, so the loop started 0.7 V from its lock
-point and locked only after 1.461 us, which made the run 3.13 us long. The cause has not been
-found yet. At tt vctl stayed at its preset (0.7905 V at 0.29 us). Holding the pump's hold pin high
-through the wait, as the logic does in its bias wait, would preset vctl to vmid instead.
+In an earlier form of the run, at ss, vctl did not keep its preset through the 0.3 us wait
+before the release. It rose from 0.932 V to 1.669 V because the detector's latches came out of
+the operating point with up held, so the loop locked only after 1.461 us. The detector now starts
+idle by .ic (see the note on the loop detector's start).
 
 The step trajectories are drawn below by ``tools/stepplot.py`` from the same runs
 (``step_comparison.txt``). Solid lines are the transistor runs, dashed lines the model. At the end

@@ -29,13 +29,9 @@ as the model's. Nothing is drawn yet, so none comes from an extracted layout.
 
 The table below gives the main rows at each corner, as the worst figure over
 the corner's temperature ends or mismatch samples. Every figure comes from one
-whole sign-off run (`.ci/run` on a clean clone) of this design before its last
-two mends (the quad bench's phase start, and the divider measurement's reading
-of a glitch on fb, which only the planted fault makes), except the quadrature
-rows, which come from the quad bench run by `signoff sim` with 16
-samples at each corner after its last change (the phases start at their reset
-levels, which three ff samples of the whole run needed). The datasheet,
-section 6, has every row.
+whole sign-off run (`.ci/run` on a clean clone) of this design, after the
+benches were shortened (settled starts, early sensor decisions, shorter
+windows). The datasheet, section 6, has every row.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -43,17 +39,17 @@ section 6, has every row.
 | Least band overlap | 8.76 % | 8.34 % | 8.81 % | 5 % |
 | Divider ratio errors, every k at 800 and 1000 MHz, -40 and 125 °C | 0 | 0 | 0 | 0 |
 | Divider errors, ring at its fastest, -40 and 125 °C | 0 | 0 | 0 | 0 |
-| Crossover (model) | 1.91 to 2.12 MHz | 1.79 to 1.95 MHz | 1.92 to 2.22 MHz | 1.5 to 3 MHz |
+| Crossover (model) | 1.96 to 2.12 MHz | 1.79 to 1.95 MHz | 1.92 to 2.21 MHz | 1.5 to 3 MHz |
 | Phase margin (model) | 53.5° | 53.6° | 52.4° | 50° |
 | Lock from reset (model) | 9.40 µs | 9.40 µs | 10.68 µs | 15 µs |
-| Lock from preset, ratio 18, loop bench | 0.20 µs | 0.38 µs | 0.38 µs | 10 µs |
-| Reference spur, loop bench | -62.94 dBc | -60.19 dBc | -58.95 dBc | -35 dBc |
-| Model against loop, ratio step | 2.74 % | 2.81 % | 2.63 % | 20 % |
-| I/Q spacing after trim, 16 samples | 1.72° | 1.91° | 1.87° | 3° |
-| Output duty error, 16 samples | 0.38 % | 1.08 % | 0.98 % | 1.5 % |
-| Sensor decision offset, sigma of 16 samples | 0.237° | 0.263° | 0.194° | 0.35° |
+| Lock from preset, ratio 18, loop bench | 0.22 µs | 0.24 µs | 0.28 µs | 10 µs |
+| Reference spur, loop bench | -66.02 dBc | -61.76 dBc | -66.53 dBc | -35 dBc |
+| Model against loop, ratio step | 2.71 % | 3.02 % | 2.39 % | 20 % |
+| I/Q spacing after trim, 16 samples | 1.91° | 1.91° | 1.86° | 3° |
+| Output duty error, 16 samples | 0.43 % | 1.13 % | 0.96 % | 1.5 % |
+| Sensor decision offset, sigma of 16 samples | 0.213° | 0.258° | 0.194° | 0.35° |
 
-At tt the lock bench locks from preset in 1.03 µs at ratio 16 and 1.07 µs at
+At tt the lock bench locks from preset in 0.41 µs at ratio 16 and 0.59 µs at
 ratio 20, and the part draws 4.39 mW at 500 MHz at ratio 20 (limit 9 mW, stretch
 6 mW). The logic's self-checking bench runs 52 cases with no failure, and its
 reset test finds no unknown output and no en edge during reset. The loop bench
@@ -75,36 +71,33 @@ CI prints, so the sign-off verdict is SIGNOFF OPEN.
 
 The benches, with the number of runs CI makes (fault reruns included) and the
 wall time of a run in the whole sign-off run above, are given below. That run
-shared the machine with other simulations at a load of 10 to 16 on 8 cores,
-so its wall times are longer than CPU times. The loop bench measures its own
-CPU time, and the last column gives the CPU time a run took where it was
-measured (the loop bench's own figure, or `time` over a `signoff sim` of the
-bench, with other simulations sharing the machine).
+had the machine to itself and ran at most eight simulations at a time on eight
+cores, so a run's wall time is close to its CPU time (the loop bench measures
+its own, 609 to 923 s).
 
-| Bench | What a run does | Runs in CI | Wall time a run | CPU time a run |
-|---|---|---|---|---|
-| quad | settled ring to spines, the logic's search and tracking, 16 samples a corner, and the drift case | 48 + 3 | 104 to 402 s | about 170 s at ss |
-| loop | the blocks the comparison needs, the model, and the whole transistor loop with the logic in d_cosim | 3 | 3.8 to 26 min | 15.1 to 20.4 min |
-| lock | whole transistor loop from preset, 1.6 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 24.2 to 24.8 min | about 11 min |
-| divider | every k at 800 and 1000 MHz from dtrim, and the ring at its fastest, -40 and 125 °C | 6 + 6 (fault) | 348 to 544 s | 190 s at ss, -40 °C |
-| model | block measurements and the phase-domain model | 3 + 3 (fault) | 269 to 346 s | 117 to 159 s |
-| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 222 to 279 s | |
-| dtrim, dtrim_speed | every code from the ring; codes at the fastest clock | 6, 6 | 153 to 168 s, 37 to 62 s | |
-| drift | ring fed by the bias at both temperature ends | 3 | 154 to 167 s | |
-| qsense | decision offset on a skew ramp through the comparator, 16 samples a corner | 48 | 14 to 18 s | 8 to 13 s |
-| div2, bias | worst-period high times and the start case; currents after ramps and power-downs | 9, 6 | 31 to 52 s | |
-| logic | self-checking bench and reset test | 1 + 1 (fault) | 53 s | |
+| Bench | What a run does | Runs in CI | Wall time a run |
+|---|---|---|---|
+| quad | settled ring to spines, the logic's search with early decisions and its tracking, 16 samples a corner, and the drift case | 48 + 3 | 85 to 256 s |
+| loop | the blocks the comparison needs, the model, and the whole transistor loop with the logic in d_cosim, released at 40 ns from a settled ring | 3 | 611 to 926 s |
+| lock | whole transistor loop from preset, 1.2 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 478 s |
+| divider | the ring at its fastest, then every k at 800 and 1000 MHz from dtrim on the chain alone, -40 and 125 °C | 6 + 6 (fault) | 92 to 145 s |
+| model | block measurements and the phase-domain model | 3 + 3 (fault) | 94 to 117 s |
+| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 76 to 107 s |
+| dtrim, dtrim_speed | every code from the ring; codes at the fastest clock | 6, 6 | 55 to 62 s, 19 to 30 s |
+| drift | ring fed by the bias at both temperature ends | 3 | 49 to 79 s |
+| qsense | decision offset on a skew ramp through the comparator, 16 samples a corner | 48 | 5 to 7 s |
+| div2, bias | worst-period high times and the start case; currents after ramps and power-downs | 9, 6 | 15 to 29 s, 16 to 20 s |
+| logic | self-checking bench and reset test | 1 + 1 (fault) | 25 s |
 
-The run above ended in SIGNOFF FAIL, on two things since mended: three ff
-samples of the quad bench lost their operating point and were stopped, and the
-break-before-make fault gave no figure at ff, 125 °C, where a glitch left a
-feedback period too short for the divider measurement. So `.ci/run` stopped
-before printing its CPU time, and the whole run has not been repeated since.
-From the CPU times above the whole CI is estimated at about 290 CPU-minutes,
-over the 180 that it is budgeted (pending, ci_cpu_budget), mostly in the quad
-bench (about 125), the loop and lock benches (about 73) and the divider bench
-with its fault (about 38). `obuf`, `cp` and `pfd` have benches but no row, so
-sign-off does not run them.
+The runs of the clean design add up to 199 minutes of wall time, the quad
+bench 100, the loop bench 36 and the lock bench 16 of them. With the fault
+reruns, the tests and the set-up, `.ci/run` printed 225.9 CPU-minutes (224.7
+user, 1.2 system) and 2344 s of wall time. This is over the 180 CPU-minutes that CI is budgeted (pending, ci_cpu_budget).
+The earlier whole run took about 290. The records of each bench's changes give
+what is left: the quad bench's last search steps and tracking wait in full
+near the null, and the loop and lock runs are set by the lock, the 0.4 µs hold
+and the step response.
+`obuf`, `cp` and `pfd` have benches but no row, so sign-off does not run them.
 
 ## 2. Set-up and use
 
