@@ -20,7 +20,8 @@ scratch runs and added R35 to R40. R41 and R42 are failures found afterwards in
 the benches' own runs (a divide-by-2 that did not start, and a loop that did not
 lock at tt). A review of the calibrated loop ran its whole CI, read the
 quadrature bench's records of all 48 samples and ran copies of the
-divide-by-2, sensor and quadrature benches, and added R43 to R50. The table below gives each failing case, its severity, the fix taken into
+divide-by-2, sensor and quadrature benches, and added R43 to R50. R51 to R53
+are failures found afterwards in the shortened benches' own runs. The table below gives each failing case, its severity, the fix taken into
 the design, and the test or run that covers it, with the run's state in
 parentheses. "To come" marks a covering run that is not built yet, and every
 row or item not met stands in the pending list that CI prints.
@@ -542,7 +543,36 @@ The findings are listed in the order of the review.
        is left (0.22° of 0.26° at ss). A systematic offset of about -0.2°
        remains in the averages.
      - qsense bench, project row qsense_offset, sigma over 16 samples at tt,
-       ss and ff (0.237, 0.263 and 0.194° in the whole sign-off run, met).
+       ss and ff (0.213, 0.258 and 0.194° in the whole sign-off run after
+       the benches were shortened, met).
+   * - R51
+     - The loop and lock decks started the ring from its held operating
+       point. The tail rail's rise kicked i_osc, so the ring ran 10 to 20 %
+       fast for about 0.1 µs and settled over 0.3 µs, which the loop bench
+       waited out before its release.
+     - minor
+     - The decks start the ring's tail rail, duty servo and output average
+       at their running levels, read from the band deck at the preset vctl,
+       and the loop bench releases the divider at 40 ns.
+     - Loop bench at tt, ss and ff, lock bench at ratios 16 and 20 (whole
+       sign-off run, met; ring_drift_pct printed).
+   * - R52
+     - The ring and drift benches read the ring 4 to 5 % fast at -40 °C,
+       against the 0.8 % listed, from the same start kick.
+     - moderate
+     - None yet. A settled start kept i_osc flat but scattered the 0.45 V
+       readings by up to 1.2 % and would move the drift and bandwidth rows
+       by more than their margins, so it was left out.
+     - Ring and drift benches (pending, ring_start_settling).
+   * - R53
+     - In the quad bench's records the comparator turns about 0.2° later
+       after a late decision than after an early one, so the tracking walks
+       1 to 3 codes after the search even with 120 ns between decisions.
+     - minor
+     - None yet. The likely cause, the NAND latch loading the StrongARM's
+       outputs by the last decision, is read from the netlist and not
+       measured.
+     - Quad bench, read_deg of each decision (pending, quad_trim_drift).
 
 2. Checked without fault
 ========================
