@@ -103,11 +103,12 @@ clt  iq_late 0 5f
 * -----------------------------------------------------------------------------
 * Run: 20 ps steps, 50 an oscillator cycle at 1 GHz
 * -----------------------------------------------------------------------------
-* The run stops at 1.2 us, so a lock as late as 0.8 us, 0.2 us after the
-* later of the two ratios, still shows the 0.4 us of hold that lockmeas asks
-* for. Power is averaged over that hold, 20 whole reference periods in lock.
-* Only the vectors that the measures and the written table use are kept.
-.param tstop = 1.2u
+* Each run stops 0.1 us after lock and the 0.4 us of hold that lockmeas asks
+* for. Lock came at 0.41 us at ratio 16 and 0.59 us at ratio 20, and a run
+* that has not held lock by its end reads no lock and fails. Power is
+* averaged over the last 0.4 us, 20 whole reference periods in lock. Only the
+* vectors that the measures and the written table use are kept.
+.param tstop = {ratio < 18 ? 0.9u : 1.1u}
 .param thold = 0.4u
 .csparam tstop = {tstop}
 

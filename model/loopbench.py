@@ -39,12 +39,16 @@ TRIM_CODE = 32
 T_REF = loop.T_REF
 SPUR_PERIODS = 16
 
-# The window holds both peaks (phase error at 0.12 to 0.16 us, vctl at 0.25
-# to 0.29 us) and the decay after them on the filter zero's time constant
-# (0.33 us at ss). An error in that time constant makes its largest
-# difference about one time constant past the phase-error peak (0.49 us at
-# ss), so the window ends 0.1 us after that.
-T_RESPONSE = 0.6e-6
+# The response window holds both peaks (phase error at 0.12 to 0.16 us, vctl
+# at 0.25 to 0.29 us) and the phase error's decay after them. An error of up
+# to 50 % in the decay's time constant makes its largest difference 0.7 to
+# 1.22 time constants past the peak, so the window ends WINDOW_TAUS of the
+# model's own time constant past the model's peak, and at least two periods
+# past the vctl peak. The time constant is 0.17 us at ff and 0.33 us at ss,
+# so one window for every corner ran 0.25 us longer than needed at ff.
+WINDOW_TAUS = 1.25
+WINDOW_LONGEST = 1.0e-6
+DECAY_FIT = (0.7, 0.25)
 
 # The ring starts at its running tail rail, duty servo and output average,
 # read at the preset vctl from its band's deck, so no gate charge kicks i_osc
@@ -59,17 +63,17 @@ PHASE_OFFSET = 1.0e-9
 LOGIC_DELAY = 200e-12
 
 # The host writes the ratio once lock has held for HOLD_S and ends the run
-# RESPONSE_S later. A loop that never holds lock is written at WRITE_MAX_S.
-# The hold holds the spur window with four periods to spare and outlasts the
-# loop's slowest time constant (about 0.3 us), and lock is judged on
-# LOCK_HOLD_S of it, which leaves the host's edge placement a margin. The
-# first longer feedback period starts 2.5 reference periods after the write,
-# and two more periods leave the window's last fb and reference edges inside
-# the run.
+# the response window and TAIL_PERIODS later. A loop that never holds lock
+# is written at WRITE_MAX_S. The hold holds the spur window with four periods
+# to spare and outlasts the loop's slowest time constant (about 0.3 us), and
+# lock is judged on LOCK_HOLD_S of it, which leaves the host's edge placement
+# a margin. The first longer feedback period starts 2.5 reference periods
+# after the write, and 1.5 more leave the window's last fb and reference
+# edges inside the run.
 HOLD_S = 0.4e-6
 LOCK_HOLD_S = 0.39e-6
 WRITE_MAX_S = 2.8e-6
-RESPONSE_S = T_RESPONSE + 5 * T_REF
+TAIL_PERIODS = 4
 HOST_TOLERANCE_S = 80e-12
 
 
@@ -207,7 +211,7 @@ class BandCurves:
 # -----------------------------------------------------------------------------
 # Whole transistor run
 # -----------------------------------------------------------------------------
-def host_parameters(band):
+def host_parameters(band, window):
     ns = 1e9
     return {
         "BAND": band,
@@ -219,25 +223,26 @@ def host_parameters(band):
         "TOLERANCE_NS": f"{HOST_TOLERANCE_S * ns:.4f}",
         "HOLD_NS": f"{HOLD_S * ns:.4f}",
         "WRITE_MAX_NS": f"{WRITE_MAX_S * ns:.4f}",
-        "RESPONSE_NS": f"{RESPONSE_S * ns:.4f}",
+        "RESPONSE_NS": f"{(window + TAIL_PERIODS * T_REF) * ns:.4f}",
     }
 
 
-def compile_host(workdir, band):
+def compile_host(workdir, band, window):
     workdir.mkdir(parents=True, exist_ok=True)
     vvp = workdir / "digital.vvp"
-    overrides = [f"-Ploop_digital.{key}={value}" for key, value in host_parameters(band).items()]
+    overrides = [f"-Ploop_digital.{key}={value}" for key, value in host_parameters(band, window).items()]
     result = subprocess.run(["iverilog", "-g2012", "-s", "loop_digital", *overrides, "-o", str(vvp),
                              str(HOST), str(RTL)], capture_output=True, text=True)
     if result.returncode != 0:
         raise LoopError(f"iverilog failed on the logic and host:\n{result.stderr}")
 
 
-def run_transistor(workdir, band, vpreset, levels):
+def run_transistor(workdir, band, vpreset, levels, window):
     """Writes the deck with the corner's models and cells and its parameters
     into workdir, and runs it. levels holds the ring's running rail, servo
-    and avg voltages at vpreset."""
-    compile_host(workdir, band)
+    and avg voltages at vpreset. Returns the table's path and the run's CPU
+    seconds."""
+    compile_host(workdir, band, window)
     parameters = {
         "bcode": band,
         "tcode": TRIM_CODE,
@@ -248,7 +253,7 @@ def run_transistor(workdir, band, vpreset, levels):
         "avgic": levels["avg"],
         "tref": T_RELEASE + LOGIC_DELAY + FB_LATENCY - PHASE_OFFSET,
         "logic_delay": LOGIC_DELAY,
-        "tstop": WRITE_MAX_S + RESPONSE_S + 2 * T_REF,
+        "tstop": WRITE_MAX_S + window + (TAIL_PERIODS + 2) * T_REF,
     }
     text = "".join(f".param {key} = {value:.9g}\n" for key, value in parameters.items())
     (workdir / "loop_params.spice").write_text(text)
@@ -257,13 +262,16 @@ def run_transistor(workdir, band, vpreset, levels):
     lines = DECK.read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     (workdir / "transistor.sp").write_text(blocks.compose(lines[0], body + "\n"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(workdir / "transistor.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "transistor.sp"], cwd=workdir, stdout=log,
                                 stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = (workdir / "transistor.log").read_text()
     if result.returncode != 0 or any(blocks.ERROR_LINE.match(line) for line in text.splitlines()):
         raise LoopError(f"ngspice failed on {DECK.name} (see {workdir / 'transistor.log'})")
-    return workdir / "transistor.txt"
+    return workdir / "transistor.txt", cpu
 
 
 def read_run(path, vdd):
@@ -306,6 +314,14 @@ def start_drift(run, window=DRIFT_WINDOW_S):
     return 100 * (freqs[1] - freqs[0]) / freqs[1], levels[1] - levels[0]
 
 
+PHASES = ("start", "lock", "hold", "response")
+
+
+def phase_points(time, marks):
+    """Time points of the run between consecutive marks."""
+    return [int(np.sum((time >= start) & (time < stop))) for start, stop in zip(marks[:-1], marks[1:])]
+
+
 def count_errors(run, t_k, start):
     """Feedback periods from start on without exactly RATIO_FROM oscillator
     rising edges before the step and RATIO_TO from it on."""
@@ -330,10 +346,49 @@ def spur_window(run, locked_at):
 # -----------------------------------------------------------------------------
 # Step response against the model
 # -----------------------------------------------------------------------------
-def measured_step(run, t_write, oscillator_period):
+def response_window(time, phase_error, vctl, period=T_REF):
+    """Window after the step, in whole reference periods: WINDOW_TAUS decay
+    time constants past the phase error's peak, and two periods past vctl's
+    peak. The time constant is fitted to the log of the phase error while it
+    falls from DECAY_FIT[0] to DECAY_FIT[1] of its peak."""
+    time, error, vctl = (np.asarray(values, dtype=float) for values in (time, phase_error, vctl))
+    if not (len(time) == len(error) == len(vctl) and len(time) > 2
+            and np.all(np.isfinite(error)) and np.all(np.isfinite(vctl))):
+        raise LoopError("the model's step response is missing or not finite")
+    size = np.abs(error)
+    top = int(np.argmax(size))
+    peak = size[top]
+    after = np.arange(len(time)) > top
+    fallen = np.nonzero(after & (size < DECAY_FIT[1] * peak))[0]
+    if not peak > 0 or len(fallen) == 0:
+        raise LoopError("the model's phase error does not decay after its peak")
+    span = after & (np.arange(len(time)) < fallen[0]) & (size <= DECAY_FIT[0] * peak)
+    if np.sum(span) < 3:
+        raise LoopError("too few points in the model's phase-error decay")
+    slope = np.polyfit(time[span], np.log(size[span]), 1)[0]
+    if not slope < 0:
+        raise LoopError("the model's phase error does not decay after its peak")
+    tau = -1 / slope
+
+    vctl_peak = time[int(np.argmax(np.abs(vctl - vctl[0])))]
+    end = max(time[top] + WINDOW_TAUS * tau, vctl_peak + 2 * period)
+    window = math.ceil(end / period - 1e-9) * period
+    if window > WINDOW_LONGEST:
+        raise LoopError(f"the model's response needs a {window * 1e6:.2f} us window, over "
+                        f"{WINDOW_LONGEST * 1e6:.2f} us")
+    return window, tau
+
+
+def model_window(params, tuning, kvco):
+    grid = np.arange(0.0, WINDOW_LONGEST + 2 * T_REF, T_REF / 40)
+    response = loop.ratio_step(params, RATIO_FROM, RATIO_TO, kvco, grid, tuning=tuning)
+    return response_window(grid, response["phase_error_s"], response["vctl_v"])
+
+
+def measured_step(run, t_write, oscillator_period, window):
     reference, feedback = run["ref"], run["fb"]
     t_k = loopmeas.step_start(feedback, t_write, oscillator_period)
-    end = t_k + T_RESPONSE
+    end = t_k + window
     if feedback[-1] < end:
         raise LoopError("the run ends before the step response window does")
 
@@ -358,8 +413,8 @@ def measured_step(run, t_write, oscillator_period):
     }
 
 
-def model_step(params, tuning, kvco, measured):
-    grid = np.arange(-T_REF, T_RESPONSE + 2 * T_REF, T_REF / 40)
+def model_step(params, tuning, kvco, measured, window):
+    grid = np.arange(-T_REF, window + 2 * T_REF, T_REF / 40)
     response = loop.ratio_step(params, RATIO_FROM, RATIO_TO, kvco, grid, tuning=tuning)
     held = np.interp(measured["error_time"] + T_REF / 2, grid, response["phase_error_s"])
     before = loopmeas.period_average(grid, response["vctl_v"], np.array([-T_REF, 0.0]))[1][0]
@@ -410,6 +465,7 @@ def main():
         levels = curves.ring_levels(band, v_from)
         v_to = tuning.vctl_for(RATIO_TO * loop.F_REF)
         kvco = (RATIO_TO - RATIO_FROM) * loop.F_REF / (v_to - v_from)
+        window, tau = model_window(params, tuning, kvco)
     except (blocks.BenchError, startup.SequencerError, LoopError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         return 1
@@ -423,10 +479,13 @@ def main():
     print(f"vctl_model_19_v = {v_to:.4f}")
     for name, value in levels.items():
         print(f"{name}_start_v = {value:.4f}")
+    print(f"model_decay_us = {tau * 1e6:.4f}")
+    print(f"window_us = {window * 1e6:.4f}")
 
     # whole run: preset, lock, ratio write and response
     try:
-        run = read_run(run_transistor(workdir / "transistor", band, v_from, levels), vdd)
+        table, transistor_cpu = run_transistor(workdir / "transistor", band, v_from, levels, window)
+        run = read_run(table, vdd)
         release, write = run["release"], run["write"]
         drift_pct, i_osc_drift = start_drift(run)
         first = run["fb"][run["fb"] > release]
@@ -442,8 +501,8 @@ def main():
             raise LoopError(f"clk_i is not in lock in the spur window (carrier at bin {carrier})")
         ground_tone, ground_swing = loopmeas.reference_tone(run["time"], run["ground"], start, SPUR_PERIODS)
 
-        measured = measured_step(run, write, T_REF / RATIO_FROM)
-        model_error, model_vctl = model_step(params, tuning, kvco, measured)
+        measured = measured_step(run, write, T_REF / RATIO_FROM, window)
+        model_error, model_vctl = model_step(params, tuning, kvco, measured, window)
         error_pct, vctl_pct = compare(measured, model_error, model_vctl)
         write_comparison(workdir / "step_comparison.txt", measured, model_error, model_vctl)
         miscounts = count_errors(run, measured["t_k"], first[min(2, len(first) - 1)])
@@ -467,6 +526,13 @@ def main():
     print(f"model_step_peak_ps = {np.max(np.abs(model_error)) * 1e12:.2f}")
     print(f"phase_error_diff_pct = {error_pct:.3f}")
     print(f"vctl_diff_pct = {vctl_pct:.3f}")
+
+    # transistor run by phase, its CPU shared by time points
+    marks = [0.0, release, locked_at if locked_at is not None else release, write, run["time"][-1]]
+    print(f"transistor_cpu_s = {transistor_cpu:.1f}")
+    for name, (start, stop), points in zip(PHASES, zip(marks[:-1], marks[1:]), phase_points(run["time"], marks)):
+        print(f"phase {name:8s} {start * 1e6:7.4f} to {stop * 1e6:7.4f} us  points {points:6d}"
+              f"  cpu_s {transistor_cpu * points / len(run['time']):6.1f}")
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

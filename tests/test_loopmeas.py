@@ -453,3 +453,65 @@ def test_band_stopped_on_its_time_step_runs_again(monkeypatch, tmp_path):
     assert curves[8] == pytest.approx(1200e6 * 0.96 ** 8, rel=1e-6)
     assert curves.steps[8] == loopbench.BAND_STEPS_S[1]
     assert ran == [8]
+
+
+# -----------------------------------------------------------------------------
+# Response window from the model's step response
+# -----------------------------------------------------------------------------
+def step_response(tau, peak_at=0.14e-6, vctl_peak_at=0.26e-6, sign=1.0):
+    """Phase error held each reference period, rising to its peak and then
+    decaying with tau, and a vctl that peaks at vctl_peak_at."""
+    time = np.arange(0, 1.04e-6, 0.5e-9)
+    held = np.floor(time / 20e-9) * 20e-9
+    rise = np.clip(held / peak_at, 0, 1)
+    error = sign * 3e-9 * rise * np.exp(-np.clip(held - peak_at, 0, None) / tau)
+    vctl = 0.25 * np.exp(-((time - vctl_peak_at) / 0.2e-6) ** 2)
+    return time, error, vctl
+
+
+def test_window_ends_its_taus_past_the_peak():
+    window, tau = loopbench.response_window(*step_response(0.232e-6))
+    assert tau == pytest.approx(0.232e-6, rel=0.02)
+    assert window == pytest.approx(0.44e-6, abs=1e-12)
+
+
+def test_twice_the_time_constant_widens_the_window():
+    short, _ = loopbench.response_window(*step_response(0.15e-6, vctl_peak_at=0.2e-6))
+    long, _ = loopbench.response_window(*step_response(0.3e-6, vctl_peak_at=0.2e-6))
+    assert short == pytest.approx(0.34e-6, abs=1e-12)
+    assert long == pytest.approx(0.52e-6, abs=1e-12)
+
+
+def test_window_of_negative_error_is_the_same():
+    up, _ = loopbench.response_window(*step_response(0.24e-6))
+    down, _ = loopbench.response_window(*step_response(0.24e-6, sign=-1.0))
+    assert up == down
+
+
+def test_late_vctl_peak_sets_the_window():
+    window, _ = loopbench.response_window(*step_response(0.1e-6, vctl_peak_at=0.4e-6))
+    assert window == pytest.approx(0.44e-6, abs=1e-12)
+
+
+def test_window_over_its_bound_fails():
+    with pytest.raises(loopbench.LoopError):
+        loopbench.response_window(*step_response(0.7e-6))
+
+
+@pytest.mark.parametrize("garble", ["flat", "nan", "short"])
+def test_garbled_model_response_fails(garble):
+    time, error, vctl = step_response(0.24e-6)
+    if garble == "flat":
+        error = np.full_like(error, 1e-9)
+    elif garble == "nan":
+        error[100] = np.nan
+    else:
+        time = time[:-1]
+    with pytest.raises(loopbench.LoopError):
+        loopbench.response_window(time, error, vctl)
+
+
+def test_phase_points_split_the_run():
+    time = np.arange(0, 1e-6, 20e-12)
+    points = loopbench.phase_points(time, [0.0, 40e-9, 0.3e-6, 1e-6])
+    assert points == [2000, 13000, 35000]
