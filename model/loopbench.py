@@ -44,8 +44,8 @@ SPUR_PERIODS = 16
 # to 50 % in the decay's time constant makes its largest difference 0.7 to
 # 1.22 time constants past the peak, so the window ends WINDOW_TAUS of the
 # model's own time constant past the model's peak, and at least two periods
-# past the vctl peak. The time constant is 0.17 us at ff and 0.33 us at ss,
-# so one window for every corner ran 0.25 us longer than needed at ff.
+# past the vctl peak. The time constant is 0.18 us at ff and 0.33 us at ss,
+# and the window 0.36 and 0.58 us.
 WINDOW_TAUS = 1.25
 WINDOW_LONGEST = 1.0e-6
 DECAY_FIT = (0.7, 0.25)

@@ -133,3 +133,116 @@ before 0.19 us.
 Each 16 ps stop was at a corner of the band deck's vctl source (139 and
 177 ns), with the time step cut to 2e-23 s, so it points at the time grid
 meeting a breakpoint rather than at the circuit. It was not traced further.
+
+5. Run time by phase
+--------------------
+
+After the cut above the whole CI still took 225.9 CPU-minutes, 36 of them
+in the loop bench and 16 in the lock bench. The transistor run holds its
+time step at the 20 ps maximum nearly throughout (72393 points over 1.41 us
+at tt), so its CPU time divides over its phases as its time points do. The
+loop bench now prints that division (the ``phase`` lines, with
+``transistor_cpu_s``).
+
+The table gives the division of the transistor run in the whole sign-off
+run, CPU time being the bench's cpu_s less its block decks
+(``deck_cpu.txt``, 88, 78 and 94 s), shared by time points.
+
+==========  =================  =======  =======  =======  ==========
+Phase       Span at tt         tt       ss       ff       Share
+==========  =================  =======  =======  =======  ==========
+start       0 to 0.04 us       16 s     15 s     21 s     3 %
+lock        0.04 to 0.26 us    89 s     90 s     158 s    16 to 19 %
+hold        0.26 to 0.71 us    181 s    167 s    254 s    31 to 32 %
+response    0.71 to 1.41 us    283 s    260 s    395 s    48 to 50 %
+==========  =================  =======  =======  =======  ==========
+
+The response was the largest term. At every corner the run ended 0.6 us
+and five reference periods after the write. The window was set by the slowest corner, ss, whose decay time constant is
+0.33 us, while it is 0.24 us at tt and 0.17 us at ff. In the sign-off run
+the largest difference from the model came before 0.19 us at every corner.
+
+6. Changes of the third cut
+---------------------------
+
+The response window now ends 1.25 of the model's own decay time constant
+past the model's peak phase error, and at least two reference periods past
+its vctl peak, rounded up to whole reference periods. The model's step is
+computed from the corner's block measurements before the transistor run,
+and the bench prints the time constant (``model_decay_us``) and the window
+(``window_us``). An error of up to 50 % in the transistor loop's time
+constant makes its largest difference between 0.7 and 1.22 of the model's
+time constant past the peak, so it still falls inside the window. The
+time constant is fitted to the logarithm of the model's phase error while
+it falls from 0.7 to 0.25 of its peak. The model's and the transistor
+loop's time constants differed by 2 % or less in the sign-off run (0.239,
+0.326 and 0.170 us against 0.240, 0.320 and 0.171 us at tt, ss and ff).
+
+The run now ends four reference periods past the window, counted from the
+write, instead of five. The first longer feedback period starts 2.5 periods
+after the write, so the window's last fb edge and its reference edge still
+lie in the run.
+
+The hold, the lock rule, the spur window, the preset, the release time and
+the 20 ps step are unchanged. The hold is the lock rule's 0.4 us (0.39 us as
+judged), which the lock bench shares, so shortening it would ease that
+rule.
+
+7. Runs of the third cut
+------------------------
+
+The table gives the runs made with ``signoff sim`` at one corner, schematic,
+27 °C, each one command with ``-j 1``, while other simulations shared the
+machine. The time points are exact for each deck and do not depend on the
+load. CPU is the bench's cpu_s figure and the wall time is ``time`` over the
+command. At tt the earlier bench was run again just before the new one, and
+both ran with a load average of 2 to 5 on eight cores. At ss and ff the
+before figure is the sign-off run's, and the new runs shared the machine
+with a load average of 5 to 8, so they ran 1.3 to 1.5 times slower a time
+point than the sign-off run and cannot be set against it directly. The
+projected figure is the sign-off run's block decks plus its transistor CPU
+time scaled by the time points.
+
+======  =======  =======  ===============  ==========  ==========  ========  =========
+Corner  Window   End      Time points      cpu_s       cpu_s       Wall      Projected
+                          before, after    before      after       after     cpu_s
+======  =======  =======  ===============  ==========  ==========  ========  =========
+tt      0.46 us  1.25 us  72393, 64147     723.9 s     635.9 s     639 s     592 s
+ss      0.58 us  1.39 us  72675, 70648     609.0 s     788.8 s     817 s     594 s
+ff      0.36 us  1.21 us  78991, 65000     922.7 s     1086.6 s    1121 s    776 s
+======  =======  =======  ===============  ==========  ==========  ========  =========
+
+At tt, under similar load, the bench fell by 12 % (88 CPU-seconds), and
+its transistor run by 12.2 % (622 to 546 s) for 11.4 % fewer time points.
+A first tt run of the new form under the heavier load took 881.6 s. At the
+sign-off run's rate the three corners take 1963 CPU-seconds instead of
+2189, 3.8 CPU-minutes or 10 % less, most of it at ff (147 s) and tt
+(65 s). At ss the window is only 0.02 us shorter, so little is gained there.
+
+The new tt run divides as follows: start 17 s, lock 97 s, hold 196 s and
+response 236 s of its 546 s of transistor time. The response fell from 50
+to 43 % of the run, and the hold is now 36 %.
+
+8. Figures
+----------
+
+The response window only moves what comes after the write, and the largest
+differences from the model come before 0.19 us, so every judged figure
+stayed as it was (loop bench, runs above, schematic).
+
+==========================  ======================  ======================
+Figure                      Sign-off run            Third cut
+==========================  ======================  ======================
+lock_us                     0.22 / 0.24 / 0.28 us   0.22 / 0.24 / 0.28 us
+spur_dbc                    -66.02 / -61.76 /       -66.02 / -61.76 /
+                            -66.53 dBc              -66.53 dBc
+model_error_pct             2.71 / 3.02 / 2.39 %    2.71 / 3.02 / 2.39 %
+==========================  ======================  ======================
+
+9. Open points
+--------------
+
+The hold is now the largest term of the loop run at ff (37 % of its time
+points) and close to it at tt (36 %). The lock bench's 0.4 us rule sets it. A hold set by
+each corner's own decay time constant would be shorter at tt and ff but
+would change the lock rule of the lock_corners row, so it was not made.
