@@ -34,6 +34,8 @@ def gain_cases(params, counts):
         for freqs in tables:
             bands.update(startup.candidate_bands(freqs, ratio, counts))
         for band in sorted(bands):
+            if not np.all(np.isfinite(params["band_table_hz"][band])):
+                raise blocks.BenchError(f"sweep: band {band} can be chosen at ratio {ratio} but was not read")
             tuning = startup.tuning_for(params, band)
             v_lock = tuning.vctl_for(ratio * loop.F_REF)
             if not blocks.VCTL_POINTS[0] <= v_lock <= blocks.VCTL_POINTS[-1]:
@@ -85,9 +87,13 @@ def main(argv):
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    # entries of the end tables that were not read are written as null
-    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
-              for key, value in params.items() if key != "drift"}
+    # entries that were not read are written as null
+    def listed(value):
+        if not isinstance(value, np.ndarray):
+            return value
+        return np.where(np.isfinite(value), value, None).tolist() if value.dtype.kind == "f" else value.tolist()
+
+    record = {key: listed(value) for key, value in params.items() if key != "drift"}
     record["drift"] = {str(temp): {"table_hz": [[value if math.isfinite(value) else None for value in row]
                                                 for row in entry["table_hz"].tolist()]}
                        for temp, entry in params["drift"].items()}
@@ -106,8 +112,8 @@ def main(argv):
     print(f"bias_startup_us = {params['bias_startup_s'] * 1e6:.3f}")
     print(f"vco_lag_low_ns = {params['vco_lag_by_vctl_s'][0] * 1e9:.3f}")
     print(f"vco_lag_high_ns = {params['vco_lag_by_vctl_s'][1] * 1e9:.3f}")
-    print(f"kvco_min_mhz_per_v = {gains.min() * 1e-6:.1f}")
-    print(f"kvco_max_mhz_per_v = {gains.max() * 1e-6:.1f}")
+    print(f"kvco_min_mhz_per_v = {np.nanmin(gains) * 1e-6:.1f}")
+    print(f"kvco_max_mhz_per_v = {np.nanmax(gains) * 1e-6:.1f}")
 
     # bandwidth and margin
     cases = gain_cases(params, rtl)

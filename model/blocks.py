@@ -278,15 +278,19 @@ BAND_READ_S = 4e-9
 BAND_SETTLE_S = 3e-9
 STEP_S = 20e-12
 EDGE_S = 100e-12
+# Lowest target (ratio 16), and the 1 % below it that a band must read to
+# count as slower than every target. A one-period reading near the target
+# can err by a few tenths of a percent.
+LOWEST_TARGET_HZ = 800e6
+HALT_BELOW_HZ = 0.99 * LOWEST_TARGET_HZ
 END_POINTS = (0, None, -1)
 
 
-def sweep_plan(points, estimate, vctl_wait=VCTL_SETTLE_S):
-    """Every band at each vctl of points, bands stepped up and then down."""
-    segments = []
-    for index, volts in enumerate(points):
-        bands = list(range(BANDS)) if index % 2 == 0 else list(range(BANDS - 1, -1, -1))
-        segments.append((volts, bands))
+def sweep_plan(points, estimate, vctl_wait=VCTL_SETTLE_S, bands=None):
+    """The bands (every band by default) at each vctl of points, stepped up
+    and then down."""
+    up = list(range(BANDS)) if bands is None else sorted(bands)
+    segments = [(volts, up if index % 2 == 0 else up[::-1]) for index, volts in enumerate(points)]
     return segment_plan(segments, estimate, vctl_wait)
 
 
@@ -312,9 +316,55 @@ def segment_plan(segments, estimate, vctl_wait=VCTL_SETTLE_S):
     return plan, t
 
 
-def sweep_deck(plans, vdd, vctl_wait):
+def halt_control(plan, first, stop, vdd):
+    """Control lines that run a plan's transient and halt it at the end of
+    the second window from first on whose first period reads below
+    HALT_BELOW_HZ, and print the index of that window from first on as
+    halt_window (the number of windows when none halts). The windows from
+    first on must hold bands in rising order, slowest last."""
+    windows = plan[first:]
+    lines = [f"let reads = vector({len(windows)})", f"let ends = vector({len(windows)})"]
+    for index, (_, _, start, end) in enumerate(windows):
+        lines.append(f"let reads[{index}] = {start + BAND_SETTLE_S:.6e}")
+        lines.append(f"let ends[{index}] = {end:.6e}")
+    count = len(windows)
+    lines += [f"let half = {vdd / 2:.6g}",
+              f"let slowest = {1 / HALT_BELOW_HZ:.6e}",
+              "let below = 0",
+              "let window = 0",
+              "let t = ends[0]"]
+    if count > 1:
+        lines.append("stop when time = $&t")
+    lines += [f"tran {STEP_S:.3g} {stop:.5e} 0 {STEP_S:.3g}",
+              f"while window < {count}",
+              "  let t = reads[window]",
+              "  meas tran period trig v(osc) val=$&half td=$&t rise=1 targ v(osc) val=$&half td=$&t rise=2",
+              "  if period > slowest",
+              "    let below = below + 1",
+              "  end",
+              "  if below > 1",
+              "    break",
+              "  end",
+              "  let window = window + 1",
+              f"  if window < {count}",
+              f"    if window < {count - 1}",
+              "      let t = ends[window]",
+              "      stop when time = $&t",
+              "    end",
+              "    resume",
+              "  end",
+              "end",
+              "echo halt_window = $&window"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_deck(plans, vdd, vctl_wait, halt=None):
     """One transient for each (temperature, plan, stop) of plans, the band
-    code and vctl rewritten before each."""
+    code and vctl rewritten before each. With halt, the first window of a
+    vmid segment that ends the single plan, that transient stops once two
+    bands have read below the lowest target (halt_control)."""
+    if halt is not None and len(plans) != 1:
+        raise BenchError("sweep: a halted read must be the only plan of its deck")
     def pwl(plan, values):
         points = [f"0 {values[0]:.6g}"]
         for index in range(1, len(values)):
@@ -355,8 +405,11 @@ vb3   b3 0 pwl(0 0 1 0)
         for bit in range(4):
             setup += f"alter @vb{bit}[pwl] = [ {pwl(plan, bits[bit])} ]\n"
         body += setup
-        body += f"""tran {STEP_S:.3g} {stop:.5e} 0 {STEP_S:.3g}
-wrdata osc_{tag} v(osc)
+        if halt is None:
+            body += f"tran {STEP_S:.3g} {stop:.5e} 0 {STEP_S:.3g}\n"
+        else:
+            body += halt_control(plan, halt, stop, vdd)
+        body += f"""wrdata osc_{tag} v(osc)
 destroy all
 """
     body += ".endc\n.end\n"
@@ -393,80 +446,97 @@ def sweep_table(crossings, plan, points):
     return table
 
 
-def end_columns(table, vmid):
-    """0.45 V, vmid and 1.25 V columns from a table at VCTL_POINTS."""
-    middle = [float(np.interp(vmid, VCTL_POINTS, row)) for row in table]
-    return np.column_stack([table[:, 0], middle, table[:, -1]])
-
-
 def measure_sweep(workdir, temp, vmid, vdd, lag_s, guide, needed=None):
-    """The band table at the bench's temperature, and every band at vmid with
-    the bands that the model needs at 0.45 and 1.25 V, at both temperature
-    ends, from the ring fed by the bias cell. A temperature end that is the
-    bench's own is read once, at the five vctl points, and its vmid column
-    interpolated. guide(band, vctl) is a frequency estimate at or below the
-    ring's, which sets the first run's windows, and the later runs' windows
-    come from the first run's table less 10 % for the temperature change.
-    needed(freqs) gives the bands whose 0.45 and 1.25 V entries are needed
-    at one end, from the vmid column of the other, and None means every
-    band."""
+    """Every band at vmid at the bench's temperature and at both temperature
+    ends, and the rows at the five vctl points and end entries that the model
+    needs, from the ring fed by the bias cell. guide(band, vctl) is a
+    frequency estimate at or below the ring's, which sets the windows at the
+    bench's temperature. The windows at the ends come from the bench's own
+    vmid column, scaled along vctl as the guide is and less 10 % for the
+    temperature change. needed(freqs) gives the bands that a search on the
+    vmid frequencies freqs can choose, and None means every band. Returns
+    the band table (nan in rows that no search chooses), the vmid column and
+    the end tables."""
     vctl_wait = max(VCTL_SETTLE_S, VCTL_SETTLE_LAGS * lag_s)
-    corner_plan, corner_stop = sweep_plan(list(VCTL_POINTS), guide, vctl_wait)
-    folder, _ = run(workdir, "sweep", sweep_deck([(temp, corner_plan, corner_stop)], vdd, vctl_wait))
-    crossings = rising_edges(folder / f"osc_{temp_tag(temp)}", vdd)
-    table = sweep_table(crossings, corner_plan, list(VCTL_POINTS))
-    if not np.all(table > 0):
-        raise BenchError("sweep: a band stopped or was read without two edges")
-
-    def estimate(band, volts):
-        return 0.9 * max(float(np.interp(volts, VCTL_POINTS, table[band])), 1e8)
+    everything = list(range(BANDS))
 
     def bands_for(freqs):
-        return list(range(BANDS)) if needed is None else sorted(needed(freqs))
+        return everything if needed is None else sorted(needed(freqs))
 
-    drift = {}
-    for end in TEMP_ENDS:
-        if end == temp:
-            drift[end] = {"table_hz": end_columns(table, vmid)}
+    # vmid column at the bench's temperature
+    column = read_ends(workdir, ("vmid", temp, [(vmid, everything)]), [vmid], vdd, vctl_wait, guide)["table_hz"][:, 0]
+
+    def estimate(band, volts):
+        if not column[band] > 0:
+            return 0.9 * guide(band, volts)
+        return 0.9 * max(column[band] * guide(band, volts) / guide(band, vmid), 1e8)
+
+    # the other ends, each end's 0.45 and 1.25 V entries only for the bands
+    # that a search at the other end chooses
     points = [VCTL_POINTS[0], vmid, VCTL_POINTS[-1]]
-    everything = list(range(BANDS - 1, -1, -1))
+    drift = {}
     ends = [end for end in TEMP_ENDS if end != temp]
     if len(ends) == 1:
-        # the other end's vmid column, and its ends for the bands that a
-        # search at the bench's own end chooses
         end = ends[0]
-        bands = bands_for(drift[temp]["table_hz"][:, 1])
-        runs = [("drift", end, [(points[0], bands), (vmid, everything), (points[2], bands)])]
-        drift[end] = read_ends(workdir, runs[0], points, vdd, vctl_wait, estimate)
+        bands = bands_for(column)
+        drift[end] = read_ends(workdir, ("drift", end, [(points[0], bands), (points[2], bands[::-1]), (vmid, everything)]),
+                               points, vdd, vctl_wait, estimate)
     elif ends:
-        # both ends are other: each end's vmid column first, then each end's
-        # 0.45 and 1.25 V entries for the bands that a search at the other
-        # end chooses
         cold, hot = ends
         drift[cold] = read_ends(workdir, ("drift", cold, [(vmid, everything)]), points, vdd, vctl_wait, estimate)
         bands = bands_for(drift[cold]["table_hz"][:, 1])
-        drift[hot] = read_ends(workdir, ("drift_hot", hot, [(points[0], bands), (vmid, everything), (points[2], bands)]),
+        drift[hot] = read_ends(workdir, ("drift_hot", hot, [(points[0], bands), (points[2], bands[::-1]), (vmid, everything)]),
                                points, vdd, vctl_wait, estimate)
         bands = bands_for(drift[hot]["table_hz"][:, 1])
         more = read_ends(workdir, ("drift_cold", cold, [(points[0], bands), (points[2], bands[::-1])]),
-                         points, vdd, vctl_wait, estimate)
+                         points, vdd, vctl_wait, estimate, halted=False)
         merged = drift[cold]["table_hz"]
-        for column in (0, 2):
-            merged[bands, column] = more["table_hz"][bands, column]
-    return table, drift
+        for column_index in (0, 2):
+            merged[bands, column_index] = more["table_hz"][bands, column_index]
+
+    # rows at the bench's temperature for every band that a search on any
+    # vmid column chooses, which holds the bands whose end entries the other
+    # end's search needs
+    rows = set(bands_for(column))
+    for entry in drift.values():
+        rows.update(bands_for(entry["table_hz"][:, 1]))
+    plan, stop = sweep_plan(list(VCTL_POINTS), guide, vctl_wait, rows)
+    folder, _ = run(workdir, "sweep", sweep_deck([(temp, plan, stop)], vdd, vctl_wait))
+    table = sweep_table(rising_edges(folder / f"osc_{temp_tag(temp)}", vdd), plan, list(VCTL_POINTS))
+    if not np.all(table[sorted(rows)] > 0):
+        raise BenchError("sweep: a band stopped or was read without two edges")
+    if temp in TEMP_ENDS:
+        drift[temp] = {"table_hz": np.column_stack([table[:, 0], column, table[:, -1]])}
+    return table, column, drift
 
 
-def read_ends(workdir, case, points, vdd, vctl_wait, estimate):
+def read_ends(workdir, case, points, vdd, vctl_wait, estimate, halted=True):
     """One run of the segments of case (name, temperature, segments), as a
-    table over points with nan where nothing was read."""
+    table over points with nan where nothing was read. When halted, the last
+    segment holds every band at one vctl in rising order, and the run stops
+    once two bands have read below the lowest target (halt_control). Its
+    bands after that are left at 0 Hz, slower than every target, so that no
+    search chooses them."""
     name, end, segments = case
     plan, stop = segment_plan(segments, estimate, vctl_wait)
-    folder, _ = run(workdir, name, sweep_deck([(end, plan, stop)], vdd, vctl_wait))
+    first = len(plan) - len(segments[-1][1]) if halted else None
+    folder, log = run(workdir, name, sweep_deck([(end, plan, stop)], vdd, vctl_wait, first))
     table = sweep_table(rising_edges(folder / f"osc_{temp_tag(end)}", vdd), plan, points)
-    read = [table[band, points.index(volts)] for band, volts, _, _ in plan]
-    if not all(value > 0 for value in read):
-        raise BenchError(f"{name}: a band stopped or was read without two edges at {end} C")
-    return {"table_hz": table}
+    last = len(plan) - 1
+    if halted:
+        last = first + int(figures(log, ["halt_window"], name)["halt_window"])
+    return {"table_hz": checked_reads(table, plan, points, last, f"{name} at {end} C")}
+
+
+def checked_reads(table, plan, points, last, source):
+    """The table with the entries of windows after last set to 0 Hz, once
+    every window up to last has read a frequency."""
+    for band, volts, _, _ in plan[:last + 1]:
+        if not table[band, points.index(volts)] > 0:
+            raise BenchError(f"{source}: band {band} stopped or was read without two edges")
+    for band, volts, _, _ in plan[last + 1:]:
+        table[band, points.index(volts)] = 0.0
+    return table
 
 
 def lag_guide(params):
@@ -498,8 +568,10 @@ def measure(workdir, needed=None):
     params.update(measure_bias(workdir))
     params.update(measure_pump(workdir))
     params.update(measure_lag(workdir, vdd))
-    table, drift = measure_sweep(workdir, temp, params["vmid_v"], vdd, params["vco_lag_s"], lag_guide(params), needed)
+    table, column, drift = measure_sweep(workdir, temp, params["vmid_v"], vdd, params["vco_lag_s"], lag_guide(params),
+                                         needed)
     params["band_table_hz"] = table
+    params["vmid_freqs_hz"] = column
     params["kvco_hz_per_v"] = local_gains(table)
     params["vctl_points_v"] = np.array(VCTL_POINTS)
     params["drift"] = drift
@@ -509,7 +581,7 @@ def measure(workdir, needed=None):
 def load(path):
     """Parameters as the model bench recorded them in model_params.json."""
     record = json.loads(pathlib.Path(path).read_text())
-    params = {key: (np.array(value) if isinstance(value, list) else value) for key, value in record.items()
+    params = {key: (np.array(value, dtype=float) if isinstance(value, list) else value) for key, value in record.items()
               if key != "drift"}
     params["drift"] = {int(temp): {"table_hz": np.array(entry["table_hz"], dtype=float)}
                        for temp, entry in record["drift"].items()}

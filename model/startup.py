@@ -51,6 +51,9 @@ def tuning_for(params, band, table=None):
 
 
 def vmid_freqs(params):
+    """The vmid column as read, or else interpolated from the band table."""
+    if "vmid_freqs_hz" in params:
+        return np.asarray(params["vmid_freqs_hz"], dtype=float)
     return np.array([tuning_for(params, band).freq(params["vmid_v"]) for band in range(16)])
 
 

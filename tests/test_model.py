@@ -1,6 +1,7 @@
 # =============================================================================
 # test_model.py        phase-domain model against known answers
 # =============================================================================
+import json
 import math
 import pathlib
 import sys
@@ -228,11 +229,67 @@ def test_sweep_table_leaves_unread_entries_nan():
     assert np.isnan(table[4, 0]) and np.all(np.isnan(table[:, 2]))
 
 
-def test_end_columns_interpolate_vmid():
+def test_sweep_plan_reads_only_given_bands_in_both_directions():
+    plan, _ = blocks.sweep_plan([0.45, 0.65, 0.85], lambda band, volts: 800e6, bands={5, 2, 9})
+    assert [band for band, _, _, _ in plan] == [2, 5, 9, 9, 5, 2, 2, 5, 9]
+    assert [volts for _, volts, _, _ in plan] == [0.45] * 3 + [0.65] * 3 + [0.85] * 3
+
+
+def test_halted_read_leaves_slower_bands_at_zero():
+    plan, _ = blocks.segment_plan([(0.45, [4]), (0.85, list(range(16)))], lambda band, volts: 800e6)
+    points = [0.45, 0.85]
+    table = np.full((16, 2), np.nan)
+    table[4, 0] = 700e6
+    table[:7, 1] = np.linspace(1000e6, 700e6, 7)
+    checked = blocks.checked_reads(table.copy(), plan, points, 7, "case")
+    assert checked[4, 0] == 700e6 and checked[6, 1] == 700e6
+    assert np.all(checked[7:, 1] == 0) and np.all(np.isnan(checked[:4, 0]))
+
+
+def test_halted_read_missing_a_band_before_the_halt_fails():
+    plan, _ = blocks.segment_plan([(0.85, list(range(16)))], lambda band, volts: 800e6)
+    table = np.full((16, 1), np.nan)
+    table[:5, 0] = 900e6
+    table[3, 0] = 0.0
+    with pytest.raises(blocks.BenchError):
+        blocks.checked_reads(table, plan, [0.85], 4, "case")
+    with pytest.raises(blocks.BenchError):
+        blocks.checked_reads(table, plan, [0.85], 8, "case")
+
+
+def test_halt_control_reads_each_window_and_stops_on_the_second_slow_band():
+    plan, stop = blocks.segment_plan([(0.45, [2]), (0.85, [0, 1, 2])], lambda band, volts: 800e6)
+    text = blocks.halt_control(plan, 1, stop, 1.8)
+    assert "let reads[2] =" in text and "let reads[3] =" not in text
+    assert f"let slowest = {1 / (0.99 * 800e6):.6e}" in text
+    assert sum(line.startswith("tran ") for line in text.splitlines()) == 1
+    assert "if below > 1" in text and "echo halt_window" in text
+
+
+def test_vmid_column_as_read_is_used_for_the_search():
     table = np.array([[600e6, 640e6, 700e6, 740e6, 800e6]] * 16)
-    ends = blocks.end_columns(table, 0.80)
-    assert ends[0] == pytest.approx([600e6, 685e6, 800e6])
-    assert blocks.end_columns(table, 0.90)[3, 1] == pytest.approx(710e6)
+    params = {"band_table_hz": table, "vctl_points_v": np.array(blocks.VCTL_POINTS), "vmid_v": 0.80}
+    assert startup.vmid_freqs(params)[0] == pytest.approx(685e6)
+    column = np.linspace(1000e6, 500e6, 16)
+    assert np.all(startup.vmid_freqs(dict(params, vmid_freqs_hz=column)) == column)
+
+
+def test_chosen_band_without_its_row_fails():
+    column = np.linspace(1100e6, 500e6, 16)
+    table = np.full((16, 5), np.nan)
+    params = {"band_table_hz": table, "vctl_points_v": np.array(blocks.VCTL_POINTS), "vmid_v": 0.85,
+              "vmid_freqs_hz": column, "drift": {temp: {"table_hz": np.column_stack([column] * 3)}
+                                                 for temp in blocks.TEMP_ENDS}}
+    with pytest.raises(blocks.BenchError):
+        bench.gain_cases(params, COUNTS)
+
+
+def test_unread_entries_round_trip_as_nan(tmp_path):
+    table = np.array([[600e6, np.nan], [700e6, 710e6]])
+    record = {"band_table_hz": np.where(np.isfinite(table), table, None).tolist(), "drift": {}}
+    (tmp_path / "params.json").write_text(json.dumps(record))
+    loaded = blocks.load(tmp_path / "params.json")["band_table_hz"]
+    assert np.isnan(loaded[0, 1]) and loaded[1, 1] == 710e6
 
 
 def test_lag_guide_stays_below_ring_and_slows_with_band():
