@@ -175,8 +175,8 @@ rosc  oscs  osc {ringon > 0.5 ? 1g : 200}
 * -----------------------------------------------------------------------------
 * Ring case
 * -----------------------------------------------------------------------------
-* The source runs take every line above this section (see Runs), so the
-* ring, bias and pump must stay below it, starting with vdda.
+* The source runs leave out this section from vdda to rring (see Runs), so
+* the ring, bias and pump must stay between those two lines.
 * ring fed by the bias cell at band 0 with vctl at vdd, pump as the i_cp load
 vdda  vdda  0 {vdd}
 vddr  vddr  0 pwl(0 0 0.5n {vdd})
@@ -222,15 +222,15 @@ end
 * The source runs are a second circuit without the ring, bias and pump,
 * which would cost a fifth of their time unpowered. It is this run's own
 * deck, as sign-off wrote it with the models, temperature, supply and cells,
-* less the ring case and this control section, which csplit cuts out. A
-* cut that fails leaves no part file, and the include fails the run.
+* less the ring case (vdda to rring) and this control section, wherever
+* sign-off places its own lines. A cut that misses either end leaves no
+* file, and the include fails the run.
 if runs - 4*floor(runs/4) > 0.5
-  shell rm -f chain_part00 chain_part01 chain_part02 chain_part03
-  shell csplit -s -f chain_part run.sp /^vdda/ /^.endc/+1 /^.end/
+  shell rm -f chain.sp
+  shell awk -f $ROOT/tools/chaincut.awk run.sp
   remcirc
   circbyline divider bench, source runs
-  circbyline .include chain_part00
-  circbyline .include chain_part02
+  circbyline .include chain.sp
   circbyline .end
 end
 

@@ -2,6 +2,7 @@
 # test_dividermeas.py  divider counts and hand-over margins, known answers
 # =============================================================================
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -314,3 +315,42 @@ def test_run_cut_short_counts_errors(tmp_path):
 def test_garbled_file_fails():
     with pytest.raises(dividermeas.MeasureError, match="not all numbers"):
         dividermeas.read_waveforms(CASES / "divider_garbled.txt")
+
+
+# -----------------------------------------------------------------------------
+# Source-run deck cut from the run deck
+# -----------------------------------------------------------------------------
+CUT = pathlib.Path(__file__).resolve().parents[1] / "tools" / "chaincut.awk"
+RUN_DECK = """* run at tt
+.include models.spice
+xdiv8 vddd 0 sel rst q1 q2 fb div8
+vdda  vdda  0 {vdd}
+xring vddr  0 vctl iosc b0 b1 b2 b3 oscr ring
+rring oscr  osc 1
+.control
+tran 1p 1n
+.endc
+.param vdd=1.8
+.end
+"""
+
+
+def cut(folder, text):
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["awk", "-f", str(CUT), "run.sp"], cwd=folder)
+    chain = folder / "chain.sp"
+    return result.returncode, chain.read_text() if chain.exists() else None
+
+
+def test_cut_keeps_header_chain_and_trailer(tmp_path):
+    code, chain = cut(tmp_path, RUN_DECK)
+    assert code == 0
+    assert chain.splitlines() == ["* run at tt", ".include models.spice", "xdiv8 vddd 0 sel rst q1 q2 fb div8",
+                                  ".param vdd=1.8"]
+
+
+@pytest.mark.parametrize("missing", ["rring ", "vdda ", ".endc"])
+def test_cut_without_an_end_writes_nothing(tmp_path, missing):
+    text = "\n".join(line for line in RUN_DECK.splitlines() if not line.startswith(missing)) + "\n"
+    code, chain = cut(tmp_path, text)
+    assert code != 0 and chain is None
