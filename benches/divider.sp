@@ -234,11 +234,23 @@ if runs - 4*floor(runs/4) > 0.5
   circbyline .end
 end
 
+* A chain that stops before the fourth fb rise at 800 MHz has failed the
+* count whatever follows (dividermeas counts each period short of four as an
+* error), so the 1000 MHz run is left out and runs says so.
 if runs - 2*floor(runs/2) > 0.5
   let step = @vstep[dc]
   let stop = @vstop[dc]
   tran $&step $&stop
   wrdata run_low.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
+  let half = @vddd[dc]/2
+  let fourth = 0
+  meas tran fourth when v(fb)=$&half rise=4
+  if fourth = 0
+    if floor(runs/2) - 2*floor(runs/4) > 0.5
+      let runs = runs - 2
+      echo "divider: fewer than four fb rises at 800 MHz, the 1000 MHz run is left out"
+    end
+  end
   destroy all
 end
 

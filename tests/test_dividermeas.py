@@ -291,6 +291,47 @@ def test_stopped_chain_counts_errors_and_has_no_margin(tmp_path):
     assert run["clear_margin_ps"] is None
 
 
+def stopped(folder, name):
+    time = np.arange(0, 40e-9, STEP)
+    waves = {key: np.zeros_like(time) for key in dividermeas.COLUMNS}
+    waves["v(p0)"] = phase(time, 0)
+    return write(folder / f"run_{name}.txt", time, waves)
+
+
+def test_high_run_left_out_after_a_stopped_low_run_fails_without_margins(tmp_path):
+    stopped(tmp_path, "low")
+    steady(tmp_path, [(150e-12, 60e-12)] * 5)
+    figures = dividermeas.measure(tmp_path, VDD, mask=7, made=5)
+    assert figures["ratio_errors"] >= dividermeas.MIN_PERIODS
+    assert figures["overspeed_errors"] == 0
+    assert "set_margin_ps" not in figures and "clear_margin_ps" not in figures
+
+
+def test_high_run_left_out_after_a_counting_low_run_fails(tmp_path):
+    sweep(tmp_path, "low", list(range(9)))
+    with pytest.raises(dividermeas.MeasureError, match="left out"):
+        dividermeas.measure(tmp_path, VDD, mask=3, made=1)
+
+
+@pytest.mark.parametrize("made", [3, 6, 15])
+def test_runs_other_than_asked_fail(tmp_path, made):
+    with pytest.raises(dividermeas.MeasureError, match="not the runs"):
+        dividermeas.measure(tmp_path, VDD, mask=5, made=made)
+
+
+def test_runs_made_read_from_the_log(tmp_path):
+    (tmp_path / "run.log").write_text("No. of Data Rows : 9001\nruns = 5\nNote: done\n")
+    assert dividermeas.runs_made(tmp_path) == 5
+
+
+@pytest.mark.parametrize("text", [None, "runs = 7\nruns = 5\n", "runs = seven\n"])
+def test_runs_made_missing_or_garbled_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    with pytest.raises(dividermeas.MeasureError):
+        dividermeas.runs_made(tmp_path)
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(dividermeas.MeasureError, match="cannot read"):
         dividermeas.measure(tmp_path, VDD, mask=7)

@@ -8,6 +8,7 @@ clear_margin_ps and the figures of each run as 'name = number' lines."""
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -226,12 +227,32 @@ def measure_run(path, vdd):
 # -----------------------------------------------------------------------------
 # Report
 # -----------------------------------------------------------------------------
-def measure(folder, vdd, mask=7):
+def runs_made(folder):
+    """The mask of the runs that the deck made, from its 'runs = N' line."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as stream:
+            found = re.findall(r"^runs = (\d+)\s*$", stream.read(), re.M)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(found) != 1:
+        raise MeasureError(f"{path}: no single 'runs = N' line")
+    return int(found[0])
+
+
+def measure(folder, vdd, mask=7, made=None):
     """The source runs share the k sweep, so every k must be judged in one
-    of them, and each k that none judged counts as a ratio error."""
+    of them, and each k that none judged counts as a ratio error. made is
+    the mask of the runs that the deck made. The deck leaves out the
+    1000 MHz run only when the 800 MHz run has stopped counting, and the
+    margins are then not given."""
+    made = mask if made is None else made
+    left_out = mask & ~made
+    if made & ~mask or left_out not in (0, 2):
+        raise MeasureError(f"the deck made runs {made}, not the runs {mask} asked for")
     runs = {}
     for name, bit in RUNS:
-        if mask & bit:
+        if made & bit:
             runs[name] = measure_run(os.path.join(folder, f"run_{name}.txt"), vdd)
     if not runs:
         raise MeasureError("no run selected")
@@ -244,9 +265,13 @@ def measure(folder, vdd, mask=7):
         figures["ratio_errors"] = sum(run["errors"] for run in sources) + figures["unjudged_k"]
     if "ring" in runs:
         figures["overspeed_errors"] = runs["ring"]["errors"]
+    if left_out and not figures.get("ratio_errors"):
+        raise MeasureError("the 1000 MHz run was left out, but the 800 MHz run counted")
     for key in ("set_margin_ps", "clear_margin_ps"):
         values = [run[key] for run in runs.values()]
-        if None in values:
+        if left_out:
+            print(f"dividermeas: {key} not measured, the 1000 MHz run was left out", file=sys.stderr)
+        elif None in values:
             print(f"dividermeas: {key} not measured, a run has no hand-over", file=sys.stderr)
         else:
             figures[key] = min(values)
@@ -268,7 +293,7 @@ def main(argv=None):
         print("dividermeas: no supply voltage (SIGNOFF_VDD or --vdd)", file=sys.stderr)
         return 2
     try:
-        figures = measure(args.folder, float(args.vdd), int(round(float(args.cases))))
+        figures = measure(args.folder, float(args.vdd), int(round(float(args.cases))), runs_made(args.folder))
     except MeasureError as error:
         print(f"dividermeas: {error}", file=sys.stderr)
         return 2
