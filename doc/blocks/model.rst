@@ -56,7 +56,7 @@ run's folder. The measurements are listed below.
 Parameter      Measurement
 ============== ======================================================================================
 band table     the ring sweep below at the bench's own temperature, at vctl 0.45, 0.65, 0.85, 1.05
-               and 1.25 V.
+               and 1.25 V, for the bands that a search can choose (the other rows are empty).
 Kvco           slope of each 0.2 V segment of the band table
 Icp            ``model/decks/pump.sp``: the detector cell drives the pump cell from a 50 MHz reference
                and fb through 200 Ω with 50 ps edges, vctl held at 0.85 V. The charge of each cycle is
@@ -75,14 +75,17 @@ lag τ          ``model/decks/lag.sp``: the ring fed by the bias cell at band 8 
                two steps by the loop's vctl.
 ring sweep     the ring fed by the bias cell, with the ring bench's trim load, from the operating
                point with steady supplies as in the ring bench, one transient a temperature
-               (``option temp``). Every band is stepped at each vctl, upwards and downwards in turn.
-               A band switch settles within 3 ns, each vctl step waits five times τ (at least
-               20 ns), after which the lag deck's steps are within 0.03 % of their final frequency,
-               and each band is read over at least four periods. The bench's own temperature is
-               swept at the five vctl points first, with windows set from band 8 in the lag deck.
-               A temperature end (-40 or 125 °C) that is not the bench's own is then swept at
-               0.45 V, vmid and 1.25 V, with windows from the first table, and at an end that is
-               the bench's own the vmid column is interpolated in the first table.
+               (``option temp``). A band switch settles within 3 ns, each vctl step waits five
+               times τ (at least 20 ns), after which the lag deck's steps are within 0.03 % of
+               their final frequency, and each band is read over at least four periods. Every
+               band is first read at vmid at the bench's own temperature, with windows set from
+               band 8 in the lag deck. A temperature end (-40 or 125 °C) that is not the bench's
+               own is then read at 0.45 and 1.25 V for the bands that a search at the other end
+               chooses and at vmid for every band, with windows from the first reading. Last,
+               the bench's own temperature is swept at the five vctl points for every band that a
+               search on any of the vmid columns chooses. A vmid reading steps the bands from
+               the fastest and stops once two have read 1 % below 800 MHz, because no slower band
+               can be chosen at any ratio. Those bands are given 0 Hz.
 ============== ======================================================================================
 
 3. Figures
@@ -102,7 +105,7 @@ icp_eff_ua and more the block parameters above, for the record
 =================== ========================================================================
 
 The gain cases are chosen as follows. For each ratio, the bands are those that a search can end on
-at -40 °C, at the corner's own temperature or at 125 °C, each from its own table at vmid. The
+at -40 °C, at the corner's own temperature or at 125 °C, each from its own vmid reading. The
 rival band of the fifth step is added when its distance from the target differs from the chosen
 band's by at most one count, since the count's phase can flip the choice. Each band is taken at
 the vctl where the corner's table gives the target, which is where the loop sits at this corner

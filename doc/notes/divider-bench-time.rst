@@ -6,10 +6,18 @@ break-before-make fault reruns it at the same six points. Its deck now runs two
 circuits. The deck as written holds the chain, the 200 ohm clock source and the
 ring with its bias and pump, and runs the ring case. The source runs at 800 and
 1000 MHz then run on a second circuit made from the same run deck less the ring
-case and the control section, cut out with csplit, so they keep the models,
-temperature, supply and cells that sign-off wrote and do not carry the ring,
-bias and pump. A cut that fails leaves no part file, and the run fails on the
-missing include.
+case and the control section, so they keep the models, temperature, supply and
+cells that sign-off wrote and do not carry the ring, bias and pump. The cut is
+made by tools/chaincut.awk, which drops the lines from vdda to rring and the
+control section wherever they stand in the run deck and keeps every other
+line, so it does not depend on where sign-off places its own lines. It writes
+chain.sp only when it has found both ends of each, and a cut that misses leaves
+no file, so the run fails on the missing include. The first version cut the
+deck with csplit at the first vdda line and after the control section, which
+held only while sign-off wrote its header before the deck and its trailer
+after it. Both cuts keep the same lines, and the bench gave the same figures at
+tt, -40 C (set margin 102.94 ps, clear margin 101.36 ps, 0 errors, divider
+bench, schematic).
 
 The clock source is a smooth square wave (tanh of a sine) whose edges take
 48 ps from 10 to 90 %, as the 60 ps ramp of the former pulse source did. The
@@ -44,3 +52,39 @@ Under the break-before-make fault the div2 rows pass at tt (div2_iq_high
 (2.08 ps), so the fault stays on divider_count. At ss, -40 C the div2 start
 case did not finish in 5 minutes under the fault. The former deck under the
 fault took 144 s at ss, -40 C and failed divider_count with 18 errors.
+
+Split of the run
+----------------
+
+In the last whole sign-off run the six divider runs took 651 s of wall time,
+and their waveform files give each case's share: 19 to 27 s for the ring case,
+35 to 65 s for the 800 MHz case and 31 to 52 s for the 1000 MHz case. The
+source cases run at their maximum step (9398 time points for the 211 ns of the
+800 MHz case at tt, -40 C, at most 25 ps), and their length is the nine
+feedback periods that judge k = 0 to 8 once each, after 3 ns of reset and two
+periods. No hold in them is longer than its measurement, so the cases were left
+as they are.
+
+The break-before-make fault reruns the same deck at the same six points, which
+took 1030 s of wall time in that run while more simulations shared the
+machine. Under the fault the chain stops after two fb rises at five of the six
+points (four at ff, 125 C), and a chain that stops before its fourth rise has
+failed divider_count whatever follows, because each period short of four
+counts as an error. The deck now reads the fourth fb rise of the 800 MHz run,
+leaves out the 1000 MHz run without it, and prints runs without that case
+(runs = 5). dividermeas reads only the runs made, fails if the 1000 MHz run was
+left out after a low run that counted, and then gives no margins, so the margin
+rows read as not measured. A passing chain runs every case as before.
+
+The table gives the bench at tt, -40 C, run side by side with other
+simulations sharing the machine (divider bench, schematic).
+
+=====================  ===========  ===============  ===============  ===========
+Deck                   CPU time, s  divider_count    set margin, ps   runs
+=====================  ===========  ===============  ===============  ===========
+clean                  142.6        0                102.94           7
+break-before-make      92.9         12 errors        not measured     5
+=====================  ===========  ===============  ===============  ===========
+
+In the last sign-off run the fault's 1000 MHz cases took 43 to 71 s of wall
+time a point, which the five points that stop early no longer spend.

@@ -44,3 +44,15 @@ ff, 125 °C   756.73       1608.1       8.809        0.366 (0.297)    87.7
 The band figures agree with the last sign-off run within 0.02 %. The duty
 error, read over three periods, moved by up to 0.07 % (the sign-off run's
 value in parentheses), which is the scatter of that reading.
+
+3. Windows of the first group
+-----------------------------
+
+The first group's windows are set from fguess, which lies below band 0 at
+0.45 V, and lengthen by 10 % a band. Against the last sign-off run's table at
+tt, -40 °C they hold 17 to 46 % more time than band 0 to 3 need, most at
+1.25 V (band 0, 1417.7 MHz, read over windows set for 1000 MHz). Later groups
+are set from the bands already read and hold about 8 % more. Taking the first
+group's windows from a lower bound on the gain would save about 3 % of a run,
+and moves each reading's time after the start, which shifts the band table by
+up to 0.1 % (see the note on the bench's groups). It has not been made.
