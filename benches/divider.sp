@@ -175,8 +175,8 @@ rosc  oscs  osc {ringon > 0.5 ? 1g : 200}
 * -----------------------------------------------------------------------------
 * Ring case
 * -----------------------------------------------------------------------------
-* The source runs take every line above this section (see Runs), so the
-* ring, bias and pump must stay below it, starting with vdda.
+* The source runs leave out this section from vdda to rring (see Runs), so
+* the ring, bias and pump must stay between those two lines.
 * ring fed by the bias cell at band 0 with vctl at vdd, pump as the i_cp load
 vdda  vdda  0 {vdd}
 vddr  vddr  0 pwl(0 0 0.5n {vdd})
@@ -222,23 +222,35 @@ end
 * The source runs are a second circuit without the ring, bias and pump,
 * which would cost a fifth of their time unpowered. It is this run's own
 * deck, as sign-off wrote it with the models, temperature, supply and cells,
-* less the ring case and this control section, which csplit cuts out. A
-* cut that fails leaves no part file, and the include fails the run.
+* less the ring case (vdda to rring) and this control section, wherever
+* sign-off places its own lines. A cut that misses either end leaves no
+* file, and the include fails the run.
 if runs - 4*floor(runs/4) > 0.5
-  shell rm -f chain_part00 chain_part01 chain_part02 chain_part03
-  shell csplit -s -f chain_part run.sp /^vdda/ /^.endc/+1 /^.end/
+  shell rm -f chain.sp
+  shell awk -f $ROOT/tools/chaincut.awk run.sp
   remcirc
   circbyline divider bench, source runs
-  circbyline .include chain_part00
-  circbyline .include chain_part02
+  circbyline .include chain.sp
   circbyline .end
 end
 
+* A chain that stops before the fourth fb rise at 800 MHz has failed the
+* count whatever follows (dividermeas counts each period short of four as an
+* error), so the 1000 MHz run is left out and runs says so.
 if runs - 2*floor(runs/2) > 0.5
   let step = @vstep[dc]
   let stop = @vstop[dc]
   tran $&step $&stop
   wrdata run_low.txt v(osc) v(p0) v(p90) v(p180) v(p270) v(s0) v(s1) v(s2) v(s3) v(sel) v(fb) v(k0) v(k1) v(k2) v(k3)
+  let half = @vddd[dc]/2
+  let fourth = 0
+  meas tran fourth when v(fb)=$&half rise=4
+  if fourth = 0
+    if floor(runs/2) - 2*floor(runs/4) > 0.5
+      let runs = runs - 2
+      echo "divider: fewer than four fb rises at 800 MHz, the 1000 MHz run is left out"
+    end
+  end
   destroy all
 end
 
