@@ -51,6 +51,14 @@ qsense quadrature sensor at 500 MHz
 .csparam hold = {hold}
 .csparam tc0  = {tc0}
 
+* memory runs, latch state before the decision (1 for late), decision time
+* and halvings of the search
+.param prev = 0
+.param tmem = 6n
+.param halvings = 6
+.csparam tmem = {tmem}
+.csparam halvings = {halvings}
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -103,12 +111,15 @@ cl late 0 5f
 .param avg = {0.453*vdd}
 .ic v(xs.xor_avg1)={avg + 0.0108*s0}  v(xs.xor_avg2)={avg + 0.0108*s0}  v(xs.xor_avg)={avg + 0.0108*s0}
 .ic v(xs.xnor_avg1)={avg - 0.0108*s0} v(xs.xnor_avg2)={avg - 0.0108*s0} v(xs.xnor_avg)={avg - 0.0108*s0}
+.ic v(late)={prev*vdd} v(xs.iq_early)={vdd - prev*vdd}
 
 .param step = {mode ? 5p : 20p}
 .csparam step = {step}
 
 .control
 let mid = supply/2
+let center = 0
+let now = 0
 
 if mode = 0
 * ----------------------------------------------------------------------------
@@ -182,8 +193,68 @@ if mode = 0
     let offset_deg = (up_at + down_at)/2 + pin_skew_deg
     let lag_deg = (up_at - down_at)/2
     print offset_deg lag_deg
+    let const.center = (up_at + down_at)/2
   else
     echo "no turn within the ramp from lo to hi"
+  end
+
+* ----------------------------------------------------------------------------
+* Decision memory, turning skew after a late and after an early decision
+* ----------------------------------------------------------------------------
+* One decision at tmem, with the averagers at their level for the skew by .ic
+* and the SR latch set to the previous decision. The averagers hardly move in
+* tmem, so the turn is read against their starting difference (21.6 mV/deg,
+* 3 % above the sensor's gain at tt). Either turn is found within 2.4 deg
+* around the ramp's turn, to 0.0375 deg after six halvings. A turn that never
+* leaves an end of its bracket prints no memory. memory_deg is positive where
+* the comparator repeats its last decision.
+  setplot const
+  let turn_mem = vector(2)
+  let inside = 1
+  let state = 1
+  let width = 2.4
+  while state ge 0
+    let below = center - width/2
+    let above = center + width/2
+    let k = 0
+    while k < halvings
+      let x = (below + above)/2
+      alterparam mode = 1
+      alterparam dq = $&x
+      alterparam dstep = $&x
+      alterparam tc0 = $&tmem
+      alterparam hold = 5n
+      alterparam tc = 1u
+      alterparam prev = $&state
+      reset
+      let tstop = tmem + 3n
+      let tlate = tmem + 2.5n
+      tran 10p $&tstop 0 $&step
+      meas tran vl find v(late) at=$&tlate
+      let const.now = vl gt const.mid
+      destroy
+      setplot const
+      if now
+        let above = x
+      else
+        let below = x
+      end
+      let k = k + 1
+    end
+    let edge_gap = width/(2^halvings)
+    let inside = inside & (below gt center - width/2 + edge_gap/2)
+    let inside = inside & (above lt center + width/2 - edge_gap/2)
+    let turn_mem[state] = (below + above)/2
+    let state = state - 1
+  end
+  let turn_after_early = turn_mem[0]
+  let turn_after_late = turn_mem[1]
+  print turn_after_early turn_after_late
+  if inside
+    let memory_deg = turn_after_early - turn_after_late
+    print memory_deg
+  else
+    echo "memory turn outside its bracket"
   end
 else
 * ----------------------------------------------------------------------------

@@ -26,8 +26,11 @@ T {pair 4 um2 for low offset} 2570 170 0 0 0.2 0.2 {}
 T {latch n, 2/0.3 for offset} 2570 50 0 0 0.2 0.2 {}
 T {latch p, 2/0.3 for offset} 2570 -70 0 0 0.2 0.2 {}
 T {reset while clk is low} 3170 -350 0 0 0.2 0.2 {}
-T {SR latch holds the decision while clk is low} 3580 -440 0 0 0.25 0.25 {}
-T {comparator side on top} 3670 -210 0 0 0.2 0.2 {}
+T {matched inverters, then a NOR latch that holds the decision while clk is low} 3580 -440 0 0 0.25 0.25 {}
+T {each StrongARM output sees one inverter whatever the latch holds} 3580 -410 0 0 0.2 0.2 {}
+T {n 1.0 p 0.5, switches near 0.7 V, below the losing output's dip} 3580 -20 0 0 0.2 0.2 {}
+T {set inputs on the rail side of each stack} 4180 -20 0 0 0.2 0.2 {}
+T {p 2.0 in series, n 1.0, the old NAND's drive} 4180 10 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -270 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -210 0 0 {name=p3 lab=i}
@@ -324,67 +327,99 @@ C {devices/lab_pin.sym} 3280 -220 0 0 {name=l141 lab=clk}
 C {devices/lab_pin.sym} 3320 -190 0 1 {name=l142 lab=out_early}
 C {devices/lab_pin.sym} 3320 -250 0 1 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 3320 -220 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -340 0 0 {name=M32 L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -340 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 -340 0 0 {name=l145 lab=out_late}
-C {devices/lab_pin.sym} 3620 -310 0 1 {name=l146 lab=iq_late}
-C {devices/lab_pin.sym} 3620 -370 0 1 {name=l147 lab=vdd}
-C {devices/lab_pin.sym} 3620 -340 0 1 {name=l148 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -340 0 0 {name=M33 L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3780 -340 0 0 {name=l149 lab=iq_early}
-C {devices/lab_pin.sym} 3820 -310 0 1 {name=l150 lab=iq_late}
-C {devices/lab_pin.sym} 3820 -370 0 1 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 3820 -340 0 1 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 3580 -340 0 0 {name=l187 lab=out_late}
+C {devices/lab_pin.sym} 3620 -310 0 1 {name=l188 lab=set_late}
+C {devices/lab_pin.sym} 3620 -370 0 1 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 3620 -340 0 1 {name=l190 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -200 0 0 {name=M34 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 -200 0 0 {name=l153 lab=out_late}
-C {devices/lab_pin.sym} 3620 -230 0 1 {name=l154 lab=iq_late}
-C {devices/lab_pin.sym} 3620 -170 0 1 {name=l155 lab=iq_late_mid}
-C {devices/lab_pin.sym} 3620 -200 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 -100 0 0 {name=M35 L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3580 -100 0 0 {name=l157 lab=iq_early}
-C {devices/lab_pin.sym} 3620 -130 0 1 {name=l158 lab=iq_late_mid}
-C {devices/lab_pin.sym} 3620 -70 0 1 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 3620 -100 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -340 0 0 {name=M36 L=0.15 W=1.0 nf=1 mult=1
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=l191 lab=out_late}
+C {devices/lab_pin.sym} 3620 -170 0 1 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 3620 -230 0 1 {name=l193 lab=set_late}
+C {devices/lab_pin.sym} 3620 -200 0 1 {name=l194 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -340 0 0 {name=M36 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 -340 0 0 {name=l161 lab=out_early}
-C {devices/lab_pin.sym} 4020 -310 0 1 {name=l162 lab=iq_early}
-C {devices/lab_pin.sym} 4020 -370 0 1 {name=l163 lab=vdd}
-C {devices/lab_pin.sym} 4020 -340 0 1 {name=l164 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -340 0 0 {name=M37 L=0.15 W=1.0 nf=1 mult=1
+C {devices/lab_pin.sym} 3780 -340 0 0 {name=l195 lab=out_early}
+C {devices/lab_pin.sym} 3820 -310 0 1 {name=l196 lab=set_early}
+C {devices/lab_pin.sym} 3820 -370 0 1 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 3820 -340 0 1 {name=l198 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -200 0 0 {name=M38 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3780 -200 0 0 {name=l199 lab=out_early}
+C {devices/lab_pin.sym} 3820 -170 0 1 {name=l200 lab=vss}
+C {devices/lab_pin.sym} 3820 -230 0 1 {name=l201 lab=set_early}
+C {devices/lab_pin.sym} 3820 -200 0 1 {name=l202 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -340 0 0 {name=M33 L=0.15 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4180 -340 0 0 {name=l165 lab=iq_late}
-C {devices/lab_pin.sym} 4220 -310 0 1 {name=l166 lab=iq_early}
-C {devices/lab_pin.sym} 4220 -370 0 1 {name=l167 lab=vdd}
-C {devices/lab_pin.sym} 4220 -340 0 1 {name=l168 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -200 0 0 {name=M38 L=0.15 W=1.0 nf=1 mult=1
+C {devices/lab_pin.sym} 3980 -340 0 0 {name=l203 lab=set_early}
+C {devices/lab_pin.sym} 4020 -310 0 1 {name=l204 lab=iq_late_mid}
+C {devices/lab_pin.sym} 4020 -370 0 1 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 4020 -340 0 1 {name=l206 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -240 0 0 {name=M35 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3980 -240 0 0 {name=l207 lab=iq_early}
+C {devices/lab_pin.sym} 4020 -210 0 1 {name=l208 lab=iq_late}
+C {devices/lab_pin.sym} 4020 -270 0 1 {name=l209 lab=iq_late_mid}
+C {devices/lab_pin.sym} 4020 -240 0 1 {name=l210 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -100 0 0 {name=M37 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 -200 0 0 {name=l169 lab=out_early}
-C {devices/lab_pin.sym} 4020 -230 0 1 {name=l170 lab=iq_early}
-C {devices/lab_pin.sym} 4020 -170 0 1 {name=l171 lab=iq_early_mid}
-C {devices/lab_pin.sym} 4020 -200 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 -100 0 0 {name=M39 L=0.15 W=1.0 nf=1 mult=1
+C {devices/lab_pin.sym} 3980 -100 0 0 {name=l211 lab=set_early}
+C {devices/lab_pin.sym} 4020 -70 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 4020 -130 0 1 {name=l213 lab=iq_late}
+C {devices/lab_pin.sym} 4020 -100 0 1 {name=l214 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -100 0 0 {name=M39 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3980 -100 0 0 {name=l173 lab=iq_late}
-C {devices/lab_pin.sym} 4020 -130 0 1 {name=l174 lab=iq_early_mid}
-C {devices/lab_pin.sym} 4020 -70 0 1 {name=l175 lab=vss}
-C {devices/lab_pin.sym} 4020 -100 0 1 {name=l176 lab=vss}
+C {devices/lab_pin.sym} 4180 -100 0 0 {name=l215 lab=iq_early}
+C {devices/lab_pin.sym} 4220 -70 0 1 {name=l216 lab=vss}
+C {devices/lab_pin.sym} 4220 -130 0 1 {name=l217 lab=iq_late}
+C {devices/lab_pin.sym} 4220 -100 0 1 {name=l218 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -340 0 0 {name=M40 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4380 -340 0 0 {name=l219 lab=set_late}
+C {devices/lab_pin.sym} 4420 -310 0 1 {name=l220 lab=iq_early_mid}
+C {devices/lab_pin.sym} 4420 -370 0 1 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 4420 -340 0 1 {name=l222 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -240 0 0 {name=M41 L=0.15 W=2.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4380 -240 0 0 {name=l223 lab=iq_late}
+C {devices/lab_pin.sym} 4420 -210 0 1 {name=l224 lab=iq_early}
+C {devices/lab_pin.sym} 4420 -270 0 1 {name=l225 lab=iq_early_mid}
+C {devices/lab_pin.sym} 4420 -240 0 1 {name=l226 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -100 0 0 {name=M42 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4380 -100 0 0 {name=l227 lab=set_late}
+C {devices/lab_pin.sym} 4420 -70 0 1 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 4420 -130 0 1 {name=l229 lab=iq_early}
+C {devices/lab_pin.sym} 4420 -100 0 1 {name=l230 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -100 0 0 {name=M43 L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4580 -100 0 0 {name=l231 lab=iq_late}
+C {devices/lab_pin.sym} 4620 -70 0 1 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 4620 -130 0 1 {name=l233 lab=iq_early}
+C {devices/lab_pin.sym} 4620 -100 0 1 {name=l234 lab=vss}
