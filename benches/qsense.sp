@@ -54,9 +54,11 @@ qsense quadrature sensor at 500 MHz
 * memory runs, latch state before the decision (1 for late), decision time
 * and halvings of the search
 .param prev = 0
-.param tmem = 6n
-.param halvings = 6
+.param tmem = 2n
+.param hold_mem = 5n
+.param halvings = 7
 .csparam tmem = {tmem}
+.csparam hold_mem = {hold_mem}
 .csparam halvings = {halvings}
 
 * ----------------------------------------------------------------------------
@@ -204,48 +206,84 @@ if mode = 0
 * One decision at tmem, with the averagers at their level for the skew by .ic
 * and the SR latch set to the previous decision. The averagers hardly move in
 * tmem, so the turn is read against their starting difference (21.6 mV/deg,
-* 3 % above the sensor's gain at tt). Either turn is found within 2.4 deg
-* around the ramp's turn, to 0.0375 deg after six halvings. A turn that never
-* leaves an end of its bracket prints no memory. memory_deg is positive where
-* the comparator repeats its last decision.
+* 3 % above the sensor's gain at tt). The latch is read at the end of the
+* clk pulse, as the logic reads it, because a decision near the turn takes
+* several ns at ss.
+* The turn after a late decision is found within 3.2 deg around the ramp's
+* turn, to 0.025 deg. The two ends of that last bracket are then decided after
+* an early decision. Where they go the same way, both turns lie in one bracket
+* and the memory reads 0. Otherwise the turn after an early decision is found
+* within 1.6 deg around the first. A turn that never leaves an end of its
+* bracket prints no memory. memory_deg is positive where the comparator
+* repeats its last decision.
   setplot const
   let turn_mem = vector(2)
   let inside = 1
   let state = 1
-  let width = 2.4
+  let width = 3.2
+  let middle = center
+  let below = middle - width/2
+  let above = middle + width/2
+  let left = halvings
+  let checks = 0
+  let low_ok = 0
   while state ge 0
-    let below = center - width/2
-    let above = center + width/2
-    let k = 0
-    while k < halvings
-      let x = (below + above)/2
-      alterparam mode = 1
-      alterparam dq = $&x
-      alterparam dstep = $&x
-      alterparam tc0 = $&tmem
-      alterparam hold = 5n
-      alterparam tc = 1u
-      alterparam prev = $&state
-      reset
-      let tstop = tmem + 3n
-      let tlate = tmem + 2.5n
-      tran 10p $&tstop 0 $&step
-      meas tran vl find v(late) at=$&tlate
-      let const.now = vl gt const.mid
-      destroy
-      setplot const
-      if now
-        let above = x
-      else
-        let below = x
-      end
-      let k = k + 1
+    let x = (below + above)/2
+    if checks = 2
+      let x = below
     end
-    let edge_gap = width/(2^halvings)
-    let inside = inside & (below gt center - width/2 + edge_gap/2)
-    let inside = inside & (above lt center + width/2 - edge_gap/2)
-    let turn_mem[state] = (below + above)/2
-    let state = state - 1
+    if checks = 1
+      let x = above
+    end
+    alterparam mode = 1
+    alterparam dq = $&x
+    alterparam dstep = $&x
+    alterparam tc0 = $&tmem
+    alterparam hold = $&hold_mem
+    alterparam tc = 1u
+    alterparam prev = $&state
+    reset
+    let tstop = tmem + hold_mem
+    let tlate = tmem + hold_mem - 0.5n
+    tran 10p $&tstop 0 $&step
+    meas tran vl find v(late) at=$&tlate
+    let const.now = vl gt const.mid
+    destroy
+    setplot const
+
+    if checks = 2
+      let low_ok = now eq 0
+      let checks = 1
+    else
+      if checks = 1
+        let checks = 0
+        if low_ok & now
+          let turn_mem[0] = turn_mem[1]
+          let state = -1
+        else
+          let width = width/2
+          let below = middle - width/2
+          let above = middle + width/2
+          let left = halvings - 1
+        end
+      else
+        if now
+          let above = x
+        else
+          let below = x
+        end
+        let left = left - 1
+        if left = 0
+          let edge_gap = width/(2^(halvings - 1 + state))
+          let inside = inside & (below gt middle - width/2 + edge_gap/2)
+          let inside = inside & (above lt middle + width/2 - edge_gap/2)
+          let turn_mem[state] = (below + above)/2
+          let middle = turn_mem[state]
+          let checks = 2*state
+          let state = state - 1
+        end
+      end
+    end
   end
   let turn_after_early = turn_mem[0]
   let turn_after_late = turn_mem[1]
@@ -278,6 +316,8 @@ else
   let settle_ns = 0
   let tau_ns = 0
   let err_decision_deg = 0
+  let loser_min_v = 0
+  let loser_set_v = 0
   let n = 0
   while n < 5
     let d = cases[n]
@@ -293,6 +333,17 @@ else
     meas tran vl find v(late) at=$&tlate
     let const.vdiff[n] = (va - vb)*1e3
     let const.late[n] = vl gt const.mid
+
+* The losing output dips while both fall together, and its inverter must stay
+* low, or the NOR latch sees both sets. Read near the null.
+    if d = 0
+      let upper = (v(xs.out_late) + v(xs.out_early))/2 + abs(v(xs.out_late) - v(xs.out_early))/2
+      let both = (v(xs.set_late) + v(xs.set_early))/2 - abs(v(xs.set_late) - v(xs.set_early))/2
+      meas tran dip min upper from=$&tread to=$&tstop
+      meas tran glitch max both from=$&tread to=$&tstop
+      let const.loser_min_v = dip
+      let const.loser_set_v = glitch
+    end
     if d = 0
       let dwave = v(xs.xor_avg) - v(xs.xnor_avg)
       meas tran rmax max dwave from=$&tw0 to=$&tread
@@ -379,7 +430,7 @@ else
   setplot const
   print vdiff_m3 vdiff_m1 vdiff_0 vdiff_p1 vdiff_p3 gain_mv_per_deg average_null_deg
   print late_m3 late_m1 late_p1 late_p3 ripple_mv ripple_deg edge_ps pin_skew_deg
-  print settle_ns tau_ns err_decision_deg p_qsense_uw
+  print settle_ns tau_ns err_decision_deg p_qsense_uw loser_min_v loser_set_v
 end
 .endc
 .end
