@@ -17,13 +17,13 @@ qsense quadrature sensor at 500 MHz
 .csparam qshift = {qshift}
 
 * ramp, rate in deg/ns, from lo up to hi and down to bottom
-* The turns of the 48 sign-off samples lay between -1.33 and +0.98 deg. The
+* The turns of the 48 sign-off samples lay between -1.08 and +0.73 deg. The
 * ends are kept a whole number of decisions (0.25 deg) apart from the former
 * -2.4 and +2.2 deg, so that every decision falls at the same skew as before.
 .param rate   = 0.025
 .param lo     = -2.4
-.param hi     = 1.7
-.param bottom = -1.95
+.param hi     = 1.45
+.param bottom = -1.7
 .param turns = {floor((hi - lo)/rate/(period*1e9) + 0.5)}
 .param slope = {rate*1e9*period*period/360}
 .csparam rate   = {rate}

@@ -45,3 +45,13 @@ at the 30th cycle and adds moved from -0.026 to -0.018 deg, and samples 2 and 5 
 At tt and ff with 16 samples the sigma read 0.2131 and 0.1939 deg after the
 change (qsense bench, schematic), with 88.4 and 90.2 s of CPU time for 16
 runs.
+
+3. After the latch change
+-------------------------
+
+Once the comparator no longer favoured its last decision, the turns of the 48
+samples lay between -1.08 and +0.73 deg, and the ramp was cut by one decision
+at either end (top +1.45 deg, end -1.70 deg), so the ramp is 285 ns long.
+Each run also clocks nine to fifteen single decisions that measure the
+decision memory, which adds more time than the shorter ramp saves. The figures
+are in the note on the comparator's decision memory.
