@@ -39,12 +39,11 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 .csparam tdrift  = {tdrift}
 .csparam supply  = {vdd}
 
-* Ring gain at the band's vmid, relative to its frequency, and the ratio of
-* neighbouring bands, both read from the ring bench's band tables.
+* Ring gain at the band's vmid, relative to its frequency, read from the ring
+* bench's band tables. The ratios of neighbouring bands are set per corner
+* in the schedule below.
 .param gain     = {vdd < 1.75 ? 0.205 : vdd > 1.85 ? 0.26 : 0.242}
-.param bandstep = 0.95
 .csparam gain     = {gain}
-.csparam bandstep = {bandstep}
 
 * Decision waits
 * Every decision waits until the code step before it has settled on the
@@ -94,7 +93,8 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 * sensor's gain.
 * kick bounds the comparator's kickback on the averagers, which leaves up to
 * 0.2 deg against each decision (ss and ff records). The difference is read
-* at every tenth of the full wait from 0.3 on.
+* at every twentieth of the full wait from 0.1 on, and from 0.3 on for the
+* first decision, where the push's bound starts.
 .param offset = 1.1
 .param spread = 1.5
 .param degv   = 0.025
@@ -255,10 +255,11 @@ set wr_vecnames
 * -----------------------------------------------------------------------------
 * Schedule
 * -----------------------------------------------------------------------------
-* Full waits from the rule above, which bound the run and give the worst
-* residual. The search steps by 16, 8, 4, 2 and 1 codes; each tracking
-* decision follows a step of one code and waits at least for the measuring
-* window. The drift case tracks from its first decision.
+* fullwait holds the rule's full wait after each code step, from the release
+* for the first decision. The search steps by 16, 8, 4, 2 and 1 codes, and
+* each tracking decision follows a step of one code and waits at least for
+* the measuring window. Every decision takes its wait from here, the run's
+* end bound and the worst residual too.
 let mid      = supply/2
 let codes    = vector(6)
 let codes[0] = 0
@@ -271,22 +272,31 @@ let trackgap = hold + tau*ln(codestep/residual)
 if trackgap < window
   let trackgap = window
 end
-
-let trimwhen    = vector(6 + tracks)
-let trimwhen[0] = trel + tau*ln(start/residual)
+let fullwait    = vector(6 + tracks)
+let fullwait[0] = tau*ln(start/residual)
 let n = 1
 while n < 6 + tracks
   if n < 6
-    let trimwhen[n] = trimwhen[n - 1] + hold + tau*ln(codes[n]*codestep/residual)
+    let fullwait[n] = tau*ln(codes[n]*codestep/residual)
   else
-    let trimwhen[n] = trimwhen[n - 1] + trackgap
+    let fullwait[n] = trackgap - hold
   end
   let n = n + 1
 end
+
+* decision times with every wait in full
+let trimwhen    = vector(6 + tracks)
+let trimwhen[0] = trel + fullwait[0]
+let n = 1
+while n < 6 + tracks
+  let trimwhen[n] = trimwhen[n - 1] + hold + fullwait[n]
+  let n = n + 1
+end
 let driftwhen = vector(1 + tracks)
-let n = 0
+let driftwhen[0] = trimwhen[0]
+let n = 1
 while n < 1 + tracks
-  let driftwhen[n] = trimwhen[0] + n*trackgap
+  let driftwhen[n] = driftwhen[n - 1] + hold + fullwait[5 + n]
   let n = n + 1
 end
 
@@ -310,6 +320,20 @@ while n < 6 + tracks
   let n = n + 1
 end
 echo "settle_residual_deg = $&worst"
+
+* Band ratios
+* Each band's frequency over the one below it, at vmid, from the ring bench's
+* band tables. They run from 0.92 to 0.98, and one ratio of 0.95 for every
+* band sent the start to a neighbour and back in four ss runs and one tt run.
+if supply < 1.75
+  compose ratio values 0.919 0.931 0.929 0.955 0.936 0.945 0.942 0.976 0.946 0.954 0.951 0.969 0.954 0.961 0.958
+else
+  if supply > 1.85
+    compose ratio values 0.934 0.939 0.941 0.948 0.947 0.950 0.951 0.960 0.955 0.958 0.959 0.964 0.962 0.964 0.964
+  else
+    compose ratio values 0.925 0.934 0.934 0.951 0.940 0.947 0.946 0.968 0.950 0.956 0.954 0.966 0.957 0.962 0.961
+  end
+end
 
 let band   = bstart
 let vset   = vstart
@@ -382,21 +406,24 @@ while pass < passes
     let fnow = 8/tcyc/1e6
     let fmid = fnow*(1 + gain*(vmidnow - vset))
 
-    * The search counts at vmid and keeps the nearer of two neighbours, which
-    * are about a bandstep apart. A step back to the band counted just before
-    * compares the two counts instead, as the search's last choice does, and
-    * fixes the band. A step back takes vctl from that band's own count and
+    * The search counts at vmid and keeps the nearer of two neighbours. A
+    * step back to the band counted just before compares the two counts
+    * instead, as the search's last choice does, and fixes the band. A step back takes vctl from that band's own count and
     * its rail and servo levels, so it is not counted again at a vctl that the
     * other band's count and the ratio put off. The drift case keeps the band
     * of its trim.
     let step = 0
     let back = 0
     if (pass eq 0) & (bandfixed eq 0)
-      if fmid > 2000/(1 + bandstep) & band < 15
-        let step = 1
+      if band < 15
+        if fmid > 2000/(1 + ratio[band])
+          let step = 1
+        end
       end
-      if fmid < 2000/(1 + 1/bandstep) & band > 0
-        let step = -1
+      if band > 0
+        if fmid < 2000/(1 + 1/ratio[band - 1])
+          let step = -1
+        end
       end
       if (step ne 0) & ((band + step) eq lastband)
         if abs(fmid - 1000) le abs(lastfmid - 1000)
@@ -409,10 +436,10 @@ while pass < passes
     end
     let fband = fnow
     if step = 1
-      let fband = fnow*bandstep
+      let fband = fnow*ratio[band]
     end
     if step = -1
-      let fband = fnow/bandstep
+      let fband = fnow/ratio[band - 1]
     end
     let vnew = vset + (1000/fband - 1)/gain
     let backrail  = lastrail
@@ -460,7 +487,8 @@ while pass < passes
   * bounddown bound what the steps moving up and down can still move, and
   * boundrule is the rule's bound without spread, all at tstep. The full wait
   * is the rule's, or longer where an early decision left an earlier step's
-  * residual above the schedule's worst.
+  * residual above the schedule's worst. The drift case tracks from its
+  * second decision, so its waits are taken from the tracking part.
   let weight     = 32
   let first      = -1
   let done       = 0
@@ -470,7 +498,6 @@ while pass < passes
   let unfinished = 0
   let lastmove   = -1
   let tstep      = trel
-  let stepsize   = start
   let boundup    = 0
   let bounddown  = start
   let boundrule  = start
@@ -478,11 +505,15 @@ while pass < passes
   let early      = 0
   let earlyworst = 1000
   let missed     = 0
-  let reads      = vector(7)
-  let reads      = 0.3 + 0.1*reads
+  let reads      = vector(18)
+  let reads      = 0.1 + 0.05*reads
   let n = 0
   while done = 0
-    let tfull = tstep + tau*ln(stepsize/residual)
+    let k = n
+    if (search = 0) & (n > 0)
+      let k = n + 5
+    end
+    let tfull = tstep + fullwait[k]
     let tcap  = tstep + tau*ln(boundrule/worst)
     if tcap > tfull
       let tfull = tcap
@@ -506,6 +537,9 @@ while pass < passes
     while m < length(reads)
       if taken = 0
         let tcheck = tstep + reads[m]*(tfull - tstep)
+        if (n = 0) & (reads[m] < 0.3)
+          let tcheck = tfull
+        end
         if tcheck < tfirst
           let tcheck = tfirst
         end
