@@ -86,7 +86,7 @@ Drift case's tracking at 125 C             658 ns      3 %
 Four causes were read from the same logs.
 
 - The tracking walked 1 to 4 codes after the search. The comparator
-  repeated its last decision up to about 0.25 deg past its turning point in
+  repeated its last decision up to 0.25 to 0.4 deg past its turning point in
   each direction, so the search stopped one or two codes short and the
   tracking then needed one decision a code to get back.
 - The start stepped from the nominal band to a neighbour and straight back
