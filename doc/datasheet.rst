@@ -205,7 +205,8 @@ no en edge during reset. The lock bench runs at tt only, at ratios 16 and 20, as
 its row asks. The loop rows come from one whole transistor run a corner (loop
 bench), with the logic in d_cosim driving en, from preset codes to lock and
 through a ratio write from 18 to 19. The model's error on that step is the
-largest difference between the model and the run over a 0.6 µs window, in
+largest difference between the model and the run over a window that ends
+1.25 model time constants after the model's peak, in
 phase error or in vctl, as a share of the run's own largest value (block
 description of the loop, section 4).
 

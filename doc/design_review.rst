@@ -565,14 +565,19 @@ The findings are listed in the order of the review.
        by more than their margins, so it was left out.
      - Ring and drift benches (pending, ring_start_settling).
    * - R53
-     - In the quad bench's records the comparator turns about 0.2° later
-       after a late decision than after an early one, so the tracking walks
-       1 to 3 codes after the search even with 120 ns between decisions.
+     - In the quad bench's records the comparator turns later after a late
+       decision than after an early one, so the tracking walks 1 to 3 codes
+       after the search even with 120 ns between decisions. Measured in the
+       sensor bench, the comparator repeats its last decision by 0.54 to
+       0.74° (16 samples at tt, ss and ff), because the NAND latch loaded
+       the StrongARM's outputs by its held state.
      - minor
-     - None yet. The likely cause, the NAND latch loading the StrongARM's
-       outputs by the last decision, is read from the netlist and not
-       measured.
-     - Quad bench, read_deg of each decision (pending, quad_trim_drift).
+     - A matched inverter on each StrongARM output, setting a NOR latch, so
+       both outputs see the same load whatever the latch holds. The memory
+       reads 0 in all 48 samples, and the quad bench's tracking now moves 1
+       or 2 codes.
+     - Sensor bench, row qsense_memory at tt, ss and ff over 16 samples
+       (met); quad bench, tracking of 48 samples (met).
 
 2. Checked without fault
 ========================

@@ -80,8 +80,11 @@ lock bench runs with (see the note on the whole-run time).
 
 The hold and the response window are as long as the measurement needs. The hold of 0.4 us holds
 the 16-period spur window with four periods to spare and is longer than the loop's slowest time
-constant (about 0.25 us, the tail of the lock transient at tt). The response window of 0.8 us
-holds the peak of the step response and its decay to 8 % of the peak at tt (19 % at ss).
+constant (about 0.25 us, the tail of the lock transient at tt). The response window ends 1.25
+of the model's own decay time constant after the model's peak, and at least two reference
+periods after the vctl peak (0.46, 0.58 and 0.36 us at tt, ss and ff). The model's step is
+computed from the corner's block figures before the transistor run, and a transistor time
+constant up to 50 % off the model's still makes its largest difference inside the window.
 
 3. Ground straps
 ----------------
@@ -145,7 +148,8 @@ model_error_pct          larger of the two trajectory errors defined below
 ======================== ===================================================================
 
 The model error compares two trajectories of the response to the ratio step from 18 to 19, both
-timed from the fb edge that opens the first longer feedback period (t = 0), over 0.8 us:
+timed from the fb edge that opens the first longer feedback period (t = 0), over the response
+window of section 2:
 
 - the phase error at the detector, each fb edge less its nearest reference edge, less the mean
   static error of the ten edges before the step. The model's error is taken half a reference
@@ -197,10 +201,11 @@ CPU time of the bench, seconds            657       609       923
 ========================================= ========= ========= ========= ==================
 
 The figures above come from the loop runs of the whole sign-off run after the settled start and
-the 0.6 us response window (``.ci/run`` on a clean clone, schematic), which had the machine to
-itself with eight simulations at a time. The response window holds both peaks and the decay out
-to 1.2 time constants of the slowest decay (0.33 us at ss). The history below records the
-earlier runs.
+a 0.6 us response window (``.ci/run`` on a clean clone, schematic), which had the machine to
+itself with eight simulations at a time. The window now ends 1.25 model time constants after the
+model's peak. In runs at each corner with that window, which shared the machine, every figure
+above came out the same, because the largest differences fall before 0.19 us (note on the loop
+bench's time). The history below records the earlier runs.
 
 In an earlier form of the run, at ss, vctl did not keep its preset through the 0.3 us wait
 before the release. It rose from 0.932 V to 1.669 V because the detector's latches came out of
@@ -209,8 +214,8 @@ idle by .ic (see the note on the loop detector's start).
 
 The step trajectories are drawn below by ``tools/stepplot.py`` from the same runs
 (``step_comparison.txt``). Solid lines are the transistor runs, dashed lines the model. At the end
-of the 0.8 us window the phase error is 8 % of its peak at tt and 19 % at ss, so the window holds
-the peak and most of the decay but not the whole tail at ss.
+of the window the phase error is a small part of its peak, so the window holds the peak and most
+of the decay but not the whole tail.
 
 .. image:: ../img/loop_step.png
 

@@ -18,9 +18,14 @@ gate charge pulls a lighter node far enough down at the clock edge to slow the
 decision.
 
 A StrongARM comparator compares the two averages on the rising edge of clk and
-resets while clk is low. An SR latch holds the decision while clk is low, so
+resets while clk is low. Each of its outputs drives one inverter, and the two
+inverters set a NOR latch that holds the decision while clk is low, so
 iq_late is valid for a whole reference period. iq_late is high when Q lags I
 by more than 90 deg, which is when the XOR average is above the XNOR average.
+The inverters give both outputs the same load whatever the latch holds. A
+latch on the outputs themselves loaded them by its held state and made the
+comparator repeat its last decision by 0.54 to 0.74 deg (note on the
+comparator's decision memory).
 
 The devices are sized for the offset of the decision. The sizes that set it
 are listed below.
@@ -33,9 +38,13 @@ XOR, XNOR and inverter pfets   2.0/0.15    drive matched to the nfets
 StrongARM input pair           4.0/1.0     offset, kick on the 40 fF node
 StrongARM latch, n and p       2.0/0.3     offset
 reset switches                 0.5/0.15    precharge only
+output inverters, n and p      1.0, 0.5    equal load on each output
+                               /0.15
+NOR latch, n and p             1.0, 2.0    holds for a reference period
+                               /0.15
 =============================  ==========  ==============================
 
-The cell holds 39 transistors, 6 resistors and 6 capacitors.
+The cell holds 43 transistors, 6 resistors and 6 capacitors.
 
 2. Ports
 --------
@@ -75,6 +84,16 @@ tt) moved the offset by -0.50 deg, and -0.7 deg moved it by +0.76 deg. One run
 took 8 to 13 s of wall time, two at a time, on a machine that other
 simulations shared.
 
+After the ramp, each run of mode 0 also measures the decision memory. Single
+decisions are clocked at fixed skews, with the averagers preset to their
+level for the skew and the latch preset to late or to early, and each is read
+at the end of the 5 ns clock pulse, as the logic reads iq_late. The turn after
+a late decision is found by bisection to 0.025 deg, and the turn after an
+early one from the same bracket. memory_deg is the turn after an early
+decision less the turn after a late one, positive where the comparator
+repeats itself, and zero where both turns lie in one bracket. A turn outside
+the search prints no memory, so the row fails.
+
 Mode 1 (`--at mode=1`) clocks the comparator as the logic does, one 20 ns
 pulse every 8 reference cycles, and reads the averages over the last period
 before the clock edge at fixed skews of -3, -1, 0, 1 and 3 deg. A sixth case
@@ -85,18 +104,25 @@ over each period, to the next decision 140 ns later.
 ----------
 
 The decision offset is judged by the row qsense_offset (sigma at most
-0.35 deg over 16 mismatch samples at tt, ss and ff). The figures below come
-from `signoff sim signoff/atilt_quad.toml qsense --corner C --samples 16`,
-schematic, at each corner's own temperature.
+0.35 deg over 16 mismatch samples at tt, ss and ff) and the memory by the
+project's row qsense_memory (within 0.05 deg in every sample). The figures
+below come from `signoff sim signoff/atilt_quad.toml qsense --corner C
+--samples 16`, schematic, at each corner's own temperature, with the latch
+behind inverters.
 
 =============================  ==========  ==========  ==========
 Decision offset (deg)          tt          ss          ff
 =============================  ==========  ==========  ==========
-sigma                          0.237       0.263       0.194
-mean                           -0.26       -0.20       -0.27
-lowest                         -0.70       -0.70       -0.58
-highest                        +0.05       +0.17       +0.05
+sigma                          0.248       0.276       0.187
+mean                           -0.19       -0.20       -0.28
+memory, every sample           0           0           0
 =============================  ==========  ==========  ==========
+
+The sigma moved from 0.237, 0.263 and 0.194 deg with the former latch by a
+few samples' steps of the ramp's 0.125 deg grid. The comparator's own offset,
+read as the mean of the two static turns of the memory runs on the same
+seeds, has a sigma of 0.123, 0.125 and 0.131 deg, against 0.127, 0.126 and
+0.129 deg before, so the inverters add none of their own.
 
 With slower and faster edges at the pins the sigma at ss stays within the row
 (`--at edge=10p` gives 84 ps edges and 0.258 deg, `--at edge=170p` gives 159
@@ -122,6 +148,8 @@ StrongARM latch                        0.050
 reset switches, SR latch, averagers    0.000
 every device                           0.275
 =====================================  ===========
+
+This split was run with the former latch on the comparator's outputs.
 
 The gates still set most of the offset. The pair's 0.127 deg is its 2.5 mV
 of sigma Vt difference over the gain, and swapping the comparator's inputs
