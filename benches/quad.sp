@@ -89,9 +89,9 @@ quad bench: I/Q spacing and duty at 500 MHz after the sensor's trim and tracking
 * the step decaying on tau (the three sections peak at 1.2). The reset's push
 * is upward and below start. offset is 5 sigma of the comparator's pair and
 * latch with twice the largest ripple (0.85 deg), plus 0.05 deg for the
-* comparator's memory of its last decision, which the qsense bench reads as
-* 0.013 deg at most (tt and ss, nominal, and 16 samples at each corner), and
-* degv lies above the sensor's gain.
+* comparator's memory of its last decision, which the qsense bench reads as 0
+* to its 0.025 deg step in 16 samples at each corner, and degv lies above the
+* sensor's gain.
 * kick bounds the comparator's kickback on the averagers, which leaves up to
 * 0.2 deg against each decision (ss and ff records). The difference is read
 * at every twentieth of the full wait from 0.1 on, and from 0.3 on for the

@@ -157,8 +157,8 @@ nanoseconds through its V-to-I. The model includes that lag, which costs 3 to
 The rows of the specification and of the project's configuration are given
 below, each as the worst figure at the corner over its temperature ends or
 mismatch samples. They come from one whole sign-off run (``.ci/run``) on a
-clean clone of this design, after the benches were shortened (settled starts,
-early sensor decisions and shorter windows). Figures are from the schematic unless marked
+clean clone of this design, after the sensor's latch was put behind
+inverters and the benches were shortened a third time. Figures are from the schematic unless marked
 model. A row marked pending stands in the pending list with its reason.
 
 ================================================= ============== ============== ============== ================
@@ -172,19 +172,20 @@ ratio errors, every k, 800 and 1000 MHz           0              0              
 ratio errors, ring at band 0, vctl at vdd         0              0              0              0
 least set margin, -40 and 125 °C, ps              102.9          133.1          78.6           ≥ 30
 least clear margin, -40 and 125 °C, ps            101.4          117.2          80.4           ≥ 30
-I/Q spacing after trim, 16 samples, deg           1.91           1.91           1.86           ≤ 3
-I/Q spacing before trim, 16 samples, deg          3.40           3.56           4.91           printed
-duty error, 16 samples, %                         0.43           1.13           0.96           ≤ 1.5
-output frequency error at the measurement, %      0.16           0.32           0.39           ≤ 0.5
-spacing trimmed at -40 °C, read at 125 °C, deg    0.73           0.52           1.00           ≤ 3
-sensor decision offset, sigma of 16 samples, deg  0.213          0.258          0.194          ≤ 0.35
-crossover, MHz (model)                            1.96 to 2.12   1.79 to 1.95   1.92 to 2.21   1.5 to 3
-phase margin, deg (model)                         53.5           53.6           52.4           ≥ 50
-lock from reset, µs (model)                       9.40           9.40           10.68          ≤ 15
+I/Q spacing after trim, 16 samples, deg           1.83           1.94           1.81           ≤ 3
+I/Q spacing before trim, 16 samples, deg          3.22           3.56           5.30           printed
+duty error, 16 samples, %                         0.42           1.11           0.92           ≤ 1.5
+output frequency error at the measurement, %      0.17           0.32           0.38           ≤ 0.5
+spacing trimmed at -40 °C, read at 125 °C, deg    0.55           0.59           0.68           ≤ 3
+sensor decision offset, sigma of 16 samples, deg  0.248          0.276          0.187          ≤ 0.35
+sensor decision memory, 16 samples, deg           0              0              0              within ±0.05
+crossover, MHz (model)                            1.92 to 2.11   1.78 to 1.98   1.96 to 2.21   1.5 to 3
+phase margin, deg (model)                         53.6           53.4           52.3           ≥ 50
+lock from reset, µs (model)                       9.40           9.40           10.04          ≤ 15
 drift margin, % (model, stretch)                  2.18           1.54           -0.94          ≥ 0
 lock from preset, ratio 18, µs                    0.22           0.24           0.28           ≤ 10
-reference spur, dBc                               -66.02         -61.76         -66.53         ≤ -35
-model against loop, ratio step, %                 2.71           3.02           2.39           ≤ 20
+reference spur, dBc                               -66.43         -61.76         -67.71         ≤ -35
+model against loop, ratio step, %                 2.77           3.02           2.50           ≤ 20
 least vctl after drift, V                         0.668          0.517          0.581          ≥ 0.45
 largest vctl after drift, V                       0.980          1.098          1.041          ≤ 1.25
 least settled bias output, µA, -40 and 125 °C     8.28           7.20           9.86           ≥ 6
@@ -220,25 +221,26 @@ mean, and half the I−Q high-time difference.
 =============================================== ============ ========== ========== ==========
 Term                                            Allocation   tt         ss         ff
 =============================================== ============ ========== ========== ==========
-mean spacing after trim, worst, deg             0.54 + offs. 1.29       1.26       1.16
-mean spacing after trim, sigma, deg                          0.69       0.65       0.60
-comparator turning point in the chain, sigma    0.35         0.53       0.52       0.45
-sensor bench decision offset, sigma, deg        0.35         0.213      0.258      0.194
-rotation pattern, worst period over mean, deg   0.3          0.38       0.28       0.72
+mean spacing after trim, worst, deg             0.54 + offs. 0.89       0.99       0.56
+mean spacing after trim, sigma, deg                          0.41       0.45       0.26
+comparator turning point in the chain, sigma    0.35         0.32       0.38       0.21
+sensor bench decision offset, sigma, deg        0.35         0.248      0.276      0.187
+rotation pattern, worst period over mean, deg   0.3          0.42       0.25       0.83
 ripple at the decision, deg                     0.2 (with    ±0.034     ±0.014     ±0.086
 settling left at each decision, deg             settling)    0.11       0.11       0.11
-half the I−Q high-time difference, sigma, deg   0.5          0.33       0.43       0.28
-half the I−Q high-time difference, worst, deg                0.60       0.85       0.86
-drift after trim, -40 to 125 °C, tracked, deg   0.3 (supply) 0.73       0.52       1.00
-spacing after trim, worst of 16, deg            2.62         1.91       1.91       1.86
+half the I−Q high-time difference, sigma, deg   0.5          0.34       0.43       0.26
+half the I−Q high-time difference, worst, deg                0.61       0.84       0.78
+drift after trim, -40 to 125 °C, tracked, deg   0.3 (supply) 0.55       0.59       0.68
+spacing after trim, worst of 16, deg            2.62         1.83       1.94       1.81
 =============================================== ============ ========== ========== ==========
 
 The row is met at every corner. The largest term is the spread of the mean
-spacing after trim. The comparator's turning point in the chain varies by 0.45
-to 0.53° (sigma), about twice the decision offset that the sensor bench reads
-with its own sources, and the difference has not been traced (pending,
-quad_trim_drift and qsense_systematic_offset). The rotation pattern exceeds its
-0.3° at tt and ff. The supply drift after trim is not measured on its own, and
+spacing after trim. With the sensor's latch behind inverters, the comparator's
+turning point in the chain varies by 0.21 to 0.38° (sigma, against 0.45 to
+0.53° with the latch on its outputs), within 0.1° of the decision offset that
+the sensor bench reads with its own sources. The sigmas are over the 16
+samples with the population formula. The rotation pattern exceeds its 0.3° at
+tt and ff (pending, rotation_pattern_budget). The supply drift after trim is not measured on its own, and
 the drift case above moves temperature, not supply.
 
 7. Blocks
@@ -278,16 +280,16 @@ div8      33    counts the ring's fastest clock at every corner and
                 temperature end (divider)
 obuf      8     I duty at the spine end 49.37 / 49.50 / 48.74 % at tt / ss /
                 ff, four buffers 1.61 mW at 500 MHz at tt (obuf)
-qsense    39    20.9 mV per degree, ripple ±0.034° at the decision, 3° step
-                settles to 0.1° in 38 ns, decision offset sigma 0.213° over
-                16 samples (qsense, tt)
+qsense    43    20.9 mV per degree, ripple ±0.034° at the decision, 3° step
+                settles to 0.1° in 38 ns, decision offset sigma 0.248° and
+                no decision memory over 16 samples (qsense, tt)
 ========= ===== ==============================================================
 
 8. Power and current
 ====================
 
 The current of each supply domain in lock is given below, from the lock bench at
-tt (mean over the last 0.4 µs of each 1.2 µs run, schematic).
+tt (mean over the last 0.4 µs of each run, schematic).
 
 ======= ============================================= ===============
 Domain  Blocks                                        Power

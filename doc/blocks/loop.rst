@@ -186,26 +186,28 @@ ring_drift_pct                            -0.024    0.049     0.186     transist
 phase_error0_ns                           2.32      1.67      1.98      transistors
 lock_us (limit 10)                        0.221     0.241     0.281     transistors
 write_us                                  0.711     0.731     0.771     transistors
-end_us                                    1.411     1.431     1.471     transistors
+end_us                                    1.251     1.391     1.191     transistors
+window_us                                 0.460     0.580     0.360     model
 vctl_18_v                                 0.826     0.953     0.937     transistors
 count_errors                              0         0         0         transistors
-spur_dbc (limit -35)                      -66.02    -61.76    -66.53    transistors
+spur_dbc (limit -35)                      -66.43    -61.76    -67.71    transistors
 ground_ref_mv                             0.020     0.020     0.020     transistors
 ground_pp_mv                              2.45      2.34      3.00      transistors
-step_peak_ps                              3659      4192      3404      transistors
+step_peak_ps                              3660      4192      3396      transistors
 model_step_peak_ps                        3599      4068      3373      model
-phase_error_diff_pct                      1.71      3.02      0.92      transistors, model
-vctl_diff_pct                             2.71      2.85      2.39      transistors, model
-model_error_pct (limit 20)                2.71      3.02      2.39      transistors, model
-CPU time of the bench, seconds            657       609       923
+phase_error_diff_pct                      1.70      3.02      0.71      transistors, model
+vctl_diff_pct                             2.77      2.85      2.50      transistors, model
+model_error_pct (limit 20)                2.77      3.02      2.50      transistors, model
+CPU time of the bench, seconds            1013      960       1214
 ========================================= ========= ========= ========= ==================
 
-The figures above come from the loop runs of the whole sign-off run after the settled start and
-a 0.6 us response window (``.ci/run`` on a clean clone, schematic), which had the machine to
-itself with eight simulations at a time. The window now ends 1.25 model time constants after the
-model's peak. In runs at each corner with that window, which shared the machine, every figure
-above came out the same, because the largest differences fall before 0.19 us (note on the loop
-bench's time). The history below records the earlier runs.
+The figures above come from the loop runs of the whole sign-off run with the response window
+timed by the model (``.ci/run`` on a clean clone, schematic), which had the machine to itself
+with eight simulations at a time. That machine ran slower than in the run before, in which the
+same bench with a 0.6 us window took 657, 609 and 923 s, so the CPU times are not comparable
+(note on the CI time). The model's block figures moved with the model bench's shorter reads, and
+with them the model's step and the error against the transistors (2.71, 3.02 and 2.39 % before).
+The history below records the earlier runs.
 
 In an earlier form of the run, at ss, vctl did not keep its preset through the 0.3 us wait
 before the release. It rose from 0.932 V to 1.669 V because the detector's latches came out of
@@ -214,8 +216,8 @@ idle by .ic (see the note on the loop detector's start).
 
 The step trajectories are drawn below by ``tools/stepplot.py`` from the same runs
 (``step_comparison.txt``). Solid lines are the transistor runs, dashed lines the model. At the end
-of the window the phase error is a small part of its peak, so the window holds the peak and most
-of the decay but not the whole tail.
+of the window the phase error has fallen to 37, 35 and 46 % of its peak at tt, ss and ff, so the
+window holds the peak and the first part of the decay, where the largest differences lie.
 
 .. image:: ../img/loop_step.png
 

@@ -133,14 +133,20 @@ given below.
 ============================= ============== ============== ============== ===============
 Figure                        tt             ss             ff             Limit
 ============================= ============== ============== ============== ===============
-bw_mhz, lowest and highest    1.912, 2.123   1.787, 1.954   1.922, 2.218   1.5 to 3
-pm_deg, least                 53.5           53.6           52.4           50 or more
-lock_us, longest              9.40           9.40           10.68          15 or less
-drift_margin_pct, least       +2.15          +1.54          -0.93          0 or more
+bw_mhz, lowest and highest    1.919, 2.111   1.784, 1.977   1.960, 2.211   1.5 to 3
+pm_deg, least                 53.6           53.4           52.3           50 or more
+lock_us, longest              9.40           9.40           10.04          15 or less
+drift_margin_pct, least       +2.18          +1.54          -0.94          0 or more
                                                                            (stretch)
 ============================= ============== ============== ============== ===============
 
-The block parameters of the same runs are given below.
+The figures above come from the model runs of the whole sign-off run (``.ci/run`` on a clean
+clone), with the rows read only for the bands that a search can choose. The block parameters
+below, and the paragraphs after them, come from the earlier runs of the full sweep, which gave a
+bandwidth of 1.912 to 2.123, 1.787 to 1.954 and 1.922 to 2.218 MHz and a longest lock of 10.68 µs
+at ff.
+
+The block parameters of those runs are given below.
 
 ============================= ============== ============== ==============
 Parameter                     tt             ss             ff

@@ -26,17 +26,35 @@ Attempt  Change                                               Whole CI
          early, dtrim codes stepped with osc, qsense ramp
          shortened, model end tables only where a search
          can choose
+3        sensor latch behind inverters (the comparator's      280.3 CPU-
+         memory of 0.54 to 0.74 deg removed), quad tracking   minutes, 2693
+         of 1 or 2 codes, quad offset bound 0.9 deg, band     s wall, on a
+         ratios by corner and finer early reads; loop         slower machine
+         response window timed by the model's decay; lock     (about 203 at
+         runs stopped 0.1 µs after lock and hold; model       the rate of
+         rows read only for bands a search can choose;        attempt 2)
+         divider's 1000 MHz case left out after a stopped
+         800 MHz chain; qsense bench measures the memory
 ======== ==================================================== ==============
+
+The third run's benches that did not change took 1.03 (ring) to 1.87 (bias)
+times their wall time in the second, and the loop bench's own CPU figure per
+time point rose by about 1.6 times, so the machine ran slower in the third
+run for a cause not found. The estimate of about 203 scales each changed bench
+of the second run by its own count of simulated time (quad, 13.4 % less) or
+time points (loop 10 %, lock 17 % less), and adds the fault reruns' and the
+sensor bench's changes measured side by side (6.4 minutes less, 3.6 more).
 
 2. Cause of what is left
 ------------------------
 
-The quad bench takes 100 of the 199 minutes of simulation. Near the null no
-decision's sign is certain early, so the last three search steps and the
-tracking wait in full on the averagers' time constant, and the tracking walks
-1 to 3 codes because the comparator remembers its last decision by about
-0.2 deg (note on the quad bench's run time). The loop and lock benches take 52
-minutes, set by the lock itself, the 0.4 µs hold that judges it and holds the
-spur window, and the step response that the model is compared on. The next
-attempt can take the comparator's memory out at its cause, which would also
-shorten tracking, and start the ring's switched-off band nodes settled.
+At the rate of the second run the quad bench takes about 87 of the
+simulation's minutes. Its last three search steps and its tracking fall
+within about 0.6 deg of the null, where no decision's sign is certain early,
+so they wait in full on the averagers' time constant, which the ripple
+allowance of the I/Q budget sets (block description of the sensor, section
+5). Most runs still count the ring twice before the search, because mismatch
+moves its frequency by up to 5 %. The loop and lock benches take about 46
+minutes, set by the lock, the 0.4 µs hold that the lock rule asks for and the
+ss response, whose decay time constant is 0.33 µs. After three recorded
+attempts the budget stays unmet in the pending list with these figures.

@@ -30,8 +30,8 @@ as the model's. Nothing is drawn yet, so none comes from an extracted layout.
 The table below gives the main rows at each corner, as the worst figure over
 the corner's temperature ends or mismatch samples. Every figure comes from one
 whole sign-off run (`.ci/run` on a clean clone) of this design, after the
-benches were shortened (settled starts, early sensor decisions, shorter
-windows). The datasheet, section 6, has every row.
+sensor's latch was put behind inverters and the benches were shortened a third
+time. The datasheet, section 6, has every row.
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -39,15 +39,16 @@ windows). The datasheet, section 6, has every row.
 | Least band overlap | 8.76 % | 8.34 % | 8.81 % | 5 % |
 | Divider ratio errors, every k at 800 and 1000 MHz, -40 and 125 °C | 0 | 0 | 0 | 0 |
 | Divider errors, ring at its fastest, -40 and 125 °C | 0 | 0 | 0 | 0 |
-| Crossover (model) | 1.96 to 2.12 MHz | 1.79 to 1.95 MHz | 1.92 to 2.21 MHz | 1.5 to 3 MHz |
-| Phase margin (model) | 53.5° | 53.6° | 52.4° | 50° |
-| Lock from reset (model) | 9.40 µs | 9.40 µs | 10.68 µs | 15 µs |
+| Crossover (model) | 1.92 to 2.11 MHz | 1.78 to 1.98 MHz | 1.96 to 2.21 MHz | 1.5 to 3 MHz |
+| Phase margin (model) | 53.6° | 53.4° | 52.3° | 50° |
+| Lock from reset (model) | 9.40 µs | 9.40 µs | 10.04 µs | 15 µs |
 | Lock from preset, ratio 18, loop bench | 0.22 µs | 0.24 µs | 0.28 µs | 10 µs |
-| Reference spur, loop bench | -66.02 dBc | -61.76 dBc | -66.53 dBc | -35 dBc |
-| Model against loop, ratio step | 2.71 % | 3.02 % | 2.39 % | 20 % |
-| I/Q spacing after trim, 16 samples | 1.91° | 1.91° | 1.86° | 3° |
-| Output duty error, 16 samples | 0.43 % | 1.13 % | 0.96 % | 1.5 % |
-| Sensor decision offset, sigma of 16 samples | 0.213° | 0.258° | 0.194° | 0.35° |
+| Reference spur, loop bench | -66.43 dBc | -61.76 dBc | -67.71 dBc | -35 dBc |
+| Model against loop, ratio step | 2.77 % | 3.02 % | 2.50 % | 20 % |
+| I/Q spacing after trim, 16 samples | 1.83° | 1.94° | 1.81° | 3° |
+| Output duty error, 16 samples | 0.42 % | 1.11 % | 0.92 % | 1.5 % |
+| Sensor decision offset, sigma of 16 samples | 0.248° | 0.276° | 0.187° | 0.35° |
+| Sensor decision memory, 16 samples | 0° | 0° | 0° | ±0.05° |
 
 At tt the lock bench locks from preset in 0.41 µs at ratio 16 and 0.59 µs at
 ratio 20, and the part draws 4.39 mW at 500 MHz at ratio 20 (limit 9 mW, stretch
@@ -73,30 +74,32 @@ The benches, with the number of runs CI makes (fault reruns included) and the
 wall time of a run in the whole sign-off run above, are given below. That run
 had the machine to itself and ran at most eight simulations at a time on eight
 cores, so a run's wall time is close to its CPU time (the loop bench measures
-its own, 609 to 923 s).
+its own, 960 to 1214 s).
 
 | Bench | What a run does | Runs in CI | Wall time a run |
 |---|---|---|---|
-| quad | settled ring to spines, the logic's search with early decisions and its tracking, 16 samples a corner, and the drift case | 48 + 3 | 85 to 256 s |
-| loop | the blocks the comparison needs, the model, and the whole transistor loop with the logic in d_cosim, released at 40 ns from a settled ring | 3 | 611 to 926 s |
-| lock | whole transistor loop from preset, 1.2 µs at 20 ps steps, tt, ratios 16 and 20 | 2 | 478 s |
-| divider | the ring at its fastest, then every k at 800 and 1000 MHz from dtrim on the chain alone, -40 and 125 °C | 6 + 6 (fault) | 92 to 145 s |
-| model | block measurements and the phase-domain model | 3 + 3 (fault) | 94 to 117 s |
-| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 76 to 107 s |
-| dtrim, dtrim_speed | every code from the ring; codes at the fastest clock | 6, 6 | 55 to 62 s, 19 to 30 s |
-| drift | ring fed by the bias at both temperature ends | 3 | 49 to 79 s |
-| qsense | decision offset on a skew ramp through the comparator, 16 samples a corner | 48 | 5 to 7 s |
-| div2, bias | worst-period high times and the start case; currents after ramps and power-downs | 9, 6 | 15 to 29 s, 16 to 20 s |
-| logic | self-checking bench and reset test | 1 + 1 (fault) | 25 s |
+| quad | settled ring to spines, the logic's search with early decisions and its tracking, 16 samples a corner, and the drift case | 48 + 3 | 91 to 352 s |
+| loop | the blocks the comparison needs, the model, and the whole transistor loop with the logic in d_cosim, released at 40 ns from a settled ring, response window timed by the model | 3 | 962 to 1218 s |
+| lock | whole transistor loop from preset to 0.1 µs past lock and hold, 20 ps steps, tt, ratios 16 and 20 | 2 | 627 to 773 s |
+| divider | the ring at its fastest, then every k at 800 and 1000 MHz from dtrim on the chain alone, -40 and 125 °C | 6 + 6 (fault) | 101 to 170 s |
+| model | block measurements and the phase-domain model | 3 + 3 (fault) | 93 to 143 s |
+| ring | 16 bands at five vctl points, fed by the bias cell | 6 | 77 to 113 s |
+| dtrim, dtrim_speed | every code from the ring; codes at the fastest clock | 6, 6 | 85 to 100 s, 32 to 48 s |
+| drift | ring fed by the bias at both temperature ends | 3 | 74 to 123 s |
+| qsense | decision offset on a skew ramp through the comparator and the decision memory, 16 samples a corner | 48 | 13 to 17 s |
+| div2, bias | worst-period high times and the start case; currents after ramps and power-downs | 9, 6 | 19 to 34 s, 25 to 36 s |
+| logic | self-checking bench and reset test | 1 + 1 (fault) | 36 s |
 
-The runs of the clean design add up to 199 minutes of wall time, the quad
-bench 100, the loop bench 36 and the lock bench 16 of them. With the fault
-reruns, the tests and the set-up, `.ci/run` printed 225.9 CPU-minutes (224.7
-user, 1.2 system) and 2344 s of wall time. This is over the 180 CPU-minutes that CI is budgeted (pending, ci_cpu_budget).
-The earlier whole run took about 290. The records of each bench's changes give
-what is left: the quad bench's last search steps and tracking wait in full
-near the null, and the loop and lock runs are set by the lock, the 0.4 µs hold
-and the step response.
+The runs of the clean design add up to 268 minutes of wall time, the quad
+bench 125, the loop bench 53 and the lock bench 23 of them. With the fault
+reruns, the tests and the set-up, `.ci/run` printed 280.3 CPU-minutes (278.7
+user, 1.6 system) and 2693 s of wall time. This is over the 180 CPU-minutes
+that CI is budgeted (pending, ci_cpu_budget). Benches that did not change ran
+1.03 to 1.87 times as long as in the previous whole run (225.9 CPU-minutes),
+so the machine was slower in this run, for a cause not found. By the benches'
+own counts of simulated time and time points the changes of this run cut
+about 23 minutes from that run's 225.9, to about 203 at its speed (note on
+the CI time).
 `obuf`, `cp` and `pfd` have benches but no row, so sign-off does not run them.
 
 ## 2. Set-up and use
