@@ -409,10 +409,10 @@ while pass < passes
 
     * The search counts at vmid and keeps the nearer of two neighbours. A
     * step back to the band counted just before compares the two counts
-    * instead, as the search's last choice does, and fixes the band. A step back takes vctl from that band's own count and
-    * its rail and servo levels, so it is not counted again at a vctl that the
-    * other band's count and the ratio put off. The drift case keeps the band
-    * of its trim.
+    * instead, as the search's last choice does, and fixes the band. A step
+    * back takes vctl from that band's own count and its rail and servo
+    * levels, so it is not counted again at a vctl that the other band's count
+    * and the ratio put off. The drift case keeps the band of its trim.
     let step = 0
     let back = 0
     if (pass eq 0) & (bandfixed eq 0)

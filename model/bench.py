@@ -94,9 +94,7 @@ def main(argv):
         return np.where(np.isfinite(value), value, None).tolist() if value.dtype.kind == "f" else value.tolist()
 
     record = {key: listed(value) for key, value in params.items() if key != "drift"}
-    record["drift"] = {str(temp): {"table_hz": [[value if math.isfinite(value) else None for value in row]
-                                                for row in entry["table_hz"].tolist()]}
-                       for temp, entry in params["drift"].items()}
+    record["drift"] = {str(temp): {"table_hz": listed(entry["table_hz"])} for temp, entry in params["drift"].items()}
     (workdir / "model_params.json").write_text(json.dumps(record, indent=1))
 
     # block figures
