@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CELLS   := bias pfd cp lpf ring dtrim div2 psel former div8 obuf qsense
 NETLIST := build/netlist
 
-.PHONY: all netlist test lock band-tables clean
+.PHONY: all netlist layout test lock band-tables clean
 
-all: netlist
+all: netlist layout
 
 # -----------------------------------------------------------------------------
 # Netlists from the xschem leaf cells
@@ -20,6 +20,25 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Drawn cells, from their Magic scripts
+# -----------------------------------------------------------------------------
+# Magic does not stop on an error in a batch script, so the GDS is removed
+# first and the log is read for errors.
+LAYOUTS := div2 psel former
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@rm -rf $@ build/layout/$*
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../../layout/$*.tcl ../$*.gds </dev/null >../$*.log 2>&1 || true
+	@! grep -E '^Error|rror parsing|invalid command|can.t read' build/layout/$*.log || \
+	  { echo "layout: Magic reported an error for $* (build/layout/$*.log)" >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "layout: no GDS for $*" >&2; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Main job: typical lock runs at N = 16 and 20, and the lock-transient plot
@@ -56,7 +75,7 @@ band-tables: netlist
 # -----------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending: items not met or not built yet ----"
 	@cat signoff/pending
