@@ -96,6 +96,19 @@ def test_periods_outside_the_window_are_left_out(tmp_path):
     assert div2meas.measure(path, VDD)["iq_high_abs_ps"] == pytest.approx(0, abs=0.05)
 
 
+def test_spine_and_cell_figures_read_their_own_columns(tmp_path, capsys):
+    # I longer by 4 ps at the spines, shorter by 2 ps at p0 against p90
+    spines = np.loadtxt(write(tmp_path / "s.txt", i_high=high_times(4e-12, range(CYCLES))), skiprows=1)
+    cell = np.loadtxt(write(tmp_path / "c.txt", i_high=high_times(-2e-12, range(CYCLES))), skiprows=1)
+    np.savetxt(tmp_path / div2meas.FILE, np.column_stack([spines, cell[:, 1:]]),
+               header="time v(iq_i) v(iq_q) v(p0) v(p90)", comments="")
+    assert div2meas.main([str(tmp_path), "--vdd", "1.8"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["iq_high_mean_ps"]) == pytest.approx(4, abs=0.05)
+    assert float(figures["cell_iq_high_mean_ps"]) == pytest.approx(-2, abs=0.05)
+    assert float(figures["cell_iq_high_abs_ps"]) == pytest.approx(2, abs=0.05)
+
+
 # -----------------------------------------------------------------------------
 # Inputs that must fail
 # -----------------------------------------------------------------------------

@@ -204,6 +204,12 @@ def test_old_line_cleared_a_cycle_early_is_an_error(tmp_path):
     assert run["overlap_ps"] == pytest.approx(-1500, abs=1)
 
 
+def test_sel_pulses_of_a_clean_chain_are_one_period(tmp_path):
+    # every pulse lasts one oscillator period, a rotation's high one and a half
+    run = dividermeas.measure_run(steady(tmp_path, [(150e-12, 60e-12)] * 5), VDD)
+    assert run["sel_pulse_pct"] == pytest.approx(100, abs=1)
+
+
 # -----------------------------------------------------------------------------
 # Worst-case picks, both orders
 # -----------------------------------------------------------------------------
@@ -215,6 +221,19 @@ def test_least_margins_in_either_order(tmp_path, order):
     assert run["set_margin_ps"] == pytest.approx(150, abs=1)
     assert run["clear_margin_ps"] == pytest.approx(500 - 230 - 90, abs=1)
     assert run["overlap_ps"] == pytest.approx(60, abs=1)
+
+
+@pytest.mark.parametrize("widths", [(60e-12, 200e-12), (200e-12, 60e-12)])
+def test_shortest_sel_pulse_in_either_order(tmp_path, widths):
+    # two dips in late high pulses of sel, 60 and 200 ps, in either order
+    time, waves = divider([1] * 5, [(150e-12, 60e-12)] * 5, [1] * 5)
+    sel = waves["v(sel)"]
+    rises = dividermeas.crossings(time, sel, VDD / 2, True)
+    for when, width in zip(rises[-4:-2], widths):
+        dip = when + 0.3 * TOSC
+        sel[(time >= dip) & (time < dip + width)] = 0
+    run = dividermeas.measure_run(write(tmp_path / "run_ring.txt", time, waves), VDD)
+    assert run["sel_pulse_pct"] == pytest.approx(6, abs=0.5)
 
 
 @pytest.mark.parametrize("swap", [False, True])

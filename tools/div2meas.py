@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# div2meas.py          I and Q high times of every period at the spines
+# div2meas.py          I and Q high times of every period
 # =============================================================================
 import argparse
 import os
@@ -18,9 +18,9 @@ FILE = "div2_spines.txt"
 # -----------------------------------------------------------------------------
 # High times over the last whole periods of a file
 # -----------------------------------------------------------------------------
-def measure(path, vdd, periods=PERIODS):
-    time, columns = read_table(path, ("v(iq_i)", "v(iq_q)"))
-    clock_i, clock_q = columns["v(iq_i)"], columns["v(iq_q)"]
+def measure(path, vdd, periods=PERIODS, names=("v(iq_i)", "v(iq_q)")):
+    time, columns = read_table(path, names)
+    clock_i, clock_q = (columns[name] for name in names)
     for name, value in (("I", clock_i), ("Q", clock_q)):
         if np.min(value) > 0.1 * vdd or np.max(value) < 0.9 * vdd:
             raise MeasureError(f"{path}: {name} does not swing from rail to rail")
@@ -65,7 +65,7 @@ def measure(path, vdd, periods=PERIODS):
 # Report
 # -----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="I and Q high times at the spines")
+    parser = argparse.ArgumentParser(description="I and Q high times at the spines and at p0, p90")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--start", type=float, default=os.environ.get("SIGNOFF_START", 0))
@@ -77,8 +77,12 @@ def main(argv=None):
     # The reset case writes no spine file.
     if float(args.start) > 0.5:
         return 0
+    # at the spine ends, and at the divide-by-2's own outputs
     try:
-        figures = measure(os.path.join(args.folder, FILE), float(args.vdd))
+        path = os.path.join(args.folder, FILE)
+        figures = measure(path, float(args.vdd))
+        cell = measure(path, float(args.vdd), names=("v(p0)", "v(p90)"))
+        figures.update((f"cell_{key}", value) for key, value in cell.items())
     except MeasureError as error:
         print(f"div2meas: {error}", file=sys.stderr)
         return 2

@@ -4,7 +4,8 @@
 # =============================================================================
 """Reads the waveform files of the divider deck (run_low.txt, run_high.txt,
 run_ring.txt) and prints ratio_errors, overspeed_errors, set_margin_ps,
-clear_margin_ps and the figures of each run as 'name = number' lines."""
+clear_margin_ps and the figures of each run, the shortest sel pulse among
+them, as 'name = number' lines."""
 
 import argparse
 import os
@@ -162,12 +163,24 @@ def handovers(time, waves, level, start, tosc):
     return sorted(result, key=lambda item: item["time"])
 
 
-def glitches(time, sel, level, start, tosc):
-    """sel pulses, high or low, shorter than a quarter oscillator period."""
+def sel_pulses(time, sel, level, start):
+    """Lengths of the whole sel pulses, high or low, after start."""
     edges = np.sort(np.concatenate([crossings(time, sel, level, True),
                                     crossings(time, sel, level, False)]))
-    edges = edges[edges >= start]
-    return int(np.sum(np.diff(edges) < tosc / 4))
+    return np.diff(edges[edges >= start])
+
+
+def glitches(time, sel, level, start, tosc):
+    """sel pulses, high or low, shorter than a quarter oscillator period."""
+    return int(np.sum(sel_pulses(time, sel, level, start) < tosc / 4))
+
+
+def shortest_pulse_pct(time, sel, level, start, tosc):
+    """The shortest sel pulse, high or low, in percent of the oscillator
+    period. A glitch-free hand-over leaves none much under 100. None with
+    fewer than two edges."""
+    pulses = sel_pulses(time, sel, level, start)
+    return 100 * float(np.min(pulses)) / tosc if len(pulses) else None
 
 
 def oscillator_mhz(time, osc, level):
@@ -199,6 +212,7 @@ def measure_run(path, vdd):
     start = fb_edges[0] if len(fb_edges) else time[-1]
     moves = handovers(time, waves, level, start, tosc) if tosc else []
     short = glitches(time, waves["v(sel)"], level, start, tosc) if tosc else 0
+    pulse = shortest_pulse_pct(time, waves["v(sel)"], level, start, tosc) if tosc else None
 
     judged = {period["k"] for period in periods if len(period["codes"]) == 1}
     missing = max(0, MIN_PERIODS - len(periods))
@@ -220,6 +234,7 @@ def measure_run(path, vdd):
         "set_margin_ps": least("set_margin"),
         "clear_margin_ps": least("clear_margin"),
         "overlap_ps": least("overlap"),
+        "sel_pulse_pct": pulse,
         "worst_period": max((abs(period["length"] - 16 - period["k"] / 2) for period in periods), default=0.0),
     }
 
@@ -277,7 +292,8 @@ def measure(folder, vdd, mask=7, made=None):
             figures[key] = min(values)
     for name, run in runs.items():
         for key in ("errors", "periods", "missing", "handovers", "glitches", "f_mhz", "osc_mhz",
-                    "set_margin_ps", "clear_margin_ps", "overlap_ps", "worst_period"):
+                    "set_margin_ps", "clear_margin_ps", "overlap_ps", "sel_pulse_pct",
+                    "worst_period"):
             if run[key] is not None:
                 figures[f"{name}_{key}"] = run[key]
     return figures
