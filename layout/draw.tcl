@@ -20,7 +20,9 @@ proc rect {layer x1 y1 x2 y2} {
 # ---------------------------------------------------------------------------
 # mos NAME MODEL W L XC Y: one finger centred on XC, its lowest edge at Y.
 # The gate contact faces the channel: below a pfet, above an nfet. Terminals
-# are kept in ::term(NAME,s|d|g) as {x ylow yhigh}, the gate pad in ::gate.
+# are kept in ::term(NAME,s|d|g) as {x ylow yhigh}, each strip's or the gate
+# pad's centre line and its height, and ::gate(NAME) holds the gate pad's
+# centre line as a box {x1 ylow x2 yhigh}, 10 nm wide.
 proc mos {name model w l xc y} {
     set p [string match *pfet* $model]
     set x [expr {$xc - ($l + 0.29) / 2.0 - 0.145 - ($p ? 0.18 : 0)}]
@@ -40,11 +42,9 @@ proc mos {name model w l xc y} {
         lassign [select bbox] ax ay bx by
         set ::term($name,$t) [list [expr {($ox + $dx) / 200.0}] \
             [expr {($oy + $ay) / 200.0}] [expr {($oy + $by) / 200.0}]]
-        if {$t eq "g"} {
-            set ::gate($name) [list [expr {($ox + $ax) / 200.0}] [expr {($oy + $ay) / 200.0}] \
-                [expr {($ox + $bx) / 200.0}] [expr {($oy + $by) / 200.0}]]
-        }
     }
+    lassign $::term($name,g) gx gy hy
+    set ::gate($name) [list [expr {$gx - 0.005}] $gy [expr {$gx + 0.005}] $hy]
     select clear
     load $::top
     set ::box($name) [list $x $y [expr {$x + ($hx - $lx) / 200.0}] [expr {$y + ($hy - $ly) / 200.0}]]
@@ -106,19 +106,22 @@ proc track {k net index} { set ::ytrack($k,$net) [expr {$::chan($k) + $index * $
 
 proc reach {k net x} { lappend ::span($k,$net) $x }
 
-# strap NET NAME.TERM: from a terminal to the net's track in the device's pair
+# strap NET NAME.TERM: from a terminal to the net's track in the device's pair.
+# The via sits at the channel end of a strip, so no m2 runs along the device.
 proc strap {net term} {
     lassign [split $term .] name t
     set k $::pairof($name)
     set yt $::ytrack($k,$net)
+    lassign $::term($name,$t) x ylo yhi
     if {$t eq "g"} {
-        lassign $::gate($name) ax ay bx by
+        set centre $x
         set x [expr {[lindex $::term($name,s) 0] - 0.44}]
-        set y [expr {($ay + $by) / 2.0}]
-        rect metal1 [expr {$x - 0.13}] $ay $bx $by
-    } else {
-        lassign $::term($name,$t) x ylo yhi
         set y [expr {($ylo + $yhi) / 2.0}]
+        rect metal1 [expr {$x - 0.13}] $ylo $centre $yhi
+    } elseif {$ylo > $::chan($k)} {
+        set y [expr {$ylo + 0.16}]
+    } else {
+        set y [expr {$yhi - 0.16}]
     }
     via1 $x $y
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
@@ -146,15 +149,19 @@ proc link {net x args} {
         reach $k $net $x
         lappend ys $::ytrack($k,$net)
     }
-    rect metal4 [expr {$x - 0.165}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.165}] [tcl::mathfunc::max {*}$ys]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [expr {max([tcl::mathfunc::max {*}$ys], $low + 0.75)}]
+    rect metal4 [expr {$x - 0.165}] $low [expr {$x + 0.165}] $high
 }
 
+# A track is at least 0.75 um long, for the m3 area rule.
 proc tracks {} {
     foreach key [array names ::span] {
         set xs $::span($key)
         set y $::ytrack($key)
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$y - 0.165}] \
-                    [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$y + 0.165}]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.165}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.165, $left + 0.75)}]
+        rect metal3 $left [expr {$y - 0.165}] $right [expr {$y + 0.165}]
     }
 }
 
