@@ -13,10 +13,16 @@ all: netlist layout
 # -----------------------------------------------------------------------------
 # Netlists from the xschem leaf cells
 # -----------------------------------------------------------------------------
-netlist: $(CELLS:%=$(NETLIST)/%.spice)
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(CELLS:%=$(NETLIST)/%.sub.spice)
 
 $(NETLIST)/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
 	tools/netlist.sh $< $@
+
+# The same netlist as a plain subcircuit, for the drawn cells' benches, which
+# include their neighbours as schematics
+$(NETLIST)/%.sub.spice: $(NETLIST)/%.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
+	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
 
 clean:
 	rm -rf build

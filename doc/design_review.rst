@@ -154,7 +154,13 @@ The findings are listed in the order of the review.
      - A configuration of kind analog for the three drawn blocks, with DRC,
        LVS, the divider and quadrature benches and a loop run on the extracted
        netlist, with its CPU time in the budget.
-     - The analog configuration (to come).
+     - The configurations of kind analog of the divide-by-2, selector and
+       former: DRC, LVS and a row on each extraction (selector's shortest
+       sel pulse met; divide-by-2's I and Q high times met, its start
+       missed; former's clear margin missed; both misses pending). The
+       models configuration simulates the drawn selector, and the
+       divide-by-2 and former as schematics until their extractions meet
+       those rows (pending, review_extracted_loop).
 
    * - R15
      - The shared ring tail needs about 0.53 V of rail at vctl = 1.25 V and has

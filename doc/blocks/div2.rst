@@ -120,3 +120,26 @@ of periods that do not is 0 at tt, ss and ff at -40 and 125 C (schematic, nomina
 
 At ss the bench's three runs (k = 8 at 125 C, start at -40 and 125 C) took 68 s of wall
 time together, 18 to 48 s each, while other simulations shared the machine.
+
+5. Layout
+---------
+
+The divide-by-2 is drawn in Magic by ``layout/div2.tcl`` from the kit's devices, in three
+row pairs joined by m4 risers: the release flop at the bottom, the master (p90, p270) above
+it and the slave (p0, p180) on top. The slave is the master with every net moved on by one
+phase, and each latch's right half is the mirror of its left, so p0 and p90 see the same
+wires. Internal latch nodes are joined by m1 jumpers and m2 bridges inside the rows, the
+four phases leave on tracks and risers of equal length, and clk and clkb are wired to equal
+length (note on the divide-by-2's clock balance). The schematic's two-finger devices are
+drawn as parallel single fingers of 5 and 8 µm, and LVS merges them. The drawn cell and its
+extraction are given below (``signoff run signoff/div2.toml``).
+
+=============================  ==============
+Figure                         Value
+=============================  ==============
+area                           2423.3 µm²
+wiring capacitance             312.46 fF
+clk, clkb                      21.14, 20.20 fF
+p0, p90                        21.15, 20.99 fF
+p180, p270                     19.56, 19.67 fF
+=============================  ==============

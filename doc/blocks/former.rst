@@ -167,3 +167,35 @@ description). That first period came out 1.07 oscillator periods short, one rati
 the former's earlier phase inputs, and 0.50 short but counted right with the phase inverters.
 With the release at 6 ns the same case reads 16.50 oscillator periods at k = 1. The later
 periods were never affected.
+
+7. Layout
+---------
+
+The former is drawn in Magic by ``layout/former.tcl`` from the kit's devices, in four row
+pairs, each a row of nfets, a channel of m3 tracks and a row of pfets, joined by m4
+risers. From the bottom they hold the ratio latch and count detect, the request gate with
+its latch and the four line enables, and the select lines 0 and 1 and then 3 and 2. An
+nfet and a pfet share a column wherever their straps allow it, neighbouring terminals of
+the same net are joined by m1 bars, and the lines sit in a ring, so the x node of each
+line meets the clear pfet of the line before it across the centre or over one riser.
+The drawn cell and its extraction are given below (``signoff run
+signoff/former.toml``).
+
+=============================  ==============
+Figure                         Value
+=============================  ==============
+area                           2914.8 µm²
+wiring capacitance             491.16 fF
+each inner phase               20 to 22 fF
+x nodes                        8.5 to 14.1 fF
+select lines                   7.8 to 12.2 fF
+sel, selb                      3.1, 6.7 fF
+en, dec                        12.6, 14.6 fF
+=============================  ==============
+
+On this extraction the hand-over is too slow: the clear margin at the ring's fastest
+clock misses its 30 ps at every corner (former configuration, row clear_margin), because
+the wiring about doubles each of its stages. The figures, the resizing tried and the
+intended denser drawing of the select groups are in the note on the former's wiring. The
+models configuration therefore still simulates the schematic former, and the row stands in
+the pending list.

@@ -40,3 +40,27 @@ the bench (odd k at 800 MHz, even k at 1000 MHz, and k = 1 to 4 from the ring at
 vctl at vdd, at 1304 to 2168 MHz), nor in the present form, which judges every k at both
 clocks and k = 0 to 4 from the ring, at ss, -40 °C. The hand-over timing that keeps sel clean is the former's, and its margins and
 each run's clock are given in the former's section 6.
+
+4. Layout
+---------
+
+The selector is drawn in Magic by ``layout/psel.tcl`` from the kit's devices, in one row
+pair: nfets on the vss rail, pfets under the vdd rail, and a channel of m3 tracks between
+them that every terminal reaches by a straight m2 strap. The input inverters, select
+inverters and transmission gates are placed in groups of two, in slice order, so that the
+two buffered phases of each half span the same distance, and so do the two select lines.
+The right half is the mirror of the left, and the output inverter sits between the four
+gates, which keeps the common node short. Its wiring is 11.6 fF, mostly the gates' own
+strips beside the buffered phases. The drawn cell and its extraction are given below
+(``signoff run signoff/psel.toml``).
+
+=============================  ==============
+Figure                         Value
+=============================  ==============
+area                           511.04 µm²
+wiring capacitance             75.15 fF
+common node (mix)              11.6 fF
+each buffered phase            6.1 to 6.4 fF
+each select line               3.8 to 4.2 fF
+each phase input               1.7 to 2.1 fF
+=============================  ==============

@@ -125,7 +125,10 @@ through the sign-off command while designing, for example `make model`,
 `make loop`, `make logic`, `make quad` or
 `signoff sim signoff/atilt_quad.toml ring --corner ss --at temp=-40`.
 `make band-tables` regenerates the logic bench's band tables from the ring
-bench.
+bench. `make layout` draws the divide-by-2, selector and former into
+`build/layout/` with Magic, and `signoff run signoff/div2.toml` (or
+`psel.toml`, `former.toml`) checks one of them: DRC, LVS, extraction and its
+row on the extracted netlist.
 
 ## 3. Layout of the project
 
@@ -134,11 +137,12 @@ The files are placed as follows.
 | Path | Contents |
 |---|---|
 | `xschem/` | one leaf cell a schematic, and the project's xschemrc |
+| `layout/` | Magic scripts of the drawn cells (divide-by-2, selector, former) and the drawing procedures they share |
 | `spice/atilt_quad.spice` | top level joining the cells, four supply domains, estimated wire loads |
 | `rtl/` | the control logic `atilt_ctrl` |
 | `benches/` | ngspice decks, one a bench; `benches/loop/` holds the loop bench's decks and its d_cosim top |
 | `model/` | the phase-domain model, its block decks, the model and loop benches, and the logic bench's plant |
 | `tools/` | netlisting, the lock, loop, divider and quadrature measurements, plots, set-up |
 | `tests/` | tests of the measurement code and the model, the logic bench (`tests/logic/`), planted faults (`tests/faults/`), with inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the models configuration, the drawn cells' configurations of kind analog with their corners, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes and plots |
