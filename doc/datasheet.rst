@@ -158,8 +158,9 @@ The rows of the specification and of the project's configuration are given
 below, each as the worst figure at the corner over its temperature ends or
 mismatch samples. They come from one whole sign-off run (``.ci/run``) on a
 clean clone of this design, after the sensor's latch was put behind
-inverters and the benches were shortened a third time. Figures are from the schematic unless marked
-model. A row marked pending stands in the pending list with its reason.
+inverters and the benches were shortened a third time. A later whole run, with
+the drawn cells' configurations added, gave every figure of this table again.
+Figures are from the schematic unless marked model. A row marked pending stands in the pending list with its reason.
 
 ================================================= ============== ============== ============== ================
 Row                                               tt             ss             ff             Limit
@@ -243,6 +244,41 @@ samples with the population formula. The rotation pattern exceeds its 0.3° at
 tt and ff (pending, rotation_pattern_budget). The supply drift after trim is not measured on its own, and
 the drift case above moves temperature, not supply.
 
+Each drawn cell is also judged on its own extraction, in its configuration of
+kind analog, with its neighbours in the bench as schematics. Those rows and the
+same figures on the schematic are given below, from ``signoff run`` of each
+cell's configuration (extracted) and ``signoff sim --schematic`` of the same
+bench (schematic), nominal, at each corner's own temperature.
+
+================================================= ========= ======== ======== ======== ========
+Row (bench)                                       Netlist   tt       ss       ff       Limit
+================================================= ========= ======== ======== ======== ========
+I and Q high-time difference at p0 and p90, ps    extracted 0.63     2.98     1.28     ≤ 3
+(div2, k = 8, from the duty trim)                 schematic 0.27     2.08     1.94
+start failures after eight releases at the ring's extracted 14       15       16       0
+fastest clock (div2, start = 1)                   schematic 0        0        0
+shortest sel pulse, % of the oscillator period    extracted 90.58    92.69    89.43    ≥ 80
+(divider, ring run)                               schematic 95.97    96.02    97.39
+former's clear margin at the ring's fastest       extracted -7.38    -129.37  -17.39   ≥ 30
+clock, ps (divider, ring run)                     schematic 118.49   117.17   80.41
+former's set margin there, ps                     extracted 204.95   285.40   146.47
+                                                  schematic 114.23   164.03   78.57
+clear margin there with the drawn selector, ps    extracted 112.61   110.54   75.38
+================================================= ========= ======== ======== ======== ========
+
+The selector meets its row on its extraction. The divide-by-2 meets its high-time
+row but does not start at the ring's fastest clock, and the former's hand-over
+misses its clear margin at every corner (notes on the divide-by-2's release flop
+and on the former's wiring). Both misses stand in the pending list. The rows of
+the table above it are therefore still judged on the schematics: the models
+configuration does not simulate any drawn cell yet. One whole sign-off run with
+the drawn selector alone in the models configuration did not hold lock at tt,
+ratio 20, within 1.1 µs (cycle slip) and read 12 count errors in the loop run at
+ss, so the selector's extraction also stays out until the cause is found
+(pending, review_extracted_loop). The other rows of that run were met, and
+their figures were not kept. The I/Q error after trim, the duty error and lock
+at every corner have therefore not been run on any extraction.
+
 7. Blocks
 =========
 
@@ -312,7 +348,24 @@ figure can come from the loop runs.
 10. Area
 ========
 
-Nothing is drawn yet, so no area is reported.
+The divide-by-2, selector and former are drawn in Magic from the kit's devices,
+each by its own script in ``layout/``. Their areas and extracted wiring
+capacitance, as signoff reports them (``signoff run`` of each cell's
+configuration, capacitance only), are given below. The logic's area comes with
+its flow, which is not built yet.
+
+========= ===== ============ ===========
+Cell      MOS   Area, µm²    Wiring, fF
+========= ===== ============ ===========
+div2      58    2423.3       312.46
+psel      26    511.04       75.15
+former    152   2914.8       491.16
+========= ===== ============ ===========
+
+.. figure:: img/layout.png
+
+   The three drawn cells side by side, divide-by-2, selector and former from
+   left to right, drawn from their GDS by ``tools/layoutplot.py``.
 
 11. Design rules
 ================
@@ -332,6 +385,7 @@ The rules below govern the logic and its benches.
   from iq_late after four net decisions one way.
 - Loop gain. The model judges bandwidth and phase margin at the worst local
   gain of every band that the search may leave.
-- Extracted divider. The divider, selector and former, once drawn, are judged
-  in a configuration of kind analog and simulated in the loop as extracted
-  netlists.
+- Extracted divider. The divide-by-2, selector and former are judged on their
+  extractions in configurations of kind analog. They join the loop's benches
+  as extracted netlists once each meets its rows there and the whole run holds
+  its rows with them.

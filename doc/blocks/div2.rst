@@ -143,3 +143,17 @@ clk, clkb                      21.14, 20.20 fF
 p0, p90                        21.15, 20.99 fF
 p180, p270                     19.56, 19.67 fF
 =============================  ==============
+
+On its extraction the I and Q high times still match within the 3 ps of the cell's row, but
+the cell does not start at the ring's fastest clock, because the release flop's wiring
+delays rstd past a clock phase (note on the divide-by-2's release flop). The figures are
+from ``signoff run signoff/div2.toml`` and the same bench with ``--schematic``.
+
+=================================================  ========  ========  ========
+Figure (div2 bench)                                tt        ss        ff
+=================================================  ========  ========  ========
+I minus Q high time at p0, p90, worst, extracted   0.63      2.98      1.28
+I minus Q high time at p0, p90, worst, schematic   0.27      2.08      1.94
+start failures, extracted                          14        15        16
+start failures, schematic                          0         0         0
+=================================================  ========  ========  ========

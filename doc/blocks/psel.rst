@@ -64,3 +64,22 @@ each buffered phase            6.1 to 6.4 fF
 each select line               3.8 to 4.2 fF
 each phase input               1.7 to 2.1 fF
 =============================  ==============
+
+On its extraction the selector meets its own row, the shortest sel pulse over the ring
+run's rotations at the ring's fastest clock (``signoff run signoff/psel.toml``, neighbours
+as schematics). The common node's wiring lengthens sel's high pulses, so the shortest
+pulse, a low one, is shorter than on the schematic. The figures are given below.
+
+=================================================  ========  ========  ========
+Figure (divider bench, ring run)                   tt        ss        ff
+=================================================  ========  ========  ========
+clock, MHz                                         1679      1304      2168
+shortest sel pulse, extracted, %                   90.58     92.69     89.43
+shortest sel pulse, schematic, %                   95.97     96.02     97.39
+former's clear margin, extracted selector, ps      112.61    110.54    75.38
+former's clear margin, schematic selector, ps      118.49    117.17    80.41
+=================================================  ========  ========  ========
+
+The models configuration does not simulate the drawn selector yet. In one whole sign-off
+run with it, lock at tt, ratio 20, slipped a cycle and the loop run at ss read count errors
+(datasheet, section 6), for a cause not found.

@@ -25,7 +25,10 @@ Python. The datasheet gives every row of the specification and of the project's
 configuration at tt, ss and ff with the run that made it (section 6), and each
 block description its full tables. Figures come from the schematic (transistor
 netlists with junction areas and estimated wire loads) unless they are marked
-as the model's. Nothing is drawn yet, so none comes from an extracted layout.
+as the model's. The table below and the loop's rows come from the schematics.
+The divide-by-2, selector and former are drawn in Magic, pass DRC and LVS, and
+are judged on their extracted netlists in configurations of their own, whose
+figures are marked extracted below.
 
 The table below gives the main rows at each corner, as the worst figure over
 the corner's temperature ends or mismatch samples. Every figure comes from one
@@ -67,6 +70,26 @@ above by `tools/lockplot.py`, and the ratio step from its loop runs by
 
 ![Ratio step 18 to 19, transistors against the model](doc/img/loop_step.png)
 
+The drawn cells' own rows on their extractions are given below, from
+`signoff run` of each cell's configuration, with the bench's neighbours as
+schematics. The datasheet (section 6) sets each against the schematic.
+
+| Row (extracted) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| div2: I and Q high-time difference at p0, p90 | 0.63 ps | 2.98 ps | 1.28 ps | 3 ps |
+| div2: start failures at the ring's fastest clock | 14 | 15 | 16 | 0 (pending) |
+| psel: shortest sel pulse, ring's fastest clock | 90.58 % | 92.69 % | 89.43 % | 80 % of the period |
+| former: clear margin, ring's fastest clock | -7.38 ps | -129.37 ps | -17.39 ps | 30 ps (pending) |
+
+The divide-by-2's release flop and the former's hand-over are too slow with
+their wiring (notes on the divide-by-2's release flop and on the former's
+wiring), so the models configuration still simulates all three cells as
+schematics. One whole run with the drawn selector alone in it did not hold
+lock at tt, ratio 20, and read count errors in the loop run at ss, for a cause
+not found (pending, review_extracted_loop).
+
+![The drawn divide-by-2, selector and former, drawn from their GDS by tools/layoutplot.py](doc/img/layout.png)
+
 Every row not met and every part not built stands in `signoff/pending`, which
 CI prints, so the sign-off verdict is SIGNOFF OPEN.
 
@@ -89,6 +112,8 @@ its own, 960 to 1214 s).
 | qsense | decision offset on a skew ramp through the comparator and the decision memory, 16 samples a corner | 48 | 13 to 17 s |
 | div2, bias | worst-period high times and the start case; currents after ramps and power-downs | 9, 6 | 19 to 34 s, 25 to 36 s |
 | logic | self-checking bench and reset test | 1 + 1 (fault) | 36 s |
+| div2 (div2.toml) | the div2 bench on the drawn divide-by-2: high times, start | 6 | 16 to 24 s |
+| divider (psel.toml, former.toml) | the divider bench's ring run on the drawn selector, then the drawn former | 3, 3 | 20 to 26 s |
 
 The runs of the clean design add up to 268 minutes of wall time, the quad
 bench 125, the loop bench 53 and the lock bench 23 of them. With the fault
@@ -100,7 +125,13 @@ so the machine was slower in this run, for a cause not found. By the benches'
 own counts of simulated time and time points the changes of this run cut
 about 23 minutes from that run's 225.9, to about 203 at its speed (note on
 the CI time).
-`obuf`, `cp` and `pfd` have benches but no row, so sign-off does not run them.
+The latest whole run (`.ci/run` on a clean clone, with the drawn cells'
+configurations added and the models configuration unchanged) gave every
+figure of the table in section 1 again, and printed 184.0 CPU-minutes (182.2
+user, 1.8 system) and 1767 s of wall time, on a machine that ran faster than
+in the run above; the wall times in the table are that earlier run's. The drawn cells' runs (the last two lines) were timed in their
+configurations' own runs, the three at once with two simulations each, not in
+the whole run above. `obuf`, `cp` and `pfd` have benches but no row, so sign-off does not run them.
 
 ## 2. Set-up and use
 
