@@ -47,7 +47,6 @@ proc mos {name model w l xc y} {
     set ::gate($name) [list [expr {$gx - 0.005}] $gy [expr {$gx + 0.005}] $hy]
     select clear
     load $::top
-    set ::box($name) [list $x $y [expr {$x + ($hx - $lx) / 200.0}] [expr {$y + ($hy - $ly) / 200.0}]]
 }
 
 # ---------------------------------------------------------------------------
