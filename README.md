@@ -128,7 +128,8 @@ the CI time).
 The latest whole run (`.ci/run` on a clean clone, with the drawn cells'
 configurations added and the models configuration unchanged) gave every
 figure of the table in section 1 again, and printed 184.0 CPU-minutes (182.2
-user, 1.8 system) and 1767 s of wall time, on a machine that ran faster than
+user, 1.8 system) and 1767 s of wall time, and a second such run of the
+final commit 173.1 CPU-minutes (171.5 user, 1.7 system) and 1602 s, on a machine that ran faster than
 in the run above; the wall times in the table are that earlier run's. The drawn cells' runs (the last two lines) were timed in their
 configurations' own runs, the three at once with two simulations each, not in
 the whole run above. `obuf`, `cp` and `pfd` have benches but no row, so sign-off does not run them.
