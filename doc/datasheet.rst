@@ -28,9 +28,10 @@ watches lock.
 
 Every figure in this datasheet names its run, and says whether it comes from
 the schematic (transistor netlists with junction areas and estimated wire
-loads) or from the phase-domain model. Nothing is drawn yet, so no figure comes
-from an extracted layout. The corners are tt (1.8 V, 27 °C), ss (1.71 V,
-125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
+loads), from an extracted layout or from the phase-domain model. The
+divide-by-2, selector and former are drawn, and figures from their extractions
+are marked extracted (sections 6 and 10). The corners are tt (1.8 V, 27 °C),
+ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, -40 °C, low R and C).
 
 2. Pins
 =======
@@ -201,7 +202,9 @@ start failures after reset, -40 and 125 °C        0              0             
 ================================================= ============== ============== ============== ================
 
 At tt the lock bench gives lock from preset in 0.41 µs at ratio 16 and 0.59 µs
-at ratio 20 (limit 10 µs), and 4.39 mW at ratio 20 (limit 9 mW, stretch 6 mW).
+at ratio 20 (limit 10 µs), and the schematic cells draw 4.39 mW at ratio 20
+(limit 9 mW, stretch 6 mW); the wiring of the drawn divide-by-2, selector and
+former is not included.
 The logic bench runs 52 cases with no failure and finds no unknown output and
 no en edge during reset. The lock bench runs at tt only, at ratios 16 and 20, as
 its row asks. The loop rows come from one whole transistor run a corner (loop
@@ -325,7 +328,9 @@ qsense    43    20.9 mV per degree, ripple ±0.034° at the decision, 3° step
 ====================
 
 The current of each supply domain in lock is given below, from the lock bench at
-tt (mean over the last 0.4 µs of each run, schematic).
+tt (mean over the last 0.4 µs of each run, schematic). The figures leave out
+the wiring of the three drawn cells, which the lock bench does not simulate
+yet.
 
 ======= ============================================= ===============
 Domain  Blocks                                        Power

@@ -229,5 +229,5 @@ trim of the logic do not run here. They are covered by the logic bench and the m
 run. The band deck runs the ring bench's fixture at 16 ps steps (20 ps for a band that stops on
 its step), so its frequencies differ from the ring bench's table by up to 0.07 % (band 8 at tt).
 The ground straps of the top level are estimates from strap sizes and block currents, not
-from a drawn ground, and the supplies are ideal. The divider, selector and former are not drawn
-yet, so no figure comes from an extracted layout.
+from a drawn ground, and the supplies are ideal. The divide-by-2, selector and former are drawn,
+but this bench simulates their schematics, so no figure here comes from an extracted layout.

@@ -54,9 +54,10 @@ time. The datasheet, section 6, has every row.
 | Sensor decision memory, 16 samples | 0° | 0° | 0° | ±0.05° |
 
 At tt the lock bench locks from preset in 0.41 µs at ratio 16 and 0.59 µs at
-ratio 20, and the part draws 4.39 mW at 500 MHz at ratio 20 (limit 9 mW, stretch
-6 mW). The logic's self-checking bench runs 52 cases with no failure, and its
-reset test finds no unknown output and no en edge during reset. The loop bench
+ratio 20, and the schematic cells draw 4.39 mW at 500 MHz at ratio 20 (limit
+9 mW, stretch 6 mW); the wiring of the drawn divide-by-2, selector and former is
+not included. The logic's self-checking bench runs 52 cases with no failure, and
+its reset test finds no unknown output and no en edge during reset. The loop bench
 makes one whole transistor run a corner, with the logic in Icarus through
 d_cosim driving en, the divider reset, the codes and the sensor clock: preset
 codes, lock, then a ratio write from 18 to 19. Jitter and the logic's OpenROAD
