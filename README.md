@@ -129,9 +129,13 @@ the CI time).
 The latest whole run (`.ci/run` on a clean clone, with the drawn cells'
 configurations added and the models configuration unchanged) gave every
 figure of the table in section 1 again, and printed 184.0 CPU-minutes (182.2
-user, 1.8 system) and 1767 s of wall time, and a second such run of the
-final commit 173.1 CPU-minutes (171.5 user, 1.7 system) and 1602 s, on a machine that ran faster than
-in the run above; the wall times in the table are that earlier run's. The drawn cells' runs (the last two lines) were timed in their
+user, 1.8 system) and 1767 s of wall time. A second such run printed 173.1
+CPU-minutes (171.5 user, 1.7 system) and 1602 s, and a third, after changes to
+documents only, 194.5 CPU-minutes (192.6 user, 1.9 system) and 1850 s; its
+report's worst figures equal those of the table in section 1 in every row but
+the oscillator range, which the report gives in another form. The machine ran
+faster in these three runs than in the run above; the wall times in the table
+are that earlier run's. The drawn cells' runs (the last two lines) were timed in their
 configurations' own runs, the three at once with two simulations each, not in
 the whole run above. `obuf`, `cp` and `pfd` have benches but no row, so sign-off does not run them.
 
